@@ -1,0 +1,135 @@
+// ----------------------------------------------------------------------------
+// sign_lms.sv  sign-LMS trim of one delay line's unit delay
+// ----------------------------------------------------------------------------
+module sign_lms #(
+  parameter int unsigned CodeWidth    = 5,
+  parameter bit          RaiseOnLate  = 1'b0,
+  parameter logic [7:0]  TrimPreset   = 8'h90,
+  parameter int unsigned Threshold    = 512,
+  parameter int unsigned EndUpdates   = 256,
+  parameter int unsigned MeanPreset   = 1920,
+  parameter int unsigned SpreadWindow = 256,
+  parameter int unsigned SpreadMin    = 32
+) (
+  input  logic                 clk_i,
+  input  logic                 rst_ni,
+  input  logic                 enable_i,
+  input  logic                 early_i,
+  input  logic [CodeWidth-1:0] code_i,
+  output logic [7:0]           trim_o,
+  output logic                 spread_o,
+  output logic                 fail_o
+);
+
+  // The mean keeps 16 fraction bits. With only 8 the truncated update settles half a code low,
+  // and that bias turns any run of same-sign decisions into a false correlation.
+  localparam int unsigned MeanFrac   = 16;
+  localparam int unsigned MeanShift  = 8;
+  localparam int unsigned CorrFrac   = MeanFrac - MeanShift;
+  localparam int unsigned MeanWidth  = CodeWidth + MeanFrac;
+  localparam int unsigned DevWidth   = MeanWidth + 2;
+  localparam int unsigned CorrWidth  = $clog2(Threshold + 1) + CodeWidth + CorrFrac + 3;
+  localparam int unsigned SpreadBits = $clog2(SpreadWindow);
+  localparam int unsigned EndBits    = (EndUpdates > 1) ? $clog2(EndUpdates) : 1;
+
+  localparam logic signed [CorrWidth-1:0] Limit = CorrWidth'(Threshold) <<< CorrFrac;
+
+  logic [CodeWidth-1:0]       code_used_q, code_last_q;
+  logic [MeanWidth-1:0]       mean_q, mean_d;
+  logic signed [DevWidth-1:0] deviation, offset;
+  logic signed [CorrWidth-1:0] corr_q, corr_d, corr_sum;
+  logic [SpreadBits-1:0]      spread_cycle_q;
+  logic [SpreadBits:0]        spread_count_q, spread_count_d;
+  logic                       spread_q, spread_d;
+  logic [2:0]                 coarse_q, coarse_d;
+  logic [4:0]                 fine_q, fine_d;
+  logic [EndBits-1:0]         end_count_q, end_count_d;
+  logic                       fail_q, fail_d;
+  logic                       up, down, request, code_up, fine_free, coarse_free;
+
+  // ---------------------------------------------------------------- code statistics
+  // The copy is taken at the same ld edge as the decision, so both belong to one feedback edge.
+  assign deviation = DevWidth'({code_used_q, {MeanFrac{1'b0}}}) - DevWidth'(mean_q);
+  assign offset    = deviation >>> MeanShift;
+  assign mean_d    = MeanWidth'(DevWidth'(mean_q) + offset);
+
+  assign spread_count_d = spread_count_q + {{SpreadBits{1'b0}}, code_used_q != code_last_q};
+  assign spread_d       = (spread_count_d >= (SpreadBits + 1)'(SpreadMin));
+
+  // ---------------------------------------------------------------- correlation
+  assign corr_sum = early_i ? corr_q - CorrWidth'(offset) : corr_q + CorrWidth'(offset);
+  assign up       = (corr_sum >= Limit);
+  assign down     = (corr_sum <= -Limit);
+  assign request  = enable_i & spread_q & ~fail_q & (up | down);
+  assign code_up  = up ? RaiseOnLate : ~RaiseOnLate;
+
+  // ---------------------------------------------------------------- trim steps
+  assign fine_free   = code_up ? (fine_q != 5'd31) : (fine_q != 5'd0);
+  assign coarse_free = code_up ? (coarse_q != 3'd7) : (coarse_q != 3'd0);
+
+  always_comb begin
+    corr_d      = corr_q;
+    coarse_d    = coarse_q;
+    fine_d      = fine_q;
+    end_count_d = end_count_q;
+    fail_d      = fail_q;
+
+    if (enable_i && spread_q && !fail_q) begin
+      corr_d = (up || down) ? '0 : corr_sum;
+    end
+
+    if (request) begin
+      if (fine_free) begin
+        fine_d      = code_up ? fine_q + 1'b1 : fine_q - 1'b1;
+        end_count_d = '0;
+      end else if (end_count_q == EndBits'(EndUpdates - 1)) begin
+        end_count_d = '0;
+        if (coarse_free) begin
+          coarse_d = code_up ? coarse_q + 1'b1 : coarse_q - 1'b1;
+          fine_d   = 5'd16;
+        end else begin
+          fail_d = 1'b1;
+        end
+      end else begin
+        end_count_d = end_count_q + 1'b1;
+      end
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      code_used_q    <= '0;
+      code_last_q    <= '0;
+      mean_q         <= MeanWidth'(MeanPreset) << MeanShift;
+      corr_q         <= '0;
+      spread_cycle_q <= '0;
+      spread_count_q <= '0;
+      spread_q       <= 1'b0;
+      coarse_q       <= TrimPreset[7:5];
+      fine_q         <= TrimPreset[4:0];
+      end_count_q    <= '0;
+      fail_q         <= 1'b0;
+    end else begin
+      code_used_q    <= code_i;
+      code_last_q    <= code_used_q;
+      mean_q         <= mean_d;
+      corr_q         <= corr_d;
+      spread_cycle_q <= spread_cycle_q + 1'b1;
+      if (spread_cycle_q == SpreadBits'(SpreadWindow - 1)) begin
+        spread_count_q <= '0;
+        spread_q       <= spread_d;
+      end else begin
+        spread_count_q <= spread_count_d;
+      end
+      coarse_q       <= coarse_d;
+      fine_q         <= fine_d;
+      end_count_q    <= end_count_d;
+      fail_q         <= fail_d;
+    end
+  end
+
+  assign trim_o   = {coarse_q, fine_q};
+  assign spread_o = spread_q;
+  assign fail_o   = fail_q;
+
+endmodule

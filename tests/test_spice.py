@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# test_spice.py  raw-file reader and kit cell lookup
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from boxtick import spice
+
+
+def write_raw(path, names, table, flags="real"):
+    header = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+
+
+def test_read_raw_returns_each_vector_by_name(tmp_path):
+    table = np.array([[0.0, 0.0, 1.8], [1e-9, 0.9, 1.7], [2e-9, 1.8, 1.6]])
+    write_raw(tmp_path / "a.raw", ["time", "v(ref_d)", "v(fb_d)"], table)
+    waves = spice.read_raw(tmp_path / "a.raw")
+    assert list(waves) == ["time", "v(ref_d)", "v(fb_d)"]
+    assert waves["v(ref_d)"] == pytest.approx([0.0, 0.9, 1.8])
+    assert waves["v(fb_d)"] == pytest.approx([1.8, 1.7, 1.6])
+    assert waves["time"][-1] == pytest.approx(2e-9)
+
+
+def test_read_raw_refuses_missing_and_garbled_files(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(tmp_path / "none.raw")
+    (tmp_path / "text.raw").write_text("Title: test\nValues:\n0 0\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(tmp_path / "text.raw")
+    write_raw(tmp_path / "c.raw", ["time", "v(a)"], np.zeros((2, 2)), flags="complex")
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(tmp_path / "c.raw")
+
+
+def test_kit_cells_gives_the_named_cell_and_refuses_an_unknown_one():
+    text = spice.kit_cells(["sky130_fd_sc_hd__buf_2"])
+    assert text.startswith(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X")
+    assert text.rstrip().endswith(".ends")
+    with pytest.raises(spice.SimulationError):
+        spice.kit_cells(["nokit_buf_2"])
+
+
+def test_measures_reads_meas_lines_and_skips_failed_ones():
+    log = "fmin_mhz            =  5.812000e+02\nt1                  =  2.3e-09 targ=  2.3e-09 trig=  0\n" \
+          "overlap_pct = failed\n"
+    found = spice.measures(log)
+    assert found["fmin_mhz"] == pytest.approx(581.2)
+    assert found["t1"] == pytest.approx(2.3e-9)
+    assert "overlap_pct" not in found
