@@ -78,7 +78,11 @@ def read_wrdata(path, names):
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path} was not written")
-    table = np.loadtxt(path, skiprows=1 if not path.read_text(200).split()[0][0].isdigit() else 0, ndmin=2)
+    with path.open() as stream:
+        first = stream.readline().split()
+    if not first:
+        raise SimulationError(f"{path} is empty")
+    table = np.loadtxt(path, skiprows=0 if first[0][0] in "0123456789+-." else 1, ndmin=2)
     if table.shape[1] != len(names) + 1:
         raise SimulationError(f"{path} has {table.shape[1]} columns, not {len(names) + 1}")
     return {"time": table[:, 0], **{name: table[:, index + 1] for index, name in enumerate(names)}}

@@ -50,3 +50,16 @@ def test_measures_reads_meas_lines_and_skips_failed_ones():
     assert found["fmin_mhz"] == pytest.approx(581.2)
     assert found["t1"] == pytest.approx(2.3e-9)
     assert "overlap_pct" not in found
+
+
+def test_read_wrdata_with_and_without_a_header(tmp_path):
+    (tmp_path / "plain.txt").write_text(" 0.0 0.1\n 1e-9 1.7\n")
+    waves = spice.read_wrdata(tmp_path / "plain.txt", ["v(out)"])
+    assert waves["v(out)"] == pytest.approx([0.1, 1.7])
+    (tmp_path / "named.txt").write_text("time v(out)\n 0.0 0.1\n 1e-9 1.7\n")
+    assert spice.read_wrdata(tmp_path / "named.txt", ["v(out)"])["time"][-1] == pytest.approx(1e-9)
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(tmp_path / "plain.txt", ["v(a)", "v(b)"])
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(tmp_path / "empty.txt", ["v(out)"])

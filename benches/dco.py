@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# dco.py  DCO range, band overlap and fine DAC testbench
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from boxtick import dco, measure, spice  # noqa: E402
+
+TARGET    = 795.0e6      # loop preset at tt, used at every corner to pick the band
+HALF_SPAN = 64           # fine codes either side of mid code for the step
+SLOT      = 20e-9        # the logic's 50 MHz clock
+SETTLE_CODES = (480, 544, 480, 544)   # 64 lsb steps that swap bits 8..6 for bit 9
+
+
+def settling_deck(where, band, step):
+    """Fine code stepped every SLOT through kit buffers with the band held, ring from its kicked start."""
+    stop = dco.START + len(SETTLE_CODES) * SLOT
+    text = ["* dco fine settling"] + dco.bench_lines(where) + ["", spice.kit_cells(["sky130_fd_sc_hd__buf_2"]),
+                                                              "*---- band, 1 kohm from the logic"]
+    for bit in range(6):
+        text += [f"Vb{bit}  sb{bit}  0  {{vdd*{(band >> bit) & 1}}}", f"Rb{bit}  sb{bit}  b{bit}  1k",
+                 f"Cb{bit}  b{bit}  0  {dco.CODE_LOAD}"]
+    text += ["", "*---- fine, through the logic's output cells"]
+    for bit in range(10):
+        points = [f"0 {{vdd*{(SETTLE_CODES[0] >> bit) & 1}}}"]
+        for index in range(1, len(SETTLE_CODES)):
+            begin = dco.START + index * SLOT
+            points += [f"{begin:.6e} {{vdd*{(SETTLE_CODES[index - 1] >> bit) & 1}}}",
+                       f"{begin + dco.CODE_EDGE:.6e} {{vdd*{(SETTLE_CODES[index] >> bit) & 1}}}"]
+        text += [f"Vf{bit}  sf{bit}  0  pwl(" + " ".join(points) + ")",
+                 f"Xf{bit}  sf{bit} 0 0 vdd vdd f{bit} sky130_fd_sc_hd__buf_2",
+                 f"Cf{bit}  f{bit}  0  {dco.CODE_LOAD}"]
+    text += ["", ".ic v(xdco.n1)=0", ".option method=trap",
+             f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+             ".control", "set wr_singlescale", "run", "wrdata out.txt v(out)", ".endc", ".end"]
+    return "\n".join(text) + "\n"
+
+
+def main():
+    where = spice.corner()
+    folder = where["folder"]
+
+    # every band at both ends of the fine range
+    codes = [(band, fine) for band in range(dco.BANDS)
+             for fine in ((0, dco.FINE_MAX) if band % 2 == 0 else (dco.FINE_MAX, 0))]
+    found, _, bounds = dco.frequencies(where, codes, folder, "bands")
+    low = np.array([found[codes.index((band, 0))] for band in range(dco.BANDS)])
+    high = np.array([found[codes.index((band, dco.FINE_MAX))] for band in range(dco.BANDS)])
+
+    overlap = (high[1:] - low[:-1]) / (high[:-1] - low[:-1]) * 100
+    steps = np.maximum(low[:-1] / low[1:], high[:-1] / high[1:]) * 100 - 100
+    ranges = (high / low - 1) * 100
+
+    # fine step near mid code in the band that holds the loop's preset
+    band = dco.choose_band(TARGET, low, high)
+    mid = (dco.FINE_MAX + 1) // 2
+    near, currents, _ = dco.frequencies(where, [(band, mid - HALF_SPAN), (band, mid + HALF_SPAN)], folder,
+                                        "step", bounds, dco.FINE_PERIODS, dco.FINE_SETTLE)
+    fine_step = (near[1] / near[0] - 1) / (2 * HALF_SPAN) * 1e6
+
+    # fine code changes at 50 MHz through the logic's buffers
+    step = 1 / (dco.STEPS * bounds[band][1])
+    spice.run(settling_deck(where, band, step), folder / "settling", "settling")
+    time, out = dco.read_wave(folder / "settling" / "out.txt")
+    edges = measure.crossings(time, out, where["vdd"] / 2)
+    settling = dco.step_settling(edges, dco.START + SLOT * np.arange(len(SETTLE_CODES)), SLOT)
+
+    figures = {
+        "fmin_mhz":           low[-1] / 1e6,
+        "fmax_mhz":           high[0] / 1e6,
+        "overlap_pct":        overlap.min(),
+        "fine_step_ppm":      fine_step,
+        "fine_range_pct":     ranges.min(),
+        "band_step_max_pct":  steps.max(),
+        "band_step_min_pct":  steps.min(),
+        "preset_band":        band,
+        "fine_settle_ns":     max(settle for settle, _ in settling) * 1e9,
+        "fine_overshoot_pct": max(overshoot for _, overshoot in settling) * 100,
+        "dco_current_ua":     currents[0]["idd_dco"] * 1e6,
+        "bias_current_ua":    currents[0]["idd_bias"] * 1e6,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,304 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# divider.py  mmd and prescaler counted at the DCO's fastest code
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from boxtick import measure, spice  # noqa: E402
+
+# ---------------------------------------------------------------- plan
+CYCLES      = 6             # counted divider cycles at each fixed modulus
+STEP_BEFORE = 4             # cycles at 12 before the modulus is written
+STEP_AFTER  = 2             # cycles counted after the write
+START       = 12e-9         # ring start-up and eight edges of reset before rst falls
+F_CEILING   = 3.0e9         # sets the probe's time step
+PROBE       = 6e-9          # probe window after the start-up
+STEPS       = 50            # time steps a DCO period
+SPARE       = 8             # input periods run past the last counted edge
+MARGIN      = 1.05          # loaded DCO slower than the probe
+MMD_IN      = 18e-15        # mmd input, charge over swing at tt, stands in for it in the probe
+PRESCALER_IN = 25e-15       # prescaler input, the same way
+
+CODE_LOAD   = 19e-15        # logic route, floor plan
+CLOCK_WIRE  = 14e-15        # dco output route to mmd, prescaler and outbuf
+OUTBUF_IN   = 6e-15         # outbuf input, charge over swing at tt
+DIV_LOAD    = 13e-15        # 60 um route and the cancel block's fb inverter
+PH_LOAD     = 21e-15        # 150 um route and a synchroniser's data pin
+LD_WIRE     = 19e-15        # 150 um route to the logic
+FLOP_CLOCK  = 2e-15         # a flop's clock pin, where no flop is placed
+
+BAND        = 0             # fastest band
+FINE        = 1023          # fastest fine code
+
+KIT = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfrtp_1"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- deck
+def clock_lines(where):
+    """Bias and DCO at the fastest code, with their static inputs; the DCO drives net in."""
+    vdd = where["vdd"]
+    text = ["*------------------------------------------------------------------ bias and dco",
+            "Ren    vdd    en  1k",
+            "Xbias  vdd 0 en nbias pbias iref_dl bias",
+            "Cwn    nbias  0  5f",
+            "Cwp    pbias  0  5f",
+            "XMdl   iref_dl iref_dl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "Xdco   vdd 0 nbias pbias " + " ".join(f"band{bit}" for bit in range(5, -1, -1)) + " "
+            + " ".join(f"fine{bit}" for bit in range(9, -1, -1)) + " in dco"]
+    for label, code, width in (("band", BAND, 6), ("fine", FINE, 10)):
+        for bit in range(width):
+            text += [f"R{label}{bit}  {'vdd' if (code >> bit) & 1 else '0'}  {label}{bit}  1k",
+                     f"C{label}{bit}  {label}{bit}  0  {CODE_LOAD}"]
+    text += [f"Cwin   in     0  {CLOCK_WIRE}",
+             f"Cob    in     0  {OUTBUF_IN}",
+             "* The ring starts from its balanced operating point: hold one node low to kick it.",
+             ".ic v(xdco.n1)=0"]
+    return text
+
+
+def probe_deck(where, stop):
+    """Bias and DCO alone, the dividers replaced by their input capacitance."""
+    step = 1 / F_CEILING / STEPS
+    return "\n".join(["* divider probe", spice.preamble(where).rstrip(), "",
+                      f"Vdd    vdd    0  {where['vdd']}"] + clock_lines(where)
+                     + [f"Cdiv   in     0  {MMD_IN + PRESCALER_IN}", "",
+                        ".option method=trap",
+                        f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+                        ".control", "set wr_singlescale", "run", "wrdata probe.txt v(in)", ".endc", ".end"]) + "\n"
+
+
+def deck(where, name, stop, period, modulus=None, write_at=None):
+    """One run: the DCO at its fastest code clocks the mmd and the prescaler.
+
+    With a modulus, mod holds that value. Without one, mod comes from a flop clocked by ld,
+    as in the logic, whose data input rises at write_at: 12 before its first ld edge after
+    that, 19 from then on.
+    """
+    vdd = where["vdd"]
+    release = f"PWL(0 {vdd} {START:.6e} {vdd} {START + 100e-12:.6e} 0)"
+    text = [f"* divider {name}", spice.preamble(where).rstrip(), spice.kit_cells(KIT).rstrip(), "",
+            "*------------------------------------------------------------------ supplies",
+            f"Vdd    vdd    0  {vdd}",
+            "Vmmd   vdd    vdd_mmd  0",
+            "Vpre   vdd    vdd_pre  0",
+            ""] + clock_lines(where)
+    if modulus is not None:
+        code = modulus - 12
+        text += ["",
+                 "*------------------------------------------------------------------ static codes, 1 kohm from the logic",
+                 f"Vrst   rst_src 0  {release}",
+                 "Rrm    rst_src rst_mmd  1k",
+                 "Rrp    rst_src rst_pre  1k"]
+        text += [f"Rm{bit}    {'vdd' if (code >> bit) & 1 else '0'}  mod{bit}  1k" for bit in range(3)]
+        text += [f"Cld    ld     0  {LD_WIRE + FLOP_CLOCK}"]
+    else:
+        text += ["",
+                 "*------------------------------------------------------------------ rst and mod through logic cells",
+                 f"Vrst   rst_src 0  {release}",
+                 "Xrm    rst_src 0 0 vdd vdd rst_mmd sky130_fd_sc_hd__buf_2",
+                 "Xrp    rst_src 0 0 vdd vdd rst_pre sky130_fd_sc_hd__buf_2",
+                 f"Vrb    rstb_src 0  PWL(0 0 {START:.6e} 0 {START + 100e-12:.6e} {vdd})",
+                 f"Vd     write  0  PWL(0 0 {write_at:.6e} 0 {write_at + 100e-12:.6e} {vdd})",
+                 "Xw     ld write rstb_src 0 0 vdd vdd word sky130_fd_sc_hd__dfrtp_1",
+                 f"Cld    ld     0  {LD_WIRE}"]
+        text += [f"Xm{bit}    word 0 0 vdd vdd mod{bit} sky130_fd_sc_hd__buf_2" for bit in range(3)]
+    text += [f"Crm    rst_mmd 0  {CODE_LOAD}", f"Crp    rst_pre 0  {CODE_LOAD}"]
+    text += [f"Cm{bit}    mod{bit} 0  {CODE_LOAD}" for bit in range(3)]
+    text += ["",
+             "*------------------------------------------------------------------ blocks and their loads",
+             "Xmmd   vdd_mmd 0 in mod2 mod1 mod0 rst_mmd div ld mmd",
+             "Xpre   vdd_pre 0 in rst_pre " + " ".join(f"ph{bit}" for bit in range(7, -1, -1)) + " prescaler",
+             f"Cdiv   div    0  {DIV_LOAD}"]
+    text += [f"Cph{bit}   ph{bit}  0  {PH_LOAD}" for bit in range(8)]
+    waves = "v(in) v(div) v(ld) v(rst_mmd) v(mod0) v(mod2) " + " ".join(f"v(ph{bit})" for bit in range(8))
+    # The TSPC nodes hold a few fC, about the default charge tolerance, and with it the step
+    # control gives up on them now and then.
+    step = period / STEPS
+    text += ["",
+             "*------------------------------------------------------------------ run",
+             ".option method=trap chgtol=1e-15",
+             f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+             ".control",
+             "set wr_singlescale",
+             "run",
+             f"wrdata {name}.txt {waves}",
+             ".endc",
+             ".end"]
+    return "\n".join(text) + "\n"
+
+
+WAVES = ["in", "div", "ld", "rst_mmd", "mod0", "mod2"] + [f"ph{bit}" for bit in range(8)]
+
+
+def simulate(where, name, stop, period, **choice):
+    spice.run(deck(where, name, stop, period, **choice), where["folder"], name)
+    return read_waves(where["folder"] / f"{name}.txt", WAVES)
+
+
+def read_waves(path, names):
+    """Columns of a file that wrdata wrote with wr_singlescale: time, then one for each name."""
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} was not written")
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != len(names) + 1:
+        raise BenchError(f"{path} has {table.shape[1]} columns, not {len(names) + 1}")
+    return {"time": table[:, 0], **{name: table[:, index + 1] for index, name in enumerate(names)}}
+
+
+# ---------------------------------------------------------------- measures
+def input_edges(waves, vdd):
+    """Rising input edges from the first one after rst falls at the mmd, and the input period."""
+    released = measure.crossings(waves["time"], waves["rst_mmd"], vdd / 2, "fall")
+    if released.size != 1:
+        raise BenchError(f"rst fell {released.size} times")
+    edges = measure.crossings(waves["time"], waves["in"], vdd / 2, "rise")
+    edges = edges[edges > released[0]]
+    if edges.size < 8:
+        raise BenchError(f"{edges.size} input edges after rst: the DCO did not run")
+    return edges, float(np.median(np.diff(edges)))
+
+
+def divider_cycles(waves, vdd, edges):
+    """For each div rising edge, the index of the input edge that made it and the delay from it."""
+    div = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
+    div = div[div > edges[0]]
+    index = np.searchsorted(edges, div) - 1
+    return div, index, div - edges[index]
+
+
+def strobe_delays(waves, vdd, div, period):
+    """ld rises once in each divider cycle: its delay from div in input periods, and the cycles without one."""
+    ld = measure.crossings(waves["time"], waves["ld"], vdd / 2, "rise")
+    delays, missing = [], 0
+    for begin, end in zip(div, div[1:]):
+        inside = ld[(ld > begin) & (ld <= end)]
+        if inside.size != 1:
+            missing += 1
+        else:
+            delays.append((inside[0] - begin) / period)
+    return delays, missing
+
+
+def johnson_errors(waves, vdd, edges, period):
+    """States of ph[7:0] sampled late in each input period that are not the last state shifted by one."""
+    time = waves["time"]
+    samples = np.searchsorted(time, edges[:-1] + 0.75 * period)
+    states = np.array([waves[f"ph{bit}"][samples] > vdd / 2 for bit in range(8)]).T.astype(int)
+    before = np.searchsorted(time, edges[0] - 0.25 * period)
+    cleared = all(waves[f"ph{bit}"][before] < vdd / 2 for bit in range(8))
+    expected = np.column_stack([1 - states[:-1, 7], states[:-1, :7]])
+    return int(np.sum(np.any(states[1:] != expected, axis=1))) + (0 if cleared else 1), len(states)
+
+
+def count(waves, vdd, modulus, cycles):
+    """Miscounts of one fixed-modulus run over its first divider cycles, with the edge figures.
+
+    A cycle that is missing from the run counts as wrong and as one without ld.
+    """
+    edges, period = input_edges(waves, vdd)
+    div, index, delay = divider_cycles(waves, vdd, edges)
+    counted = np.diff(index)[:cycles]
+    wrong = int(np.sum(counted != modulus)) + cycles - counted.size
+    delays, missing = strobe_delays(waves, vdd, div[:cycles + 1], period)
+    last = index[cycles] if index.size > cycles else modulus * cycles + 2
+    johnson, states = johnson_errors(waves, vdd, edges[:last + 1], period)
+    return {"wrong": wrong, "missing_ld": missing + cycles - counted.size, "johnson": johnson,
+            "states": states, "first": int(index[0]) + 1 if index.size else 0, "period": period,
+            "delay": delay[:cycles + 1], "ld": delays}
+
+
+def applied_cycle(waves, vdd):
+    """The divider cycle, counted from the first div edge after mod changes, that first runs at 19.
+
+    Cycles that run at neither the old modulus nor the new one where expected count as wrong. The
+    cycle is None if 19 never appears.
+    """
+    edges, period = input_edges(waves, vdd)
+    div, index, _ = divider_cycles(waves, vdd, edges)
+    written = measure.crossings(waves["time"], waves["mod0"], vdd / 2, "rise")
+    if written.size != 1:
+        raise BenchError(f"mod0 rose {written.size} times in the step run")
+    after = np.nonzero(div > written[0])[0]
+    lengths = np.diff(index)
+    wrong, first = 0, None
+    for cycle, start in enumerate(after, 1):
+        if start >= lengths.size:
+            break
+        if lengths[start] == 19 and first is None:
+            first = cycle
+        elif lengths[start] != (19 if first else 12):
+            wrong += 1
+    wrong += int(np.sum(lengths[:after[0]] != 12)) if after.size else 1
+    return first, wrong
+
+
+# ---------------------------------------------------------------- main
+def probe_period(where):
+    spice.run(probe_deck(where, START + PROBE), where["folder"], "probe")
+    waves = read_waves(where["folder"] / "probe.txt", ["in"])
+    edges = measure.crossings(waves["time"], waves["in"], where["vdd"] / 2, "rise")
+    edges = edges[edges > START]
+    if edges.size < 4:
+        raise BenchError(f"{edges.size} DCO edges in the probe window: the ring did not start")
+    return (edges[-1] - edges[0]) / (edges.size - 1)
+
+
+def run_length(period, edges):
+    return START + (edges + SPARE) * period * MARGIN
+
+
+def main():
+    where = spice.corner()
+    vdd = where["vdd"]
+    period = probe_period(where)
+    failures = 0
+
+    # fixed moduli
+    results = []
+    for modulus in (12, 19):
+        waves = simulate(where, f"count{modulus}", run_length(period, modulus * CYCLES + 4), period,
+                         modulus=modulus)
+        results.append(count(waves, vdd, modulus, CYCLES))
+    for result in results:
+        failures += result["wrong"] + result["missing_ld"] + result["johnson"]
+    period = results[0]["period"]
+
+    # a modulus written just after an ld edge, as the logic does
+    edge_one = START + 2 * period
+    write_at = edge_one + (12 * (STEP_BEFORE - 2) + 10) * period
+    stop = run_length(period, 12 * STEP_BEFORE + 19 * STEP_AFTER + 2)
+    step = simulate(where, "step", stop, period, write_at=write_at)
+    mod_cycle, wrong = applied_cycle(step, vdd)
+    failures += wrong
+
+    delays = np.concatenate([result["delay"] for result in results])
+    strobes = sum((result["ld"] for result in results), [])
+    if not strobes:
+        raise BenchError("no divider cycle had its ld strobe")
+    print(f"fin_mhz = {1e-6 / period:.1f}")
+    print(f"first_div_edge = {results[0]['first']}")
+    print(f"johnson_states = {sum(result['states'] for result in results)}")
+    print(f"miscounts = {failures}")
+    print(f"ld_delay_periods = {np.mean(strobes):.3f}")
+    print(f"div_delay_ps = {np.mean(delays) * 1e12:.1f}")
+    if mod_cycle is None:
+        raise BenchError("the written modulus never appeared in the step run")
+    print(f"mod_cycle = {mod_cycle}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, BenchError) as error:
+        print(f"divider: {error}", file=sys.stderr)
+        sys.exit(1)
