@@ -51,33 +51,30 @@ def main():
     found, _, bounds = dco.frequencies(where, codes, folder, "bands")
     low = np.array([found[codes.index((band, 0))] for band in range(dco.BANDS)])
     high = np.array([found[codes.index((band, dco.FINE_MAX))] for band in range(dco.BANDS)])
-
-    overlap = (high[1:] - low[:-1]) / (high[:-1] - low[:-1]) * 100
-    steps = np.maximum(low[:-1] / low[1:], high[:-1] / high[1:]) * 100 - 100
-    ranges = (high / low - 1) * 100
+    bands = dco.band_figures(low, high)
 
     # fine step near mid code in the band that holds the loop's preset
     band = dco.choose_band(TARGET, low, high)
     mid = (dco.FINE_MAX + 1) // 2
     near, currents, _ = dco.frequencies(where, [(band, mid - HALF_SPAN), (band, mid + HALF_SPAN)], folder,
                                         "step", bounds, dco.FINE_PERIODS, dco.FINE_SETTLE)
-    fine_step = (near[1] / near[0] - 1) / (2 * HALF_SPAN) * 1e6
+    fine_step = dco.fine_step_ppm(near[0], near[1], 2 * HALF_SPAN)
 
     # fine code changes at 50 MHz through the logic's buffers
     step = 1 / (dco.STEPS * bounds[band][1])
     spice.run(settling_deck(where, band, step), folder / "settling", "settling")
-    time, out = dco.read_wave(folder / "settling" / "out.txt")
-    edges = measure.crossings(time, out, where["vdd"] / 2)
-    settling = dco.step_settling(edges, dco.START + SLOT * np.arange(len(SETTLE_CODES)), SLOT)
+    waves = spice.read_wrdata(folder / "settling" / "out.txt", ["v(out)"])
+    edges = measure.crossings(waves["time"], waves["v(out)"], where["vdd"] / 2)
+    settling = measure.step_settling(edges, dco.START + SLOT * np.arange(len(SETTLE_CODES)), SLOT)
 
     figures = {
-        "fmin_mhz":           low[-1] / 1e6,
-        "fmax_mhz":           high[0] / 1e6,
-        "overlap_pct":        overlap.min(),
+        "fmin_mhz":           bands["fmin_mhz"],
+        "fmax_mhz":           bands["fmax_mhz"],
+        "overlap_pct":        bands["overlap_pct"],
         "fine_step_ppm":      fine_step,
-        "fine_range_pct":     ranges.min(),
-        "band_step_max_pct":  steps.max(),
-        "band_step_min_pct":  steps.min(),
+        "fine_range_pct":     bands["fine_range_pct"],
+        "band_step_max_pct":  bands["band_step_max_pct"],
+        "band_step_min_pct":  bands["band_step_min_pct"],
         "preset_band":        band,
         "fine_settle_ns":     max(settle for settle, _ in settling) * 1e9,
         "fine_overshoot_pct": max(overshoot for _, overshoot in settling) * 100,

@@ -142,17 +142,7 @@ WAVES = ["in", "div", "ld", "rst_mmd", "mod0", "mod2"] + [f"ph{bit}" for bit in 
 
 def simulate(where, name, stop, period, **choice):
     spice.run(deck(where, name, stop, period, **choice), where["folder"], name)
-    return read_waves(where["folder"] / f"{name}.txt", WAVES)
-
-
-def read_waves(path, names):
-    """Columns of a file that wrdata wrote with wr_singlescale: time, then one for each name."""
-    if not path.is_file():
-        raise spice.SimulationError(f"{path} was not written")
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape[1] != len(names) + 1:
-        raise BenchError(f"{path} has {table.shape[1]} columns, not {len(names) + 1}")
-    return {"time": table[:, 0], **{name: table[:, index + 1] for index, name in enumerate(names)}}
+    return spice.read_wrdata(where["folder"] / f"{name}.txt", WAVES)
 
 
 # ---------------------------------------------------------------- measures
@@ -169,52 +159,33 @@ def input_edges(waves, vdd):
 
 
 def divider_cycles(waves, vdd, edges):
-    """For each div rising edge, the index of the input edge that made it and the delay from it."""
+    """div rising edges after the first input edge, the index of the input edge that made each, and the delay."""
     div = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
     div = div[div > edges[0]]
-    index = np.searchsorted(edges, div) - 1
-    return div, index, div - edges[index]
-
-
-def strobe_delays(waves, vdd, div, period):
-    """ld rises once in each divider cycle: its delay from div in input periods, and the cycles without one."""
-    ld = measure.crossings(waves["time"], waves["ld"], vdd / 2, "rise")
-    delays, missing = [], 0
-    for begin, end in zip(div, div[1:]):
-        inside = ld[(ld > begin) & (ld <= end)]
-        if inside.size != 1:
-            missing += 1
-        else:
-            delays.append((inside[0] - begin) / period)
-    return delays, missing
-
-
-def johnson_errors(waves, vdd, edges, period):
-    """States of ph[7:0] sampled late in each input period that are not the last state shifted by one."""
-    time = waves["time"]
-    samples = np.searchsorted(time, edges[:-1] + 0.75 * period)
-    states = np.array([waves[f"ph{bit}"][samples] > vdd / 2 for bit in range(8)]).T.astype(int)
-    before = np.searchsorted(time, edges[0] - 0.25 * period)
-    cleared = all(waves[f"ph{bit}"][before] < vdd / 2 for bit in range(8))
-    expected = np.column_stack([1 - states[:-1, 7], states[:-1, :7]])
-    return int(np.sum(np.any(states[1:] != expected, axis=1))) + (0 if cleared else 1), len(states)
+    index, delay = measure.launching_edges(edges, div)
+    return div, index, delay
 
 
 def count(waves, vdd, modulus, cycles):
     """Miscounts of one fixed-modulus run over its first divider cycles, with the edge figures.
 
-    A cycle that is missing from the run counts as wrong and as one without ld.
+    A cycle that is missing from the run counts as wrong and as one without ld. The ld delays
+    are in input periods.
     """
     edges, period = input_edges(waves, vdd)
     div, index, delay = divider_cycles(waves, vdd, edges)
     counted = np.diff(index)[:cycles]
     wrong = int(np.sum(counted != modulus)) + cycles - counted.size
-    delays, missing = strobe_delays(waves, vdd, div[:cycles + 1], period)
+
+    ld = measure.crossings(waves["time"], waves["ld"], vdd / 2, "rise")
+    delays, missing = measure.strobe_delays(div[:cycles + 1], ld)
+
     last = index[cycles] if index.size > cycles else modulus * cycles + 2
-    johnson, states = johnson_errors(waves, vdd, edges[:last + 1], period)
+    phases = [waves[f"ph{bit}"] for bit in range(8)]
+    johnson, states = measure.johnson_errors(waves["time"], phases, vdd / 2, edges[:last + 1], period)
     return {"wrong": wrong, "missing_ld": missing + cycles - counted.size, "johnson": johnson,
             "states": states, "first": int(index[0]) + 1 if index.size else 0, "period": period,
-            "delay": delay[:cycles + 1], "ld": delays}
+            "delay": delay[:cycles + 1], "ld": delays / period}
 
 
 def applied_cycle(waves, vdd):
@@ -245,12 +216,9 @@ def applied_cycle(waves, vdd):
 # ---------------------------------------------------------------- main
 def probe_period(where):
     spice.run(probe_deck(where, START + PROBE), where["folder"], "probe")
-    waves = read_waves(where["folder"] / "probe.txt", ["in"])
+    waves = spice.read_wrdata(where["folder"] / "probe.txt", ["in"])
     edges = measure.crossings(waves["time"], waves["in"], where["vdd"] / 2, "rise")
-    edges = edges[edges > START]
-    if edges.size < 4:
-        raise BenchError(f"{edges.size} DCO edges in the probe window: the ring did not start")
-    return (edges[-1] - edges[0]) / (edges.size - 1)
+    return 1 / measure.window_frequency(edges, START, START + PROBE, 4)
 
 
 def run_length(period, edges):
@@ -282,8 +250,8 @@ def main():
     failures += wrong
 
     delays = np.concatenate([result["delay"] for result in results])
-    strobes = sum((result["ld"] for result in results), [])
-    if not strobes:
+    strobes = np.concatenate([result["ld"] for result in results])
+    if not strobes.size:
         raise BenchError("no divider cycle had its ld strobe")
     print(f"fin_mhz = {1e-6 / period:.1f}")
     print(f"first_div_edge = {results[0]['first']}")

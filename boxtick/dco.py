@@ -34,7 +34,12 @@ BIAS_WIRE  = 5e-15
 
 def envelope(probe):
     """{band: (lowest, highest)} frequency in Hz from f at the PROBE codes, MARGIN either side."""
+    probe = np.asarray(probe, dtype=float)
+    if probe.shape != (len(PROBE),) or not np.all(np.isfinite(probe)) or np.any(probe <= 0):
+        raise MeasureError(f"the probe gave {probe}, not {len(PROBE)} positive frequencies")
     slow0, fast0, slow63, fast63 = probe
+    if fast0 <= slow0 or fast63 <= slow63:
+        raise MeasureError("the probe's fine code max is not faster than fine code 0")
     table = {}
     for band in range(BANDS):
         share = band / (BANDS - 1)
@@ -42,27 +47,6 @@ def envelope(probe):
         high = 1 / ((1 - share) / fast0 + share / fast63)
         table[band] = (low * (1 - MARGIN), high * (1 + MARGIN))
     return table
-
-
-# ---------------------------------------------------------------- waveform measures
-def window_frequency(edges, start, stop, fewest=EDGES):
-    """Mean frequency over the rising edges in [start, stop]."""
-    inside = measure.edges_within(edges, start, stop)
-    if inside.size < fewest:
-        raise MeasureError(f"{inside.size} rising edges in {start * 1e9:.1f}..{stop * 1e9:.1f} ns, "
-                           f"{fewest} needed: the DCO stopped or ran below its envelope")
-    return measure.mean_frequency(inside)
-
-
-def read_wave(path):
-    """Time and one signal from a file that wrdata wrote with wr_singlescale and no header."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SimulationError(f"{path} was not written")
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape[1] != 2 or table.shape[0] < 2:
-        raise MeasureError(f"{path} holds {table.shape} values, not two columns")
-    return table[:, 0], table[:, 1]
 
 
 # ---------------------------------------------------------------- sweep deck
@@ -126,12 +110,15 @@ def run_deck(where, codes, limits, folder, name, periods=PERIODS, settle=SETTLE)
     windows = np.array([settle + periods / low for low, _ in limits])
     step = 1 / (STEPS * max(high for _, high in limits))
     log = spice.run(deck(where, codes, windows, step), folder, name)
-    time, out = read_wave(Path(folder) / "out.txt")
-    edges = measure.crossings(time, out, where["vdd"] / 2)
+    waves = spice.read_wrdata(Path(folder) / "out.txt", ["v(out)"])
+    edges = measure.crossings(waves["time"], waves["v(out)"], where["vdd"] / 2)
     begins = START + np.concatenate(([0.0], np.cumsum(windows)))
     found = []
     for index, ((band, fine), (low, high)) in enumerate(zip(codes, limits)):
-        frequency = window_frequency(edges, begins[index] + settle, begins[index + 1])
+        try:
+            frequency = measure.window_frequency(edges, begins[index] + settle, begins[index + 1], EDGES)
+        except MeasureError as error:
+            raise MeasureError(f"f({band}, {fine}): {error}: the DCO stopped or ran below its envelope") from None
         if not low <= frequency <= high:
             raise MeasureError(f"f({band}, {fine}) = {frequency / 1e6:.1f} MHz is outside the envelope "
                                f"{low / 1e6:.0f}..{high / 1e6:.0f} MHz that sets the time step and window")
@@ -176,45 +163,58 @@ def frequencies(where, codes, folder, name="dco", bounds=None, periods=PERIODS, 
     return np.array(result), currents, bounds
 
 
-def step_settling(edges, steps, slot, tolerance=0.1, floor=50e-6):
-    """Settling of the period after each code step, from rising edges and the step times.
+# ---------------------------------------------------------------- band figures
+def band_figures(low, high):
+    """Range, overlap and step figures from f(band, 0) and f(band, max), band 0 the fastest.
 
-    The settled period of a step is the mean of the last five in its slot (slot seconds long).
-    For each step after the first this returns (settle, overshoot): the time from the step to the
-    end of the last period that misses the settled one by more than tolerance of the step (or
-    floor of the period, whichever is larger), and the furthest that any period lies outside the
-    span from the old settled period to the new one, in units of the step.
+    Overlap is the share of a band's span that the next, slower band reaches. The band step is
+    the larger of the two frequency ratios between neighbours, at fine 0 and at fine max.
     """
-    edges = np.asarray(edges, float)
-    result, before = [], None
-    for start in steps:
-        inside = edges[(edges >= start) & (edges < start + slot)]
-        if inside.size < 8:
-            raise MeasureError(f"{inside.size} rising edges in the {slot * 1e9:.0f} ns after {start * 1e9:.1f} ns")
-        periods = np.diff(inside)
-        settled = periods[-5:].mean()
-        if before is not None:
-            size = abs(settled - before)
-            if size == 0:
-                raise MeasureError(f"the code step at {start * 1e9:.1f} ns left the period unchanged")
-            late = np.nonzero(np.abs(periods - settled) > max(tolerance * size, floor * settled))[0]
-            settle = inside[late[-1] + 1] - start if late.size else 0.0
-            low, high = min(before, settled), max(before, settled)
-            outside = np.maximum(periods - high, low - periods).max()
-            result.append((settle, max(outside, 0.0) / size))
-        before = settled
-    return result
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    if low.ndim != 1 or low.shape != high.shape or low.size < 2:
+        raise MeasureError(f"band frequencies of shapes {low.shape} and {high.shape}")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high)) and np.all(low > 0)):
+        raise MeasureError("a band frequency is not a positive number")
+    if np.any(high <= low):
+        raise MeasureError(f"fine code max is not faster than fine code 0 in band {int(np.argmax(high <= low))}")
+    slower = (low[1:] < low[:-1]) & (high[1:] < high[:-1])
+    if not np.all(slower):
+        raise MeasureError(f"band {int(np.argmin(slower)) + 1} is not slower than band {int(np.argmin(slower))}, "
+                           "so the bank is not monotonic")
+
+    overlap = (high[1:] - low[:-1]) / (high[:-1] - low[:-1]) * 100
+    steps = np.maximum(low[:-1] / low[1:], high[:-1] / high[1:]) * 100 - 100
+    ranges = (high / low - 1) * 100
+    return {
+        "fmin_mhz":          low.min() / 1e6,
+        "fmax_mhz":          high.max() / 1e6,
+        "overlap_pct":       overlap.min(),
+        "fine_range_pct":    ranges.min(),
+        "band_step_max_pct": steps.max(),
+        "band_step_min_pct": steps.min(),
+    }
+
+
+def fine_step_ppm(lower, upper, codes):
+    """Mean fine step in ppm of frequency, from f at two fine codes that lie codes apart."""
+    if codes <= 0 or not 0 < lower < upper:
+        raise MeasureError(f"no fine step from {lower:.6g} to {upper:.6g} Hz over {codes} codes")
+    return (upper / lower - 1) / codes * 1e6
 
 
 # ---------------------------------------------------------------- presets
 def fine_code(target, low, high):
     """Fine code that puts target between f(fine 0) = low and f(fine max) = high, log-linear in code."""
+    if not 0 < low < high:
+        raise MeasureError(f"the fine range {low:.6g} to {high:.6g} Hz does not rise")
     return FINE_MAX * np.log(target / low) / np.log(high / low)
 
 
 def choose_band(target, low, high):
     """The band whose fine range holds target nearest its middle code, from f(b, 0) and f(b, max)."""
     low, high = np.asarray(low, float), np.asarray(high, float)
+    if low.ndim != 1 or low.shape != high.shape or low.size == 0:
+        raise MeasureError(f"band frequencies of shapes {low.shape} and {high.shape}")
     inside = [band for band in range(len(low)) if low[band] <= target <= high[band]]
     if not inside:
         raise MeasureError(f"{target / 1e6:.1f} MHz lies in no band "
