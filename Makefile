@@ -6,7 +6,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 RTL      := $(sort $(wildcard rtl/*.sv))
 BUILD    := build
-LOOP_RUN := $(BUILD)/signoff/boxtick.sim.loop/spec/loop/tt
+LOOP_RUN := $(BUILD)/long/loop_tt
 
 export TMPDIR := /tmp
 SHELL        := /bin/bash
@@ -17,9 +17,14 @@ SHELL        := /bin/bash
 # ---------------------------------------------------------------- main job
 all: loop doc/figures/lock_transient.png
 
+# The loop bench runs past signoff's per-bench limit, so this runs its command directly at tt.
+# CYCLES=N shortens the closed-loop part to N reference cycles, for a quicker look.
+CYCLES   ?= 100
+LOOP_ENV := BOXTICK_LOOP_CYCLES=$(CYCLES)
+
 loop:
-	mkdir -p $(BUILD)
-	signoff sim signoff/boxtick.toml loop --corner tt | tee $(BUILD)/loop_tt.txt
+	mkdir -p doc/runs
+	$(LOOP_ENV) $(PYTHON) tools/long_run.py loop tt $(LOOP_RUN) | tee doc/runs/loop_tt_$(CYCLES)cycles.txt
 
 doc/figures/lock_transient.png: $(LOOP_RUN)/loop.raw tools/plot_lock.py
 	$(PYTHON) tools/plot_lock.py $(LOOP_RUN) $@
@@ -54,7 +59,8 @@ signoff:
 # ---------------------------------------------------------------- recorded runs
 frozen-lines:
 	mkdir -p doc/runs
-	BOXTICK_LOOP_LINES=frozen signoff sim signoff/boxtick.toml loop --corner tt | tee doc/runs/frozen_lines_tt.txt
+	BOXTICK_LOOP_LINES=frozen $(LOOP_ENV) $(PYTHON) tools/long_run.py loop tt $(BUILD)/long/frozen_tt \
+	    | tee doc/runs/frozen_lines_tt_$(CYCLES)cycles.txt
 
 clean:
 	rm -rf $(BUILD)

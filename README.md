@@ -24,7 +24,44 @@ monitor, a constant-gm bias and a tapered output buffer into the 1 pF spine.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from a transistor-level schematic run (no block is drawn yet) or from the
+logic's behavioural loop in Icarus, as its column says. The row names are those of the locked limits.
+
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| range_low (dco.fmin_mhz) | at most 600 MHz | 398.0 | 317.3 | 490.6 | schematic, `signoff sim signoff/boxtick.toml dco --corner C` |
+| range_high (dco.fmax_mhz) | at least 900 MHz | 1167.5 | 978.8 | 1379.8 | schematic, same |
+| band_overlap (dco.overlap_pct) | at least 20 % | 80.4 | 69.8 | 86.0 | schematic, same |
+| divide_top (divider.miscounts) | 0 edges | 0 | 0 | 0 | schematic, `signoff sim signoff/boxtick.toml divider --corner C` |
+DLINE_ROWS
+| lock_tt, lock (loop.lock_ppm) | at most 100 ppm | LOOP_PPM | not run | not run | schematic, LOOP_RUN |
+| lock_tt_phase, lock_phase (loop.phase_ps) | at most 30 ps | LOOP_PHASE | not run | not run | schematic, LOOP_RUN |
+| glitch (loop.pulse_min_pct) | at least 40 % | LOOP_PULSE | not run | not run | schematic, LOOP_RUN |
+| power (loop.power_mw) | at most 24 mW | LOOP_POWER | | | schematic, LOOP_RUN |
+
+The model rows (bandwidth, peaking, jitter, spur, cold start, agreement), the logic bench, the monitor and
+the flow rows are not built yet and stand in `signoff/pending` with their reasons.
+
+Further figures printed by the same runs are given below, unjudged by any row.
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| DCO fine step (ppm per DAC code) | 176.1 | 111.4 | 263.5 | schematic, dco bench |
+| DCO least fine range (%) | 19.3 | 11.9 | 29.3 | schematic, dco bench |
+| DCO largest band step (%) | 3.58 | 3.67 | 3.56 | schematic, dco bench |
+| divider: cycle in which a written modulus applies (F1) | 1 | 1 | 1 | schematic, divider bench |
+| divider: div to ld delay (input periods) | 4.29 | 4.33 | 4.27 | schematic, divider bench |
+| outbuf 10-90 % rise into 1 pF at 900 MHz (ps) | 91.9 | 109.6 | 75.5 | schematic, `signoff sim signoff/boxtick.toml outbuf --corner C` |
+| outbuf duty cycle (%) | 50.6 | 49.8 | 50.8 | schematic, outbuf bench |
+DLINE_EXTRA
+
+The logic was first closed around behavioural blocks in Icarus (`tests/rtl/tb_loop_behavioural.sv`, run by
+`python3 -m pytest tests/test_rtl_loop.py`): channel 15 + 59000/65536 (795.0 MHz), a DCO of 100 ppm a code
+with 2.2 ps of wander a reference cycle, ideal lines, and a preset 40 ps off lock. Over 500 seeds every run
+reached TRACK by cycle 82, and the rms time difference at the detector over the last 32 cycles had a median
+of 6.8 ps and a 90th percentile of 15.3 ps (4 runs over 30 ps, the worst 32.7 ps). With both lines held at
+code 0 the same runs ended at 409 to 442 ps rms.
+
 
 ## 3. Use
 
@@ -32,11 +69,13 @@ Two commands on a fresh machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: the typical-corner transistor loop through `signoff sim`, its figures in `build/loop_tt.txt`, and `doc/figures/lock_transient.png` |
+| `make` | the main job: the typical-corner transistor loop, its figures in `doc/runs/loop_tt.txt`, and `doc/figures/lock_transient.png` |
 | `make test` | what CI runs: builds the logic from source (Yosys synthesis, Icarus), runs pytest, then `signoff run` whole on each configuration in `signoff/` |
 
-Further recorded runs: `make frozen-lines` (the loop with both delay lines held at code 0, written to
-`doc/runs/`).
+The loop needs more than an hour at tt, past the 30 minutes that its sign-off bench allows, so `make`
+runs the bench's own command (`benches/closed_loop.py`) at tt through `tools/long_run.py`, with the
+kit's tt models and the same simulator settings, and no time limit. `make frozen-lines` makes the same
+run with both delay lines held at code 0 and writes it to `doc/runs/`.
 
 `signoff` is a tool the project needs and does not contain: it judges the benches, the model and the logic
 against the specification's rows. Only a last line `SIGNOFF PASS` is signed off. A run that ends
