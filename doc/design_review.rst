@@ -76,7 +76,7 @@ says what stands in the project now, and a check that is not built yet is listed
      - breaks residual bound
      - Sign-LMS that accumulates and steps past a threshold, tap differences of 1.5 ps or less.
      - dline.residual_ratio, dline.residual_ps
-     - Built (rtl/sign_lms.sv). DLINE_STATUS
+     - Built (rtl/sign_lms.sv). residual_ratio 0.91 at tt and 0.85 at ss. At ff the fb trim ends short of T_v/16 for 600 MHz (listed). The residual with mismatch at ss is listed.
    * - F10
      - A 4 us transistor loop takes 15 to 72 minutes a corner.
      - misses the CI time

@@ -33,14 +33,20 @@ logic's behavioural loop in Icarus, as its column says. The row names are those 
 | range_high (dco.fmax_mhz) | at least 900 MHz | 1167.5 | 978.8 | 1379.8 | schematic, same |
 | band_overlap (dco.overlap_pct) | at least 20 % | 80.4 | 69.8 | 86.0 | schematic, same |
 | divide_top (divider.miscounts) | 0 edges | 0 | 0 | 0 | schematic, `signoff sim signoff/boxtick.toml divider --corner C` |
-DLINE_ROWS
-| lock_tt, lock (loop.lock_ppm) | at most 100 ppm | LOOP_PPM | not run | not run | schematic, LOOP_RUN |
-| lock_tt_phase, lock_phase (loop.phase_ps) | at most 30 ps | LOOP_PHASE | not run | not run | schematic, LOOP_RUN |
-| glitch (loop.pulse_min_pct) | at least 40 % | LOOP_PULSE | not run | not run | schematic, LOOP_RUN |
-| power (loop.power_mw) | at most 24 mW | LOOP_POWER | | | schematic, LOOP_RUN |
+| span (dline.span_ns) | at least 1.67 ns | 1.739 | 1.746 | 1.634 | schematic, `signoff sim signoff/boxtick.toml dline --corner C --samples 0` |
+| residual_bound (dline.residual_ratio) | at most 1.0 | 0.911 | 0.848 | 17.7 | schematic, same |
+| residual (dline.residual_ps, ss with mismatch) | at most 6 ps | | 2.75 to 9.51 over 10 samples, 2 over | | schematic, 10 seeded samples in `signoff run signoff/boxtick.toml` |
+| lock_tt, lock, lock_tt_phase, lock_phase, glitch, power (loop bench) | | not measured | not measured | not measured | the bench times out at its 30-minute limit, see below |
 
 The model rows (bandwidth, peaking, jitter, spur, cold start, agreement), the logic bench, the monitor and
 the flow rows are not built yet and stand in `signoff/pending` with their reasons.
+
+`make test` on a clean clone (`.ci/run`, 8 cores) took 2,249 s of wall time and ended `SIGNOFF OPEN`,
+with every failing item on the pending list. In that run the loop bench timed out at its 30-minute limit
+at tt, ss and ff, while its presets and open-loop run had completed. A separate run at tt showed the
+open-loop part working: the DCO ran at 795.17 MHz at its preset codes, and fb_d less ref_d stayed
+within about 10 ps over the residue's sawtooth, so the cancellation holds. The 100-cycle main run had not
+finished after 35 minutes (doc/notes/loop-run-time.rst).
 
 Further figures printed by the same runs are given below, unjudged by any row.
 
@@ -53,7 +59,12 @@ Further figures printed by the same runs are given below, unjudged by any row.
 | divider: div to ld delay (input periods) | 4.29 | 4.33 | 4.27 | schematic, divider bench |
 | outbuf 10-90 % rise into 1 pF at 900 MHz (ps) | 91.9 | 109.6 | 75.5 | schematic, `signoff sim signoff/boxtick.toml outbuf --corner C` |
 | outbuf duty cycle (%) | 50.6 | 49.8 | 50.8 | schematic, outbuf bench |
-DLINE_EXTRA
+| delay lines: calibrated tau_f for 600 MHz (ps) | 104.0 | 104.2 | 97.6 (trim at its end) | schematic, dline bench |
+| delay lines: calibrated tau_r for 600 MHz (ps) | 91.4 | 91.1 | 85.5 | schematic, dline bench |
+| delay lines: residual without mismatch (ps) | 1.31 | 0.98 | 30.5 | schematic, dline bench |
+| delay lines: fine trim step of a fb element (ps) | 0.226 | 0.182 | 0.272 | schematic, dline bench |
+| SAFF offset (ps) | -3.2 | -3.7 | -2.8 | schematic, dline bench |
+| SAFF resolving time (ns) | 0.55 | 0.76 | 0.47 | schematic, dline bench |
 
 The logic was first closed around behavioural blocks in Icarus (`tests/rtl/tb_loop_behavioural.sv`, run by
 `python3 -m pytest tests/test_rtl_loop.py`): channel 15 + 59000/65536 (795.0 MHz), a DCO of 100 ppm a code
