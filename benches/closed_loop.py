@@ -178,7 +178,7 @@ def main():
     difference = measure.time_differences(reference, feedback, 10e-9)
     last = reference[-WINDOW:]
     counted = measure.edges_within(edges(waves, "v(xtop.dco_out)", vdd), last[0], last[-1])
-    window = (waves["time"] >= start) & (waves["time"] <= waves["time"][-1])
+    window = waves["time"] >= start
 
     print(f"first_difference_ps = {difference[1] * 1e12:.2f}")
     print(f"lock_ppm = {abs(measure.frequency_error_ppm(counted, target)):.2f}")
