@@ -1,79 +1,141 @@
-`timescale 1ps/1ps
+`timescale 1fs/1fs
 // ----------------------------------------------------------------------------
-// loop_cosim.sv  loop logic as one d_cosim instance
+// loop_cosim.sv  loop datapath as one d_cosim instance
 // ----------------------------------------------------------------------------
-// The outputs are split in two because ivlng handles at most 32 bits a port. Ports map onto the
-// d_cosim node list in their declared order, MSB first, so the 43 nodes read as one vector.
+// ivlng keeps each port in one 32-bit word, so the 46 outputs leave on two ports. d_cosim maps the
+// ports in declared order, each MSB first, so the deck lists the 46 nodes as one vector.
 module loop_cosim #(
   parameter int unsigned Nint               = 15,
   parameter int unsigned Nfrac              = 59000,
   parameter logic [5:0]  BandPreset         = 6'd32,
-  parameter logic [14:0] FinePreset         = 15'd16384,
+  parameter logic [14:0] WordPreset         = 15'd16384,
   parameter logic [7:0]  TrimRPreset        = 8'h90,
   parameter logic [7:0]  TrimFPreset        = 8'h90,
-  parameter int unsigned KpStart            = 160,
+  parameter int unsigned KpPreset           = 160,
+  parameter int unsigned GearPreset         = 1,
+  parameter int unsigned HoldCycles         = 4,
+  parameter int unsigned ShiftAfter         = 0,
+  parameter bit          FreezeLines        = 1'b0,
   parameter int unsigned GearWindow         = 32,
-  parameter int unsigned GearMaxWindows     = 2,
-  parameter int unsigned HoldCycles         = 8,
   parameter int unsigned LmsThreshold       = 1024,
   parameter int unsigned TrimEndUpdates     = 256,
-  parameter bit          TrimIncreasesDelay = 1'b1,
-  parameter bit          FreezeLines        = 1'b0
+  parameter bit          TrimIncreasesDelay = 1'b1
 ) (
   input  wire [2:0]   in_i,
-  output wire [42:22] out_hi_o,
-  output wire [21:0]  out_lo_o
+  output wire [45:19] out_hi_o,
+  output wire [18:0]  out_lo_o
 );
 
-  localparam logic [42:0] ResetWord = {BandPreset, FinePreset[14:5], 3'(Nint - 12), 3'd0, 5'd0,
-                                       TrimRPreset, TrimFPreset};
+  // ---------------------------------------------------------------- channel checks
+  if (Nint < 12 || Nint > 18 || Nfrac > 65535 || (Nint == 18 && Nfrac != 0)) begin : gen_channel_check
+    $error("channel outside 12.0 to 18.0");
+  end
+  if (GearPreset < 1 || GearPreset > 3) begin : gen_gear_check
+    $error("GearPreset must be 1, 2 or 3");
+  end
+  if (HoldCycles < 1) begin : gen_hold_check
+    $error("HoldCycles must be at least 1, so that the filter loads its presets");
+  end
 
-  wire [5:0]  band;
+  // A reset pulse at time 0 clears the registers even when the bench's rstn never falls.
+  logic power_on_n = 1'b1;
+
+  initial begin
+    #0 power_on_n = 1'b0;
+    #1 power_on_n = 1'b1;
+  end
+
+  wire rst_n = in_i[2] & power_on_n;
+  wire early = in_i[1];
+  wire ld    = in_i[0];
+
   wire [9:0]  fine;
   wire [2:0]  mod;
   wire [2:0]  nr;
   wire [4:0]  nf;
   wire [7:0]  trim_r;
   wire [7:0]  trim_f;
-  wire [42:0] loop_word;
-  wire [42:0] out_word;
+  wire [1:0]  gear;
 
+  // ---------------------------------------------------------------- hold, run and shift
+  // run rises on the HoldCycles-th ld after reset, so the filter takes its first step one ld later.
+  int unsigned ld_count = 0;
+  int unsigned run_count = 0;
+  logic        started  = 1'b0;
+  logic        run      = 1'b0;
+
+  always @(posedge ld or negedge rst_n) begin
+    if (!rst_n) begin
+      ld_count  <= 0;
+      run_count <= 0;
+      started   <= 1'b0;
+      run       <= 1'b0;
+    end else begin
+      ld_count <= ld_count + 1;
+      started  <= 1'b1;
+      if (ld_count + 1 >= HoldCycles) run <= 1'b1;
+      if (run) run_count <= run_count + 1;
+    end
+  end
+
+  // The window is preset one ld before its close, as a gear's second window, full and centred on
+  // the integral with balanced decisions, so that the settle rule fires on ld ShiftAfter after run.
+  always @(negedge ld) begin
+    if (rst_n && run && ShiftAfter > 0 && run_count + 1 == ShiftAfter) begin
+      u_loop.u_filter.window_count_q = '1;
+      u_loop.u_filter.window_sum_q   = u_loop.u_filter.integ_q * (GearWindow - 1);
+      u_loop.u_filter.word_sum_q     = u_loop.u_filter.integ_q * (GearWindow - 1);
+      u_loop.u_filter.early_count_q  = GearWindow / 2;
+      u_loop.u_filter.reference_q    = u_loop.u_filter.integ_q;
+      u_loop.u_filter.pending_q      = 1'b0;
+      u_loop.u_filter.first_q        = 1'b0;
+    end
+  end
+
+  // ---------------------------------------------------------------- datapath
   boxtick_loop #(
-    .Nint               (Nint),
-    .Nfrac              (Nfrac),
-    .BandPreset         (BandPreset),
-    .FinePreset         (FinePreset),
-    .TrimRPreset        (TrimRPreset),
-    .TrimFPreset        (TrimFPreset),
-    .KpStart            (KpStart),
     .GearWindow         (GearWindow),
-    .GearMaxWindows     (GearMaxWindows),
-    .HoldCycles         (HoldCycles),
     .LmsThreshold       (LmsThreshold),
     .TrimEndUpdates     (TrimEndUpdates),
     .TrimIncreasesDelay (TrimIncreasesDelay)
   ) u_loop (
-    .clk_ld_i   (in_i[0]),
-    .rst_ni     (in_i[2]),
-    .early_i    (in_i[1]),
-    .band_o     (band),
-    .fine_o     (fine),
-    .mod_o      (mod),
-    .nr_o       (nr),
-    .nf_o       (nf),
-    .trim_r_o   (trim_r),
-    .trim_f_o   (trim_f),
-    .gear_o     (),
-    .kp_o       (),
-    .cal_fail_o ()
+    .clk_ld_i     (ld),
+    .rst_ni       (rst_n),
+    .early_i      (early),
+    .nint_i       (5'(Nint)),
+    .nfrac_i      (16'(Nfrac)),
+    .run_i        (run),
+    .word_i       (WordPreset),
+    .gear_i       (2'(GearPreset)),
+    .kp_i         (12'(KpPreset)),
+    .trim_r_i     (TrimRPreset),
+    .trim_f_i     (TrimFPreset),
+    .cal_enable_i (1'b1),
+    .fine_o       (fine),
+    .mod_o        (mod),
+    .nr_o         (nr),
+    .nf_o         (nf),
+    .trim_r_o     (trim_r),
+    .trim_f_o     (trim_f),
+    .word_o       (),
+    .gear_o       (gear),
+    .cal_fail_o   (),
+    .decision_o   ()
   );
 
-  // FreezeLines holds both line selects at code 0 for the uncancelled reference run.
-  assign loop_word = {band, fine, mod, FreezeLines ? 3'd0 : nr, FreezeLines ? 5'd0 : nf, trim_r, trim_f};
+  // ---------------------------------------------------------------- output word
+  wire [45:0] preset_word;
 
-  // The registers are unknown until the first reset edge, and ngspice needs levels from time 0.
-  assign out_word  = $isunknown(loop_word) ? ResetWord : loop_word;
-  assign out_hi_o  = out_word[42:22];
-  assign out_lo_o  = out_word[21:0];
+  // Until the first ld after reset the registers hold their reset values, and before the first
+  // reset edge they are unknown, while ngspice needs the preset levels from time 0.
+  assign preset_word = {BandPreset, WordPreset[14:5], 3'(Nint - 12), 3'd0, 5'd0, TrimRPreset,
+                        TrimFPreset, 2'(GearPreset), 1'b1};
+
+  wire [45:0] loop_word = {BandPreset, fine, mod, FreezeLines ? 3'd0 : nr, FreezeLines ? 5'd0 : nf,
+                           trim_r, trim_f, gear, ~run};
+  wire [45:0] out_word  = (started && !$isunknown(loop_word)) ? loop_word : preset_word;
+
+  assign out_hi_o = out_word[45:19];
+  assign out_lo_o = out_word[18:0];
 
 endmodule

@@ -1,14 +1,15 @@
 // ----------------------------------------------------------------------------
 // fine_dither.sv  first-order delta-sigma from fine word to DAC
 // ----------------------------------------------------------------------------
-module fine_dither #(
-  parameter logic [14:0] FinePreset = 15'd16384
-) (
+module fine_dither (
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic [14:0] word_i,
   output logic [9:0]  code_o
 );
+
+  // The code leaves reset at mid-scale, and follows the word from the first clock.
+  localparam logic [9:0] CodeReset = 10'd512;
 
   logic [4:0]  acc_q;
   logic [9:0]  code_q, code_d;
@@ -24,7 +25,7 @@ module fine_dither #(
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       acc_q  <= '0;
-      code_q <= FinePreset[14:5];
+      code_q <= CodeReset;
     end else begin
       acc_q  <= sum[4:0];
       code_q <= code_d;

@@ -4,7 +4,6 @@
 module sign_lms #(
   parameter int unsigned CodeWidth    = 5,
   parameter bit          RaiseOnLate  = 1'b0,
-  parameter logic [7:0]  TrimPreset   = 8'h90,
   parameter int unsigned Threshold    = 512,
   parameter int unsigned EndUpdates   = 256,
   parameter int unsigned MeanPreset   = 1920,
@@ -13,6 +12,8 @@ module sign_lms #(
 ) (
   input  logic                 clk_i,
   input  logic                 rst_ni,
+  input  logic                 load_i,
+  input  logic [7:0]           trim_i,
   input  logic                 enable_i,
   input  logic                 early_i,
   input  logic [CodeWidth-1:0] code_i,
@@ -32,6 +33,8 @@ module sign_lms #(
   localparam int unsigned SpreadBits = $clog2(SpreadWindow);
   localparam int unsigned EndBits    = (EndUpdates > 1) ? $clog2(EndUpdates) : 1;
 
+  localparam logic [7:0] TrimReset = 8'h90;
+
   localparam logic signed [CorrWidth-1:0] Limit = CorrWidth'(Threshold) <<< CorrFrac;
 
   logic [CodeWidth-1:0]       code_used_q, code_last_q;
@@ -45,6 +48,8 @@ module sign_lms #(
   logic [4:0]                 fine_q, fine_d;
   logic [EndBits-1:0]         end_count_q, end_count_d;
   logic                       fail_q, fail_d;
+  logic [2:0]                 coarse_load;
+  logic [4:0]                 fine_load;
   logic                       up, down, request, code_up, fine_free, coarse_free;
 
   // ---------------------------------------------------------------- code statistics
@@ -60,10 +65,13 @@ module sign_lms #(
   assign corr_sum = early_i ? corr_q - CorrWidth'(offset) : corr_q + CorrWidth'(offset);
   assign up       = (corr_sum >= Limit);
   assign down     = (corr_sum <= -Limit);
-  assign request  = enable_i & spread_q & ~fail_q & (up | down);
+  assign request  = enable_i & ~load_i & spread_q & ~fail_q & (up | down);
   assign code_up  = up ? RaiseOnLate : ~RaiseOnLate;
 
   // ---------------------------------------------------------------- trim steps
+  assign coarse_load = trim_i[7:5];
+  assign fine_load   = trim_i[4:0];
+
   assign fine_free   = code_up ? (fine_q != 5'd31) : (fine_q != 5'd0);
   assign coarse_free = code_up ? (coarse_q != 3'd7) : (coarse_q != 3'd0);
 
@@ -78,7 +86,14 @@ module sign_lms #(
       corr_d = (up || down) ? '0 : corr_sum;
     end
 
-    if (request) begin
+    // A restart reloads the trims and clears the failure, so that the trims never move while held.
+    if (load_i) begin
+      corr_d      = '0;
+      coarse_d    = coarse_load;
+      fine_d      = fine_load;
+      end_count_d = '0;
+      fail_d      = 1'b0;
+    end else if (request) begin
       if (fine_free) begin
         fine_d      = code_up ? fine_q + 1'b1 : fine_q - 1'b1;
         end_count_d = '0;
@@ -105,8 +120,8 @@ module sign_lms #(
       spread_cycle_q <= '0;
       spread_count_q <= '0;
       spread_q       <= 1'b0;
-      coarse_q       <= TrimPreset[7:5];
-      fine_q         <= TrimPreset[4:0];
+      coarse_q       <= TrimReset[7:5];
+      fine_q         <= TrimReset[4:0];
       end_count_q    <= '0;
       fail_q         <= 1'b0;
     end else begin

@@ -1,6 +1,6 @@
-===============================================
+=================================================
 logic: 13 % sign-change target lowers K_P by half
-===============================================
+=================================================
 
 In 20,000-cycle behavioural runs (seeds 1 to 3, GearWindow = 16, DCO wander 2.2 ps a reference
 cycle, ideal lines quantized to T_v/128), the gain regulator moved K_P from 154 to between 63 and 70
@@ -13,3 +13,7 @@ In this loop the quantization residue of the lines (up to T_v/256 either way) an
 decision register add sign changes that the 13 % figure does not allow for, so holding 13 % gives a
 lower bandwidth than intended. The regulator follows the architecture as written. The target is left
 open until the model checks the rate against bandwidth with the same residue and loop delay.
+
+The regulator has since been removed from the datapath. K_P enters as kp_i, scaled by the start-up
+sequence from the DCO gain that the FLL measures, so the bandwidth no longer depends on the decisions'
+sign-change rate.

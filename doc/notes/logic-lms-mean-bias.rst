@@ -1,6 +1,6 @@
-====================================================
+===================================================
 logic: LMS stepped a line that needed no correction
-====================================================
+===================================================
 
 In a 20,000-cycle behavioural run with both lines exactly trimmed, trim_r moved from 144 to 143
 (0.5 ps too short), and in the runs with a tau_f error trim_r also took one wrong step. Each LMS kept

@@ -1,6 +1,6 @@
-===================================================
+====================================================
 logic: TRACK started up to two K_P off its frequency
-===================================================
+====================================================
 
 The first loop filter loaded the integral's window mean at every shift, with K_I = K_P/8 in the
 middle gear and GearMaxWindows = 4. In the behavioural loop (tests/rtl/tb_loop_behavioural.sv,
@@ -20,3 +20,8 @@ After the change the noiseless run enters TRACK 0.12 K_P off. Over 500 seeds eve
 by cycle 82 and stays within 84 ppm, the median rms is 6.8 ps, 90 % of runs are under 15.3 ps and 4
 runs exceed 30 ps (largest 32.7 ps). The remaining misses come from the wander itself, which moves
 the frequency over a 16-cycle window by about 0.9 K_P.
+
+The filter has changed since. Both shifts now load the whole word's mean, GearWindow is 32, a window
+whose early density lies outside 50 +- 12.5 % is not settled, there is no forced shift after a number
+of windows, and a gear's first window only sets the reference (logic: TRACK entered 3 K_P off after a
+gear's first window).

@@ -7,8 +7,7 @@ module tb_loop_behavioural;
   // ---------------------------------------------------------------- channel and logic
   parameter int  Nint           = 15;
   parameter int  Nfrac          = 59000;
-  parameter int  GearWindow     = 16;
-  parameter int  GearMaxWindows = 2;
+  parameter int  GearWindow     = 32;
   parameter int  HoldCycles     = 4;
   parameter int  LmsThreshold   = 1024;
   parameter int  TrimEndUpdates = 256;
@@ -16,7 +15,6 @@ module tb_loop_behavioural;
   // ---------------------------------------------------------------- behavioural blocks
   parameter real RefHz         = 50.0e6;
   parameter real DcoCentreHz   = 800.0e6;
-  parameter real DcoPpmPerCode = 100.0;
   parameter real TrimFineFs    = 500.0;
   parameter real TrimCoarseFs  = 6000.0;
 
@@ -24,16 +22,14 @@ module tb_loop_behavioural;
   localparam real LockHz     = NTotal * RefHz;
   localparam real RefFs      = 1.0e15 / RefHz;
   localparam real LockFs     = 1.0e15 / LockHz;
-  localparam int  FinePreset = $rtoi(((LockHz / DcoCentreHz - 1.0) / (DcoPpmPerCode * 1.0e-6) + 512.0)
-                                     * 32.0 + 0.5);
-  // 30 ppm in 1/16 of a fine-word LSB, from the DCO gain
-  localparam int  KpStart    = $rtoi(30.0 / (DcoPpmPerCode / 32.0) * 16.0 + 0.5);
-  localparam int  MaxCycles  = 1 << 20;
+  localparam int  MaxCycles  = 1 << 16;
 
   // ---------------------------------------------------------------- run options
   int  cycles;
+  int  track_cycles;
   int  window;
   int  seed;
+  real ppm_per_code;
   real offset_ps;
   real wander_ps;
   real tau_f_error;
@@ -42,10 +38,13 @@ module tb_loop_behavioural;
   bit  trace;
   int  cycle = 0;
 
-  // wander_ps is the rms random walk of the DCO phase over one reference cycle
+  // The run ends track_cycles after TRACK, or at cycles when that comes first.
+  // wander_ps is the rms random walk of the DCO phase over one reference cycle.
   initial begin
-    if (!$value$plusargs("cycles=%d", cycles))           cycles      = 100;
-    if (!$value$plusargs("window=%d", window))           window      = 32;
+    if (!$value$plusargs("cycles=%d", cycles))             cycles       = 100;
+    if (!$value$plusargs("track_cycles=%d", track_cycles)) track_cycles = 0;
+    if (!$value$plusargs("ppm_per_code=%f", ppm_per_code)) $fatal(1, "no +ppm_per_code");
+    if (!$value$plusargs("window=%d", window))             window       = 32;
     if (!$value$plusargs("seed=%d", seed))               seed        = 1;
     if (!$value$plusargs("offset_ps=%f", offset_ps))     offset_ps   = 40.0;
     if (!$value$plusargs("wander_ps=%f", wander_ps))     wander_ps   = 2.2;
@@ -59,11 +58,21 @@ module tb_loop_behavioural;
     $fatal(1, "run stopped after %0d clk_ld cycles", cycle);
   end
 
+  // ---------------------------------------------------------------- presets
+  // word for lock at the centre gain, and K_P of 30 ppm in 1/16 of a fine-word LSB
+  int          fine_preset;
+  logic [11:0] kp;
+
+  initial begin
+    fine_preset = $rtoi(((LockHz / DcoCentreHz - 1.0) / (ppm_per_code * 1.0e-6) + 512.0) * 32.0 + 0.5);
+    kp          = 12'($rtoi(30.0 / (ppm_per_code / 32.0) * 16.0 + 0.5));
+  end
+
   // ---------------------------------------------------------------- logic under test
   logic        clk_ld = 1'b0;
   logic        rst_n;
   logic        early  = 1'b0;
-  logic [5:0]  band;
+  logic        run    = 1'b0;
   logic [9:0]  fine;
   logic [2:0]  mod;
   logic [2:0]  nr;
@@ -71,34 +80,45 @@ module tb_loop_behavioural;
   logic [7:0]  trim_r;
   logic [7:0]  trim_f;
   logic [1:0]  gear;
-  logic [11:0] kp;
   logic        cal_fail;
+  int          lds_after_reset = 0;
 
   boxtick_loop #(
-    .Nint           (Nint),
-    .Nfrac          (Nfrac),
-    .FinePreset     (15'(FinePreset)),
-    .KpStart        (KpStart),
     .GearWindow     (GearWindow),
-    .GearMaxWindows (GearMaxWindows),
-    .HoldCycles     (HoldCycles),
     .LmsThreshold   (LmsThreshold),
     .TrimEndUpdates (TrimEndUpdates)
   ) u_loop (
-    .clk_ld_i   (clk_ld),
-    .rst_ni     (rst_n),
-    .early_i    (early),
-    .band_o     (band),
-    .fine_o     (fine),
-    .mod_o      (mod),
-    .nr_o       (nr),
-    .nf_o       (nf),
-    .trim_r_o   (trim_r),
-    .trim_f_o   (trim_f),
-    .gear_o     (gear),
-    .kp_o       (kp),
-    .cal_fail_o (cal_fail)
+    .clk_ld_i     (clk_ld),
+    .rst_ni       (rst_n),
+    .early_i      (early),
+    .nint_i       (5'(Nint)),
+    .nfrac_i      (16'(Nfrac)),
+    .run_i        (run),
+    .word_i       (15'(fine_preset)),
+    .gear_i       (2'd1),
+    .kp_i         (kp),
+    .trim_r_i     (8'h90),
+    .trim_f_i     (8'h90),
+    .cal_enable_i (1'b1),
+    .fine_o       (fine),
+    .mod_o        (mod),
+    .nr_o         (nr),
+    .nf_o         (nf),
+    .trim_r_o     (trim_r),
+    .trim_f_o     (trim_f),
+    .word_o       (),
+    .gear_o       (gear),
+    .cal_fail_o   (cal_fail),
+    .decision_o   ()
   );
+
+  // the filter and LMS run from the HoldCycles-th ld after reset
+  always @(posedge clk_ld) begin
+    if (rst_n) begin
+      lds_after_reset++;
+      if (lds_after_reset >= HoldCycles) run <= 1'b1;
+    end
+  end
 
   // ---------------------------------------------------------------- noise source
   function automatic real uniform();
@@ -135,7 +155,7 @@ module tb_loop_behavioural;
     real period;
     #1;
     forever begin
-      period = 1.0e15 / (DcoCentreHz * (1.0 + DcoPpmPerCode * 1.0e-6 * (real'(fine) - 512.0)));
+      period = 1.0e15 / (DcoCentreHz * (1.0 + ppm_per_code * 1.0e-6 * (real'(fine) - 512.0)));
       t_dco  = t_dco + period + wander_ps * 1000.0 / $sqrt(NTotal) * gauss();
       #(t_dco - $realtime) dco = 1'b1;
       dco_edges++;
@@ -210,12 +230,13 @@ module tb_loop_behavioural;
   real         dt_ps [MaxCycles];
   int          first_cycle = -1;
   int          gear_start [4] = '{-1, -1, -1, -1};
-  longint      edges_at_start;
-  real         time_at_start;
+  longint      edges_at [MaxCycles];
+  real         time_at [MaxCycles];
   real         shift_step_max_kp = 0.0;
   int          shifts = 0;
   real         track_error_kp = 0.0;
   int          trim_cycle = 0;
+  int          cal_fail_cycle = -1;
   logic [7:0]  trim_f_start, trim_r_start;
   logic [15:0] trims_last;
 
@@ -241,11 +262,12 @@ module tb_loop_behavioural;
         trims_last   = {trim_f, trim_r};
       end
       if ({trim_f, trim_r} != trims_last) trim_cycle = cycle;
+      if (cal_fail && cal_fail_cycle < 0) cal_fail_cycle = cycle;
       trims_last = {trim_f, trim_r};
       if (gear_start[gear] < 0) begin
         gear_start[gear] = cycle;
         if (gear == 2'd3) begin
-          track_error_kp = (u_loop.u_filter.integ_q / 2048.0 - FinePreset) / (kp / 16.0);
+          track_error_kp = (u_loop.u_filter.integ_q / 2048.0 - fine_preset) / (kp / 16.0);
         end
       end
       if (ref_running && t_ref_d > 0.0) begin
@@ -257,11 +279,12 @@ module tb_loop_behavioural;
                  cycle, gear, early, u_loop.u_filter.integ_q / 2048.0, u_loop.u_filter.word_o,
                  fine, dt_ps[cycle]);
       end
-      if (cycle == cycles - window) begin
-        edges_at_start = dco_edges;
-        time_at_start  = t_dco;
+      edges_at[cycle] = dco_edges;
+      time_at[cycle]  = t_dco;
+      if (cycle == cycles - 1 || (track_cycles > 0 && gear_start[3] >= 0
+                                  && cycle == gear_start[3] + track_cycles - 1)) begin
+        report(cycle + 1);
       end
-      if (cycle == cycles - 1) report();
       cycle++;
     end
   end
@@ -275,34 +298,62 @@ module tb_loop_behavioural;
     return tau_r() - 7.0 * LockFs / 128.0;
   endfunction
 
-  task automatic report();
-    real sum, sum_sq, peak, rms, mean, hz;
-    int  settle, changes;
+  task automatic report(int last);
+    real sum, sum_sq, peak, rms, mean, hz, excursion, window_sq, track_rms_max;
+    int  settle, changes, excursion_cycle;
     sum    = 0.0;
     sum_sq = 0.0;
     peak   = 0.0;
-    for (int k = cycles - window; k < cycles; k++) begin
+    for (int k = last - window; k < last; k++) begin
       sum    += dt_ps[k];
       sum_sq += dt_ps[k] * dt_ps[k];
       if (dt_ps[k] > peak)  peak = dt_ps[k];
       if (-dt_ps[k] > peak) peak = -dt_ps[k];
     end
     changes = 0;
-    for (int k = cycles - window + 1; k < cycles; k++) begin
+    for (int k = last - window + 1; k < last; k++) begin
       if ((dt_ps[k] > 0.0) != (dt_ps[k - 1] > 0.0)) changes++;
     end
     mean = sum / window;
     rms  = $sqrt(sum_sq / window);
-    hz   = (dco_edges - edges_at_start) / ((t_dco - time_at_start) * 1.0e-15);
+    hz   = (edges_at[last - 1] - edges_at[last - window]) / ((time_at[last - 1] - time_at[last - window]) * 1.0e-15);
 
     // first cycle after which every time difference stays within 30 ps
     settle = first_cycle;
-    for (int k = first_cycle; k < cycles; k++) begin
+    for (int k = first_cycle; k < last; k++) begin
       if (dt_ps[k] > 30.0 || dt_ps[k] < -30.0) settle = k + 1;
     end
 
-    $display("fine_preset = %0d", FinePreset);
-    $display("kp_start = %0d", KpStart);
+    // largest time difference from TRACK on
+    excursion       = -1.0;
+    excursion_cycle = -1;
+    if (gear_start[3] >= 0) begin
+      for (int k = gear_start[3]; k < last; k++) begin
+        if (dt_ps[k] > excursion)  begin excursion = dt_ps[k];  excursion_cycle = k; end
+        if (-dt_ps[k] > excursion) begin excursion = -dt_ps[k]; excursion_cycle = k; end
+      end
+    end
+
+    // largest rms over any window of the run's length that starts a window after TRACK
+    track_rms_max = -1.0;
+    if (gear_start[3] >= 0) begin
+      window_sq = 0.0;
+      for (int k = gear_start[3] + window; k < last; k++) begin
+        window_sq += dt_ps[k] * dt_ps[k];
+        if (k >= gear_start[3] + 2 * window) window_sq -= dt_ps[k - window] * dt_ps[k - window];
+        if (k >= gear_start[3] + 2 * window - 1 && $sqrt(window_sq / window) > track_rms_max) begin
+          track_rms_max = $sqrt(window_sq / window);
+        end
+      end
+    end
+
+    $display("cycles_run = %0d", last);
+    $display("track_cycles_run = %0d", (gear_start[3] >= 0) ? last - gear_start[3] : 0);
+    $display("excursion_ps = %0.3f", excursion);
+    $display("excursion_cycle = %0d", excursion_cycle);
+    $display("track_rms_max_ps = %0.3f", track_rms_max);
+    $display("fine_preset = %0d", fine_preset);
+    $display("kp = %0d", kp);
     $display("first_decision_cycle = %0d", first_cycle);
     $display("acq_cycle = %0d", gear_start[1]);
     $display("mid_cycle = %0d", gear_start[2]);
@@ -315,7 +366,6 @@ module tb_loop_behavioural;
     $display("mean_ps = %0.3f", mean);
     $display("peak_ps = %0.3f", peak);
     $display("freq_error_ppm = %0.3f", (hz / LockHz - 1.0) * 1.0e6);
-    $display("kp_final = %0d", kp);
     $display("sign_change_pct = %0.2f", 100.0 * changes / (window - 1));
     $display("trim_cycle = %0d", trim_cycle);
     $display("trim_f_start = %0d", trim_f_start);
@@ -325,6 +375,7 @@ module tb_loop_behavioural;
     $display("tau_f_residual_end_ps = %0.3f", residual_f() / 1000.0);
     $display("tau_r_residual_end_ps = %0.3f", residual_r() / 1000.0);
     $display("cal_fail = %0d", cal_fail);
+    $display("cal_fail_cycle = %0d", cal_fail_cycle);
     $finish;
   endtask
 
