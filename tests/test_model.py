@@ -1,0 +1,475 @@
+# ----------------------------------------------------------------------------
+# test_model.py  loop model blocks, loop and fits checks
+# ----------------------------------------------------------------------------
+import copy
+import math
+
+import numpy as np
+import pytest
+
+from boxtick import model as m
+from boxtick import model_figures as figures
+from boxtick import model_noise as noise
+from boxtick.model_logic import LagRegulator, LoopFilter, SignLms, cold_start
+
+F_REF = 50e6
+NINT, NFRAC = 15, 59000
+TARGET = (NINT + NFRAC / 65536) * F_REF
+T_V = 1 / TARGET
+PPM = 150.0                      # ppm a DAC code of the test DCO, log-linear
+CALIBRATED = 2 * 32 + 16         # trim at which both test lines hold their ideal unit delay
+
+
+# ---------------------------------------------------------------- test fits
+def tau(ideal, code):
+    """A line whose coarse settings step by a tenth of ideal and whose fine bits add 0.5 ps a code."""
+    return ideal * (0.8 + 0.1 * (code >> 5)) + 0.5e-12 * ((code & 31) - 16)
+
+
+def known_fits():
+    """Fits of a known loop: log-linear DCO, ideal lines calibrated at one trim, white FM noise."""
+    low = 1.3e9 * 0.965 ** np.arange(64)
+    high = low * math.exp(PPM * 1e-6 * 1023)
+    codes = list(range(256))
+    offsets = np.logspace(4, 8, 17)
+    white = list(-100 - 20 * np.log10(offsets / 1e6))
+    fits = {
+        "corner": "test", "f_ref_hz": F_REF, "nint": NINT, "nfrac": NFRAC,
+        "bands_hz": [[float(a), float(b)] for a, b in zip(low, high)],
+        "band": 0, "fine_codes": [0, 1023], "fine_hz": [0.0, 0.0], "kdco_ppm": PPM,
+        "div_delay_s": 200e-12, "ld_delay_s": 4.3 * T_V, "div_width_s": 2 * T_V, "ld_width_s": 4 * T_V,
+        "trim_f": CALIBRATED, "trim_r": CALIBRATED, "tau_f_s": T_V / 16, "tau_r_s": 7 * T_V / 128,
+        "trim_table": {"trim": codes, "tau_f_s": [tau(T_V / 16, c) for c in codes],
+                       "tau_r_s": [tau(7 * T_V / 128, c) for c in codes]},
+        "tap_f_s": list(100e-12 + np.arange(23) * T_V / 16),
+        "tap_r_s": list(100e-12 + np.arange(8) * 7 * T_V / 128),
+        "saff_offset_s": 0.0, "saff_sigma_s": 0.0, "line_jitter_s": 0.0,
+        "dco_noise": {"offsets_hz": list(offsets), "sources": {"white": white}, "total": white,
+                      "carrier_hz": TARGET},
+        "preset_fine15": 0, "notes": [],
+    }
+    band = min((b for b in range(64) if low[b] <= TARGET <= high[b]),
+               key=lambda b: abs(math.log(TARGET / low[b]) / (PPM * 1e-6) - 511.5))
+    fits["band"] = band
+    fits["fine_codes"] = [0, 256, 512, 768, 1023]
+    fits["fine_hz"] = [float(low[band] * math.exp(PPM * 1e-6 * c)) for c in fits["fine_codes"]]
+    fits["preset_fine15"] = int(round(m.Tuning(fits).word(band, TARGET)))
+    return m.check_fits(fits)
+
+
+@pytest.fixture(scope="module")
+def fits():
+    return known_fits()
+
+
+# ---------------------------------------------------------------- blocks
+def test_fine_dither_mean_and_pattern():
+    word = 500 * 32 + 8
+    codes, accumulator = [], 0
+    for _ in range(32):
+        code, accumulator = m.fine_dither(word, accumulator)
+        codes.append(code)
+    assert codes.count(501) == 8 and codes.count(500) == 24
+    assert np.mean(codes) == pytest.approx(word / 32)
+
+
+def test_fine_dither_holds_the_top_code():
+    assert m.fine_dither(m.WORD_MAX, 31)[0] == m.FINE_MAX
+
+
+def test_modulator_residue_and_carry():
+    accumulator, residues, carries = 0, [], []
+    for _ in range(8):
+        carry, accumulator = m.modulator(accumulator, 16384, 0)
+        residues.append(accumulator / m.FRACTION)
+        carries.append(carry)
+    assert residues[:4] == [0.25, 0.5, 0.75, 0.0]
+    assert carries == [0, 0, 0, 1, 0, 0, 0, 1]
+
+
+def test_modulator_mean_with_dither():
+    accumulator, state, total = 0, m.LFSR_SEED, 0
+    cycles = 65535
+    for _ in range(cycles):
+        carry, accumulator = m.modulator(accumulator, NFRAC, state & 1)
+        state = m.lfsr_next(state)
+        total += carry
+    assert total / cycles == pytest.approx((NFRAC + 0.5) / m.FRACTION, abs=2 / cycles)
+
+
+def test_lfsr_is_maximal():
+    state, period = m.lfsr_next(m.LFSR_SEED), 1
+    while state != m.LFSR_SEED:
+        state = m.lfsr_next(state)
+        period += 1
+    assert period == 65535
+
+
+def test_mapper_codes_and_vernier():
+    assert m.mapper(0) == (0, 0, 0, 0)
+    assert m.mapper(65535) == (16, 0, 16, 0)
+    assert m.mapper(13 * 512) == (6, 5, 1, 5)
+    for code in range(129):
+        nf, nr, q, r = m.mapper(min(code * 512, 65535))
+        added = nf * T_V / 16 - nr * 7 * T_V / 128
+        assert added == pytest.approx(q * 8 * T_V / 128 + r * T_V / 128)
+
+
+def test_reference_time_and_dco_hz(fits):
+    assert m.reference_time(3, F_REF, 1e-9) == pytest.approx(1e-9 + 3 / F_REF)
+    tuning = m.Tuning(fits)
+    band = fits["band"]
+    assert m.dco_hz(tuning, band, 512) == pytest.approx(fits["fine_hz"][2])
+
+
+def test_saff_decides_early_below_its_offset():
+    assert m.saff(-2e-12, 0.0) and not m.saff(2e-12, 0.0)
+    assert m.saff(-2e-12, -1e-12) and not m.saff(-2e-12, -3e-12)
+    assert not m.saff(-2e-12, -1e-12, noise_s=1.5e-12)
+
+
+def test_tuning_log_linear_and_gain(fits):
+    tuning = m.Tuning(fits)
+    band = fits["band"]
+    ratio = tuning.hz(band, 600) / tuning.hz(band, 400)
+    assert math.log(ratio) == pytest.approx(200 * PPM * 1e-6, rel=1e-9)
+    assert tuning.slope_ppm(band, 512) == pytest.approx((math.exp(256 * PPM * 1e-6) - 1) / 256 * 1e6, rel=1e-6)
+    steep = m.Tuning(fits, gain=1.2)
+    assert math.log(steep.hz(band, 600) / steep.hz(band, 400)) == pytest.approx(1.2 * math.log(ratio))
+    assert tuning.hz(band, 0) == pytest.approx(fits["bands_hz"][band][0])
+    other = (band + 5) % 64
+    assert tuning.hz(other, 1023) == pytest.approx(fits["bands_hz"][other][1])
+
+
+def test_trim_curve_fits_each_coarse_setting(fits):
+    curve = m.trim_curve(fits["trim_table"], "f")
+    assert curve[CALIBRATED] == pytest.approx(T_V / 16)
+    assert curve[5 * 32 + 3] == pytest.approx(tau(T_V / 16, 5 * 32 + 3))
+    assert m.unit_delay(fits["trim_table"], "r", 7 * 32 + 31) == pytest.approx(tau(7 * T_V / 128, 255))
+
+
+def test_trim_curve_from_sparse_codes_keeps_coarse_offsets():
+    codes = [0, 5, 64, 128, 192, 255]
+    table = {"trim": codes, "tau_f_s": [tau(T_V / 16, c) for c in codes], "tau_r_s": [tau(T_V / 20, c) for c in codes]}
+    curve = m.trim_curve(table, "f")
+    assert curve[96 + 16] == pytest.approx(tau(T_V / 16, 96 + 16), rel=1e-9)
+
+
+def test_trim_curve_from_one_code_a_setting_passes_its_anchor():
+    codes = [0, 64, 128, 192, 255]
+    table = {"trim": codes, "tau_f_s": [tau(T_V / 16, c) for c in codes], "tau_r_s": [tau(T_V / 20, c) for c in codes]}
+    curve = m.trim_curve(table, "f", (100, 1.01 * tau(T_V / 16, 100)))
+    assert curve[100] == pytest.approx(1.01 * tau(T_V / 16, 100))
+    assert curve[128] == pytest.approx(tau(T_V / 16, 128))
+    assert curve[96] == pytest.approx(curve[64] + (curve[100] - curve[64]) * 32 / 36)
+
+
+def test_trim_curve_refuses_a_falling_fine_slope(fits):
+    table = copy.deepcopy(fits["trim_table"])
+    table["tau_f_s"] = [tau(T_V / 16, c) - 1e-12 * (c & 31) for c in table["trim"]]
+    with pytest.raises(m.FitsError):
+        m.trim_curve(table, "f")
+
+
+def test_line_delay_scales_with_the_unit_delay():
+    taps = 100e-12 + np.arange(23) * 80e-12
+    assert m.line_delay(taps, 80e-12, 80e-12, 10) == pytest.approx(900e-12)
+    assert m.line_delay(taps, 80e-12, 88e-12, 10) == pytest.approx(980e-12)
+
+
+def test_kp_from_gain_scaling_and_clamp():
+    assert m.kp_from_gain(30, 176) == round(30 / (176 / 32) * 16)
+    assert m.kp_from_gain(60, 176) == round(60 / (176 / 32) * 16)
+    assert m.kp_from_gain(30, 50) == m.kp_from_gain(30, 100)
+    assert m.kp_from_gain(30, 400) == m.kp_from_gain(30, 280)
+
+
+# ---------------------------------------------------------------- plant
+def test_plant_latches_the_modulus_one_cycle_later(fits):
+    plant = m.Plant(fits, noise=False)
+    counts = [plant.cycle(fits["band"], 500, mod, 0, 0, CALIBRATED, CALIBRATED)["dco_cycles"]
+              for mod in (3, 5, 1, 7, 0)]
+    assert counts == [15, 15, 17, 13, 19]
+
+
+def test_plant_period_follows_the_fine_code(fits):
+    plant = m.Plant(fits, noise=False, codes=(fits["band"], 500))
+    times = [plant.cycle(fits["band"], 500, 3, 0, 0, CALIBRATED, CALIBRATED)["time_s"] for _ in range(4)]
+    assert np.diff(times)[-1] == pytest.approx(15 / plant.dco_hz(fits["band"], 500), rel=1e-9)
+    faster = [plant.cycle(fits["band"], 600, 3, 0, 0, CALIBRATED, CALIBRATED)["time_s"] for _ in range(3)]
+    assert np.diff(faster)[-1] == pytest.approx(15 / plant.dco_hz(fits["band"], 600), rel=1e-9)
+    assert np.diff(faster)[-1] < np.diff(times)[-1]
+
+
+def test_plant_prescaler_counts_dco_edges(fits):
+    plant = m.Plant(fits, noise=False)
+    for _ in range(10):
+        result = plant.cycle(fits["band"], 500, 4, 0, 0, CALIBRATED, CALIBRATED)
+    wraps, phase = plant.prescaler(result["time_s"] - fits["div_delay_s"])
+    assert 16 * wraps + phase == 1 + 10 * 16
+    assert m.Plant.johnson_bits(8) == 0xFF and m.Plant.johnson_bits(12) == 0xF0
+
+
+def test_plant_reference_stops_and_returns(fits):
+    plant = m.Plant(fits, noise=False)
+    plant.cycle(fits["band"], 500, 3, 0, 0, CALIBRATED, CALIBRATED)
+    plant.set_ref(None)
+    stopped = [plant.cycle(fits["band"], 500, 3, 0, 0, CALIBRATED, CALIBRATED) for _ in range(3)]
+    assert all(math.isnan(result["dt_s"]) for result in stopped)
+    assert len({result["early"] for result in stopped}) == 1
+    plant.set_ref(F_REF)
+    back = [plant.cycle(fits["band"], 500, 3, 0, 0, CALIBRATED, CALIBRATED) for _ in range(4)]
+    assert math.isfinite(back[-1]["dt_s"])
+
+
+@pytest.mark.parametrize("offset", [10e-12, -10e-12])
+def test_plant_detector_threshold_sits_at_its_offset(fits, offset):
+    shifted = copy.deepcopy(fits)
+    shifted["saff_offset_s"] = offset
+    plant = m.Plant(shifted, noise=False)
+    code = int(round(plant.tuning.word(fits["band"], 16 * F_REF) / 32))
+    plant.cycle(fits["band"], code, 4, 0, 0, CALIBRATED, CALIBRATED)
+    plant.place_reference(1e-12, 0, CALIBRATED)
+    result = plant.cycle(fits["band"], code, 4, 0, 0, CALIBRATED, CALIBRATED)
+    assert abs(result["dt_s"] - 1e-12) < 5e-12
+    assert result["early"] == (offset > 0)
+
+
+def test_plant_cancels_the_residue_of_the_right_edge(fits):
+    channel = figures.Channel(fits, NINT, NFRAC, 30.0)
+    run = figures.run_loop(fits, channel, 300, noise_on=False, kp16=1)
+    code_move = channel.ppm_code * 1e-6 / F_REF
+
+    # The word's rounding leaves a drift of a few ppm that K_P = 1/16 LSB barely corrects.
+    cycles = np.arange(299)
+    left = run["dt"][1:] - np.polyval(np.polyfit(cycles, run["dt"][1:], 1), cycles)
+    assert np.ptp(left) < 1.5 * (T_V / 128 + code_move)
+
+    # the same loop with the lines frozen carries the whole residue
+    frozen = copy.deepcopy(fits)
+    frozen["tap_f_s"] = [frozen["tap_f_s"][0] + 1e-18 * n for n in range(23)]
+    frozen["tap_r_s"] = [frozen["tap_r_s"][0] + 1e-18 * n for n in range(8)]
+    run = figures.run_loop(frozen, channel, 300, noise_on=False, kp16=1)
+    assert np.ptp(run["dt"][1:]) > 0.8 * T_V
+
+
+# ---------------------------------------------------------------- PI filter
+def test_loop_filter_track_steps_are_exact():
+    kp = 7.5
+    loop = LoopFilter(10000, kp, "track")
+    assert loop.step(early=False) == round(10000 + kp)
+    assert loop.integral == pytest.approx(10000 + kp / 128)
+    assert loop.step(early=True) == round(10000 + kp / 128 - kp)
+    assert loop.integral == pytest.approx(10000)
+
+
+def test_loop_filter_acq_steps():
+    loop = LoopFilter(10000, 4.0, "acq16")
+    assert loop.step(early=True) == 10000 - 64
+    assert loop.integral == pytest.approx(10000 - 4)
+
+
+def test_loop_filter_shifts_on_a_settled_balanced_window():
+    loop = LoopFilter(10000, 4.0, "acq16")
+    words = [loop.step(early=bool(index % 2)) for index in range(m.GEAR_WINDOW)]
+    assert loop.pending and loop.load == pytest.approx(np.mean(words))
+
+    # the shift waits for a decision that pushes towards the loaded mean
+    loop.step(early=True)
+    assert loop.gear == "acq16" and loop.pending
+    loop.step(early=False)
+    assert loop.gear == "mid4" and not loop.pending
+    assert loop.integral == pytest.approx(np.mean(words) + 1.0)
+
+
+def test_loop_filter_unbalanced_window_is_not_settled():
+    decisions = [True, False] * 11 + [False] * 10
+    loop = LoopFilter(10000, 4.0, "mid4")
+    for early in decisions:
+        loop.step(early=early)
+    assert not loop.pending
+    loop = LoopFilter(10000, 4.0, "mid4")
+    for early in [True, False] * 16:
+        loop.step(early=early)
+    assert loop.pending
+
+
+# ---------------------------------------------------------------- sign-LMS
+@pytest.mark.parametrize("late_on_large", [True, False])
+@pytest.mark.parametrize("line", ["f", "r"])
+def test_sign_lms_steps_each_trim_the_right_way(line, late_on_large):
+    lms = SignLms(line, m.TRIM_RESET)
+    top = 16 if line == "f" else 8
+    codes = [(index * 5) % top for index in range(6000)]
+    for index in range(1, len(codes)):
+        large = codes[index - 1] > (top - 1) / 2
+        lms.step(True, not large if late_on_large else large, codes[index])
+
+    # late decisions on large codes ask for a shorter tau_f, or a longer tau_r
+    longer = (line == "r") == late_on_large
+    assert (lms.trim > m.TRIM_RESET) if longer else (lms.trim < m.TRIM_RESET)
+
+
+# ---------------------------------------------------------------- K_P regulation
+@pytest.mark.parametrize("run, raised", [(16, True), (3, False)])
+def test_lag_regulator_raises_kp_on_slow_decisions(run, raised):
+    regulator = LagRegulator(160)
+    for index in range(m.LAG_WINDOW):
+        kp16 = regulator.step(early=(index // run) % 2 == 1)
+    assert kp16 == (170 if raised else 150)
+
+
+# ---------------------------------------------------------------- linearised loop
+def test_bandwidth_of_a_first_order_response():
+    grid = noise.GRID
+    corner, peaking = noise.bandwidth(grid, 1 / (1 + 1j * grid / 700e3))
+    assert corner == pytest.approx(700e3, rel=0.01) and peaking == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("gain", [0.01, 0.02])
+def test_loop_bandwidth_matches_the_textbook_first_order_loop(gain):
+    ppm_per_word = 1.0
+    p_word = gain / (1 / F_REF * ppm_per_word * 1e-6)
+    transfer, _ = noise.transfers(noise.GRID, f_ref=F_REF, k_bb=1.0, p_word=p_word, i_word=0.0,
+                                  ppm_per_word=ppm_per_word, share=1.0)
+    corner, _ = noise.bandwidth(noise.GRID, transfer)
+    assert corner == pytest.approx(gain * F_REF / (2 * math.pi), rel=0.04)
+
+
+def test_time_psd_and_synthesised_increments(fits):
+    psd = noise.time_psd(fits)
+    assert psd(1e6) == pytest.approx(2 * 1e-10 / (2 * math.pi * TARGET) ** 2, rel=1e-6)
+    increments = noise.synthesise_increments(psd, F_REF, 1 << 16, np.random.default_rng(3))
+    frequency = np.linspace(1, F_REF / 2, 200001)
+    expected = np.trapezoid(4 * np.sin(math.pi * frequency / F_REF) ** 2 * psd(frequency), frequency)
+    assert np.var(increments) == pytest.approx(expected, rel=0.05)
+
+
+def test_integrated_white_noise():
+    grid = np.linspace(0, F_REF / 2, 10001)
+    density = np.full(grid.size, noise.white_psd(2e-12, F_REF))
+    assert noise.integrate(grid, density, 0, F_REF / 2) == pytest.approx(2e-12)
+    assert noise.integrate(grid, density, 10e3, 25e6) == pytest.approx(2e-12 * math.sqrt(1 - 10e3 / 25e6), rel=1e-4)
+
+
+def test_tones_and_series_psd():
+    cycles = 1 << 14
+    index = np.arange(cycles)
+    tone = 3e-12 * np.sin(2 * math.pi * 400 * index / cycles)
+    frequency, amplitude = noise.tones(tone, F_REF)
+    assert frequency[np.argmax(amplitude)] == pytest.approx(400 * F_REF / cycles)
+    assert amplitude.max() == pytest.approx(3e-12, rel=0.01)
+    white = 2e-12 * np.random.default_rng(5).standard_normal(cycles)
+    frequency, density = noise.series_psd(white, F_REF, segment=1 << 10)
+    assert noise.integrate(frequency, density, 0, F_REF / 2) == pytest.approx(2e-12, rel=0.05)
+
+
+def test_cancellation_error_of_ideal_and_long_lines(fits):
+    channel = figures.Channel(fits, NINT, NFRAC, 50.0)
+    error = figures.cancellation_error(fits, channel, 4096)
+    assert np.max(np.abs(error)) <= T_V / 256 * 1.001
+    long = copy.deepcopy(fits)
+    long["tap_f_s"] = list(100e-12 + np.arange(23) * T_V / 16 * 1.1)
+    error = figures.cancellation_error(long, channel, 4096)
+    assert np.ptp(error) > 16 * T_V / 160 * 0.9
+
+
+def test_lines_jitter_and_spur_formulas():
+    assert noise.lines_jitter(1e6, F_REF, 22, 1e-12) == pytest.approx(math.sqrt(1.9 * 21 / 50) * 1e-12)
+    assert noise.spur_dbc(1e-12, 800e6) == pytest.approx(20 * math.log10(math.pi * 0.8e-3))
+
+
+def test_worst_channel_in_both_orders():
+    assert figures.worst_channel([{"jitter": 1.0}, {"jitter": 3.0}, {"jitter": 2.0}]) == 1
+    assert figures.worst_channel([{"jitter": 3.0}, {"jitter": 1.0}, {"jitter": 2.0}]) == 0
+    with pytest.raises(ValueError):
+        figures.worst_channel([{"jitter": math.nan}])
+
+
+# ---------------------------------------------------------------- step response and start-up
+def test_step_response_slews_by_the_acquisition_step(fits):
+    # on an integer channel the lines stay at tap 0, so each step is the filter's alone
+    integer = copy.deepcopy(fits)
+    integer["nint"], integer["nfrac"] = 16, 0
+    tuning = m.Tuning(integer)
+    integer["band"] = tuning.choose_band(16 * F_REF)
+    integer["preset_fine15"] = int(round(tuning.word(integer["band"], (16 + 0.5 / 65536) * F_REF)))
+    kp16 = 160
+    slew = 16 * kp16 / 16 * (PPM / 32) * 1e-6 / F_REF
+    late = m.step_response(integer, 40e-12, 6, "acq16", kp16)
+    early = m.step_response(integer, -40e-12, 6, "acq16", kp16)
+    assert late[0] == pytest.approx(40e-12) and early[0] == pytest.approx(-40e-12)
+
+    # Two cycles of slew at 16 K_P, with the integral adding one K_P a cycle and the code landing
+    # 0.7 of a cycle before each edge. The DAC dither moves single cycles by up to a code.
+    share = 1 - (fits["div_delay_s"] + fits["ld_delay_s"]) * F_REF
+    expected = (16 + share + 16 + 1 + share) / 2 / 16 * slew
+    assert np.mean(np.diff(late)[1:3]) == pytest.approx(-expected, rel=0.1)
+    assert np.mean(np.diff(early)[1:3]) == pytest.approx(expected, rel=0.1)
+
+
+def test_cold_start_measures_the_gain_and_locks(fits):
+    result = cold_start(fits, NINT, NFRAC, 50.0, seed=2)
+    true_gain = m.Tuning(fits).slope_ppm(result["band"], 512)
+    assert result["gain_ppm"] == pytest.approx(true_gain, rel=0.05)
+    assert result["lock_us"] < 30
+
+
+def test_cold_start_without_the_bias_switch_misreads_the_gain(fits):
+    result = cold_start(fits, NINT, NFRAC, 50.0, seed=2, bias_switch=False)
+    true_gain = m.Tuning(fits).slope_ppm(result["band"], 512)
+    assert abs(result["gain_ppm"] / true_gain - 1) > 0.1
+
+
+# ---------------------------------------------------------------- garbled fits
+def garble(fits, change):
+    broken = copy.deepcopy(fits)
+    change(broken)
+    return broken
+
+
+GARBLINGS = {
+    "missing key":     lambda f: f.pop("saff_offset_s"),
+    "NaN":             lambda f: f.__setitem__("ld_delay_s", math.nan),
+    "short taps":      lambda f: f.__setitem__("tap_f_s", f["tap_f_s"][:22]),
+    "falling taps":    lambda f: f["tap_r_s"].reverse(),
+    "bands":           lambda f: f.__setitem__("bands_hz", f["bands_hz"][:63]),
+    "noise total":     lambda f: f["dco_noise"].__setitem__("total", [x + 3 for x in f["dco_noise"]["total"]]),
+    "NaN in noise":    lambda f: f["dco_noise"]["sources"]["white"].__setitem__(3, math.nan),
+    "illegal channel": lambda f: f.__setitem__("nfrac", 70000),
+    "string number":   lambda f: f.__setitem__("kdco_ppm", "176"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(GARBLINGS))
+def test_garbled_fits_raise(fits, name):
+    broken = garble(fits, GARBLINGS[name])
+    with pytest.raises(m.FitsError):
+        m.check_fits(broken)
+    with pytest.raises(m.FitsError):
+        m.Plant(broken)
+    with pytest.raises(m.FitsError):
+        m.step_response(broken, 40e-12, 5, "acq16", 100)
+
+
+def test_noiseless_runs_need_no_noise_estimate(fits):
+    quiet = garble(fits, lambda f: f.pop("dco_noise"))
+    m.Plant(quiet, noise=False)
+    assert m.step_response(quiet, 40e-12, 3, "acq16", 100)[0] == pytest.approx(40e-12)
+    with pytest.raises(m.FitsError):
+        m.Plant(quiet)
+    with pytest.raises(m.FitsError):
+        m.figures(quiet)
+
+
+def test_figures_refuse_garbled_fits(fits):
+    with pytest.raises(m.FitsError):
+        m.figures(garble(fits, GARBLINGS["NaN"]))
+
+
+def test_load_fits_refuses_a_missing_file(tmp_path):
+    with pytest.raises(m.FitsError):
+        m.load_fits(tmp_path / "absent.json")
+    (tmp_path / "bad.json").write_text("{")
+    with pytest.raises(m.FitsError):
+        m.load_fits(tmp_path / "bad.json")
