@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# logic.py  logic testbench around the model, and the reset test
+# ----------------------------------------------------------------------------
+import json
+import os
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+COCOTB = ROOT / "tests" / "cocotb"
+sys.path.insert(0, str(COCOTB))
+sys.path.insert(0, str(ROOT))
+
+# Every case the cocotb module holds; one that leaves no result (a crash) counts as failed.
+CORNERS = ("tt", "ss", "ff")
+CHANNELS = ("n12", "n16_3", "n18", "near_integer")
+QUIET = ("tt_n16_3", "ss_near_integer")
+CASES = ([f"cold_start_{corner}_{channel}" for corner in CORNERS for channel in CHANNELS]
+         + ["lms_converges", "calibration_fails", "reference_lost", "refused_pairs", "restart_in_fll"]
+         + [f"lock_quiet_{condition}" for condition in QUIET])
+STREAM_LOCK_CYCLES = 1024     # two density windows past the 512 cycles in TRACK
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- reset test
+def reset_unknowns(folder, rtl):
+    image = folder / "tb_reset.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "tb_reset",
+                            str(ROOT / "tests" / "rtl" / "tb_reset.sv"), *map(str, rtl)],
+                           capture_output=True, text=True)
+    if build.returncode:
+        raise BenchError(f"reset test did not build:\n{build.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    (folder / "reset.log").write_text(run.stdout + run.stderr)
+    return parse_reset(run.returncode, run.stdout)
+
+
+def parse_reset(returncode, text):
+    found = [line for line in text.splitlines() if line.startswith("reset_unknowns = ")]
+    if returncode or len(found) != 1:
+        raise BenchError(f"reset test gave no count:\n{text}")
+    try:
+        return int(found[0].split("=")[1])
+    except ValueError:
+        raise BenchError(f"reset test printed {found[0]!r}") from None
+
+
+# ---------------------------------------------------------------- cocotb cases
+def summarise(results_path, xml_path, expected):
+    """{case: passed} over the expected cases; a case without a result or whose test failed is False."""
+    if not xml_path.is_file():
+        raise BenchError(f"cocotb wrote no {xml_path.name}: the simulation did not run")
+    try:
+        tree = ElementTree.parse(xml_path)
+    except ElementTree.ParseError as error:
+        raise BenchError(f"{xml_path}: {error}") from None
+    tests = list(tree.iter("testcase"))
+    if not tests:
+        raise BenchError(f"{xml_path} lists no test")
+    failed_tests = sum(1 for test in tests if test.find("failure") is not None or test.find("error") is not None)
+
+    outcome = {case: False for case in expected}
+    records = []
+    if results_path.is_file():
+        for line in results_path.read_text().splitlines():
+            try:
+                record = json.loads(line)
+                records.append(record)
+            except json.JSONDecodeError:
+                raise BenchError(f"{results_path}: unreadable line {line!r}") from None
+    for record in records:
+        if record.get("case") in outcome:
+            outcome[record["case"]] = bool(record.get("passed"))
+    unknown = [record.get("case") for record in records if record.get("case") not in outcome]
+    if unknown:
+        raise BenchError(f"results name cases the bench does not know: {unknown}")
+    return outcome, records, failed_tests
+
+
+def run_cocotb(folder):
+    run = subprocess.run([sys.executable, str(COCOTB / "run_bench.py"), str(folder)], capture_output=True,
+                         text=True)
+    (folder / "cocotb.out").write_text(run.stdout + run.stderr)
+    return summarise(folder / "results.jsonl", folder / "results.xml", CASES)
+
+
+# ---------------------------------------------------------------- report
+def main():
+    for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
+        if name not in os.environ:
+            raise BenchError(f"{name} is not set; run this bench through signoff")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # signoff watches both files; the logic needs no SPICE from them
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
+        path = Path(os.environ[name])
+        if not path.is_file():
+            raise BenchError(f"{name} names {path}, which does not exist")
+        path.read_bytes()
+
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    unknowns = reset_unknowns(folder, rtl)
+
+    cocotb_folder = folder / "cocotb"
+    if (cocotb_folder / "results.jsonl").exists():
+        (cocotb_folder / "results.jsonl").unlink()
+    cocotb_folder.mkdir(parents=True, exist_ok=True)
+    outcome, records, _ = run_cocotb(cocotb_folder)
+    for record in records:
+        text = " ".join(f"{key}={value}" for key, value in record.items() if key not in ("case", "passed"))
+        print(f"# {record['case']}: {'pass' if record['passed'] else 'FAIL'} {text}")
+    for case, passed in outcome.items():
+        if not any(record["case"] == case for record in records):
+            print(f"# {case}: FAIL no result (the test stopped before it printed one)")
+
+    # 10^6 locked cycles: the recorded decisions resampled through the lock detector alone
+    import lock_stream
+    streams = []
+    for condition in QUIET:
+        case = f"lock_stream_{condition}"
+        try:
+            stream = lock_stream.run(folder / case, cocotb_folder / f"locked_decisions_{condition}.txt")
+        except lock_stream.StreamError as error:
+            print(f"# {case}: FAIL {error}")
+            outcome[case] = False
+            continue
+        passed = stream["losses"] == 0 and 0 <= stream["lock_cycle"] <= STREAM_LOCK_CYCLES
+        print(f"# {case}: {'pass' if passed else 'FAIL'} " + " ".join(f"{key}={value}" for key, value in stream.items()))
+        outcome[case] = passed
+        streams.append(stream)
+
+    excursions = [record["excursion_ps"] for record in records if "excursion_ps" in record]
+    print(f"cases = {len(outcome)}")
+    print(f"failures = {sum(1 for passed in outcome.values() if not passed)}")
+    print(f"reset_unknowns = {unknowns}")
+    if excursions:
+        print(f"track_excursion_max_ps = {max(excursions):.1f}")
+    if streams:
+        print(f"stream_cycles = {sum(stream['stream_cycles'] for stream in streams)}")
+        print(f"stream_losses = {sum(stream['losses'] for stream in streams)}")
+        print(f"stream_longest_run = {max(stream['longest_run'] for stream in streams)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, RuntimeError, OSError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,339 @@
+# ----------------------------------------------------------------------------
+# test_boxtick.py  self-checking cases of boxtick_top around the plant
+# ----------------------------------------------------------------------------
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parents[1]))
+
+import harness as hw  # noqa: E402
+import plant_fits  # noqa: E402
+from boxtick import model  # noqa: E402
+
+RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
+SEED    = int(os.environ.get("LOGIC_SEED", "1"))
+F_REF   = plant_fits.F_REF
+
+# Each plant comes from tests/cases/fits_<corner>.json where that file exists, and otherwise from the
+# block figures that the landing's dco, divider and dline benches printed (plant_fits.py), which every
+# case names in its result.
+
+# channels: integer ends, a fractional channel and a near-integer one
+CHANNELS = {"n12": (12, 0), "n16_3": (16, 19661), "n18": (18, 0), "near_integer": (15, 64)}
+CORNERS  = ("tt", "ss", "ff")
+
+TRACK_CYCLES   = 1000
+MONITOR_COUNTS = 2          # a window in lock against 1,024 x N_total, sampling and residue
+LOCK_LIMIT_PPM = 100.0
+TIME_LIMIT_S   = 60e-6
+LOCK_LIMIT_S   = 120e-6
+LOST_LIMIT_S   = 5e-6
+REF_OFF_S      = 4e-6
+QUIET_CYCLES   = 20000
+QUIET_CONDITIONS = (("tt", "n16_3"), ("ss", "near_integer"))
+
+# LMS cases: rest points a number of fine trim steps from the reset trim, and run lengths
+LMS_ERROR_F     = 10
+LMS_ERROR_R     = -6
+LMS_CYCLES      = 100000
+CAL_FAIL_ERROR  = 150
+CAL_FAIL_PRESET = 0xFD
+CAL_FAIL_CYCLES = 150000
+HOLD_CYCLES     = 5000
+RESTART_AFTER_S = 3e-6
+
+
+def record(name, passed, **figures):
+    """Print a case's result and keep it for the bench script."""
+    text = " ".join(f"{key}={value:.4g}" if isinstance(value, float) else f"{key}={value}"
+                    for key, value in figures.items())
+    print(f"case {name}: {'pass' if passed else 'FAIL'} {text}", flush=True)
+    with RESULTS.open("a") as handle:
+        handle.write(json.dumps({"case": name, "passed": bool(passed), **figures}) + "\n")
+    assert passed, f"{name}: {text}"
+
+
+async def bring_up(dut, corner, nint, nfrac, trim_f=plant_fits.TRIM_RESET, trim_r=plant_fits.TRIM_RESET,
+                   trim_set=None):
+    """Reset, program the channel (and trim presets), restart; return the harness and the fits' source."""
+    fits, source = plant_fits.for_case(corner, nint, nfrac, trim_f, trim_r)
+    plant = model.Plant(fits, seed=SEED, codes=(32, 512))
+    bench = hw.Harness(dut, plant)
+    await bench.start()
+    await bench.write(hw.NINT, nint)
+    await bench.write(hw.NFRAC, nfrac)
+    if trim_set is not None:
+        await bench.write(hw.TRIM_SET, trim_set)
+    await bench.write(hw.CTRL, 0b111)
+    return bench, source
+
+
+class Trace:
+    """Per-ld record from TRACK on: time difference at the detector and DCO cycles."""
+
+    def __init__(self):
+        self.track_at = None
+        self.dt = []
+        self.edges = []
+        self.times = []
+        self.states = {}
+        self.fast_wrong = 0
+
+    def __call__(self, bench, kind):
+        state = bench.state()
+        self.states.setdefault(state, bench.now)
+        if kind == "ref" and int(bench.dut.dco_fast_o.value) != (state in ("bias", "band")):
+            self.fast_wrong += 1
+        if kind != "ld":
+            return
+        if self.track_at is None and bench.state() == "track":
+            self.track_at = bench.now
+        if self.track_at is not None:
+            self.dt.append(bench.last["dt_s"])
+            self.edges.append(bench.last["dco_cycles"])
+            self.times.append(bench.last["time_s"])
+
+
+def frequency_error_ppm(trace, target_hz, cycles=32):
+    span = trace.times[-1] - trace.times[-1 - cycles]
+    edges = sum(trace.edges[-cycles:])
+    return (edges / span / target_hz - 1) * 1e6
+
+
+# ================================================================ cold start
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, channel=tuple(CHANNELS))
+async def cold_start(dut, corner, channel):
+    nint, nfrac = CHANNELS[channel]
+    target = (nint + nfrac / model.FRACTION) * F_REF
+    bench, source = await bring_up(dut, corner, nint, nfrac)
+    trace = Trace()
+    bench.watch.append(trace)
+    await bench.run(until=lambda: trace.track_at is not None, limit_s=TIME_LIMIT_S)
+    if trace.track_at is None:
+        record(f"cold_start_{corner}_{channel}", False, reason="no TRACK", state=bench.state(),
+               fits=source)
+        return
+    await bench.run(until=lambda: len(trace.dt) >= TRACK_CYCLES, limit_s=TIME_LIMIT_S)
+
+    band = await bench.read(hw.BAND)
+    gain_256 = await bench.read(hw.GAIN)
+    kp = await bench.read(hw.KP)
+    status = await bench.read(hw.STATUS)
+    monitor = await bench.read(hw.MON_COUNT)
+    gain = gain_256 / 256 * 2e6 / ((nint << 16) + nfrac)
+    true_gain = bench.plant.tuning.slope_ppm(band, 512)
+    clamped = min(max(true_gain, 100.0), 280.0)
+    excursion = max(abs(value) for value in trace.dt if not math.isnan(value)) * 1e12
+    error = frequency_error_ppm(trace, target)
+    monitor_valid = bool(status & 64)
+    monitor_error = monitor - 1024 * (nint + nfrac / model.FRACTION)
+    passed = (abs(error) <= LOCK_LIMIT_PPM and abs(gain / clamped - 1) <= 0.046 and not status & 2
+              and not status & 8 and monitor_valid and abs(monitor_error) <= MONITOR_COUNTS
+              and trace.fast_wrong == 0)
+    print("state entries (us):", {key: round(value * 1e6, 2) for key, value in trace.states.items()})
+    record(f"cold_start_{corner}_{channel}", passed, track_us=trace.track_at * 1e6, band=band,
+           gain_ppm=gain, true_gain_ppm=true_gain, kp16=kp, error_ppm=error, excursion_ps=excursion,
+           monitor_valid=int(monitor_valid), monitor_error_counts=monitor_error,
+           dco_fast_wrong=trace.fast_wrong, lol=(status >> 1) & 1, fits=source)
+
+
+# ================================================================ calibration
+async def track_then(bench, cycles):
+    """Run to TRACK, then the given number of ld cycles; False if TRACK never came."""
+    reached = await bench.run(until=lambda: bench.state() == "track", limit_s=TIME_LIMIT_S)
+    if reached:
+        await bench.run(cycles=cycles)
+    return reached
+
+
+def trims(bench):
+    return int(bench.dut.trim_r_o.value), int(bench.dut.trim_f_o.value)
+
+
+@cocotb.test()
+async def lms_converges(dut):
+    """Both trims start off their rest points in opposite directions and must walk towards them."""
+    nint, nfrac = CHANNELS["n16_3"]
+    base = plant_fits.TRIM_RESET
+    ideal_f, ideal_r = base + LMS_ERROR_F, base + LMS_ERROR_R
+    bench, source = await bring_up(dut, "tt", nint, nfrac, trim_f=ideal_f, trim_r=ideal_r)
+    moves = {"r": [base], "f": [base]}
+
+    def follow(bench, kind):
+        if kind == "ld":
+            trim_r, trim_f = trims(bench)
+            for line, value in (("r", trim_r), ("f", trim_f)):
+                if value != moves[line][-1]:
+                    moves[line].append(value)
+
+    bench.watch.append(follow)
+    reached = await track_then(bench, 0)
+    done = lambda: abs(moves["f"][-1] - ideal_f) <= 1 and abs(moves["r"][-1] - ideal_r) <= 1
+    await bench.run(until=done, cycles=LMS_CYCLES)
+    status = await bench.read(hw.STATUS)
+    wrong_f = sum(1 for a, b in zip(moves["f"], moves["f"][1:]) if (b - a) * LMS_ERROR_F < 0)
+    wrong_r = sum(1 for a, b in zip(moves["r"], moves["r"][1:]) if (b - a) * LMS_ERROR_R < 0)
+    end_r, end_f = moves["r"][-1], moves["f"][-1]
+    passed = (reached and (end_f - base) * LMS_ERROR_F > 0 and (end_r - base) * LMS_ERROR_R > 0
+              and abs(end_f - ideal_f) <= 2 and abs(end_r - ideal_r) <= 2 and not status & 16)
+    record("lms_converges", passed, trim_f_start=base, trim_f_end=end_f, trim_f_rest=ideal_f,
+           trim_r_start=base, trim_r_end=end_r, trim_r_rest=ideal_r, steps_against_f=wrong_f,
+           steps_against_r=wrong_r, cycles=bench.ld_cycles, cal_fail=(status >> 4) & 1, fits=source)
+
+
+@cocotb.test()
+async def calibration_fails(dut):
+    """The fb line needs a unit delay beyond its longest trim: cal_fail must rise and the trims hold."""
+    nint, nfrac = CHANNELS["n16_3"]
+    preset_f = CAL_FAIL_PRESET
+    bench, source = await bring_up(dut, "tt", nint, nfrac, trim_f=plant_fits.TRIM_RESET + CAL_FAIL_ERROR,
+                                   trim_set=(preset_f << 8) | plant_fits.TRIM_RESET)
+    reached = await track_then(bench, 0)
+    await bench.run(until=lambda: int(dut.u_loop.cal_fail_o.value) == 1, cycles=CAL_FAIL_CYCLES)
+    failed_at = bench.ld_cycles
+    held = trims(bench)
+    changes = []
+
+    def follow(bench, kind):
+        if kind == "ld" and trims(bench) != held:
+            changes.append(trims(bench))
+
+    bench.watch.append(follow)
+    await bench.run(cycles=HOLD_CYCLES)
+    status = await bench.read(hw.STATUS)
+    passed = reached and bool(status & 16) and not changes
+    record("calibration_fails", passed, cal_fail=(status >> 4) & 1, cycles_to_fail=failed_at,
+           trim_r=held[0], trim_f=held[1], trim_moves_after=len(changes), hold_cycles=HOLD_CYCLES,
+           fits=source)
+
+
+# ================================================================ lock and loss of lock
+async def locked(bench):
+    """Run until lock; the time in us, or None."""
+    got = await bench.run(until=lambda: int(bench.dut.lock_o.value) == 1, limit_s=LOCK_LIMIT_S)
+    return bench.now * 1e6 if got else None
+
+
+@cocotb.test()
+@cocotb.parametrize(condition=QUIET_CONDITIONS)
+async def lock_quiet(dut, condition):
+    """Lock comes, and stays with no loss of lock over the run. The decisions are kept for the stream."""
+    corner, channel = condition
+    nint, nfrac = CHANNELS[channel]
+    bench, source = await bring_up(dut, corner, nint, nfrac)
+    lock_us = await locked(bench)
+    losses = []
+    decisions = []
+
+    def follow(bench, kind):
+        if int(bench.dut.lol_o.value) or not int(bench.dut.lock_o.value):
+            losses.append(bench.now)
+        if kind == "ld":
+            decisions.append(int(bench.dut.u_loop.decision_o.value))
+
+    bench.watch.append(follow)
+    start = bench.ld_cycles
+    if lock_us is not None:
+        await bench.run(cycles=QUIET_CYCLES)
+    stream = RESULTS.with_name(f"locked_decisions_{corner}_{channel}.txt")
+    stream.write_text("".join(f"{value}\n" for value in decisions))
+    status = await bench.read(hw.STATUS)
+    count = await bench.read(hw.MON_COUNT)
+    density = await bench.read(hw.MON_DENSITY)
+    expected = 1024 * (nint + nfrac / model.FRACTION)
+    passed = (lock_us is not None and not losses and not status & 2 and abs(count - expected) <= 2
+              and 384 <= density <= 640)
+    record(f"lock_quiet_{corner}_{channel}", passed, lock_us=lock_us if lock_us is not None else -1.0,
+           locked_cycles=bench.ld_cycles - start, losses=len(losses), mon_count=count,
+           mon_expected=expected, mon_density=density, fits=source)
+
+
+@cocotb.test()
+async def reference_lost(dut):
+    """The reference stops in lock and returns: flags from the clk_pre side, then a restart to lock."""
+    nint, nfrac = CHANNELS["n16_3"]
+    bench, source = await bring_up(dut, "tt", nint, nfrac)
+    lock_us = await locked(bench)
+    stop = bench.now
+    bench.stop_reference()
+    flagged = await bench.run(until=lambda: int(dut.lol_o.value) == 1 and int(dut.lock_o.value) == 0,
+                              limit_s=LOST_LIMIT_S)
+    flag_us = (bench.now - stop) * 1e6
+    await bench.run(limit_s=REF_OFF_S)
+    held = int(dut.lol_o.value) == 1 and int(dut.lock_o.value) == 0
+    back = bench.now
+    bench.restore_reference()
+    restarted = await bench.run(until=lambda: bench.state() == "band", limit_s=LOST_LIMIT_S)
+    relock_us = await locked(bench)
+    first = await bench.read(hw.STATUS)
+    second = await bench.read(hw.STATUS)
+    passed = (lock_us is not None and flagged and held and restarted and relock_us is not None
+              and first & 2 and not second & 2)
+    record("reference_lost", passed, lock_us=lock_us or -1.0, flag_us=flag_us,
+           relock_us=(relock_us - back * 1e6) if relock_us else -1.0, lol_first_read=(first >> 1) & 1,
+           lol_second_read=(second >> 1) & 1, fits=source)
+
+
+# ================================================================ registers
+@cocotb.test()
+async def refused_pairs(dut):
+    """Illegal NINT and NFRAC pairs are refused whole at a restart; a legal one is taken."""
+    nint, nfrac = CHANNELS["n16_3"]
+    bench, source = await bring_up(dut, "tt", nint, nfrac)
+    await bench.run(limit_s=2e-6)
+    results = []
+    for pair, legal in (((19, 0), False), ((18, 1), False), ((11, 65535), False), ((12, 0), True),
+                        ((18, 0), True)):
+        before = (await bench.read(hw.NINT), await bench.read(hw.NFRAC))
+        await bench.write(hw.NINT, pair[0])
+        await bench.write(hw.NFRAC, pair[1])
+        await bench.write(hw.CTRL, 0b111)
+        await bench.run(limit_s=0.2e-6)
+        after = (await bench.read(hw.NINT), await bench.read(hw.NFRAC))
+        status = await bench.read(hw.STATUS)
+        applied = (int(dut.u_loop.nint_i.value), int(dut.u_loop.nfrac_i.value))
+        refused = bool(status & 8)
+        good = (after == pair and applied == pair and not refused) if legal else \
+               (after == before and applied == before and refused)
+        results.append(good)
+        print(f"pair {pair}: legal {legal}, refused {refused}, reads {after}, loop {applied}")
+    record("refused_pairs", all(results), pairs=len(results), right=sum(results), fits=source)
+
+
+# ================================================================ restarts
+@cocotb.test()
+async def restart_in_fll(dut):
+    """A restart in the middle of the FLL must leave no FLL step inside the next band search."""
+    nint, nfrac = CHANNELS["n16_3"]
+    target = (nint + nfrac / model.FRACTION) * F_REF
+    bench, source = await bring_up(dut, "tt", nint, nfrac)
+    await bench.run(until=lambda: bench.state() == "fll", limit_s=TIME_LIMIT_S)
+    await bench.run(limit_s=RESTART_AFTER_S)
+    await bench.write(hw.CTRL, 0b111)
+    moves = []
+
+    def follow(bench, kind):
+        if kind == "ref" and bench.state() == "band":
+            word = int(bench.dut.u_fll.word_o.value)
+            if not moves or moves[-1] != word:
+                moves.append(word)
+
+    bench.watch.append(follow)
+    trace = Trace()
+    bench.watch.append(trace)
+    await bench.run(until=lambda: trace.track_at is not None, limit_s=TIME_LIMIT_S)
+    reached = trace.track_at is not None
+    if reached:
+        await bench.run(until=lambda: len(trace.dt) >= TRACK_CYCLES, limit_s=TIME_LIMIT_S)
+    error = frequency_error_ppm(trace, target) if reached else math.inf
+    passed = reached and len(moves) == 1 and abs(error) <= LOCK_LIMIT_PPM
+    record("restart_in_fll", passed, words_in_band=len(moves), error_ppm=error,
+           track_us=trace.track_at * 1e6 if reached else -1.0, fits=source)
