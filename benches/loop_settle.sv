@@ -112,6 +112,7 @@ module loop_settle #(
     .nint_i       (5'(Nint)),
     .nfrac_i      (16'(Nfrac)),
     .run_i        (run),
+    .align_ni     (1'b1),
     .word_i       (WordPreset),
     .gear_i       (2'(GearPreset)),
     .kp_i         (12'(KpPreset)),

@@ -51,19 +51,42 @@ SPREAD_WINDOW = 256
 SPREAD_MIN    = 32
 LMS_MEAN      = {"f": 7.5, "r": 3.5}
 
-# start-up sequence
-BIAS_S          = 1.5e-6
+# start-up sequence, in reference cycles as the control logic counts them
+RESET_CYCLES    = 3       # reset synchroniser, then OFF
+BIAS_CYCLES     = 75
 BAND_COUNT      = 32
 GAIN_STEP       = 128     # DAC codes each way
 GAIN_COUNT      = 128
 GAIN_CLAMP_PPM  = (100.0, 280.0)
 FLL_COUNTS      = (64, 64, 256)
-SETTLE_CYCLES   = 8       # reference cycles between a code change and its count
+SETTLE_CYCLES   = 8       # between a code change and the first sample of its count
+COUNT_LAG       = 3       # a count sample reads the DCO this many cycles before its edge
+START_CYCLES    = 1       # a start pulse, registered, before the first settle
+DONE_CYCLES     = 1       # a done pulse, registered, before the next state
+APPLY_CYCLES    = 1       # the FLL's correction after each count
+WORD_CROSSING   = 2       # clk_ld flops between a word from clk_ref and the fine dither
 ALIGN_HOLD      = 4       # mmd held in reset, then restarted on a reference edge
 ALIGN_WAIT      = 4
+RUN_CROSSING    = 2       # clk_ld flops before the loop runs in ACQ
+
+# fixed-point constants of the FLL's gain, K_P and correction
+GAIN_LOW_SCALE  = 3355    # 100 ppm a code as 2^26 / 20000
+GAIN_HIGH_SCALE = 9395    # 280 ppm a code as 2^26 x 7 / 50000
+MILLION_OVER_64 = 15625
+KP16_LIMIT      = 4095
+
+# lock within LOCK_PPM: see model_logic.lock_time
 LOCK_PPM        = 100.0
 LOCK_WINDOW     = 32
-LOCK_HOLD       = 512     # cycles that every window must then stay within LOCK_PPM
+LOCK_HOLD       = 512
+
+# lock flag and loss of lock, as the lock detector and monitor apply them
+FLAG_TRACK      = 512
+DENSITY_WINDOW  = 256
+DENSITY_RANGE   = (96, 160)
+RUN_LIMIT       = 1024
+MONITOR_WINDOW  = 1024
+MONITOR_LIMIT   = 82      # MON_THR at reset, in DCO counts a window
 
 # Starve-bias filter at the DCO (corner <= 100 kHz). Used only when the switch across its
 # resistor is left open through BIAS and BAND, to show what the switch is for.
@@ -221,9 +244,11 @@ class Tuning:
         self.cache = {}
 
     def log_hz(self, band, fine):
+        """ln f at a band and fine code. Other bands take the fitted band's curve, scaled to their ends."""
         if band == self.band:
             return float(np.interp(fine, self.codes, self.logs))
-        return self.log_low[band] + (self.log_high[band] - self.log_low[band]) * fine / FINE_MAX
+        shape = (float(np.interp(fine, self.codes, self.logs)) - self.logs[0]) / (self.logs[-1] - self.logs[0])
+        return self.log_low[band] + (self.log_high[band] - self.log_low[band]) * shape
 
     def hz(self, band, fine):
         key = (band, fine)

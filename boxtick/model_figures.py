@@ -19,8 +19,10 @@ BETA_P_PPM = 50.0
 # fractions are included because their residue moves slowly through the codes.
 FRACTIONS       = (64, 6554, 21845, 32768, 58982, 65472)
 EDGE_CHANNELS   = ((12, 64), (12, 32768), (17, 32768), (17, 65472))
+LOCK_CHANNELS   = ((12, 0), (16, 19661), (18, 0))
 LOCK_FRACTIONS  = (64, 65472)
 DAC_GAINS       = (0.8, 1.0, 1.2)
+LOCK_SEEDS      = 8             # seeds a channel and gain, because single windows set the tail
 
 SETTLE_CYCLES   = 1024
 RECORD_CYCLES   = 8192
@@ -58,7 +60,9 @@ class Channel:
         self.tau = {"f": curve["f"][self.trim_f], "r": curve["r"][self.trim_r]}
         self.ppm_code = self.tuning.slope_ppm(self.band, int(self.word) >> m.DITHER_BITS)
         self.local_ppm = self.tuning.slope_ppm(self.band, int(self.word) >> m.DITHER_BITS, 8)
-        self.kp16 = m.kp_from_gain(beta_ppm, self.ppm_code)
+        # K_P follows the gain that the FLL measures, over +-128 codes about code 512.
+        self.gain_ppm = self.tuning.slope_ppm(self.band, 512)
+        self.kp16 = m.kp_from_gain(beta_ppm, self.gain_ppm)
         self.name = f"{self.nint}+{self.nfrac}/65536"
 
 
@@ -164,7 +168,10 @@ def analyse(fits, channel, seed):
     run = run_loop(fits, channel, SETTLE_CYCLES + RECORD_CYCLES, seed)
     dt = run["dt"][SETTLE_CYCLES:]
     if not np.all(np.isfinite(dt)):
-        raise RuntimeError(f"channel {channel.name}: the detector missed a reference edge in TRACK")
+        missed = int(np.sum(~np.isfinite(dt)))
+        raise RuntimeError(f"channel {channel.name}: the detector missed {missed} reference edges in "
+                           f"{dt.size} cycles of TRACK (the loop slips cycles; rms time error "
+                           f"{np.nanstd(dt) * 1e12:.0f} ps, K_P {channel.kp16}/16 LSB)")
     sigma_rms = math.sqrt(np.var(dt) + float(fits["saff_sigma_s"]) ** 2)
 
     # The bang-bang detector is linearised as K_bb = sqrt(2/pi)/sigma_t. K_bb is fitted to the jitter
@@ -253,6 +260,13 @@ def worst_channel(results, key="jitter"):
     return int(np.argmax(values))
 
 
+def worst_start(starts):
+    """The (channel, DAC gain, result) of the slowest cold start, the first of equals; inf is the slowest."""
+    if not starts or any(math.isnan(start["lock_us"]) for _, _, start in starts):
+        raise ValueError("no cold start, or one whose lock time is not a number")
+    return max(starts, key=lambda entry: entry[2]["lock_us"])
+
+
 def channels(fits, beta_ppm):
     tuning = m.Tuning(fits)
     nint, nfrac = int(fits["nint"]), int(fits["nfrac"])
@@ -277,13 +291,20 @@ def figures(fits, seed=1, beta_ppm=BETA_P_PPM):
     jitter = output_jitter(fits, fractional[worst], seed)
     jitter_integer = output_jitter(fits, integer, seed)
 
-    # cold start from reset trims, DAC gain 20 % off both ways, fitted and near-integer channels
-    starts = {}
-    for nfrac in (int(fits["nfrac"]),) + LOCK_FRACTIONS:
-        starts[nfrac] = [cold_start(fits, int(fits["nint"]), nfrac, beta_ppm, seed, gain) for gain in DAC_GAINS]
-    fitted = max(start["lock_us"] for start in starts[int(fits["nfrac"])])
-    near = max(start["lock_us"] for nfrac in LOCK_FRACTIONS for start in starts[nfrac])
-    everything = [start for runs in starts.values() for start in runs]
+    # cold start from reset trims, DAC gain 20 % off both ways
+    nint, nfrac = int(fits["nint"]), int(fits["nfrac"])
+    near = [(min(nint, 17), value) for value in LOCK_FRACTIONS]
+    starts, everything = {}, []
+    for pair in dict.fromkeys(LOCK_CHANNELS + ((nint, nfrac),) + tuple(near)):
+        starts[pair] = []
+        for gain in DAC_GAINS:
+            for run in range(LOCK_SEEDS):
+                start = cold_start(fits, pair[0], pair[1], beta_ppm, seed + run, gain)
+                starts[pair].append(start)
+                everything.append((pair, gain, start))
+    slowest = worst_start(everything)
+    wraps = [start["wrap_ppm"] for pair in near for start in starts[pair]]
+    wrap_worst = max(wraps, key=lambda values: max(values, default=-math.inf))
 
     every = results + [on_integer]
     rows = {
@@ -292,10 +313,21 @@ def figures(fits, seed=1, beta_ppm=BETA_P_PPM):
         "jitter_ps":            jitter * 1e12,
         "jitter_linear_ps":     on_worst["jitter"] * 1e12,
         "spur_dbc":             max(result["spur"] for result in every),
-        "lock_us":              max(fitted, near),
-        "lock_fitted_us":       fitted,
-        "lock_near_integer_us": near,
-        "track_us":             max(start["track_us"] for start in everything),
+        "lock_us":              slowest[2]["lock_us"],
+        "lock_worst_nint":      slowest[0][0],
+        "lock_worst_nfrac":     slowest[0][1],
+        "lock_worst_dac_gain":  slowest[1],
+        "lock_median_us":       float(np.median([start["lock_us"] for _, _, start in everything])),
+        "lock_p90_us":          float(np.percentile([start["lock_us"] for _, _, start in everything], 90)),
+        "lock_runs":            len(everything),
+        "lock_fitted_us":       max(start["lock_us"] for start in starts[(nint, nfrac)]),
+        "lock_near_integer_us": max(start["lock_us"] for pair in near for start in starts[pair]),
+        "lock_sweep_us":        max(start["lock_us"] for pair in LOCK_CHANNELS for start in starts[pair]),
+        "lock_flag_us":         max(start["flag_us"] for _, _, start in everything),
+        "acq_us":               slowest[2]["acq_us"],
+        "track_us":             max(start["track_us"] for _, _, start in everything),
+        "wrap_error_ppm":       wrap_worst if wrap_worst else [math.nan],
+        "longest_run_locked":   max(start["longest_run"] for _, _, start in everything),
         "beta_p_ppm":           beta_ppm,
         "kp_lsb16":             [on_integer["kp16"], on_worst["kp16"]],
         "sigma_t_ps":           [on_integer["sigma_t"] * 1e12, on_worst["sigma_t"] * 1e12],
@@ -304,7 +336,8 @@ def figures(fits, seed=1, beta_ppm=BETA_P_PPM):
         "worst_nfrac":          fractional[worst].nfrac,
         "jitter_integer_ps":    jitter_integer * 1e12,
         "bw_sweep_mhz":         [min(r["bw"] for r in every) / 1e6, max(r["bw"] for r in every) / 1e6],
-        "fll_gain_ppm":         [start["gain_ppm"] for start in everything],
+        "fll_gain_ppm":         [min(start["gain_ppm"] for _, _, start in everything),
+                                 max(start["gain_ppm"] for _, _, start in everything)],
     }
     for name, value in on_worst["sources"].items():
         rows[f"jitter_{name}_ps"] = value * 1e12

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 import math
 
+import numpy as np
+
 from boxtick import model as m
 
 
@@ -19,6 +21,7 @@ class LoopFilter:
         self.shifting = shifting
         self.reference = float(word)
         self.pending = False
+        self.first = True
         self.load = 0.0
         self.word = float(word)
         self.clear()
@@ -54,6 +57,7 @@ class LoopFilter:
             self.integral = base + sign * i_next
             self.gear = following
             self.pending = False
+            self.first = True
             self.reference = base
             self.clear()
             return self.output()
@@ -78,10 +82,13 @@ class LoopFilter:
         density = self.early_count / m.GEAR_WINDOW
         following = m.GEARS[m.GEARS.index(self.gear) + 1]
         limit = self.steps(following)[0] / 2
-        if abs(mean - self.reference) < limit and m.DENSITY[0] <= density <= m.DENSITY[1]:
+        # A gear's first window only sets the reference, as in the logic.
+        if (abs(mean - self.reference) < limit and m.DENSITY[0] <= density <= m.DENSITY[1]
+                and not self.first):
             self.pending = True
             self.load = self.word_sum / m.GEAR_WINDOW
         self.reference = mean
+        self.first = False
         self.clear()
         return self.output()
 
@@ -193,6 +200,7 @@ class Logic:
         self.band = int(band)
         self.filter = LoopFilter(word, kp16 / 16, gear, shifting)
         self.forced_word = int(word)
+        self.crossing = [int(word)] * m.WORD_CROSSING
         self.hold = hold
         self.dither = 0
         self.accumulator, self.carry, self.lfsr = 0, 0, m.LFSR_SEED
@@ -216,8 +224,10 @@ class Logic:
 
     def step(self):
         """One ld edge: every register takes its next value from the old ones, then the plant runs a cycle."""
+        # A held word reaches the dither through the clk_ld synchroniser.
         if self.hold:
-            self.word = self.forced_word
+            self.word = self.crossing[-1]
+            self.crossing = [self.forced_word] + self.crossing[:-1]
         else:
             self.word = self.filter.step(self.decision)
             if self.regulator is not None and self.filter.gear == "track":
@@ -227,10 +237,10 @@ class Logic:
         self.carry, self.accumulator = m.modulator(self.accumulator, self.nfrac, self.lfsr & 1)
         self.lfsr = m.lfsr_next(self.lfsr)
 
+        # The LMS runs whenever the loop does, in ACQ as well as TRACK, as the logic enables it.
         # Without calibration the trims hold their presets, so the LMS is skipped to save time.
         if self.lms_on:
-            calibrate = (not self.hold and self.filter.gear == "track"
-                         and not (self.lms["f"].fail or self.lms["r"].fail))
+            calibrate = not self.hold and not (self.lms["f"].fail or self.lms["r"].fail)
             self.lms["f"].step(calibrate, self.decision, self.selects[2])
             self.lms["r"].step(calibrate, self.decision, self.selects[3])
         self.selects = selects
@@ -246,121 +256,218 @@ class Logic:
         while self.plant.ld_next <= time:
             self.step()
 
-    def count(self, start, cycles):
-        """DCO edges over cycles reference periods from reference edge start, read from the prescaler."""
-        t0, t1 = self.plant.ref_time(start), self.plant.ref_time(start + cycles)
-        self.advance_to(t1)
-        wraps0, phase0 = self.plant.prescaler(t0)
-        wraps1, phase1 = self.plant.prescaler(t1)
-        return (wraps1 - wraps0) * m.JOHNSON + phase1 - phase0
+    def counter(self, edge):
+        """The DCO count that the logic samples at reference edge index edge, COUNT_LAG cycles old."""
+        self.advance_to(self.plant.ref_time(edge))
+        wraps, phase = self.plant.prescaler(self.plant.ref_time(edge - m.COUNT_LAG))
+        return wraps * m.JOHNSON + phase
+
+    def count(self, edge, cycles):
+        """DCO cycles counted over cycles reference periods from a sample at reference edge index edge."""
+        first = self.counter(edge)
+        return self.counter(edge + cycles) - first
+
+    def set_word(self, edge, word):
+        self.advance_to(self.plant.ref_time(edge))
+        self.forced_word = int(word)
+
+
+# ---------------------------------------------------------------- FLL arithmetic
+def fll_gain(high_count, low_count, n_fix):
+    """The FLL's gain step in 1/256 counts from its two 128-cycle counts, clamped to 100-280 ppm a code."""
+    difference = high_count - low_count
+    raw = 0 if difference <= 0 else (0x1FFFF if difference > 511 else difference << 8)
+    low, high = (n_fix * m.GAIN_LOW_SCALE) >> 18, (n_fix * m.GAIN_HIGH_SCALE) >> 18
+    return min(max(raw, low), high)
+
+
+def gain_ppm(gain256, n_fix):
+    """ppm a DAC code for a gain step in 1/256 counts."""
+    return gain256 / 256 * 2e6 / n_fix
+
+
+def fll_kp(beta_ppm, gain256, n_fix):
+    """K_P in 1/16 LSB of the fine word: beta_P x 512 over the gain, rounded as the logic divides."""
+    divisor = m.MILLION_OVER_64 * gain256
+    quotient = (int(beta_ppm) * n_fix * 1024 + (divisor >> 1)) // divisor
+    return min(quotient, m.KP16_LIMIT)
+
+
+def fll_correct(word, measured, n_fix, gain256, cycles):
+    """The fine word after a count of cycles reference periods, less the counted error over the gain."""
+    inverse = ((1 << 30) // gain256) & 0x1FFFF
+    shift, scale = {64: (10, 24), 256: (8, 26)}[cycles]
+    error = (measured << 16) - ((n_fix << 16) >> shift)
+    error = min(max(error, -(1 << 29)), 1 << 29)
+    correction = (error * inverse + (1 << (scale - 1))) >> scale
+    correction = min(max(correction, -32767), 32767)
+    return min(max(word - correction, 0), m.WORD_MAX)
 
 
 # ---------------------------------------------------------------- start-up sequence
-def cold_start(fits, nint, nfrac, beta_ppm, seed=1, dac_gain=1.0, noise=True, bias_switch=True,
-               track_cycles=1024, max_cycles=4096):
-    """Reset to lock on one channel: BIAS, BAND, FLL, ALIGN, ACQ, TRACK, from reset trims.
+def cold_start(fits, nint, nfrac, beta_ppm, seed=1, dac_gain=1.0, noise=True, bias_switch=True, cycles=None,
+               residue_reset=True):
+    """Reset to lock on one channel: BIAS, BAND, FLL, ALIGN, ACQ and TRACK, from reset trims.
 
-    Returns the lock time (first 32-cycle window in TRACK after which every window stays within
-    100 ppm until the end of the run, or inf), the FLL's gain, K_P and the gear times. TRACK runs
-    for track_cycles, and at least one whole turn of the residue on a near-integer channel,
-    because each turn moves the feedback edge by 16 (tau_f - T_v/16) while the trims are off.
+    The steps follow the control logic to the reference cycle (its settle, count, apply, start and
+    done cycles, the count's sampling lag and the word's crossing into clk_ld), and the loop runs
+    cycles divider cycles from ACQ (by default 4,096, or four turns of the residue and 1,024
+    more on a near-integer channel). Returns lock_us (lock_time), the lock flag's time, the FLL's
+    gain and K_P, the state times, the error after each wrap of the residue once locked, and the
+    longest run of equal decisions after lock. With residue_reset the modulator and the selects
+    restart with the mmd in ALIGN, as the logic does.
     """
-    turn = m.FRACTION // max(1, min(nfrac, m.FRACTION - nfrac)) if nfrac else 0
-    hold = max(m.LOCK_HOLD, turn + 2 * m.LOCK_WINDOW)
-    track_cycles = max(track_cycles, hold + m.LOCK_HOLD)
-    max_cycles = max(max_cycles, track_cycles + 2048)
     n_total = nint + nfrac / m.FRACTION
+    n_fix = (int(nint) << m.FRACTION_BITS) + int(nfrac)
     f_ref = float(fits["f_ref_hz"])
     target = n_total * f_ref
-    start_band, start_word = 1 << 5, 1 << 14
+    turn = m.FRACTION // max(1, min(nfrac, m.FRACTION - nfrac)) if nfrac else 0
+    if cycles is None:
+        cycles = 4 * turn + 1024 if turn >= m.LOCK_HOLD else 4096
+    middle = 1 << 14
     plant = m.Plant(fits, seed=seed, noise=noise, dac_gain=dac_gain, bias_switch=bias_switch,
-                    codes=(start_band, start_word >> m.DITHER_BITS))
-    logic = Logic(plant, nint, nfrac, start_word, 16, start_band, hold=True)
-    edge = int(round(m.BIAS_S * f_ref))
+                    codes=(32, middle >> m.DITHER_BITS))
+    logic = Logic(plant, nint, nfrac, middle, 16, 32, hold=True)
+    edge = m.RESET_CYCLES + m.BIAS_CYCLES
 
-    # BAND: binary search, a slower band while the count is high
+    # BAND: a bit is kept while the DCO counts fast, because a higher band is slower
+    edge += m.START_CYCLES
     band = 0
     for bit in reversed(range(6)):
         logic.advance_to(plant.ref_time(edge))
         logic.band = band | (1 << bit)
-        edge += m.SETTLE_CYCLES
-        if logic.count(edge, m.BAND_COUNT) > m.BAND_COUNT * n_total:
+        counted = logic.count(edge + m.SETTLE_CYCLES, m.BAND_COUNT)
+        if counted << (m.FRACTION_BITS - 5) > n_fix:
             band |= 1 << bit
-        edge += m.BAND_COUNT
+        edge += m.SETTLE_CYCLES + m.BAND_COUNT
     logic.advance_to(plant.ref_time(edge))
     logic.band = band
-    band_us = plant.ref_time(edge) * 1e6
+    edge += m.DONE_CYCLES
+    fll_at = plant.ref_time(edge)
 
     # FLL: gain from a +-128-code step, then three corrections, with the bias filter's switch open
     if bias_switch:
-        plant.set_bias_switch(False, plant.ref_time(edge))
+        plant.set_bias_switch(False, fll_at)
+    edge += m.START_CYCLES
     counts = []
     for step in (m.GAIN_STEP, -m.GAIN_STEP):
-        logic.advance_to(plant.ref_time(edge))
-        logic.forced_word = start_word + step * (1 << m.DITHER_BITS)
-        edge += m.SETTLE_CYCLES
-        counts.append(logic.count(edge, m.GAIN_COUNT))
-        edge += m.GAIN_COUNT
-    gain = (counts[0] - counts[1]) / (m.GAIN_COUNT * n_total) / (2 * m.GAIN_STEP) * 1e6
-    gain_used = min(max(gain, m.GAIN_CLAMP_PPM[0]), m.GAIN_CLAMP_PPM[1])
-    kp16 = m.kp_from_gain(beta_ppm, gain)
-    word = float(start_word)
-    for cycles in m.FLL_COUNTS:
-        logic.advance_to(plant.ref_time(edge))
-        logic.forced_word = int(min(max(round(word), 0), m.WORD_MAX))
-        edge += m.SETTLE_CYCLES
-        error_ppm = (logic.count(edge, cycles) / (cycles * n_total) - 1) * 1e6
-        word -= error_ppm / gain_used * (1 << m.DITHER_BITS)
-        edge += cycles
-    word = int(min(max(round(word), 0), m.WORD_MAX))
-    fll_us = plant.ref_time(edge) * 1e6
+        logic.set_word(edge, middle + step * (1 << m.DITHER_BITS))
+        counts.append(logic.count(edge + m.SETTLE_CYCLES, m.GAIN_COUNT))
+        edge += m.SETTLE_CYCLES + m.GAIN_COUNT + m.APPLY_CYCLES
+    gain256 = fll_gain(counts[0], counts[1], n_fix)
+    kp16 = fll_kp(beta_ppm, gain256, n_fix)
+    word = middle
+    for window in m.FLL_COUNTS:
+        logic.set_word(edge, word)
+        measured = logic.count(edge + m.SETTLE_CYCLES, window)
+        word = fll_correct(word, measured, n_fix, gain256, window)
+        edge += m.SETTLE_CYCLES + window + m.APPLY_CYCLES
+    logic.set_word(edge, word)
+    edge += m.DONE_CYCLES
+    align_at = plant.ref_time(edge)
 
     # ALIGN: the mmd is held, then restarts on a reference edge
+    logic.advance_to(plant.ref_time(edge + m.ALIGN_HOLD))
+    plant.restart(plant.ref_time(edge + m.ALIGN_HOLD))
+    if residue_reset:
+        logic.reset_modulator()
+    edge += m.ALIGN_HOLD + m.ALIGN_WAIT
     logic.advance_to(plant.ref_time(edge))
-    logic.forced_word = word
-    edge += m.ALIGN_HOLD
-    logic.advance_to(plant.ref_time(edge))
-    plant.restart(plant.ref_time(edge))
-    logic.reset_modulator()
-    edge += m.ALIGN_WAIT
-    logic.advance_to(plant.ref_time(edge))
-    logic.filter = LoopFilter(word, kp16 / 16, "acq16")
+    acq_edge, acq_at = edge, plant.ref_time(edge)
+    for _ in range(m.RUN_CROSSING):
+        logic.step()
+    logic.filter = LoopFilter(logic.crossing[-1], kp16 / 16, "acq16")
     logic.hold = False
-    align = plant.cycles
 
-    # ACQ, MID and TRACK until the run ends
-    times, edges, gears = [], [], []
-    track_start = None
-    while plant.cycles - align < max_cycles:
+    # ACQ and TRACK, with the monitor's windows sampled as the logic samples them
+    record = {"time": [], "edges": [], "track": [], "early": [], "q": [], "cycle": []}
+    monitor, monitor_edge = [], acq_edge + 1
+    monitor_first = logic.counter(monitor_edge)
+    for _ in range(cycles):
         result = logic.step()
-        times.append(result["time_s"])
-        edges.append(result["dco_cycles"])
-        gears.append(logic.filter.gear)
-        if track_start is None and logic.filter.gear == "track":
-            track_start = len(times)
-        if track_start is not None and len(times) - track_start >= track_cycles:
-            break
-    lock = lock_time(times, edges, gears, target, hold)
-    return {"lock_us": lock * 1e6, "gain_ppm": gain, "kp16": kp16, "band": band, "word": word,
-            "band_us": band_us, "fll_us": fll_us,
-            "track_us": times[track_start] * 1e6 if track_start is not None else math.inf,
+        record["time"].append(result["time_s"])
+        record["edges"].append(result["dco_cycles"])
+        record["track"].append(logic.filter.gear == "track")
+        record["early"].append(result["early"])
+        record["q"].append(logic.selects[2])
+        record["cycle"].append(plant.cycles)
+        if plant.ld_next > plant.ref_time(monitor_edge + m.MONITOR_WINDOW):
+            monitor_edge += m.MONITOR_WINDOW
+            count = logic.counter(monitor_edge)
+            monitor.append((plant.ref_time(monitor_edge), count - monitor_first - m.MONITOR_WINDOW * n_total))
+            monitor_first = count
+    record = {key: np.asarray(value) for key, value in record.items()}
+
+    lock = lock_time(record["time"], record["edges"], target)
+    errors = window_errors(record["time"], record["edges"], target)
+    after = record["time"] >= lock
+    wraps = []
+    if turn >= m.LOCK_HOLD and math.isfinite(lock):
+        for index in np.nonzero((np.abs(np.diff(record["q"])) >= 8) & after[1:])[0] + 1:
+            span = errors[index:index + m.DENSITY_WINDOW]
+            if span.size == m.DENSITY_WINDOW:
+                wraps.append(float(np.max(np.abs(span))))
+    track = np.nonzero(record["track"])[0]
+    return {"lock_us": lock * 1e6, "flag_us": lock_flag_time(record, monitor) * 1e6,
+            "gain_ppm": gain_ppm(gain256, n_fix), "kp16": kp16, "band": band, "word": word,
+            "fll_us": fll_at * 1e6, "align_us": align_at * 1e6, "acq_us": acq_at * 1e6,
+            "track_us": record["time"][track[0]] * 1e6 if track.size else math.inf,
+            "wrap_ppm": wraps, "longest_run": longest_run(record["early"][after]) if after.any() else 0,
             "trims": logic.trims, "cal_fail": logic.lms["f"].fail or logic.lms["r"].fail}
 
 
-def lock_time(times, edges, gears, target_hz, hold=m.LOCK_HOLD, window=m.LOCK_WINDOW):
-    """Start of the first window in TRACK after which every window is within LOCK_PPM to the end of
-    the run, at least hold cycles later, or inf."""
-    starts = list(range(1, len(times) - window, window))
-    good = []
-    for start in starts:
-        span = times[start + window] - times[start]
-        error = (sum(edges[start + 1:start + window + 1]) / span / target_hz - 1) * 1e6
-        good.append(gears[start] == "track" and abs(error) <= m.LOCK_PPM)
-    if not good or not good[-1]:
-        return math.inf
-    index = len(good) - 1
-    while index > 0 and good[index - 1]:
-        index -= 1
-    if starts[-1] + window - starts[index] < hold:
-        return math.inf
-    return times[starts[index]]
+def window_errors(times, edges, target_hz, window=m.LOCK_WINDOW):
+    """Frequency error in ppm averaged over the window cycles ending at each cycle (NaN before the first)."""
+    times, edges = np.asarray(times, float), np.asarray(edges, float)
+    errors = np.full(times.size, np.nan)
+    if times.size > window:
+        counted = np.cumsum(edges)
+        cycles = counted[window:] - counted[:-window]
+        errors[window:] = (cycles / (times[window:] - times[:-window]) / target_hz - 1) * 1e6
+    return errors
+
+
+def lock_time(times, edges, target_hz, window=m.LOCK_WINDOW, hold=m.LOCK_HOLD):
+    """Lock within LOCK_PPM: the end of the first window of 32 divider cycles (about a reference
+    cycle each) from which the frequency error averaged over 32 cycles stays within LOCK_PPM for
+    the following 512 cycles, counted from the loop's first cycle in ACQ. inf where no such window
+    lies in the run."""
+    errors = window_errors(times, edges, target_hz, window)
+    bad = np.concatenate(([0], np.cumsum(~(np.abs(errors) <= m.LOCK_PPM))))
+    for index in range(window, len(times) - hold + 1):
+        if bad[index + hold] == bad[index]:
+            return float(times[index])
+    return math.inf
+
+
+def longest_run(decisions):
+    """Length of the longest run of equal decisions."""
+    decisions = np.asarray(decisions, bool)
+    if decisions.size == 0:
+        return 0
+    changes = np.nonzero(np.diff(decisions.astype(int)))[0]
+    bounds = np.concatenate(([-1], changes, [decisions.size - 1]))
+    return int(np.max(np.diff(bounds)))
+
+
+def lock_flag_time(record, monitor):
+    """Time at which the lock flag would rise: 512 cycles in TRACK, the last 256-cycle window of
+    decisions within 96 to 160 early ones, and the last monitor window within MON_THR. The flag's
+    synchronisers (a few reference cycles) are left out. inf where it does not rise in the run."""
+    track = 0
+    window_early, window_ok, window_fill = 0, False, 0
+    last_run, run = None, 0
+    for index, time in enumerate(record["time"]):
+        early = bool(record["early"][index])
+        run = run + 1 if early == last_run else 1
+        last_run = early
+        track = track + 1 if record["track"][index] and run < m.RUN_LIMIT else 0
+        window_early += early
+        window_fill += 1
+        if record["cycle"][index] % m.DENSITY_WINDOW == 0:
+            window_ok = window_fill == m.DENSITY_WINDOW and m.DENSITY_RANGE[0] <= window_early <= m.DENSITY_RANGE[1]
+            window_early, window_fill = 0, 0
+        windows = [error for end, error in monitor if end <= time]
+        if track >= m.FLAG_TRACK and window_ok and windows and abs(windows[-1]) <= m.MONITOR_LIMIT:
+            return float(time)
+    return math.inf

@@ -13,6 +13,7 @@ module boxtick_loop #(
   input  logic [4:0]  nint_i,
   input  logic [15:0] nfrac_i,
   input  logic        run_i,
+  input  logic        align_ni,
   input  logic [14:0] word_i,
   input  logic [1:0]  gear_i,
   input  logic [11:0] kp_i,
@@ -32,6 +33,7 @@ module boxtick_loop #(
 );
 
   logic        decision_q;
+  logic        restart_n;
   logic [15:0] residue;
   logic [4:0]  q_used;
   logic [2:0]  r_used;
@@ -50,9 +52,14 @@ module boxtick_loop #(
   end
 
   // ---------------------------------------------------------------- modulator and selects
+  // ALIGN restarts the mmd on a reference edge, and the residue must restart with it or the lines
+  // cancel a phase the divider no longer has. The clear is asynchronous because clk_ld stops while
+  // the mmd is held, and it is released with the mmd, well over a DCO cycle count before the first ld.
+  assign restart_n = rst_ni & align_ni;
+
   frac_modulator u_modulator (
     .clk_i     (clk_ld_i),
-    .rst_ni    (rst_ni),
+    .rst_ni    (restart_n),
     .nint_i    (nint_i),
     .nfrac_i   (nfrac_i),
     .mod_o     (mod_o),
@@ -61,7 +68,7 @@ module boxtick_loop #(
 
   line_select u_select (
     .clk_i     (clk_ld_i),
-    .rst_ni    (rst_ni),
+    .rst_ni    (restart_n),
     .residue_i (residue),
     .nf_o      (nf_o),
     .nr_o      (nr_o),

@@ -254,6 +254,7 @@ module boxtick_top #(
     .nint_i       (nint_ld),
     .nfrac_i      (nfrac_ld),
     .run_i        (loop_run),
+    .align_ni     (!mmd_rst_o),
     .word_i       (word_ld),
     .gear_i       (gear_ld),
     .kp_i         (kp_ld),

@@ -68,7 +68,7 @@ module registers (
   localparam logic [4:0]  NintReset      = 5'd16;
   localparam logic [15:0] NfracReset     = 16'd0;
   localparam logic [1:0]  GearReset      = 2'd1;
-  localparam logic [7:0]  BetaReset      = 8'd30;
+  localparam logic [7:0]  BetaReset      = 8'd50;
   localparam logic [11:0] ThresholdReset = 12'd82;
   localparam logic [7:0]  TrimReset      = 8'h90;
 

@@ -10,6 +10,7 @@ import pytest
 from boxtick import model as m
 from boxtick import model_figures as figures
 from boxtick import model_noise as noise
+from boxtick import model_logic as logic
 from boxtick.model_logic import LagRegulator, LoopFilter, SignLms, cold_start
 
 F_REF = 50e6
@@ -139,6 +140,20 @@ def test_tuning_log_linear_and_gain(fits):
     assert tuning.hz(band, 0) == pytest.approx(fits["bands_hz"][band][0])
     other = (band + 5) % 64
     assert tuning.hz(other, 1023) == pytest.approx(fits["bands_hz"][other][1])
+
+
+def test_tuning_gives_every_band_the_fitted_curve(fits):
+    curved = copy.deepcopy(fits)
+    band = curved["band"]
+    low, high = curved["bands_hz"][band]
+    curved["fine_codes"] = [0, 256, 1023]
+    curved["fine_hz"] = [low, low * (high / low) ** 0.5, high]
+    tuning = m.Tuning(curved)
+    other = (band + 5) % 64
+    other_low, other_high = curved["bands_hz"][other]
+    assert tuning.hz(band, 256) == pytest.approx(low * (high / low) ** 0.5)
+    assert tuning.hz(other, 256) == pytest.approx(other_low * (other_high / other_low) ** 0.5)
+    assert tuning.hz(other, 1023) == pytest.approx(other_high)
 
 
 def test_trim_curve_fits_each_coarse_setting(fits):
@@ -271,6 +286,11 @@ def test_loop_filter_acq_steps():
 
 def test_loop_filter_shifts_on_a_settled_balanced_window():
     loop = LoopFilter(10000, 4.0, "acq16")
+
+    # a gear's first window only sets the reference, however well it settled
+    for index in range(m.GEAR_WINDOW):
+        loop.step(early=bool(index % 2))
+    assert not loop.pending and loop.reference == pytest.approx(10002.0)
     words = [loop.step(early=bool(index % 2)) for index in range(m.GEAR_WINDOW)]
     assert loop.pending and loop.load == pytest.approx(np.mean(words))
 
@@ -278,18 +298,18 @@ def test_loop_filter_shifts_on_a_settled_balanced_window():
     loop.step(early=True)
     assert loop.gear == "acq16" and loop.pending
     loop.step(early=False)
-    assert loop.gear == "mid4" and not loop.pending
+    assert loop.gear == "mid4" and not loop.pending and loop.first
     assert loop.integral == pytest.approx(np.mean(words) + 1.0)
 
 
 def test_loop_filter_unbalanced_window_is_not_settled():
-    decisions = [True, False] * 11 + [False] * 10
+    settled = [True, False] * 16
     loop = LoopFilter(10000, 4.0, "mid4")
-    for early in decisions:
+    for early in settled + [True, False] * 11 + [False] * 10:
         loop.step(early=early)
     assert not loop.pending
     loop = LoopFilter(10000, 4.0, "mid4")
-    for early in [True, False] * 16:
+    for early in settled + [True, False] * 16:
         loop.step(early=early)
     assert loop.pending
 
@@ -412,13 +432,127 @@ def test_cold_start_measures_the_gain_and_locks(fits):
     result = cold_start(fits, NINT, NFRAC, 50.0, seed=2)
     true_gain = m.Tuning(fits).slope_ppm(result["band"], 512)
     assert result["gain_ppm"] == pytest.approx(true_gain, rel=0.05)
-    assert result["lock_us"] < 30
+    assert result["kp16"] == logic.fll_kp(50, round(result["gain_ppm"] * 256 * 65536 * (NINT + NFRAC / 65536) / 2e6),
+                                          (NINT << 16) + NFRAC)
+    assert result["acq_us"] < result["lock_us"] < 30
+
+
+def test_cold_start_keeps_the_logic_timing(fits):
+    # BIAS 75, BAND 242, FLL 687 and ALIGN 8 reference cycles after 3 of reset, from the first edge
+    result = cold_start(fits, NINT, NFRAC, 50.0, seed=2, noise=False, cycles=600)
+    first = 0.5 / F_REF
+    assert result["fll_us"] == pytest.approx((first + 320 / F_REF) * 1e6)
+    assert result["align_us"] == pytest.approx((first + 1007 / F_REF) * 1e6)
+    assert result["acq_us"] == pytest.approx((first + 1015 / F_REF) * 1e6)
+
+
+@pytest.mark.parametrize("reset", [False, True])
+def test_cold_start_keeps_the_residue_through_align_unless_asked(fits, monkeypatch, reset):
+    calls = []
+    monkeypatch.setattr(logic.Logic, "reset_modulator", lambda self: calls.append(self.accumulator))
+    cold_start(fits, NINT, NFRAC, 50.0, noise=False, cycles=100, residue_reset=reset)
+    assert len(calls) == int(reset)
 
 
 def test_cold_start_without_the_bias_switch_misreads_the_gain(fits):
     result = cold_start(fits, NINT, NFRAC, 50.0, seed=2, bias_switch=False)
     true_gain = m.Tuning(fits).slope_ppm(result["band"], 512)
     assert abs(result["gain_ppm"] / true_gain - 1) > 0.1
+
+
+# ---------------------------------------------------------------- FLL arithmetic
+N_FIX = 16 << 16
+
+
+def test_fll_gain_kp_and_clamp():
+    gain256 = logic.fll_gain(1092, 1000, N_FIX)
+    assert gain256 == 92 << 8
+    ppm = logic.gain_ppm(gain256, N_FIX)
+    assert ppm == pytest.approx(92 * 1e6 / (16 * 32768))
+    assert logic.fll_kp(50, gain256, N_FIX) == round(50 * 512 / ppm)
+    assert logic.fll_kp(30, gain256, N_FIX) == round(30 * 512 / ppm)
+
+    # a small, zero or reversed step reads the clamp's ends
+    assert logic.gain_ppm(logic.fll_gain(1010, 1000, N_FIX), N_FIX) == pytest.approx(100, rel=0.002)
+    assert logic.fll_gain(1000, 1010, N_FIX) == logic.fll_gain(1010, 1000, N_FIX)
+    assert logic.gain_ppm(logic.fll_gain(2000, 1000, N_FIX), N_FIX) == pytest.approx(280, rel=0.002)
+
+
+@pytest.mark.parametrize("window", [64, 256])
+@pytest.mark.parametrize("counts", [10, -10])
+def test_fll_correction_removes_the_counted_error(window, counts):
+    gain256 = 92 << 8
+    ppm = logic.gain_ppm(gain256, N_FIX)
+    word = logic.fll_correct(16384, 16 * window + counts, N_FIX, gain256, window)
+    expected = 16384 - counts / (16 * window) * 1e6 / ppm * 32
+    assert word == pytest.approx(expected, abs=1)
+
+
+def test_held_word_reaches_the_dac_after_the_crossing(fits):
+    plant = m.Plant(fits, noise=False)
+    held = logic.Logic(plant, NINT, NFRAC, 500 * 32, 100, fits["band"], hold=True)
+    held.step()
+    held.forced_word = 600 * 32
+    codes = []
+    for _ in range(4):
+        held.step()
+        codes.append(held.code)
+    assert codes == [500] * m.WORD_CROSSING + [600] * (4 - m.WORD_CROSSING)
+
+
+def test_lms_runs_in_acquisition(fits, monkeypatch):
+    enables = []
+    monkeypatch.setattr(SignLms, "step", lambda self, enable, early, code: enables.append(enable))
+    plant = m.Plant(fits, noise=False)
+    loop = logic.Logic(plant, NINT, NFRAC, fits["preset_fine15"], 100, fits["band"], gear="acq16", shifting=False)
+    loop.step()
+    loop.hold = True
+    loop.step()
+    assert enables == [True, True, False, False]
+
+
+# ---------------------------------------------------------------- lock time
+def frequency_run(errors_ppm, target=TARGET):
+    """Divider cycles of 16 DCO edges each at a frequency error per cycle."""
+    periods = 16 / (target * (1 + np.asarray(errors_ppm) * 1e-6))
+    return np.cumsum(periods), np.full(len(periods), 16)
+
+
+def test_window_errors_read_a_known_offset():
+    times, edges = frequency_run([50.0] * 100)
+    errors = logic.window_errors(times, edges, TARGET)
+    assert np.all(np.isnan(errors[:32])) and errors[32:] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_lock_time_is_the_first_window_that_stays_within_100_ppm():
+    profile = [10000.0] * 100 + [20.0] * 1000
+    times, edges = frequency_run(profile)
+    assert logic.lock_time(times, edges, TARGET) == pytest.approx(times[131])
+
+    # a 200 ppm cycle within the next 512 moves lock past the windows it spoils
+    profile[400] = 200 * 32
+    times, edges = frequency_run(profile)
+    assert logic.lock_time(times, edges, TARGET) == pytest.approx(times[432])
+
+    # and one that leaves too few cycles after it never locks
+    profile[700] = 200 * 32
+    times, edges = frequency_run(profile)
+    assert logic.lock_time(times, edges, TARGET) == math.inf
+
+
+def test_longest_run_of_equal_decisions():
+    assert logic.longest_run([True, True, False, False, False, True]) == 3
+    assert logic.longest_run([False] * 5 + [True]) == 5
+    assert logic.longest_run([]) == 0
+
+
+def test_worst_start_in_both_orders():
+    slow, fast = ((12, 0), 0.8, {"lock_us": 28.0}), ((18, 0), 1.2, {"lock_us": 22.0})
+    assert figures.worst_start([slow, fast]) is slow and figures.worst_start([fast, slow]) is slow
+    never = ((15, 64), 1.0, {"lock_us": math.inf})
+    assert figures.worst_start([slow, never]) is never
+    with pytest.raises(ValueError):
+        figures.worst_start([slow, ((16, 0), 1.0, {"lock_us": math.nan})])
 
 
 # ---------------------------------------------------------------- garbled fits

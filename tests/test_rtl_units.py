@@ -73,6 +73,7 @@ def drive(dut, setup):
     dut.trim_r_i.value = setup["trim_r"]
     dut.trim_f_i.value = setup["trim_f"]
     dut.cal_enable_i.value = setup["cal"]
+    dut.align_ni.value = 1
 
 
 async def start(dut, setup, run=True):
@@ -186,6 +187,31 @@ async def modulator_pipeline(dut):
     assert len(earliness) == 1, "residue does not follow the edge that its modulus closes"
     mean = sum(moduli) / len(moduli)
     assert abs(mean - (nint + nfrac / 65536)) < 2.0 / len(moduli)
+
+
+@cocotb.test()
+async def modulator_restart(dut):
+    setup = settings()
+    await start(dut, setup, run=False)
+    fresh = []
+    for _ in range(8):
+        fresh.append((value(dut.u_modulator.acc_q), value(dut.mod_o), codes(dut)))
+        await step(dut, 0)
+    for _ in range(37):
+        await step(dut, 0)
+    assert value(dut.u_modulator.acc_q) != fresh[0][0], "the residue did not move before the restart"
+
+    # ALIGN holds the mmd, so clk_ld stops while align_ni is low
+    dut.align_ni.value = 0
+    await Timer(3, unit="ns")
+    word = value(dut.word_o)
+    dut.align_ni.value = 1
+    restarted = []
+    for _ in range(8):
+        restarted.append((value(dut.u_modulator.acc_q), value(dut.mod_o), codes(dut)))
+        await step(dut, 0)
+    assert restarted == fresh, "the modulator and selects did not restart from their reset state"
+    assert word == setup["word"], "the restart moved the fine word"
 
 
 # ---------------------------------------------------------------- fine-word dither
@@ -518,6 +544,10 @@ def test_reset(tmp_path):
 @pytest.mark.parametrize("nfrac", [59000, 1000, 65535])
 def test_modulator(tmp_path, nfrac):
     run(tmp_path, "modulator_pipeline", nint=15, nfrac=nfrac)
+
+
+def test_modulator_restart(tmp_path):
+    run(tmp_path, "modulator_restart", nint=15, nfrac=59000, word=14389, hold=0)
 
 
 @pytest.mark.parametrize("word", [14389, 0, 32767])

@@ -1,29 +1,49 @@
 =====================================================================
-model: a 30 ppm proportional step leaves the bandwidth near 0.2 MHz
+model: a 30 ppm proportional step leaves the bandwidth under 0.4 MHz
 =====================================================================
 
-With beta_P at its start value of 30 ppm, the loop model put the tracking bandwidth at tt between
-0.15 and 0.25 MHz on the integer and fractional channels, under the 0.4 MHz of the specification's
-row, and the integrated jitter at 15 to 24 ps. The run used development fits whose DCO noise is the
-architecture's design target (L(1 MHz) near -98 dBc/Hz at 795 MHz with a flicker corner near
-300 kHz), because the fitted noise estimate did not exist yet.
+The registers reset beta_P (GEAR_TRK) to 30 ppm. With the DCO noise at its design target (L(1 MHz)
+near -98 dBc/Hz at 795 MHz with a flicker corner near 300 kHz, the development fits) the loop model
+puts the tracking bandwidth at 30 ppm between 0.26 and 0.50 MHz over the integer channel and the
+fractional channels at tt, ss and ff, mostly under the 0.4 MHz of the specification's row, with up
+to 1.6 dB of peaking.
 
 A 30 ppm step moves the feedback edge by 0.6 ps a reference cycle, while the DCO wanders by about
-1.5 ps a cycle. The loop cannot follow, the time error at the detector grows to 20 to 40 ps rms, and
-K_bb = sqrt(2/pi)/sigma_t falls with it. The bandwidth therefore rises much faster than beta_P. In a
-sweep at tt (K_bb from the rms time error) it was 0.34 to 0.52 MHz at 40 ppm, 0.61 to 0.91 MHz at
-50 ppm and 1.1 to 1.4 MHz at 60 ppm.
+1.5 ps a cycle. The loop cannot follow, the time error at the detector grows, and K_bb =
+sqrt(2/pi)/sigma_t falls with it, so the bandwidth rises much faster than beta_P.
 
-Fix: beta_P is 50 ppm (``BETA_P_PPM`` in ``boxtick/model_figures.py``), which holds the bandwidth at
-0.57 to 0.73 MHz on the integer and the worst fractional channel at tt, ss and ff of the development
-fits (``doc/runs/model_tt.txt`` and its neighbours). The logic's K_P must follow, so the FLL's beta
-input and the loop bench's preset move from 30 to 50 ppm.
+The following table gives the bandwidth (K_bb fitted to the measured jitter transfer,
+``boxtick.model_figures.analyse``, seed 1) on the integer channel 16 + 0 and on the fractional
+channels 15 + 59000, 12 + 32768, 12 + 64 and 17 + 32768.
 
-The margin is thin. With every DCO noise source moved by 3 dB at tt and beta_P held at 50 ppm, the
-bandwidth read 0.96 and 1.34 MHz at -3 dB and 0.36 and 0.53 MHz at +3 dB (integer and fitted
-channel). The lag-2/lag-1 regulation of the architecture is in the model as an option
-(``LagRegulator`` in ``boxtick/model_logic.py``, target ratio 0.86, 1,024-cycle windows, K_P moved by a
-sixteenth). Over the same 6 dB it held the integer channel at 0.56 to 0.67 MHz, but across channels
-it read 0.41 to 1.11 MHz, because the fitted channel's residue is not white and moves the ratio. The
-logic therefore keeps a fixed beta_P, and it must be checked again on each corner's fitted noise
-estimate.
+======  ===================  ===================  ===================
+beta_P  tt (MHz)             ss (MHz)             ff (MHz)
+======  ===================  ===================  ===================
+30      0.31 to 0.50         0.33 to 0.35         0.26 to 0.32
+40      0.48 to 0.76         0.50 to 0.52         0.33 to 0.51
+50      0.65 to 1.05         0.70 to 0.73         0.37 to 0.73
+======  ===================  ===================  ===================
+
+K_P is set, as the FLL sets it, from the gain over +-128 codes about code 512, so a channel whose
+lock word sits where the DAC is steeper or flatter runs at a beta_P scaled by the local gain over
+that figure. At 50 ppm the integer channel reads 0.69, 0.72 and 0.73 MHz (tt, ss, ff) and the
+fractional channels 0.65 to 1.05 MHz at tt, 0.70 to 0.73 MHz at ss and 0.69 to 0.72 MHz at ff away
+from 600 MHz, with at most 0.81 dB of peaking. The highest, 1.05 MHz on 15 + 59000 at tt, is the
+channel whose lock word lies where the development DAC curve is steepest. The two ff channels at 600
+MHz (0.37 and 0.59 MHz) are low because the ff trim range of the development lines ends short of
+T_v/16 there, which raises sigma_t to 13 to 21 ps (model: 600 MHz at ff carries 40 ps of residue
+jitter).
+
+The logic testbench's plant (tests/cocotb/plant_fits.py) takes a 1/f^2 DCO noise at the same L(1
+MHz) and no flicker. On that plant, at N = 16.3 with the landing's block figures, the same analysis
+gives 0.45 to 0.47 MHz at 30 ppm and 0.95 to 1.05 MHz at 50 ppm on 16 + 0 and 16 + 19661 at tt, ss
+and ff, so the bandwidth depends on the noise at least as much as on beta_P.
+
+Fix: beta_P is 50 ppm (``BETA_P_PPM`` in ``boxtick/model_figures.py``), which keeps the bandwidth
+within 0.4 to 1.2 MHz on both noise descriptions, and the register's reset value must be 50. The
+fitted tt DAC is far more curved than the development one (247 ppm a code at the bottom, 67 at the
+top), which would move the bandwidth by up to a factor of 1.5 with the lock word. The first fitted
+noise estimate (tt, L(1 MHz) = -88.9 dBc/Hz) is far from both, and there the loop slips at 50 ppm
+(model: the fitted DCO noise makes the loop slip cycles), so beta_P must be derived again once the
+DCO meets its noise target. The lag-2 over lag-1 regulation of K_P stays in the model as an option
+(``LagRegulator``) and is not in the logic.

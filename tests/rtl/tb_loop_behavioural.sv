@@ -94,6 +94,7 @@ module tb_loop_behavioural;
     .nint_i       (5'(Nint)),
     .nfrac_i      (16'(Nfrac)),
     .run_i        (run),
+    .align_ni     (1'b1),
     .word_i       (15'(fine_preset)),
     .gear_i       (2'd1),
     .kp_i         (kp),
