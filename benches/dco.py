@@ -9,19 +9,24 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from boxtick import dco, measure, spice  # noqa: E402
+from boxtick import dco, dco_noise, measure, spice  # noqa: E402
 
-TARGET    = 795.0e6      # loop preset at tt, used at every corner to pick the band
-HALF_SPAN = 64           # fine codes either side of mid code for the step
-SLOT      = 20e-9        # the logic's 50 MHz clock
-SETTLE_CODES = (480, 544, 480, 544)   # 64 lsb steps that swap bits 8..6 for bit 9
+TARGET       = 795.0e6   # loop preset at tt, used at every corner to pick the band
+NOISE_AT     = 800.0e6   # carrier of the phase-noise estimate
+HALF_SPAN    = 64        # fine codes either side of mid code for the step
+SLOT         = 20e-9     # the logic's 50 MHz clock
+SETTLE_CODES = (480, 544, 480, 544)   # 64 lsb steps across the carry from unit 7 to unit 8
+
+# The band sweep judges range and overlap, whose margins are several percent, so it takes half
+# the time steps a cycle of the fine measures to keep the bench's run time down.
+SWEEP_STEPS  = 25
 
 
 def settling_deck(where, band, step):
     """Fine code stepped every SLOT through kit buffers with the band held, ring from its kicked start."""
     stop = dco.START + len(SETTLE_CODES) * SLOT
-    text = ["* dco fine settling"] + dco.bench_lines(where) + ["", spice.kit_cells(["sky130_fd_sc_hd__buf_2"]),
-                                                              "*---- band, 1 kohm from the logic"]
+    text = (["* dco fine settling"] + dco.bench_lines(where, fast=False)
+            + ["", spice.kit_cells(["sky130_fd_sc_hd__buf_2"]), "*---- band, 1 kohm from the logic"])
     for bit in range(6):
         text += [f"Vb{bit}  sb{bit}  0  {{vdd*{(band >> bit) & 1}}}", f"Rb{bit}  sb{bit}  b{bit}  1k",
                  f"Cb{bit}  b{bit}  0  {dco.CODE_LOAD}"]
@@ -45,10 +50,10 @@ def main():
     where = spice.corner()
     folder = where["folder"]
 
-    # every band at both ends of the fine range
-    codes = [(band, fine) for band in range(dco.BANDS)
-             for fine in ((0, dco.FINE_MAX) if band % 2 == 0 else (dco.FINE_MAX, 0))]
-    found, _, bounds = dco.frequencies(where, codes, folder, "bands")
+    # every band at both ends of the fine range, one fine change a deck
+    codes = [(band, fine) for group in range(0, dco.BANDS, 8) for fine in (0, dco.FINE_MAX)
+             for band in range(group, group + 8)]
+    found, _, bounds = dco.frequencies(where, codes, folder, "bands", steps=SWEEP_STEPS)
     low = np.array([found[codes.index((band, 0))] for band in range(dco.BANDS)])
     high = np.array([found[codes.index((band, dco.FINE_MAX))] for band in range(dco.BANDS)])
     bands = dco.band_figures(low, high)
@@ -67,6 +72,11 @@ def main():
     edges = measure.crossings(waves["time"], waves["v(out)"], where["vdd"] / 2)
     settling = measure.step_settling(edges, dco.START + SLOT * np.arange(len(SETTLE_CODES)), SLOT)
 
+    # phase noise near 800 MHz, an estimate from simulated sensitivities and device noise
+    noise_band = dco.choose_band(NOISE_AT, low, high)
+    noise_fine = int(round(dco.fine_code(NOISE_AT, low[noise_band], high[noise_band])))
+    noise = dco_noise.estimate(where, noise_band, noise_fine, folder / "noise")
+
     figures = {
         "fmin_mhz":           bands["fmin_mhz"],
         "fmax_mhz":           bands["fmax_mhz"],
@@ -81,9 +91,22 @@ def main():
         "dco_current_ua":     currents[0]["idd_dco"] * 1e6,
         "bias_current_ua":    currents[0]["idd_bias"] * 1e6,
     }
+    figures["noise_carrier_mhz"] = noise["carrier_hz"] / 1e6
+    offsets = np.array(noise["offsets_hz"])
+    for label, offset in (("100k", 1e5), ("1m", 1e6), ("10m", 1e7)):
+        index = int(np.argmin(abs(np.log(offsets / offset))))
+        if abs(offsets[index] / offset - 1) > 1e-3:
+            raise measure.MeasureError(f"the noise estimate has no point at {offset:.0e} Hz")
+        figures[f"l_{label}_dbc"] = noise["total"][index]
+        for source, levels in sorted(noise["sources"].items()):
+            figures[f"l_{label}_{source}_dbc"] = levels[index]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"dco: {error}", file=sys.stderr)
+        sys.exit(1)

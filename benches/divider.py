@@ -17,13 +17,12 @@ CYCLES      = 6             # counted divider cycles at each fixed modulus
 STEP_BEFORE = 4             # cycles at 12 before the modulus is written
 STEP_AFTER  = 2             # cycles counted after the write
 START       = 12e-9         # ring start-up and eight edges of reset before rst falls
+RELEASE     = 100e-12       # fall time of rst at its source
 F_CEILING   = 3.0e9         # sets the probe's time step
 PROBE       = 6e-9          # probe window after the start-up
 STEPS       = 50            # time steps a DCO period
 SPARE       = 8             # input periods run past the last counted edge
 MARGIN      = 1.05          # loaded DCO slower than the probe
-MMD_IN      = 18e-15        # mmd input, charge over swing at tt, stands in for it in the probe
-PRESCALER_IN = 25e-15       # prescaler input, the same way
 
 CODE_LOAD   = 19e-15        # logic route, floor plan
 CLOCK_WIRE  = 14e-15        # dco output route to mmd, prescaler and outbuf
@@ -32,6 +31,7 @@ DIV_LOAD    = 13e-15        # 60 um route and the cancel block's fb inverter
 PH_LOAD     = 21e-15        # 150 um route and a synchroniser's data pin
 LD_WIRE     = 19e-15        # 150 um route to the logic
 FLOP_CLOCK  = 2e-15         # a flop's clock pin, where no flop is placed
+MARGIN_SPEED = 1.10         # the dividers' speed margin over the DCO's fastest code
 
 BAND        = 0             # fastest band
 FINE        = 1023          # fastest fine code
@@ -54,30 +54,43 @@ def clock_lines(where):
             "Cwp    pbias  0  5f",
             "XMdl   iref_dl iref_dl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
             "Xdco   vdd 0 nbias pbias " + " ".join(f"band{bit}" for bit in range(5, -1, -1)) + " "
-            + " ".join(f"fine{bit}" for bit in range(9, -1, -1)) + " in dco"]
+            + " ".join(f"fine{bit}" for bit in range(9, -1, -1)) + " in fast dco",
+            "Rfast  vdd    fast  1k"]
     for label, code, width in (("band", BAND, 6), ("fine", FINE, 10)):
         for bit in range(width):
             text += [f"R{label}{bit}  {'vdd' if (code >> bit) & 1 else '0'}  {label}{bit}  1k",
                      f"C{label}{bit}  {label}{bit}  0  {CODE_LOAD}"]
     text += [f"Cwin   in     0  {CLOCK_WIRE}",
              f"Cob    in     0  {OUTBUF_IN}",
+             f"Cfast  fast   0  {CODE_LOAD}",
              "* The ring starts from its balanced operating point: hold one node low to kick it.",
              ".ic v(xdco.n1)=0"]
     return text
 
 
-def probe_deck(where, stop):
-    """Bias and DCO alone, the dividers replaced by their input capacitance."""
-    step = 1 / F_CEILING / STEPS
-    return "\n".join(["* divider probe", spice.preamble(where).rstrip(), "",
-                      f"Vdd    vdd    0  {where['vdd']}"] + clock_lines(where)
-                     + [f"Cdiv   in     0  {MMD_IN + PRESCALER_IN}", "",
-                        ".option method=trap",
-                        f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-                        ".control", "set wr_singlescale", "run", "wrdata probe.txt v(in)", ".endc", ".end"]) + "\n"
+def margin_lines(where, period, start):
+    """A copy of the DCO's output pair, its input a ring node driven by a source at the given period.
+
+    The source's edges take a fifth of the period and pass the stage's 1 kohm into the node's 30 fF,
+    so the dividers see the DCO's own edges at a frequency the DCO cannot reach.
+    """
+    edge = period / 5
+    width = period / 2 - edge
+    delay = (start + RELEASE / 2 + period / 2 - edge / 2) % period
+    return ["*------------------------------------------------------------------ margin clock, dco output pair",
+            f"Vclk   clk_src 0  PULSE(0 {where['vdd']} {delay:.4e} {edge:.4e} {edge:.4e} {width:.4e} {period:.4e})",
+            "Rclk   clk_src ring  1k",
+            "Cring  ring   0  30f",
+            "XMB1   tap    ring   0    0    sky130_fd_pr__nfet_01v8  w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "XMB2   tap    ring   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58",
+            "XMB3   in     tap    0    0    sky130_fd_pr__nfet_01v8  w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "XMB4   in     tap    vdd  vdd  sky130_fd_pr__pfet_01v8  w=5   l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+            "Cwtap  tap    0  1.6f",
+            f"Cwin   in     0  {CLOCK_WIRE}",
+            f"Cob    in     0  {OUTBUF_IN}"]
 
 
-def deck(where, name, stop, period, modulus=None, write_at=None):
+def deck(where, name, stop, period, modulus=None, write_at=None, margin=False, start=START):
     """One run: the DCO at its fastest code clocks the mmd and the prescaler.
 
     With a modulus, mod holds that value. Without one, mod comes from a flop clocked by ld,
@@ -85,13 +98,13 @@ def deck(where, name, stop, period, modulus=None, write_at=None):
     that, 19 from then on.
     """
     vdd = where["vdd"]
-    release = f"PWL(0 {vdd} {START:.6e} {vdd} {START + 100e-12:.6e} 0)"
+    release = f"PWL(0 {vdd} {start:.6e} {vdd} {start + RELEASE:.6e} 0)"
     text = [f"* divider {name}", spice.preamble(where).rstrip(), spice.kit_cells(KIT).rstrip(), "",
             "*------------------------------------------------------------------ supplies",
             f"Vdd    vdd    0  {vdd}",
             "Vmmd   vdd    vdd_mmd  0",
             "Vpre   vdd    vdd_pre  0",
-            ""] + clock_lines(where)
+            ""] + (margin_lines(where, period, start) if margin else clock_lines(where))
     if modulus is not None:
         code = modulus - 12
         text += ["",
@@ -107,7 +120,7 @@ def deck(where, name, stop, period, modulus=None, write_at=None):
                  f"Vrst   rst_src 0  {release}",
                  "Xrm    rst_src 0 0 vdd vdd rst_mmd sky130_fd_sc_hd__buf_2",
                  "Xrp    rst_src 0 0 vdd vdd rst_pre sky130_fd_sc_hd__buf_2",
-                 f"Vrb    rstb_src 0  PWL(0 0 {START:.6e} 0 {START + 100e-12:.6e} {vdd})",
+                 f"Vrb    rstb_src 0  PWL(0 0 {start:.6e} 0 {start + RELEASE:.6e} {vdd})",
                  f"Vd     write  0  PWL(0 0 {write_at:.6e} 0 {write_at + 100e-12:.6e} {vdd})",
                  "Xw     ld write rstb_src 0 0 vdd vdd word sky130_fd_sc_hd__dfrtp_1",
                  f"Cld    ld     0  {LD_WIRE}"]
@@ -215,47 +228,63 @@ def applied_cycle(waves, vdd):
 
 # ---------------------------------------------------------------- main
 def probe_period(where):
-    spice.run(probe_deck(where, START + PROBE), where["folder"], "probe")
-    waves = spice.read_wrdata(where["folder"] / "probe.txt", ["in"])
+    """The DCO's period with the dividers held in reset, and a release time for rst.
+
+    Up to the release the counting runs repeat this run, so rst is made to cross mid-supply half a
+    period after an input edge. An edge inside the release ramp is neither counted nor missed
+    reliably, and the Johnson check would take it as a miscount.
+    """
+    stop = START + PROBE
+    waves = simulate(where, "probe", stop, 1 / F_CEILING, modulus=12, start=stop + 1e-9)
     edges = measure.crossings(waves["time"], waves["in"], where["vdd"] / 2, "rise")
-    return 1 / measure.window_frequency(edges, START, START + PROBE, 4)
+    period = 1 / measure.window_frequency(edges, START, stop, 4)
+    edge = edges[edges > START][0]
+    return period, edge + period / 2 - RELEASE / 2
 
 
-def run_length(period, edges):
-    return START + (edges + SPARE) * period * MARGIN
+def run_length(period, edges, start):
+    return start + (edges + SPARE) * period * MARGIN
 
 
 def main():
     where = spice.corner()
     vdd = where["vdd"]
-    period = probe_period(where)
+    period, start = probe_period(where)
     failures = 0
 
     # fixed moduli
     results = []
     for modulus in (12, 19):
-        waves = simulate(where, f"count{modulus}", run_length(period, modulus * CYCLES + 4), period,
-                         modulus=modulus)
+        waves = simulate(where, f"count{modulus}", run_length(period, modulus * CYCLES + 4, start), period,
+                         modulus=modulus, start=start)
+        results.append(count(waves, vdd, modulus, CYCLES))
+    period = results[0]["period"]
+
+    # both moduli again, MARGIN_SPEED above the DCO's fastest code
+    fast = period / MARGIN_SPEED
+    for modulus in (12, 19):
+        waves = simulate(where, f"margin{modulus}", run_length(fast, modulus * CYCLES + 4, start), fast,
+                         modulus=modulus, margin=True, start=start)
         results.append(count(waves, vdd, modulus, CYCLES))
     for result in results:
         failures += result["wrong"] + result["missing_ld"] + result["johnson"]
-    period = results[0]["period"]
 
     # a modulus written just after an ld edge, as the logic does
-    edge_one = START + 2 * period
+    edge_one = start + 2 * period
     write_at = edge_one + (12 * (STEP_BEFORE - 2) + 10) * period
-    stop = run_length(period, 12 * STEP_BEFORE + 19 * STEP_AFTER + 2)
-    step = simulate(where, "step", stop, period, write_at=write_at)
+    stop = run_length(period, 12 * STEP_BEFORE + 19 * STEP_AFTER + 2, start)
+    step = simulate(where, "step", stop, period, write_at=write_at, start=start)
     mod_cycle, wrong = applied_cycle(step, vdd)
     failures += wrong
 
-    delays = np.concatenate([result["delay"] for result in results])
-    strobes = np.concatenate([result["ld"] for result in results])
+    delays = np.concatenate([result["delay"] for result in results[:2]])
+    strobes = np.concatenate([result["ld"] for result in results[:2]])
     if not strobes.size:
         raise BenchError("no divider cycle had its ld strobe")
     print(f"fin_mhz = {1e-6 / period:.1f}")
+    print(f"margin_mhz = {1e-6 / results[2]['period']:.1f}")
     print(f"first_div_edge = {results[0]['first']}")
-    print(f"johnson_states = {sum(result['states'] for result in results)}")
+    print(f"johnson_states = {sum(result['states'] for result in results[:2])}")
     print(f"miscounts = {failures}")
     print(f"ld_delay_periods = {np.mean(strobes):.3f}")
     print(f"div_delay_ps = {np.mean(delays) * 1e12:.1f}")

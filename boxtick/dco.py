@@ -25,6 +25,9 @@ PROBE_LOW  = (300e6, 150e6)   # probe windows hold PERIODS cycles at these, band
 PROBE_HIGH = 2.0e9       # and STEPS time steps a cycle at this one
 FINE_PERIODS = 16        # windows of the fine-code measures
 FINE_SETTLE  = 6e-9
+# The starve chain (vf, vn, vp) holds a few pF of 1 um mirror gates, so a fine code change
+# settles far slower than a band change.
+FINE_CHANGE_SETTLE = 12e-9   # within 0.2 % of a full-scale step at tt
 
 CODE_EDGE  = 100e-12
 CODE_LOAD  = 19e-15      # logic output wire, floor plan
@@ -54,8 +57,12 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def bench_lines(where):
-    """Supplies, bias, DCO and its load: the part of a deck that every DCO run shares."""
+def bench_lines(where, fast=True):
+    """Supplies, bias, DCO and its load: the part of a deck that every DCO run shares.
+
+    With fast set the bias filter is shorted. Its resistors carry no current, so the frequencies
+    match those with fast low, and the bias settles in nanoseconds.
+    """
     return [spice.preamble(where).rstrip(),
             "",
             "*---- supplies, one for the dco and one for the bias",
@@ -69,8 +76,10 @@ def bench_lines(where):
             f"Cwp    pbias  0  {BIAS_WIRE}",
             "XMdl   iref_dl iref_dl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
             "Xdco   vdd 0 nbias pbias " + " ".join(f"b{bit}" for bit in reversed(range(6))) + " "
-            + " ".join(f"f{bit}" for bit in reversed(range(10))) + " out dco",
-            f"Cout   out    0  {OUT_LOAD}"]
+            + " ".join(f"f{bit}" for bit in reversed(range(10))) + " out fast dco",
+            f"Cout   out    0  {OUT_LOAD}",
+            f"Rfast  {'vdd' if fast else '0'}    fast   1k",
+            f"Cfast  fast   0      {CODE_LOAD}"]
 
 
 def deck(where, codes, windows, step):
@@ -105,10 +114,17 @@ def deck(where, codes, windows, step):
     return "\n".join(text) + "\n"
 
 
-def run_deck(where, codes, limits, folder, name, periods=PERIODS, settle=SETTLE):
+def settles(codes, settle):
+    """Settling time before each window: settle after a band change, FINE_CHANGE_SETTLE after a fine change."""
+    return np.array([settle if index == 0 or codes[index][1] == codes[index - 1][1] else max(settle, FINE_CHANGE_SETTLE)
+                     for index in range(len(codes))])
+
+
+def run_deck(where, codes, limits, folder, name, periods=PERIODS, settle=SETTLE, steps=STEPS):
     """Frequencies of codes run in one deck, each within its (lowest, highest), and the mean supply currents."""
-    windows = np.array([settle + periods / low for low, _ in limits])
-    step = 1 / (STEPS * max(high for _, high in limits))
+    waits = settles(codes, settle)
+    windows = np.array([wait + periods / low for wait, (low, _) in zip(waits, limits)])
+    step = 1 / (steps * max(high for _, high in limits))
     log = spice.run(deck(where, codes, windows, step), folder, name)
     waves = spice.read_wrdata(Path(folder) / "out.txt", ["v(out)"])
     edges = measure.crossings(waves["time"], waves["v(out)"], where["vdd"] / 2)
@@ -116,7 +132,7 @@ def run_deck(where, codes, limits, folder, name, periods=PERIODS, settle=SETTLE)
     found = []
     for index, ((band, fine), (low, high)) in enumerate(zip(codes, limits)):
         try:
-            frequency = measure.window_frequency(edges, begins[index] + settle, begins[index + 1], EDGES)
+            frequency = measure.window_frequency(edges, begins[index] + waits[index], begins[index + 1], EDGES)
         except MeasureError as error:
             raise MeasureError(f"f({band}, {fine}): {error}: the DCO stopped or ran below its envelope") from None
         if not low <= frequency <= high:
@@ -127,20 +143,22 @@ def run_deck(where, codes, limits, folder, name, periods=PERIODS, settle=SETTLE)
     return found, {key: -currents[key] for key in ("idd_dco", "idd_bias") if key in currents}
 
 
-def probe(where, folder, name="dco"):
+def probe(where, folder, name="dco", steps=STEPS):
     """f at the PROBE codes, for envelope()."""
-    limits = [(PROBE_LOW[band > 0], PROBE_HIGH) for band, _ in PROBE]
-    found, _ = run_deck(where, list(PROBE), limits, Path(folder) / f"{name}_probe", f"{name}_probe")
-    return np.array(found)
+    order = sorted(PROBE, key=lambda code: (code[1], code[0] if code[1] == 0 else -code[0]))
+    limits = [(PROBE_LOW[band > 0], PROBE_HIGH) for band, _ in order]
+    found, _ = run_deck(where, order, limits, Path(folder) / f"{name}_probe", f"{name}_probe", steps=steps)
+    return np.array([found[order.index(code)] for code in PROBE])
 
 
-def frequencies(where, codes, folder, name="dco", bounds=None, periods=PERIODS, settle=SETTLE):
+def frequencies(where, codes, folder, name="dco", bounds=None, periods=PERIODS, settle=SETTLE, steps=STEPS):
     """f(band, fine) in Hz for each (band, fine) in codes, the mean supply currents of each deck, and bounds.
 
     where is a corner as boxtick.spice.corner() gives it; its netlist must hold the bias and dco cells.
     Codes are run in the order given, one deck for each group of bands, in subfolders of folder.
     bounds is an envelope() to reuse; without it a probe run makes one. Each window counts at least
-    periods cycles after settle seconds; longer windows give a finer measure.
+    periods cycles after settle seconds; longer windows give a finer measure. steps sets the time
+    steps a cycle at the top of each deck's envelope.
     """
     codes = [(int(band), int(fine)) for band, fine in codes]
     if not codes:
@@ -148,7 +166,7 @@ def frequencies(where, codes, folder, name="dco", bounds=None, periods=PERIODS, 
     for band, fine in codes:
         if not (0 <= band < BANDS and 0 <= fine <= FINE_MAX):
             raise ValueError(f"code ({band}, {fine}) out of range")
-    bounds = bounds or envelope(probe(where, folder, name))
+    bounds = bounds or envelope(probe(where, folder, name, steps))
     result, currents = [None] * len(codes), []
     for low, high in GROUPS:
         members = [index for index, (band, _) in enumerate(codes) if low <= band < high]
@@ -156,7 +174,7 @@ def frequencies(where, codes, folder, name="dco", bounds=None, periods=PERIODS, 
             continue
         found, current = run_deck(where, [codes[index] for index in members],
                                   [bounds[codes[index][0]] for index in members],
-                                  Path(folder) / f"{name}_bands{low}", f"{name}_bands{low}", periods, settle)
+                                  Path(folder) / f"{name}_bands{low}", f"{name}_bands{low}", periods, settle, steps)
         for index, frequency in zip(members, found):
             result[index] = frequency
         currents.append(current)
@@ -241,3 +259,40 @@ def preset(where, target, folder, name="preset"):
     final, _, _ = frequencies(where, [(band, fine)], Path(folder), f"{name}_final", bounds, FINE_PERIODS,
                               FINE_SETTLE)
     return band, fine, float(final[0])
+
+
+# ---------------------------------------------------------------- DAC steps
+SPAN = 32                # codes either side of a carry that set its local lsb
+
+
+def carry_codes():
+    """The fine codes that carry_steps needs: both sides of every carry into bit 4 or above, and the ends."""
+    codes = {0, FINE_MAX}
+    for code in range(16, FINE_MAX + 1, 16):
+        codes |= {code - 1, code}
+    return sorted(codes)
+
+
+def carry_steps(codes, level):
+    """{code: step} at every carry into bit 4 or above, in lsb of the slope over SPAN codes either side.
+
+    level is a quantity that rises with the ring current (such as vn), taken at the fine codes
+    given, which must hold carry_codes().
+    """
+    codes, level = np.asarray(codes), np.asarray(level, dtype=float)
+    if codes.shape != level.shape or codes.ndim != 1 or not np.all(np.isfinite(level)):
+        raise MeasureError(f"codes of shape {codes.shape} against levels of shape {level.shape}")
+    table = dict(zip(codes.tolist(), level.tolist()))
+    missing = sorted(set(carry_codes()) - set(table))
+    if missing:
+        raise MeasureError(f"the sweep lacks fine codes {missing[:4]}")
+    if table[FINE_MAX] <= table[0]:
+        raise MeasureError("the swept level does not rise from fine 0 to fine max")
+    steps = {}
+    for code in range(16, FINE_MAX + 1, 16):
+        low, high = max(0, code - SPAN), min(FINE_MAX, code + SPAN - 1)
+        lsb = (table[high] - table[low]) / (high - low)
+        if lsb <= 0:
+            raise MeasureError(f"the sweep falls over codes {low} to {high}")
+        steps[code] = (table[code] - table[code - 1]) / lsb
+    return steps

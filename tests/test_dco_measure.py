@@ -190,3 +190,44 @@ def test_envelope_refuses_a_garbled_probe():
         dco.envelope([1000 * MHZ, 1300 * MHZ, 0.0, 500 * MHZ])
     with pytest.raises(MeasureError):
         dco.envelope([1300 * MHZ, 1000 * MHZ, 400 * MHZ, 500 * MHZ])
+
+
+# ---------------------------------------------------------------- DAC steps
+CODES = np.arange(dco.FINE_MAX + 1, dtype=float)
+
+
+def test_carry_codes_hold_both_sides_of_every_carry():
+    codes = dco.carry_codes()
+    assert codes[:4] == [0, 15, 16, 31]
+    assert codes[-2:] == [1008, 1023]
+    assert len(codes) == 2 * 63 + 2
+
+
+def test_carry_steps_of_a_ramp_with_unit_carries():
+    level = CODES + 2.0 * np.floor(CODES / 64)
+    steps = dco.carry_steps(CODES, level)
+    assert sorted(steps) == list(range(16, 1024, 16))
+    assert steps[64] == pytest.approx(3 * 63 / 65)
+    assert steps[80] == pytest.approx(1 / ((level[111] - level[48]) / 63))
+    codes = dco.carry_codes()
+    assert dco.carry_steps(codes, level[codes]) == pytest.approx(steps)
+
+
+def test_carry_steps_find_a_falling_carry_in_either_half():
+    for bad in (128, 832):
+        level = CODES.copy()
+        level[bad:] -= 1.5
+        steps = dco.carry_steps(CODES, level)
+        assert min(steps, key=steps.get) == bad
+        assert steps[bad] < 0
+
+
+def test_carry_steps_refuse_garbled_sweeps():
+    with pytest.raises(MeasureError):
+        dco.carry_steps(CODES[:-1], CODES[:-1])
+    with pytest.raises(MeasureError):
+        dco.carry_steps(CODES, CODES[:-1])
+    with pytest.raises(MeasureError):
+        dco.carry_steps(CODES, np.where(CODES == 300, np.nan, CODES))
+    with pytest.raises(MeasureError):
+        dco.carry_steps(CODES, CODES[::-1])
