@@ -1,63 +1,90 @@
 # ----------------------------------------------------------------------------
-# dline.py  delay-line bench: span, residual and detector
+# dline.py  delay-line bench: trims, span, residual and detector
 # ----------------------------------------------------------------------------
 import math
 import sys
+import time
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from boxtick import dline, spice  # noqa: E402
 
-PERIOD = 1 / 600e6
 FB_ELEMENTS = 22
-
-
-def start_code(tau):
-    """Coarse setting whose middle lies nearest tau at typical, fine code 16."""
-    coarse = round((tau - 63e-12) / 6.5e-12)
-    return dline.trim_code(min(7, max(0, coarse)), 16)
+CHANNELS_MHZ = (600, 900)
 
 
 def main():
+    started = time.monotonic()
     where = spice.corner()
     folder = Path(where["folder"])
     sample = bool(where["seed"])
     print(f"dline bench at {where['name']}{' sample ' + where['seed'] if sample else ''}", flush=True)
 
-    # calibration for a 600 MHz period
-    result = dline.calibrate(where, PERIOD, folder / "calibration",
-                             start_code(7 * PERIOD / 128), start_code(PERIOD / 16))
-    taps, trim_r, trim_f = result["taps"], result["trim_r"], result["trim_f"]
+    # calibration to the rest point, lowest and highest channel
+    # The one run through the multiplexers takes the div width and ld time of 900 MHz, where the
+    # lines have the least time to empty. A mismatch sample calibrates for 600 MHz alone.
+    samples, paths, results, figures = {"ref": {}, "fb": {}}, {}, {}, {}
+    for mhz in CHANNELS_MHZ[:1] if sample else CHANNELS_MHZ:
+        period = 1 / (mhz * 1e6)
+        print(f"calibration for {mhz} MHz", flush=True)
+        result = dline.calibrate(where, period, folder / f"calibration_{mhz}", samples=samples, paths=paths,
+                                 detector=(mhz == CHANNELS_MHZ[0] and not sample), timing=1 / (CHANNELS_MHZ[-1] * 1e6),
+                                 through=True)
+        results[mhz] = result
+        if result["step_f"] <= 0:
+            raise spice.SimulationError("the fb unit delay does not grow with its fine code")
+        error = dline.residual(result["taps"], period)
+        figures[f"residual_{mhz}_ps"] = error * 1e12
+        figures[f"residual_ratio_{mhz}"] = error / (math.sqrt((FB_ELEMENTS ** 2 - 1) / 12) * result["step_f"])
+        figures[f"rest_repeated_{mhz}"] = result["rest_repeated"]
+        figures[f"tau_f_{mhz}_ps"] = result["tau_f_s"] * 1e12
+        figures[f"tau_r_{mhz}_ps"] = result["tau_r_s"] * 1e12
+        figures[f"trim_f_{mhz}"] = result["trim_f"]
+        figures[f"trim_r_{mhz}"] = result["trim_r"]
+        figures[f"trim_step_{mhz}_ps"] = result["step_f"] * 1e12
 
-    # fine step of the fb element at its calibrated coarse setting
-    other = trim_f + (8 if trim_f & 31 < 16 else -8)
-    near = dline.probe(where, trim_r, trim_f, folder / "step", "here")
-    far = dline.probe(where, trim_r, other, folder / "step", "there")
-    step = (dline.unit_delay(far["fb"]) - dline.unit_delay(near["fb"])) / (other - trim_f)
-    if step <= 0:
-        raise spice.SimulationError("the fb unit delay does not grow with its fine code")
+    # rows: span at 600 MHz, the worse residual of the channels calibrated
+    low = results[CHANNELS_MHZ[0]]
+    figures["span_ns"] = dline.span(low["taps"]) * 1e9
+    figures["residual_ps"] = max(figures[f"residual_{mhz}_ps"] for mhz in results)
+    figures["residual_ratio"] = max(figures[f"residual_ratio_{mhz}"] for mhz in results)
 
-    residual = dline.residual(taps, PERIOD)
-    figures = {
-        "span_ns": dline.span(taps) * 1e9,
-        "residual_ps": residual * 1e12,
-        "residual_ratio": residual / (math.sqrt((FB_ELEMENTS ** 2 - 1) / 12) * step),
-        "tau_f_ps": dline.unit_delay(taps["fb"]) * 1e12,
-        "tau_r_ps": dline.unit_delay(taps["ref"]) * 1e12,
-        "trim_f": trim_f,
-        "trim_r": trim_r,
-        "trim_step_ps": step * 1e12,
-        "supply_ua": result["measured"]["supply"] * 1e6,
-    }
-
-    # detector, left out of the mismatch samples to keep them short
+    # trim range, and fine range over coarse step around the codes in use
     if not sample:
-        measured = result["measured"]
-        lead = -(measured["skew"] + measured["fb"][0] - measured["ref"][0])
-        decision = dline.detector(where, trim_r, trim_f, folder / "detector", lead)
-        figures["offset_ps"] = decision["offset"] * 1e12
-        figures["resolve_ns"] = decision["resolve"] * 1e9
+        chosen = {"ref": [result["trim_r"] for result in results.values()],
+                  "fb": [result["trim_f"] for result in results.values()]}
+        dline.coarse_ends(where, samples, chosen, folder / "coarse_ends")
+    trims = dline.trim_figures(samples)
+    for mhz in CHANNELS_MHZ:
+        figures[f"trim_miss_{mhz}_ps"] = dline.miss(trims, 1 / (mhz * 1e6)) * 1e12
+    figures["tau_f_min_ps"] = trims["f"]["low"] * 1e12
+    figures["tau_f_max_ps"] = trims["f"]["high"] * 1e12
+    figures["tau_r_min_ps"] = trims["r"]["low"] * 1e12
+    figures["tau_r_max_ps"] = trims["r"]["high"] * 1e12
+    if not sample:
+        figures["fine_over_coarse_ps"] = min(trims[line]["overlap"] for line in trims) * 1e12
+        figures["fine_step_ps"] = max(trims[line]["step"] for line in trims) * 1e12
+
+    # multiplexer paths and elements at the 600 MHz codes
+    spread, scatter = [], []
+    for line, code in (("ref", low["trim_r"]), ("fb", low["trim_f"])):
+        spread.append(float(np.std(paths[line])))
+        elements = np.diff(samples[line][code])
+        scatter.append(float(np.std(elements) / np.mean(elements)))
+    figures["mux_spread_ps"] = max(spread) * 1e12
+    figures["mux_spread_ref_ps"] = spread[0] * 1e12
+    figures["mux_spread_fb_ps"] = spread[1] * 1e12
+    figures["element_sigma_pct"] = max(scatter) * 100
+
+    figures["extra_edges"] = paths["measured"]["extra_edges"]
+    figures["supply_ua"] = paths["measured"]["supply"] * 1e6
+    if "saff_offset_s" in low:
+        figures["offset_ps"] = low["saff_offset_s"] * 1e12
+        figures["resolve_ns"] = low["saff_resolve_s"] * 1e9
+    figures["bench_s"] = time.monotonic() - started
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -2,6 +2,7 @@
 # dline.py  delay-line tap measurement and trim calibration
 # ----------------------------------------------------------------------------
 import math
+import numbers
 import os
 import re
 from pathlib import Path
@@ -21,10 +22,14 @@ SPAN_CODE = (16, 6)
 PERIOD = 20e-9
 REF_HIGH = 10e-9
 FB_HIGH = 3e-9
-SELECT_AT = 6e-9
 EDGE = 100e-12
 START = 2e-9
-PROBE_SPAN = 6e-9
+PROBE_SPAN = 14e-9
+DCO_PERIOD = 1 / 600e6
+
+# div stays high for two DCO periods and ld follows div by 4.3 of them (divider bench, 4.27 to 4.33)
+DIV_WIDTH = 2
+LD_DELAY = 4.3
 
 # The fb source leads by the kit buffer's delay, so both pins switch together at zero skew.
 KIT_DELAY = 60e-12
@@ -39,16 +44,35 @@ SIGMA_T = 7e-12
 
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
 
+# ---------------------------------------------------------------- trim codes
+# A coarse step adds the diode width of this many fine steps (circuits/cancel.spice, cancel_trim).
+COARSE_UNITS = 25
+
+
+def integer(value, name):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Integral):
+        raise ValueError(f"{name} {value!r} is not a whole code")
+    return int(value)
+
 
 def trim_code(coarse, fine):
+    coarse, fine = integer(coarse, "coarse trim"), integer(fine, "fine trim")
+    if not (0 <= coarse <= 7 and 0 <= fine <= 31):
+        raise ValueError(f"trim {coarse}/{fine} is outside 0..7/0..31")
     return 32 * coarse + fine
 
 
 def split(code, bits):
-    code = int(code)
+    code = integer(code, "code")
     if not 0 <= code < 2 ** bits:
         raise ValueError(f"code {code} does not fit {bits} bits")
     return [(code >> bit) & 1 for bit in range(bits - 1, -1, -1)]
+
+
+def width(code):
+    """Trim diode width of a code, in fine steps."""
+    code = integer(code, "trim code")
+    return COARSE_UNITS * (code >> 5) + (code & 31)
 
 
 def kit_cells(folder):
@@ -72,15 +96,18 @@ def pwl(points):
 
 
 # ---------------------------------------------------------------- bench deck
-def deck(where, trim_r, trim_f, cycles, folder, bias="block", probes=(), stop=None):
+def deck(where, trim_r, trim_f, cycles, folder, bias="block", probes=(), stop=None, dco_period=None):
     """The cancel block driven as in the loop.
 
     cycles: (nr, nf, skew) for each reference period, where skew delays the fb edge. The first
-    period is a warm-up and is not measured. The selects move SELECT_AT after each rising edge,
-    when both edges have left both lines.
+    period is a warm-up and is not measured. With dco_period set, fb is as wide as div and the
+    selects move at ld of the period before; without it fb is FB_HIGH wide and the selects move
+    at the same time after a DCO period of 600 MHz.
     """
     vdd = where["vdd"]
     stop = stop or START + PERIOD * len(cycles)
+    dco = dco_period or DCO_PERIOD
+    high = DIV_WIDTH * dco if dco_period else FB_HIGH
     lines = [f"* dline bench at {where['name']}", spice.preamble(where).rstrip(),
              f'.include "{kit_cells(folder)}"', "",
              "Vdut  vdd  0 {vdd}",
@@ -92,7 +119,7 @@ def deck(where, trim_r, trim_f, cycles, folder, bias="block", probes=(), stop=No
         t = START + index * PERIOD
         ref += [(t, 0.0), (t + EDGE, vdd), (t + REF_HIGH, vdd), (t + REF_HIGH + EDGE, 0.0)]
         u = t + skew - KIT_DELAY
-        fb += [(u, 0.0), (u + EDGE, vdd), (u + FB_HIGH, vdd), (u + FB_HIGH + EDGE, 0.0)]
+        fb += [(u, 0.0), (u + EDGE, vdd), (u + high, vdd), (u + high + EDGE, 0.0)]
     lines += [f"Vref  rs   0 PWL({pwl(ref)})",
               "Rref  rs   ref 50",
               "Cref  ref  0 25f",
@@ -100,12 +127,12 @@ def deck(where, trim_r, trim_f, cycles, folder, bias="block", probes=(), stop=No
               "Xfb   fs 0 0 vkit vkit fb sky130_fd_sc_hd__buf_2",
               "Cfb   fb   0 8f", ""]
 
-    # selects through kit buffers
+    # selects through kit buffers, moved at ld
     for name, bits, index in (("nr", 3, 0), ("nf", 5, 1)):
         for bit in range(bits):
             level = [(0.0, vdd * split(cycles[0][index], bits)[bit])]
             for k in range(1, len(cycles)):
-                t = START + (k - 1) * PERIOD + SELECT_AT
+                t = START + (k - 1) * PERIOD + cycles[k - 1][2] + LD_DELAY * dco
                 old = vdd * split(cycles[k - 1][index], bits)[bit]
                 new = vdd * split(cycles[k][index], bits)[bit]
                 level += [(t, old), (t + EDGE, new)]
@@ -195,73 +222,106 @@ def edges(waves, vdd, count, name):
     return np.array(times)
 
 
-def rises(waves, vdd, period, name):
+def window(waves, period):
+    return (waves["time"] >= START + period * PERIOD - 1e-9) & (waves["time"] < START + (period + 1) * PERIOD - 1e-9)
+
+
+def rises(waves, vdd, period, name, level=None):
     """Rising crossings of name in one reference period; the selects change inside it."""
-    inside = (waves["time"] >= START + period * PERIOD - 1e-9) & (waves["time"] < START + (period + 1) * PERIOD - 1e-9)
-    above = waves[name][inside] >= vdd / 2
+    above = waves[name][window(waves, period)] >= (vdd / 2 if level is None else level)
     return int(np.count_nonzero(~above[:-1] & above[1:]))
 
 
-def simulate(where, trim_r, trim_f, cycles, folder, name, bias, probes=(), stop=None):
+def toggles(waves, vdd, period, name):
+    above = waves[name][window(waves, period)] >= vdd / 2
+    return int(np.count_nonzero(above[:-1] != above[1:]))
+
+
+def extra_edges(waves, vdd, periods):
+    """Edges beyond those of a clean period, from period 1 on.
+
+    ref_d and fb_d must rise once a period, counted at a quarter of the supply so that a runt
+    shows too, and early and late may each move once, when the decision changes.
+    """
+    extra = 0
+    for k in range(1, periods):
+        extra += sum(abs(rises(waves, vdd, k, name, vdd / 4) - 1) for name in ("ref_d", "fb_d"))
+        extra += sum(max(0, toggles(waves, vdd, k, name) - 1) for name in ("early", "late"))
+    return extra
+
+
+def simulate(where, trim_r, trim_f, cycles, folder, name, bias, probes=(), stop=None, **options):
     table = Path(folder) / "waves.txt"
     kept = Path(folder) / f"{name}.txt"
     for old in (table, kept):
         old.unlink(missing_ok=True)
-    spice.run(deck(where, trim_r, trim_f, cycles, folder, bias, probes, stop), folder, name)
+    spice.run(deck(where, trim_r, trim_f, cycles, folder, bias, probes, stop, **options), folder, name)
     if table.is_file():
         table.replace(kept)
     return load(kept, probes)
 
 
 # ---------------------------------------------------------------- tap delays
-def measure(where, trim_r, trim_f, folder, name, ref_taps=range(REF_TAPS), fb_taps=range(FB_TAPS),
-            bias="block"):
+def tap_order(count):
+    """0, last, 1, last - 1, ...: every tap once, with the select jumping across the tree."""
+    order = []
+    for k in range((count + 1) // 2):
+        order += [k] if k == count - 1 - k else [k, count - 1 - k]
+    return order
+
+
+def measure(where, trim_r, trim_f, folder, name, ref_taps=None, fb_taps=None, bias="block", dco_period=None):
     """Delays from the ref and fb pins to ref_d and fb_d, one tap of each line a period.
 
     Returns {"ref": {tap: delay}, "fb": {tap: delay}, "skew": fb pin minus ref pin at zero skew,
-    "supply": mean block current}, in seconds and amperes. A tap met more than once is averaged.
+    "supply": mean block current, "extra_edges": count}, in seconds and amperes. A tap met more
+    than once is averaged. dco_period gives fb the width of div and moves the selects at ld.
     """
-    ref_taps, fb_taps = list(ref_taps), list(fb_taps)
+    ref_taps = tap_order(REF_TAPS) if ref_taps is None else list(ref_taps)
+    fb_taps = tap_order(FB_TAPS) if fb_taps is None else list(fb_taps)
     count = max(len(ref_taps), len(fb_taps))
     pairs = [(ref_taps[k % len(ref_taps)], fb_taps[k % len(fb_taps)], 0.0) for k in range(count)]
-    cycles = [pairs[0]] + pairs
-    waves = simulate(where, trim_r, trim_f, cycles, folder, name, bias)
+    cycles = [pairs[-1]] + pairs
+    waves = simulate(where, trim_r, trim_f, cycles, folder, name, bias, dco_period=dco_period)
     vdd = where["vdd"]
-    glitches = [k for k in range(1, len(cycles)) if rises(waves, vdd, k, "ref_d") != 1]
-    if glitches:
-        raise spice.SimulationError(f"{name}: ref_d rose more than once in periods {glitches}")
     ref_pin = edges(waves, vdd, len(cycles), "ref")[1:]
     fb_pin = edges(waves, vdd, len(cycles), "fb")[1:]
     ref = edges(waves, vdd, len(cycles), "ref_d")[1:] - ref_pin
     fb = edges(waves, vdd, len(cycles), "fb_d")[1:] - fb_pin
-    result = {"ref": {}, "fb": {}, "skew": float(np.mean(fb_pin - ref_pin))}
+    result = {"ref": {}, "fb": {}, "skew": float(np.mean(fb_pin - ref_pin)),
+              "extra_edges": extra_edges(waves, vdd, len(cycles))}
     for line, delays, index in (("ref", ref, 0), ("fb", fb, 1)):
         for tap in sorted({pair[index] for pair in pairs}):
             result[line][tap] = float(np.mean([d for d, pair in zip(delays, pairs) if pair[index] == tap]))
-    window = (waves["time"] >= START + PERIOD) & (waves["time"] < START + PERIOD * len(cycles))
-    charge = np.trapezoid(waves["idd"][window], waves["time"][window])
+    inside = (waves["time"] >= START + PERIOD) & (waves["time"] < START + PERIOD * len(cycles))
+    charge = np.trapezoid(waves["idd"][inside], waves["time"][inside])
     result["supply"] = float(-charge / (PERIOD * count))
     return result
+
+
+def internal(waves, vdd, period, name):
+    """Tap delays inside the block (no multiplexer) from one period of a run that saved every tap."""
+    start = START + period * PERIOD - 1e-9
+    times = {}
+    for node in ("ref", "fb") + tuple(f"rn{k}" for k in range(REF_TAPS)) + tuple(f"fn{k}" for k in range(FB_TAPS)):
+        times[node] = crossing(waves["time"], waves[node], vdd / 2, start, start + PERIOD)
+        if times[node] is None:
+            raise spice.SimulationError(f"{node} has no rising edge in period {period} of {name}")
+    return {"ref": np.array([times[f"rn{k}"] - times["ref"] for k in range(REF_TAPS)]),
+            "fb": np.array([times[f"fn{k}"] - times["fb"] for k in range(FB_TAPS)])}
+
+
+NODES = tuple(f"rn{k}" for k in range(REF_TAPS)) + tuple(f"fn{k}" for k in range(FB_TAPS))
 
 
 def probe(where, trim_r, trim_f, folder, name, bias="block"):
     """Every tap of both lines from one edge, read at the taps inside the block (no multiplexer).
 
     The edge starts from the operating point and the run stops once it has left the lines, so a
-    probe costs a tenth of measure(); it serves the searches. Returns arrays of tap delays from
-    the pins.
+    probe costs a tenth of measure(). Returns arrays of tap delays from the pins.
     """
-    nodes = [f"rn{k}" for k in range(REF_TAPS)] + [f"fn{k}" for k in range(FB_TAPS)]
-    waves = simulate(where, trim_r, trim_f, [(0, 0, 0.0)], folder, name, bias, nodes, START + PROBE_SPAN)
-    vdd = where["vdd"]
-    start = START - 1e-9
-    times = {}
-    for node in ("ref", "fb") + tuple(nodes):
-        times[node] = crossing(waves["time"], waves[node], vdd / 2, start, start + PERIOD / 2)
-        if times[node] is None:
-            raise spice.SimulationError(f"{node} has no rising edge in {name}")
-    return {"ref": np.array([times[f"rn{k}"] - times["ref"] for k in range(REF_TAPS)]),
-            "fb": np.array([times[f"fn{k}"] - times["fb"] for k in range(FB_TAPS)])}
+    waves = simulate(where, trim_r, trim_f, [(0, 0, 0.0)], folder, name, bias, NODES, START + PROBE_SPAN)
+    return internal(waves, where["vdd"], 0, name)
 
 
 def full(measured):
@@ -273,14 +333,23 @@ def full(measured):
 def unit_delay(delays):
     """Least-squares slope of delay against tap number, from a {tap: delay} map or an array."""
     if isinstance(delays, dict):
-        taps = np.array(sorted(delays))
-        return float(np.polyfit(taps, [delays[n] for n in taps], 1)[0])
-    return float(np.polyfit(np.arange(len(delays)), delays, 1)[0])
+        taps = np.array(sorted(delays), dtype=float)
+        values = np.array([delays[n] for n in sorted(delays)], dtype=float)
+    else:
+        values = np.asarray(delays, dtype=float)
+        taps = np.arange(len(values), dtype=float)
+    if len(values) < 2:
+        raise ValueError(f"a unit delay needs two taps or more, not {len(values)}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a tap delay is not a finite number")
+    return float(np.polyfit(taps, values, 1)[0])
 
 
 # ---------------------------------------------------------------- cancellation error
 def added_delay(taps, q=Q, r=R):
-    fb, ref = taps["fb"], taps["ref"]
+    fb, ref = np.asarray(taps["fb"], dtype=float), np.asarray(taps["ref"], dtype=float)
+    if not (np.all(np.isfinite(fb)) and np.all(np.isfinite(ref))):
+        raise ValueError("a tap delay is not a finite number")
     return (fb[q + r] - fb[0]) - (ref[r] - ref[0])
 
 
@@ -301,6 +370,9 @@ def span(taps):
 
 def decisions(e, sigma=SIGMA_T):
     """Mean decision of each code in lock (+1 late), with the loop phase where early and late balance."""
+    e = np.asarray(e, dtype=float)
+    if not len(e) or not np.all(np.isfinite(e)):
+        raise ValueError("decisions need a finite, non-empty error")
     scale = sigma * math.sqrt(2)
     low, high = e.min() - 10 * sigma, e.max() + 10 * sigma
     for _ in range(60):
@@ -321,109 +393,227 @@ def drives(taps, period):
     return float(np.sum(d * (Q - Q.mean()))), float(np.sum(d * (R - R.mean())))
 
 
+# ---------------------------------------------------------------- trim table
+def interpolate(samples, code):
+    """Unit delay of a line at code, linear in diode width between its sampled codes."""
+    codes = sorted(samples, key=width)
+    return float(np.interp(width(code), [width(c) for c in codes], [unit_delay(samples[c]) for c in codes]))
+
+
+def nearest(samples, target):
+    """Code whose interpolated unit delay lies nearest target."""
+    return min(range(256), key=lambda code: (abs(interpolate(samples, code) - target), code))
+
+
+def slope(samples, code):
+    """Unit delay added by one fine step at code, from the nearest sampled codes on either side."""
+    codes = sorted(samples, key=width)
+    if len(codes) < 2:
+        raise ValueError("a fine slope needs two sampled codes")
+    here = width(code)
+    below = [c for c in codes if width(c) <= here]
+    above = [c for c in codes if width(c) > here]
+    low = below[-1] if below else codes[0]
+    high = above[0] if above else codes[-1]
+    if low == high:
+        low, high = codes[-2], codes[-1]
+    return (unit_delay(samples[high]) - unit_delay(samples[low])) / (width(high) - width(low))
+
+
+def trim_figures(samples):
+    """Range of each line and, where both ends of a coarse step were probed, the fine range of
+    the lower setting over that step and the mean fine step."""
+    figures = {}
+    for line, key in (("r", "ref"), ("f", "fb")):
+        tau = {code: unit_delay(taps) for code, taps in samples[key].items()}
+        if 0 not in tau or 255 not in tau:
+            raise ValueError(f"the {key} line was not probed at code 0 and 255")
+        overlap = [tau[trim_code(n, 31)] - tau[trim_code(n + 1, 0)] for n in range(7)
+                   if trim_code(n, 31) in tau and trim_code(n + 1, 0) in tau]
+        steps = [(tau[trim_code(n, 31)] - tau[trim_code(n, 0)]) / 31 for n in range(8)
+                 if trim_code(n, 31) in tau and trim_code(n, 0) in tau]
+        figures[line] = {"low": tau[0], "high": tau[255],
+                         "overlap": min(overlap) if overlap else math.nan,
+                         "step": max(steps) if steps else math.nan}
+    return figures
+
+
+def miss(figures, period):
+    """How far the wanted unit delays of a DCO period lie outside the trim range of either line."""
+    wanted = {"r": 7 * period / 128, "f": period / 16}
+    return max(max(0.0, figures[line]["low"] - wanted[line], wanted[line] - figures[line]["high"])
+               for line in wanted)
+
+
+def tap_step(taps, slope):
+    """Per-tap change of a line's taps for one fine step: every element grows by the same share."""
+    taps = np.asarray(taps, dtype=float)
+    return (taps - taps[0]) * slope / unit_delay(taps)
+
+
 # ---------------------------------------------------------------- calibration
-def calibrate(where, period, folder, trim_r=trim_code(3, 16), trim_f=trim_code(3, 16), bias="block",
-              log=print, probes=10, finals=2):
+def calibrate(where, period, folder, bias="block", log=print, probes=6, finals=4, samples=None, paths=None,
+              detector=True, timing=None, through=False):
     """Trims at which the loop's sign-LMS comes to rest for the DCO period `period` (seconds).
 
-    Probe runs read every tap inside the block. The first two, eight fine codes apart, give each
-    line's fine step. Each line then heads for its target unit delay (T_v/16, 7 T_v/128), moving
-    coarse by the estimated number of steps with fine recentred while the target lies outside the
-    fine range, and from there to the fine code where its predicted LMS drive changes sign. Once
-    a probe lands where it was predicted, a run through the multiplexers checks the rest point,
-    and the taps of the last such run are the result. Returns the trims, those taps, both fine
-    steps (seconds per code of each line's unit delay) and the number of runs of each kind.
+    Probe runs read both lines inside the block: first at codes 0 and 255 (unless samples holds
+    earlier probes of the same corner), then at the code of each line whose interpolated unit
+    delay lies nearest its target (T_v/16, 7 T_v/128), until that code repeats or `probes` runs
+    are spent. One run through the multiplexers at those codes gives each tap's path delay
+    beyond its tap (skipped when paths holds them from the same corner). From there each line
+    moves to the fine code where the predicted LMS drive of the taps through the multiplexers
+    changes sign, with a probe at every new code, until the rest point repeats or `finals` probes
+    are spent. samples and paths are updated in place. timing: the DCO period whose div width and
+    ld time the run through the multiplexers takes (default period). With through off (the
+    default, for the loop's fits) that run is left out and the paths count as equal, which saves
+    most of the time, and the detector takes its lead from a short run on tap 0 of both lines.
     """
     folder = Path(folder)
     count = {"probe": 0, "full": 0}
+    samples = {"ref": {}, "fb": {}} if samples is None else samples
     targets = {"ref": 7 * period / 128, "fb": period / 16}
 
     def read(codes):
         count["probe"] += 1
         taps = probe(where, codes["ref"], codes["fb"], folder, f"probe_{count['probe']}", bias)
+        for line in codes:
+            samples[line][codes[line]] = taps[line]
         log(f"  probe {count['probe']}: trim_r {codes['ref'] >> 5}/{codes['ref'] & 31} "
             f"tau_r {unit_delay(taps['ref']) * 1e12:.2f} ps, trim_f {codes['fb'] >> 5}/{codes['fb'] & 31} "
-            f"tau_f {unit_delay(taps['fb']) * 1e12:.2f} ps, residual {residual(taps, period) * 1e12:.2f} ps")
-        return taps
+            f"tau_f {unit_delay(taps['fb']) * 1e12:.2f} ps")
 
-    # fine step of each line
-    codes = {"ref": trim_r, "fb": trim_f}
-    taps = read(codes)
-    other = {line: code + (8 if code & 31 < 16 else -8) for line, code in codes.items()}
-    moved = read(other)
-    step = {line: (moved[line] - taps[line]) / (other[line] - codes[line]) for line in codes}
-    if min(unit_delay(step["ref"]), unit_delay(step["fb"])) <= 0:
-        raise spice.SimulationError("a unit delay does not grow with its fine code")
-    codes, taps = other, moved
-    coarse = {line: 25 * unit_delay(step[line]) for line in codes}
-
-    # coarse search, then the rest point of the LMS once both lines can reach their targets
-    visited = {(codes["ref"], codes["fb"])}
-    while count["probe"] < probes:
-        fine = {line: (codes[line] & 31) + (targets[line] - unit_delay(taps[line])) / unit_delay(step[line])
-                for line in codes}
-        reach = all(-0.5 <= value <= 31.5 for value in fine.values())
-        wanted = {}
-        for line in codes:
-            if reach:
-                wanted[line] = rest_code(taps, period, codes[line], step[line], line)
-            elif -0.5 <= fine[line] <= 31.5:
-                wanted[line] = trim_code(codes[line] >> 5, int(round(min(31, max(0, fine[line])))))
-            else:
-                jump = round((fine[line] - 16) * unit_delay(step[line]) / coarse[line]) or (1 if fine[line] > 16 else -1)
-                target = (codes[line] >> 5) + jump
-                wanted[line] = trim_code(target, 16) if 0 <= target <= 7 else trim_code(7, 31) if target > 7 else 0
-        if wanted == codes or (wanted["ref"], wanted["fb"]) in visited:
-            break
-        visited.add((wanted["ref"], wanted["fb"]))
-        new = read(wanted)
-        for line in codes:
-            shift = (wanted[line] >> 5) - (codes[line] >> 5)
-            fine_shift = (wanted[line] & 31) - (codes[line] & 31)
-            change = unit_delay(new[line]) - unit_delay(taps[line])
-            if shift:
-                coarse[line] = max((change - fine_shift * unit_delay(step[line])) / shift, 2 * unit_delay(step[line]))
-            elif abs(fine_shift) >= 4:
-                step[line] = (new[line] - taps[line]) / fine_shift
-        codes, taps = wanted, new
-    else:
-        log("  probes stopped at their limit")
-
-    # through the multiplexers
+    # range ends, then the nearest code of each line
+    for code in (0, 255):
+        if code not in samples["ref"] or code not in samples["fb"]:
+            read({"ref": code, "fb": code})
+    codes = {}
     while True:
+        wanted = {line: nearest(samples[line], targets[line]) for line in targets}
+        if all(wanted[line] in samples[line] for line in wanted) or count["probe"] >= probes + 2:
+            codes = wanted
+            break
+        read(wanted)
+    for line in codes:
+        if codes[line] not in samples[line]:
+            read(codes)
+            break
+
+    # path delay of every tap through its multiplexer
+    if not through:
+        measured = measure(where, codes["ref"], codes["fb"], folder, "lead", ref_taps=[0], fb_taps=[0], bias=bias,
+                           dco_period=timing or period)
+        paths = {"ref": np.zeros(REF_TAPS), "fb": np.zeros(FB_TAPS), "measured": measured}
+    elif paths is None or not paths:
         count["full"] += 1
-        measured = measure(where, codes["ref"], codes["fb"], folder, f"taps_{count['full']}", bias=bias)
-        taps = full(measured)
-        log(f"  taps {count['full']}: trim_r {codes['ref'] >> 5}/{codes['ref'] & 31}, "
-            f"trim_f {codes['fb'] >> 5}/{codes['fb'] & 31}, residual {residual(taps, period) * 1e12:.2f} ps")
+        measured = measure(where, codes["ref"], codes["fb"], folder, "taps", bias=bias, dco_period=timing or period)
+        through = full(measured)
+        paths = {} if paths is None else paths
+        for line in codes:
+            paths[line] = through[line] - samples[line][codes[line]]
+        paths["measured"] = measured
+        log(f"  taps through the multiplexers: residual {residual(through, period) * 1e12:.2f} ps, "
+            f"{measured['extra_edges']} extra edges")
+
+    # rest point of the LMS on the taps through the multiplexers
+    finished, seen, repeated = [], set(), False
+    while True:
+        taps = {line: samples[line][codes[line]] + paths[line] for line in codes}
+        step = {line: tap_step(taps[line], slope(samples[line], codes[line])) for line in codes}
+        distance = sum(rest_distance(taps, period, codes[line], step[line], line) for line in codes)
+        finished.append((distance, dict(codes), taps))
+        seen.add((codes["ref"], codes["fb"]))
         wanted = {line: rest_code(taps, period, codes[line], step[line], line) for line in codes}
-        if wanted == codes or count["full"] >= finals:
+        log(f"  rest: trim_r {codes['ref'] >> 5}/{codes['ref'] & 31}, trim_f {codes['fb'] >> 5}/{codes['fb'] & 31}, "
+            f"residual {residual(taps, period) * 1e12:.2f} ps, {distance:.2f} steps from rest")
+        repeated = wanted == codes
+        if repeated or (wanted["ref"], wanted["fb"]) in seen or count["probe"] >= probes + finals + 2:
             break
         codes = wanted
-    if wanted != codes:
-        log("  the last run through the multiplexers moved the rest point; its taps are kept")
-    return {"trim_r": codes["ref"], "trim_f": codes["fb"], "taps": taps, "measured": measured,
-            "step_r": unit_delay(step["ref"]), "step_f": unit_delay(step["fb"]), "runs": count}
+        if any(codes[line] not in samples[line] for line in codes):
+            read(codes)
+    if not repeated:
+        log("  the rest point did not repeat; the code nearest its rest point is kept")
+    distance, codes, taps = min(finished, key=lambda run: run[0])
+
+    result = {"trim_r": codes["ref"], "trim_f": codes["fb"],
+              "tau_r_s": unit_delay(taps["ref"]), "tau_f_s": unit_delay(taps["fb"]),
+              "tap_r_s": [float(x) for x in taps["ref"]], "tap_f_s": [float(x) for x in taps["fb"]],
+              "step_r": slope(samples["ref"], codes["ref"]), "step_f": slope(samples["fb"], codes["fb"]),
+              "rest_repeated": int(repeated), "rest_distance": distance,
+              "extra_edges": paths["measured"]["extra_edges"], "measured": paths["measured"],
+              "taps": taps, "samples": samples, "paths": paths, "runs": count}
+    shared = sorted(set(samples["ref"]) | set(samples["fb"]))
+    result["trim_table"] = {"trim": shared,
+                            "tau_r_s": [interpolate(samples["ref"], code) for code in shared],
+                            "tau_f_s": [interpolate(samples["fb"], code) for code in shared]}
+
+    if detector:
+        measured = paths["measured"]
+        lead = -(measured["skew"] + measured["fb"][0] - measured["ref"][0])
+        decision = globals()["detector"](where, codes["ref"], codes["fb"], folder, lead, span=8e-12,
+                                         resolution=2e-12, bias=bias, log=log)
+        result["saff_offset_s"] = decision["offset"]
+        result["saff_resolve_s"] = decision["resolve"]
+        count["detector"] = decision["runs"]
+    return result
+
+
+def coarse_ends(where, samples, codes, folder, bias="block"):
+    """Probe the ends of each coarse setting in use and the near ends of its neighbours.
+
+    codes: {line: [trim codes]}. Both lines are probed in the same runs, each at its own code.
+    Returns the number of runs.
+    """
+    wanted = {}
+    for line, chosen in codes.items():
+        ends = set()
+        for code in chosen:
+            coarse = integer(code, "trim code") >> 5
+            ends |= {trim_code(coarse, 0), trim_code(coarse, 31)}
+            ends |= {trim_code(coarse - 1, 31)} if coarse > 0 else set()
+            ends |= {trim_code(coarse + 1, 0)} if coarse < 7 else set()
+        wanted[line] = sorted(ends - set(samples[line]))
+    runs = max(len(ends) for ends in wanted.values())
+    for k in range(runs):
+        pair = {line: ends[k % len(ends)] if ends else codes[line][0] for line, ends in wanted.items()}
+        taps = probe(where, pair["ref"], pair["fb"], folder, f"ends_{k}", bias)
+        for line in pair:
+            samples[line][pair[line]] = taps[line]
+    return runs
+
+
+def drive_curve(taps, period, code, step, line):
+    """LMS drive of one line over the fine codes of its coarse setting, made to rise with the delay.
+
+    Taps of the other codes are predicted from the measured ones and the per-tap fine step.
+    """
+    which = 1 if line == "ref" else 0
+    drive = []
+    for fine in range(32):
+        moved = dict(taps)
+        moved[line] = np.asarray(taps[line], dtype=float) + step * (trim_code(code >> 5, fine) - code)
+        drive.append(drives(moved, period)[which])
+    # a longer delay raises the trim_f drive and lowers the trim_r drive
+    return -np.array(drive) if line == "ref" else np.array(drive)
+
+
+def rest_distance(taps, period, code, step, line):
+    """Distance in fine steps from the code to where the line's drive crosses zero."""
+    drive = drive_curve(taps, period, code, step, line)
+    fine = code & 31
+    low, high = max(0, fine - 1), min(31, fine + 1)
+    slope = (drive[high] - drive[low]) / (high - low)
+    return abs(drive[fine] / slope) if slope > 0 else 32.0
 
 
 def rest_code(taps, period, code, step, line):
     """Code where the line's LMS drive changes sign, coarse moves included.
 
-    Taps of the other fine codes of the same coarse setting are predicted from the measured ones
-    and the per-tap fine step. With no sign change in the fine range, coarse moves one step that
-    way and fine is recentred, as the logic does.
+    With no sign change in the fine range, coarse moves one step that way and fine is
+    recentred, as the logic does.
     """
-    which = 1 if line == "ref" else 0
-    coarse = code >> 5
-    drive = []
-    for fine in range(32):
-        moved = dict(taps)
-        moved[line] = taps[line] + step * (trim_code(coarse, fine) - code)
-        drive.append(drives(moved, period)[which])
-    drive = np.array(drive)
-    # a longer delay raises the trim_f drive and lowers the trim_r drive
-    if line == "ref":
-        drive = -drive
+    coarse = integer(code, "trim code") >> 5
+    drive = drive_curve(taps, period, code, step, line)
     crossing = np.nonzero((drive[:-1] <= 0) & (drive[1:] > 0))[0]
     if len(crossing):
         fine = crossing[0] + (0 if abs(drive[crossing[0]]) <= abs(drive[crossing[0] + 1]) else 1)

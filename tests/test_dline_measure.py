@@ -122,12 +122,11 @@ def test_unit_delay_of_an_array_and_of_a_sparse_map():
     assert dline.unit_delay(sparse) == pytest.approx(TAU_R, rel=1e-9)
 
 
-@pytest.mark.filterwarnings("ignore:Polyfit may be poorly conditioned")
-@pytest.mark.xfail(strict=True, reason="unit_delay({4: 300e-12}) returns 75 ps, the slope through the "
-                                       "origin, with only a RankWarning instead of raising")
 def test_unit_delay_refuses_a_single_tap():
-    with pytest.raises((ValueError, np.linalg.LinAlgError)):
+    with pytest.raises(ValueError):
         dline.unit_delay({4: 300e-12})
+    with pytest.raises(ValueError):
+        dline.unit_delay(np.array([300e-12]))
 
 
 # ---------------------------------------------------------------- added delay and error
@@ -177,8 +176,6 @@ def test_short_tap_tables_are_refused():
         dline.residual({"ref": taps["ref"][:7], "fb": taps["fb"]}, T_V)
 
 
-@pytest.mark.xfail(strict=True, reason="a NaN tap delay passes through unit_delay, residual, span "
-                                       "and drives as NaN instead of raising")
 @pytest.mark.parametrize("figure", ["unit_delay", "residual", "span", "drives"])
 def test_a_nan_tap_is_refused(figure):
     taps = lines()
@@ -277,8 +274,6 @@ def test_rest_code_moves_coarse_and_stops_at_the_ends(line, taps_of):
     assert dline.rest_code(taps_of(code, -60), T_V, code, step, line) == dline.trim_code(0, 0)
 
 
-@pytest.mark.xfail(strict=True, reason="rest_code reads the NaN drives of a table with a NaN tap as "
-                                       "positive and returns coarse - 1 with fine 16 instead of raising")
 def test_rest_code_refuses_a_nan_tap():
     code = dline.trim_code(3, 10)
     taps = fb_at(code, 20)
@@ -302,23 +297,29 @@ def test_split_refuses_a_code_that_does_not_fit():
         dline.split(-1, 3)
 
 
-@pytest.mark.xfail(strict=True, reason="trim_code(3, 40) returns 136, so a fine code above 31 "
-                                       "silently carries into coarse instead of raising")
-def test_trim_code_refuses_a_fine_code_out_of_range():
+def test_trim_code_refuses_a_code_out_of_range():
     with pytest.raises(ValueError):
         dline.trim_code(3, 40)
+    with pytest.raises(ValueError):
+        dline.trim_code(8, 0)
+    with pytest.raises(ValueError):
+        dline.trim_code(0, -1)
 
 
-@pytest.mark.xfail(strict=True, reason="split(3.7, 3) truncates to code 3 instead of raising")
-def test_split_refuses_a_fractional_code():
-    with pytest.raises((ValueError, TypeError)):
+def test_split_and_trim_code_refuse_a_fractional_code():
+    with pytest.raises(ValueError):
         dline.split(3.7, 3)
+    with pytest.raises(ValueError):
+        dline.split(3.0, 3)
+    with pytest.raises(ValueError):
+        dline.trim_code(3, 2.5)
+    assert dline.split(np.int64(6), 3) == [1, 1, 0]
 
 
 # ---------------------------------------------------------------- tap runs on stand-in waveforms
 def stand_in(wobble=None, glitch=None):
     """A simulate() that draws the bench edges from the delay tables instead of running ngspice."""
-    def simulate(where, trim_r, trim_f, cycles, folder, name, bias, probes=(), stop=None):
+    def simulate(where, trim_r, trim_f, cycles, folder, name, bias, probes=(), stop=None, **options):
         stop = stop or dline.START + dline.PERIOD * len(cycles)
         time = np.arange(0, stop, 5e-12)
         ref = dline.START + np.arange(len(cycles)) * dline.PERIOD + 50e-12
@@ -353,10 +354,14 @@ def test_measure_reads_each_tap_and_averages_repeats(monkeypatch, tmp_path):
     assert result["supply"] == pytest.approx(SUPPLY, rel=1e-3)
 
 
-def test_measure_refuses_a_glitch_on_ref_d(monkeypatch, tmp_path):
+def test_measure_counts_a_glitch_on_ref_d(monkeypatch, tmp_path):
+    monkeypatch.setattr(dline, "simulate", stand_in())
+    clean = dline.measure(WHERE, 0, 0, tmp_path, "taps", ref_taps=[0, 3, 7], fb_taps=[0, 5, 22])
+    assert clean["extra_edges"] == 0
     monkeypatch.setattr(dline, "simulate", stand_in(glitch=2))
-    with pytest.raises(SimulationError):
-        dline.measure(WHERE, 0, 0, tmp_path, "taps", ref_taps=[0, 3, 7], fb_taps=[0, 5, 22])
+    result = dline.measure(WHERE, 0, 0, tmp_path, "taps", ref_taps=[0, 3, 7], fb_taps=[0, 5, 22])
+    assert result["extra_edges"] == 1
+    assert result["ref"][3] == pytest.approx(REF_DELAY[3], abs=1e-15)
 
 
 def test_full_refuses_a_missing_tap(monkeypatch, tmp_path):
@@ -383,7 +388,7 @@ RESOLVE = 400e-12
 
 
 def test_decide_reads_an_early_and_a_late_decision(monkeypatch, tmp_path):
-    def simulate(where, trim_r, trim_f, cycles, folder, name, bias, probes=(), stop=None):
+    def simulate(where, trim_r, trim_f, cycles, folder, name, bias, probes=(), stop=None, **options):
         time = np.arange(0, stop, 1e-12)
         ref = dline.START + np.arange(2) * dline.PERIOD + 50e-12
         fb = ref + np.array([skew for _, _, skew in cycles])
@@ -430,3 +435,183 @@ def test_detector_refuses_a_decision_that_never_turns(monkeypatch, tmp_path):
     monkeypatch.setattr(dline, "decide", stand_in_decide(lambda delta: RESOLVE))
     with pytest.raises(SimulationError):
         dline.detector(WHERE, 0, 0, tmp_path, -20e-12, log=lambda text: None)
+
+
+# ---------------------------------------------------------------- edge counts
+def test_extra_edges_counts_runts_and_double_decisions():
+    time = np.arange(0, dline.START + 3 * dline.PERIOD, 10e-12)
+    starts = dline.START + np.arange(3) * dline.PERIOD
+    clean = {"time": time, "ref_d": pulses(time, starts + 0.5e-9), "fb_d": pulses(time, starts + 0.6e-9),
+             "early": steps(time, [starts[1] + 1e-9], high=False), "late": steps(time, [starts[1] + 1e-9], high=True)}
+    assert dline.extra_edges(clean, VDD, 3) == 0
+    runt = dict(clean, fb_d=clean["fb_d"] + 0.3 * VDD * (np.abs(time - starts[2] - 7e-9) < 100e-12))
+    assert dline.extra_edges(runt, VDD, 3) == 1
+    flicker = dict(clean, early=steps(time, [starts[1] + 1e-9, starts[1] + 2e-9, starts[1] + 3e-9], high=False))
+    assert dline.extra_edges(flicker, VDD, 3) == 2
+    missing = dict(clean, ref_d=pulses(time, starts[:2] + 0.5e-9))
+    assert dline.extra_edges(missing, VDD, 3) == 1
+
+
+def test_tap_order_takes_every_tap_once_with_long_jumps():
+    for count in (dline.REF_TAPS, dline.FB_TAPS):
+        order = dline.tap_order(count)
+        assert sorted(order) == list(range(count))
+        assert max(abs(a - b) for a, b in zip(order, order[1:])) == count - 1
+    assert dline.tap_order(5) == [0, 4, 1, 3, 2]
+
+
+# ---------------------------------------------------------------- trim table
+STEP = 0.3e-12
+COARSE_ENDS = [dline.trim_code(coarse, fine) for coarse in range(8) for fine in (0, 31)]
+
+
+def linear_tau(code, line):
+    """Unit delay growing by STEP a unit of diode width from 50 ps, the fb line 1 ps slower."""
+    return 50e-12 + STEP * dline.width(code) + (1e-12 if line == "fb" else 0.0)
+
+
+def samples_of(tau_of, codes=COARSE_ENDS):
+    """Probe samples of ideal lines whose unit delay follows tau_of(code, line)."""
+    return {"ref": {code: 50e-12 + np.arange(dline.REF_TAPS) * tau_of(code, "ref") for code in codes},
+            "fb": {code: 40e-12 + np.arange(dline.FB_TAPS) * tau_of(code, "fb") for code in codes}}
+
+
+def test_width_counts_coarse_in_fine_units():
+    assert dline.width(0) == 0
+    assert dline.width(dline.trim_code(0, 31)) == 31
+    assert dline.width(dline.trim_code(3, 5)) == 3 * dline.COARSE_UNITS + 5
+
+
+def test_interpolate_nearest_and_slope_on_a_linear_line():
+    samples = samples_of(linear_tau, [0, 100, 255])
+    for code in (0, 45, 131, 255):
+        assert dline.interpolate(samples["fb"], code) == pytest.approx(linear_tau(code, "fb"), abs=1e-16)
+    assert dline.slope(samples["ref"], 131) == pytest.approx(STEP, rel=1e-9)
+    assert dline.slope(samples["ref"], 255) == pytest.approx(STEP, rel=1e-9)
+    code = dline.nearest(samples["fb"], 80e-12)
+    assert abs(linear_tau(code, "fb") - 80e-12) <= STEP / 2 + 1e-18
+    with pytest.raises(ValueError):
+        dline.slope({7: samples["fb"][0]}, 7)
+
+
+def test_trim_figures_read_range_overlap_and_step():
+    figures = dline.trim_figures(samples_of(linear_tau))
+    assert figures["f"]["low"] == pytest.approx(51e-12, abs=1e-16)
+    assert figures["f"]["high"] == pytest.approx(51e-12 + STEP * (7 * dline.COARSE_UNITS + 31), abs=1e-16)
+    assert figures["r"]["overlap"] == pytest.approx(STEP * (31 - dline.COARSE_UNITS), abs=1e-16)
+    assert figures["r"]["step"] == pytest.approx(STEP, rel=1e-9)
+
+
+def test_trim_figures_take_the_least_overlap_in_either_order():
+    overlap = STEP * (31 - dline.COARSE_UNITS)
+    def bent(code, line):
+        return linear_tau(code, line) + 3e-12 * ((code >> 5) >= 3) + 1e-12 * ((code >> 5) >= 6)
+    assert dline.trim_figures(samples_of(bent))["f"]["overlap"] == pytest.approx(overlap - 3e-12, abs=1e-16)
+    def bent_late(code, line):
+        return linear_tau(code, line) + 1e-12 * ((code >> 5) >= 3) + 3e-12 * ((code >> 5) >= 6)
+    assert dline.trim_figures(samples_of(bent_late))["f"]["overlap"] == pytest.approx(overlap - 3e-12, abs=1e-16)
+
+
+def test_trim_figures_refuse_samples_without_both_ends():
+    samples = samples_of(linear_tau)
+    del samples["fb"][255]
+    with pytest.raises(ValueError):
+        dline.trim_figures(samples)
+    samples = samples_of(linear_tau, [0, 255])
+    assert math.isnan(dline.trim_figures(samples)["f"]["overlap"])
+
+
+def test_miss_is_the_worse_line_in_either_order():
+    period = 1 / 900e6
+    figures = {"r": {"low": 7 * period / 128 + 2e-12, "high": 100e-12},
+               "f": {"low": 30e-12, "high": period / 16 + 5e-12}}
+    assert dline.miss(figures, period) == pytest.approx(2e-12, abs=1e-16)
+    figures["f"]["high"] = period / 16 - 3e-12
+    assert dline.miss(figures, period) == pytest.approx(3e-12, abs=1e-16)
+    figures["r"]["low"] = 30e-12
+    figures["f"]["high"] = 200e-12
+    assert dline.miss(figures, period) == 0.0
+
+
+def test_tap_step_scales_each_tap_by_its_share_of_the_line():
+    taps = 40e-12 + np.arange(dline.FB_TAPS) * 70e-12
+    taps[5] += 7e-12
+    step = dline.tap_step(taps, 0.5e-12)
+    tau = dline.unit_delay(taps)
+    assert step[0] == 0.0
+    assert step[5] == pytest.approx((5 * 70e-12 + 7e-12) * 0.5e-12 / tau, rel=1e-9)
+    assert step[22] == pytest.approx(22 * 70e-12 * 0.5e-12 / tau, rel=1e-9)
+
+
+# ---------------------------------------------------------------- calibration on stand-in lines
+def stand_in_lines(rest_f, rest_r, fine_step=0.45e-12):
+    """A simulate() whose lines reach T_v/16 and 7 T_v/128 at the given trim widths."""
+    def tau_of(code, line):
+        if line == "fb":
+            return T_V / 16 + (dline.width(code) - rest_f) * fine_step
+        return 7 * T_V / 128 + (dline.width(code) - rest_r) * fine_step
+
+    def simulate(where, trim_r, trim_f, cycles, folder, name, bias, probes=(), stop=None, **options):
+        stop = stop or dline.START + dline.PERIOD * len(cycles)
+        time = np.arange(0, stop, 1e-12)
+        ref = dline.START + np.arange(len(cycles)) * dline.PERIOD + 50e-12
+        fb = ref + np.array([skew for _, _, skew in cycles])
+        trims = [(trim_r, trim_f)] * len(cycles)
+        waves = {"time": time, "ref": pulses(time, ref), "fb": pulses(time, fb),
+                 "early": np.zeros_like(time), "late": np.zeros_like(time), "idd": np.full_like(time, -SUPPLY)}
+        waves["ref_d"] = pulses(time, ref + 80e-12 + np.array([nr * tau_of(r, "ref") for (nr, _, _), (r, _)
+                                                               in zip(cycles, trims)]))
+        waves["fb_d"] = pulses(time, fb + 90e-12 + np.array([nf * tau_of(f, "fb") for (_, nf, _), (_, f)
+                                                             in zip(cycles, trims)]))
+        for node in probes:
+            line, tap = ("ref", ref) if node.startswith("rn") else ("fb", fb)
+            k = int(node[2:])
+            waves[node] = pulses(time, tap + 30e-12 + k * np.array([tau_of(t[0 if line == "ref" else 1], line)
+                                                                    for t in trims]))
+        return waves
+    return simulate
+
+
+@pytest.mark.parametrize("rest_f, rest_r, through", [(60.3, 40.2, True), (101.7, 130.6, True), (101.7, 130.6, False)])
+def test_calibrate_rests_at_the_nearest_codes(monkeypatch, tmp_path, rest_f, rest_r, through):
+    monkeypatch.setattr(dline, "simulate", stand_in_lines(rest_f, rest_r))
+    samples, paths = {"ref": {}, "fb": {}}, {}
+    result = dline.calibrate(WHERE, T_V, tmp_path, log=lambda text: None, detector=False, samples=samples,
+                             paths=paths, through=through)
+    if through:
+        assert paths["fb"] == pytest.approx(np.full(dline.FB_TAPS, 60e-12), abs=0.01e-12)
+        assert paths["ref"] == pytest.approx(np.full(dline.REF_TAPS, 50e-12), abs=0.01e-12)
+    assert {0, 255} <= set(samples["fb"]) and {0, 255} <= set(samples["ref"])
+    assert result["rest_repeated"] == 1
+    assert abs(dline.width(result["trim_f"]) - rest_f) <= 0.5
+    assert abs(dline.width(result["trim_r"]) - rest_r) <= 0.5
+    assert result["tau_f_s"] == pytest.approx(T_V / 16, abs=0.25e-12)
+    assert result["tau_r_s"] == pytest.approx(7 * T_V / 128, abs=0.25e-12)
+    assert len(result["tap_f_s"]) == dline.FB_TAPS and len(result["tap_r_s"]) == dline.REF_TAPS
+    assert set(result["trim_table"]["trim"]) == set(samples["ref"]) | set(samples["fb"])
+    assert result["extra_edges"] == 0
+
+
+def test_calibrate_by_default_leaves_out_the_run_through_the_multiplexers(monkeypatch, tmp_path):
+    monkeypatch.setattr(dline, "simulate", stand_in_lines(60.3, 40.2))
+    monkeypatch.setattr(dline, "detector", lambda *args, **options: {"offset": -3e-12, "resolve": 0.5e-9, "runs": 5})
+    calls = []
+    measure = dline.measure
+    monkeypatch.setattr(dline, "measure", lambda *args, **options: calls.append(options) or measure(*args, **options))
+    result = dline.calibrate(WHERE, T_V, tmp_path, log=lambda text: None)
+    assert [call.get("fb_taps") for call in calls] == [[0]]
+    assert result["saff_offset_s"] == -3e-12
+    assert result["measured"]["skew"] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_coarse_ends_probes_both_ends_and_the_neighbours(monkeypatch, tmp_path):
+    monkeypatch.setattr(dline, "simulate", stand_in_lines(60.3, 40.2))
+    samples = {"ref": {0: None}, "fb": {}}
+    runs = dline.coarse_ends(WHERE, samples, {"ref": [dline.trim_code(0, 9)], "fb": [dline.trim_code(3, 2)]},
+                             tmp_path)
+    assert set(samples["ref"]) == {0, dline.trim_code(0, 31), dline.trim_code(1, 0)}
+    assert set(samples["fb"]) == {dline.trim_code(2, 31), dline.trim_code(3, 0), dline.trim_code(3, 31),
+                                  dline.trim_code(4, 0)}
+    assert runs == 4
+    overlap = dline.unit_delay(samples["fb"][dline.trim_code(3, 31)]) - dline.unit_delay(samples["fb"][dline.trim_code(4, 0)])
+    assert overlap == pytest.approx((31 - dline.COARSE_UNITS) * 0.45e-12, rel=1e-6)

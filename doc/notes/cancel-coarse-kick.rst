@@ -12,3 +12,6 @@ pointed to the lines and not to the starve bias.
 
 Each coarse line now has its own driver with a 32 um pfet (about 40 ohm). The first element is
 then 0.6 ps fast and the others lie within 0.3 ps of the mean.
+
+The coarse load and its line drivers were later removed, when every trim bit moved into the
+starve diode (see cancel-trim-range).
