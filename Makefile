@@ -6,42 +6,43 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 RTL      := $(sort $(wildcard rtl/*.sv))
 BUILD    := build
-LOOP_RUN := $(BUILD)/long/loop_tt
+CONFIG   := signoff/boxtick.toml
+CORNERS  := tt ss ff
 
 export TMPDIR := /tmp
 SHELL        := /bin/bash
 .SHELLFLAGS  := -o pipefail -c
 
-.PHONY: all loop rtl test pytest signoff frozen-lines clean
+.PHONY: all loop rtl test pytest signoff frozen-lines fits crossings clean
 
 # ---------------------------------------------------------------- main job
 all: loop doc/figures/lock_transient.png
 
-# The loop bench runs past signoff's per-bench limit, so this runs its command directly at tt.
-# CYCLES=N shortens the closed-loop part to N reference cycles, for a quicker look.
-CYCLES   ?= 100
-LOOP_ENV := BOXTICK_LOOP_CYCLES=$(CYCLES)
+# Both runs of the loop bench at tt, through the sign-off command's own bench runner
+LOOP_RUN := $(BUILD)/sim/loop-tt
 
 loop:
 	mkdir -p doc/runs
-	$(LOOP_ENV) $(PYTHON) tools/long_run.py loop tt $(LOOP_RUN) | tee doc/runs/loop_tt_$(CYCLES)cycles.txt
+	signoff sim $(CONFIG) loop --corner tt --out $(LOOP_RUN) | tee doc/runs/loop_tt_make.txt
 
-doc/figures/lock_transient.png: $(LOOP_RUN)/loop.raw tools/plot_lock.py
+doc/figures/lock_transient.png: tools/plot_lock.py
+	mkdir -p $(@D)
 	$(PYTHON) tools/plot_lock.py $(LOOP_RUN) $@
 
-$(LOOP_RUN)/loop.raw:
-	$(MAKE) loop
-
 # ---------------------------------------------------------------- logic from source
-rtl: $(BUILD)/rtl/boxtick_loop.json $(BUILD)/rtl/loop_cosim.vvp
+rtl: $(BUILD)/rtl/boxtick_top.json $(BUILD)/rtl/loop_cosim.vvp $(BUILD)/rtl/loop_settle.vvp
 
-$(BUILD)/rtl/boxtick_loop.json: $(RTL)
+$(BUILD)/rtl/boxtick_top.json: $(RTL)
 	mkdir -p $(@D)
-	yosys -q -l $(BUILD)/rtl/yosys.log -p "read_slang $(RTL) --top boxtick_loop; synth -top boxtick_loop; write_json $@"
+	yosys -q -l $(BUILD)/rtl/yosys.log -p "read_slang $(RTL) --top boxtick_top; synth -top boxtick_top; write_json $@"
 
 $(BUILD)/rtl/loop_cosim.vvp: $(RTL) benches/loop_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s loop_cosim benches/loop_cosim.sv $(RTL)
+
+$(BUILD)/rtl/loop_settle.vvp: $(RTL) benches/loop_settle.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s loop_settle benches/loop_settle.sv $(RTL)
 
 # ---------------------------------------------------------------- tests and sign-off
 test: rtl pytest signoff
@@ -57,10 +58,18 @@ signoff:
 	done
 
 # ---------------------------------------------------------------- recorded runs
+# The loop bench at tt with both delay lines held at code 0, beside the cancelled run.
 frozen-lines:
 	mkdir -p doc/runs
-	BOXTICK_LOOP_LINES=frozen $(LOOP_ENV) $(PYTHON) tools/long_run.py loop tt $(BUILD)/long/frozen_tt \
-	    | tee doc/runs/frozen_lines_tt_$(CYCLES)cycles.txt
+	BOXTICK_LOOP_LINES=frozen signoff sim $(CONFIG) loop --corner tt --out $(BUILD)/sim/frozen-tt \
+	    | tee doc/runs/frozen_lines_tt.txt
+
+# Fits of each corner for the logic bench's plant, from the model bench's run folders.
+fits:
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --out $(BUILD)/sim/fits-$$corner || exit 1; \
+	    $(PYTHON) tools/copy_fits.py $(BUILD)/sim/fits-$$corner tests/cases/fits_$$corner.json || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -221,3 +221,150 @@ def average_power(time, current, volts, start, stop):
     points = np.concatenate([[start], time[inside], [stop]])
     drawn = np.interp(points, time, current)
     return volts * np.trapezoid(drawn, points) / (stop - start)
+
+
+# ---------------------------------------------------------------- loop runs
+def _series(values, name, size=None):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasureError(f"{name} must be a non-empty list of numbers")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds a value that is not finite")
+    if size is not None and values.size != size:
+        raise MeasureError(f"{name} has {values.size} entries, not {size}")
+    return values
+
+
+def count_errors(clock, divider, moduli):
+    """Divider cycles whose count of clock edges is not the modulus given for that cycle.
+
+    Cycle k runs from divider edge k to divider edge k+1, so moduli has one entry fewer than the
+    divider edges. Each divider edge is credited to the last clock edge before it.
+    """
+    divider = _series(divider, "the divider edges")
+    moduli = _series(moduli, "the moduli", divider.size - 1)
+    index, _ = launching_edges(_series(clock, "the clock edges"), divider)
+    return int(np.sum(np.diff(index) != moduli))
+
+
+def decision_errors(differences, decisions, band):
+    """Decisions against the sign of the measured fb_d - ref_d, where it lies more than band from zero.
+
+    A decision is 1 for early (fb_d ahead of ref_d) and 0 for late. Inside the band, which holds the
+    detector's offset, either decision is right.
+    """
+    differences = _series(differences, "the time differences")
+    decisions = _series(decisions, "the decisions", differences.size)
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasureError("a decision is neither 0 nor 1")
+    if not band >= 0:
+        raise MeasureError("the band must be a number not below zero")
+    late = differences > band
+    early = differences < -band
+    return int(np.sum(late & (decisions == 1)) + np.sum(early & (decisions == 0)))
+
+
+def period_errors(codes, periods, tolerance):
+    """Code changes after which the oscillator's period moved the same way as the code, by more than tolerance.
+
+    codes[k] is the fine code that ran in cycle k and periods[k] the mean period measured in it. A
+    higher code must give a shorter period.
+    """
+    codes = _series(codes, "the codes")
+    periods = _series(periods, "the periods", codes.size)
+    if np.any(periods <= 0) or tolerance < 0:
+        raise MeasureError("periods must be positive and the tolerance not negative")
+    step = np.diff(codes)
+    moved = np.diff(periods)
+    return int(np.sum((step != 0) & (np.sign(moved) == np.sign(step)) & (np.abs(moved) > tolerance)))
+
+
+def cycle_periods(edges, starts, stops, fewest=3):
+    """Mean period of the edges inside each [start, stop]."""
+    edges = np.asarray(edges, dtype=float)
+    return np.array([1.0 / window_frequency(edges, start, stop, fewest) for start, stop in zip(starts, stops)])
+
+
+def lock_ppm(moduli, periods, target_hz):
+    """Mean frequency error of divider cycles of moduli[k] periods of length periods[k], against target_hz."""
+    moduli = _series(moduli, "the moduli")
+    periods = _series(periods, "the periods", moduli.size)
+    if np.any(periods <= 0) or np.any(moduli <= 0) or target_hz <= 0:
+        raise MeasureError("moduli, periods and the target must be positive")
+    mean = moduli.sum() / np.sum(moduli * periods)
+    return float((mean / target_hz - 1.0) * 1e6)
+
+
+def agreement_pct(measured, model, step):
+    """rms difference of two step-response trajectories, as a share of the step."""
+    measured = _series(measured, "the measured response")
+    model = _series(model, "the model response", measured.size)
+    if not np.isfinite(step) or step == 0:
+        raise MeasureError("the step must be a non-zero number")
+    return float(100.0 * np.sqrt(np.mean((measured - model) ** 2)) / abs(step))
+
+
+def preset_miss(first, preset, tolerance):
+    """The first difference less the preset; a miss beyond tolerance is refused."""
+    if not (np.isfinite(first) and np.isfinite(preset)) or tolerance <= 0:
+        raise MeasureError("the first difference, preset and tolerance must be finite numbers")
+    miss = first - preset
+    if abs(miss) > tolerance:
+        raise MeasureError(f"the run started {first * 1e12:.2f} ps off, not {preset * 1e12:.2f} ps "
+                           f"(more than {tolerance * 1e12:.1f} ps away)")
+    return float(miss)
+
+
+def levels_at(time, value, times, level):
+    """0 or 1 for the trace at each of times, against level."""
+    time, value = _trace(time, value)
+    times = np.asarray(times, dtype=float)
+    if times.size and (times.min() < time[0] or times.max() > time[-1]):
+        raise MeasureError("a sample time lies outside the trace")
+    return (np.interp(times, time, value) > level).astype(int)
+
+
+SETTLE_COLUMNS = ("div_fs", "modulus", "fine10", "word15", "gear", "early", "period_fs")
+
+
+def read_settle_log(path):
+    """Columns of the behavioural loop's log, one line a divider cycle, times in seconds."""
+    rows = []
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != len(SETTLE_COLUMNS):
+            raise MeasureError(f"{path}:{number} has {len(fields)} fields, not {len(SETTLE_COLUMNS)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number} holds a field that is not a number") from None
+        if not all(np.isfinite(row)) or any(value != round(value) for value in row[1:6]):
+            raise MeasureError(f"{path}:{number} holds a code that is not a whole number")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path} holds no cycles")
+    table = np.array(rows)
+    log = {name: table[:, index] for index, name in enumerate(SETTLE_COLUMNS)}
+    for name in SETTLE_COLUMNS[1:6]:
+        log[name] = log[name].astype(np.int64)
+    if np.any(np.diff(log["div_fs"]) <= 0):
+        raise MeasureError(f"{path}: div times do not advance")
+    log["div_s"] = log.pop("div_fs") * 1e-15
+    log["period_s"] = log.pop("period_fs") * 1e-15
+    return log
+
+
+def bus_values(time, traces, times, level):
+    """Binary value of a bus at each of times, from its bit traces, MSB first."""
+    if not traces:
+        raise MeasureError("a bus needs one bit or more")
+    value = np.zeros(np.size(times), dtype=int)
+    for trace in traces:
+        value = 2 * value + levels_at(time, trace, times, level)
+    return value

@@ -1,0 +1,478 @@
+# ----------------------------------------------------------------------------
+# fits.py  block fits at one corner for the loop model
+# ----------------------------------------------------------------------------
+import inspect
+import json
+import math
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from boxtick import dco, dline, spice
+from boxtick import measure as timing
+from boxtick.measure import MeasureError
+
+F_REF         = 50e6
+BOLTZMANN     = 1.380649e-23
+
+# ---------------------------------------------------------------- DCO runs
+MAP_START     = 12e-9            # bias and ring start-up before the first map window
+MAP_SETTLE    = 1.5e-9           # after a code change in the map
+MAP_PERIODS   = 2.2              # cycles a map window holds at its band's slowest code
+MAP_STEPS     = 14               # time steps a cycle at the fastest code
+MAP_JUMP      = 20e-9            # extra settle after the fine DAC jumps from 1023 to 0
+FINE_START    = 40e-9            # bias settled before the first fine window
+FINE_SETTLE   = 10e-9            # the DAC's step still moves the period by 0.1 % 6 ns after a code change
+FINE_CYCLES   = 20               # 20 ppm is 0.5 ps over 20 cycles at 800 MHz
+FINE_STEP     = 25e-12           # the transistor run's step limit, so that both decks step alike
+SPREAD        = (0, 128, 256, 384, 512, 640, 768, 896, 1023)
+SPREAD_CYCLES = 10
+DENSE         = (-24, 0, 24)
+MMD_RELEASE   = 8e-9
+CODE_LOAD     = dco.CODE_LOAD
+CLOCK_WIRE    = 14e-15           # dco output route to mmd, prescaler and outbuf
+PRESCALER_IN  = 25e-15
+OUTBUF_IN     = 6e-15
+DIV_LOAD      = 13e-15           # 60 um route and the cancel block's fb inverter
+LD_LOAD       = 21e-15
+KICK          = "v(xdco.n1)=0"
+
+# ---------------------------------------------------------------- delay lines
+TRIM_SAMPLES  = (0, 64, 128, 192, 255)
+LINE_FINALS   = 1                # probes spent on the rest point; the loop's LMS does the rest
+
+
+class FitError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- netlist
+def subckt_ports(netlist, name):
+    """Port names of a subcircuit in the bench's netlist, continuation lines joined."""
+    text = Path(netlist).read_text()
+    match = re.search(rf"(?mi)^\.subckt\s+{re.escape(name)}\s+(.*(?:\n\+.*)*)", text)
+    if not match:
+        raise FitError(f"{netlist} holds no subcircuit {name}")
+    return match[1].replace("\n+", " ").split()
+
+
+def subckt_body(netlist, name):
+    text = Path(netlist).read_text()
+    match = re.search(rf"(?msi)^\.subckt\s+{re.escape(name)}\s.*?^\.ends", text)
+    if not match:
+        raise FitError(f"{netlist} holds no subcircuit {name}")
+    return match[0]
+
+
+def wire_capacitance(netlist, cell, node):
+    """Sum of the plain capacitors from node to vss inside a cell, in farads."""
+    total = 0.0
+    for line in subckt_body(netlist, cell).splitlines():
+        parts = line.split()
+        if len(parts) >= 4 and parts[0][0] in "Cc" and node in parts[1:3] and "vss" in parts[1:3]:
+            total += spice_number(parts[3])
+    if total <= 0:
+        raise FitError(f"no wire capacitance on {node} in {cell}")
+    return total
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnumk]?)", text.lower())
+    if not match:
+        raise FitError(f"cannot read {text!r} as a number")
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+def dco_has_fast(where):
+    return subckt_ports(where["netlist"], "dco")[-1].lower() == "fast"
+
+
+# ---------------------------------------------------------------- DCO decks
+def bits(value, width):
+    return [(int(value) >> bit) & 1 for bit in range(width)]
+
+
+def code_sources(codes, begins, vdd):
+    """PWL sources for band and fine bits, one code a window, 1 kohm and the route from each."""
+    lines = []
+    for name, width, column in (("band", 6, 0), ("fine", 10, 1)):
+        levels = np.array([bits(code[column], width) for code in codes])
+        for bit in range(width):
+            points = [f"0 {vdd * levels[0, bit]:g}"]
+            for index in range(1, len(codes)):
+                if levels[index, bit] != levels[index - 1, bit]:
+                    points += [f"{begins[index]:.6e} {vdd * levels[index - 1, bit]:g}",
+                               f"{begins[index] + 100e-12:.6e} {vdd * levels[index, bit]:g}"]
+            lines += [f"V{name}{bit}  s{name}{bit}  0  PWL({' '.join(points)})",
+                      f"R{name}{bit}  s{name}{bit}  {name}{bit}  1k",
+                      f"C{name}{bit}  {name}{bit}  0  {CODE_LOAD:.3e}"]
+    return lines
+
+
+def dco_deck(where, title, codes, begins, stop, step, with_mmd, modulus=None):
+    vdd = where["vdd"]
+    fast = " fast" if dco_has_fast(where) else ""
+    lines = [f"* {title}", spice.preamble(where).rstrip(), "",
+             "*------------------------------------------------------------------ bias and dco",
+             f"Vdd    vdd   0  {vdd}",
+             "Ren    vdd   en  1k",
+             "Xbias  vdd 0 en nbias pbias iref_dl bias",
+             "Cwn    nbias 0  5f",
+             "Cwp    pbias 0  5f",
+             "XMdl   iref_dl iref_dl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "Xdco   vdd 0 nbias pbias " + " ".join(f"band{bit}" for bit in range(5, -1, -1)) + " "
+             + " ".join(f"fine{bit}" for bit in range(9, -1, -1)) + " out" + fast + " dco"]
+    if fast:
+        # The filter stays shorted so that the bias settles within the start-up.
+        lines += ["Rfast  vdd   fast  1k", f"Cfast  fast  0  {CODE_LOAD:.3e}"]
+    lines += [""] + code_sources(codes, begins, vdd) + [""]
+    saved = ["v(out)"]
+    if with_mmd:
+        code = modulus - 12
+        lines += ["*------------------------------------------------------------------ mmd and loads",
+                  f"Vrst   rst_src 0  PWL(0 {vdd} {MMD_RELEASE:.4e} {vdd} {MMD_RELEASE + 100e-12:.4e} 0)",
+                  "Rrst   rst_src rst 1k",
+                  f"Crst   rst   0  {CODE_LOAD:.3e}"]
+        lines += [f"Rm{bit}    {'vdd' if (code >> bit) & 1 else '0'}  mod{bit}  1k" for bit in range(3)]
+        lines += [f"Cm{bit}    mod{bit}  0  {CODE_LOAD:.3e}" for bit in range(3)]
+        lines += ["Xmmd   vdd 0 out mod2 mod1 mod0 rst div ld mmd",
+                  f"Cdiv   div   0  {DIV_LOAD:.3e}",
+                  f"Cld    ld    0  {LD_LOAD:.3e}",
+                  f"Cout   out   0  {CLOCK_WIRE + PRESCALER_IN + OUTBUF_IN:.3e}"]
+        saved += ["v(div)", "v(ld)"]
+    else:
+        lines += [f"Cout   out   0  {dco.OUT_LOAD:.3e}"]
+    lines += ["",
+              "* The ring starts from its balanced operating point unless one node is held.",
+              f".ic {KICK}",
+              ".option method=trap chgtol=1e-15",
+              f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+              ".control",
+              "set wr_singlescale",
+              "run",
+              f"wrdata waves.txt {' '.join(saved)}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n", saved
+
+
+def run_codes(where, folder, name, codes, begins, stop, step, with_mmd=False, modulus=None):
+    folder = Path(folder)
+    text, saved = dco_deck(where, name, codes, begins, stop, step, with_mmd, modulus)
+    spice.run(text, folder, name, minutes=15)
+    return spice.read_wrdata(folder / "waves.txt", saved)
+
+
+def window_frequencies(edges, begins, ends, settle, fewest):
+    return np.array([timing.window_frequency(edges, begin + settle, end, fewest) for begin, end in zip(begins, ends)])
+
+
+def tuning_map(where, folder):
+    """f(band, fine 0) and f(band, fine 1023) for every band, one short window each.
+
+    A probe of the four corner codes sets each window to MAP_PERIODS cycles of its band's slowest
+    code, and the step to MAP_STEPS a cycle of the fastest.
+    """
+    bounds = dco.envelope(dco.probe(where, folder, "map"))
+    codes = [(band, 1023) for band in range(dco.BANDS)] + [(band, 0) for band in reversed(range(dco.BANDS))]
+    settles = np.full(len(codes), MAP_SETTLE)
+    settles[dco.BANDS] += MAP_JUMP
+    windows = settles + np.array([MAP_PERIODS / bounds[band][0] for band, _ in codes])
+    begins = MAP_START + np.concatenate(([0.0], np.cumsum(windows)[:-1]))
+    ends = begins + windows
+    step = 1 / (MAP_STEPS * max(high for _, high in bounds.values()))
+    waves = run_codes(where, folder, "map", codes, begins, ends[-1], step)
+    edges = timing.crossings(waves["time"], waves["v(out)"], where["vdd"] / 2)
+    found = np.array([timing.window_frequency(edges, begin + settle, end, 2)
+                      for begin, settle, end in zip(begins, settles, ends)])
+    high = found[:dco.BANDS]
+    low = found[dco.BANDS:][::-1]
+    dco.band_figures(low, high)
+    return low, high
+
+
+def code_windows(where, folder, name, band, fines, cycles, target, with_mmd=False, modulus=None):
+    """Frequency of each fine code in the band, one window each after the start-up, in code order."""
+    codes = [(band, fine) for fine in fines]
+    window = FINE_SETTLE + (cycles + 1) / (target * 0.85)
+    begins = FINE_START + window * np.arange(len(codes))
+    ends = begins + window
+    begins[0] = FINE_START - FINE_SETTLE
+    waves = run_codes(where, Path(folder) / name, name, codes, begins, ends[-1], FINE_STEP, with_mmd, modulus)
+    edges = timing.crossings(waves["time"], waves["v(out)"], where["vdd"] / 2)
+    return window_frequencies(edges, begins, ends, FINE_SETTLE, cycles), waves, edges
+
+
+def fine_sweep(where, folder, band, modulus, target):
+    """Frequency at fine codes spread over the DAC, then close around the channel with the mmd's edges.
+
+    The DAC is far from log-linear in code, so the spread run places the dense one.
+    """
+    spread = np.array(SPREAD)
+    found, _, _ = code_windows(where, folder, "spread", band, spread, SPREAD_CYCLES, target)
+    if not found[0] <= target <= found[-1]:
+        raise FitError(f"{target / 1e6:.3f} MHz lies outside band {band}: {found[0] / 1e6:.1f} to "
+                       f"{found[-1] / 1e6:.1f} MHz")
+    estimate = channel_word(spread, found, target)[0] / 32
+    dense = sorted({int(np.clip(round(estimate + offset), 0, 1023)) for offset in DENSE})
+    near, waves, edges = code_windows(where, folder, "dense", band, dense, FINE_CYCLES, target, True, modulus)
+    keep = [index for index, code in enumerate(spread) if min(abs(code - other) for other in dense) > 8]
+    fines = np.concatenate([spread[keep], dense])
+    hz = np.concatenate([found[keep], near])
+    order = np.argsort(fines)
+    return fines[order], hz[order], divider_timing(waves, edges, where["vdd"])
+
+
+def divider_timing(waves, edges, vdd):
+    """div and ld delays and high times, medians over the cycles after the mmd's release."""
+    time_axis = waves["time"]
+    div = timing.crossings(time_axis, waves["v(div)"], vdd / 2, "rise")
+    div = div[div > MMD_RELEASE + 2e-9]
+    if div.size < 4:
+        raise FitError(f"{div.size} div edges in the fine run: the mmd did not count")
+    _, delay = timing.launching_edges(edges, div)
+    ld = timing.crossings(time_axis, waves["v(ld)"], vdd / 2, "rise")
+    strobes, missing = timing.strobe_delays(div, ld)
+    if missing or strobes.size == 0:
+        raise FitError(f"{missing} divider cycles without exactly one ld edge")
+    window = time_axis > div[0] - 1e-9
+    div_high, _ = timing.pulse_widths(time_axis[window], waves["v(div)"][window], vdd / 2)
+    ld_high, _ = timing.pulse_widths(time_axis[window], waves["v(ld)"][window], vdd / 2)
+    return {"div_delay_s": float(np.median(delay)), "ld_delay_s": float(np.median(strobes)),
+            "div_width_s": float(np.median(div_high)), "ld_width_s": float(np.median(ld_high))}
+
+
+def channel_word(fines, found, target):
+    """15-bit fine word and local gain (ppm a 10-bit code) at the channel, log f linear between samples."""
+    fines, found = np.asarray(fines, float), np.asarray(found, float)
+    if fines.size < 2 or fines.shape != found.shape or np.any(np.diff(fines) <= 0):
+        raise MeasureError("the fine codes must rise, two or more")
+    if np.any(np.diff(found) <= 0):
+        raise MeasureError(f"the DCO frequency does not rise with fine code: {found}")
+    if not found[0] <= target <= found[-1]:
+        raise MeasureError(f"{target / 1e6:.3f} MHz lies outside {found[0] / 1e6:.3f}..{found[-1] / 1e6:.3f} MHz")
+    upper = int(np.clip(np.searchsorted(found, target), 1, found.size - 1))
+    lower = upper - 1
+    span = math.log(found[upper] / found[lower])
+    code = fines[lower] + math.log(target / found[lower]) / span * (fines[upper] - fines[lower])
+    slope = span / (fines[upper] - fines[lower]) * 1e6
+    return int(round(code * 32)), slope
+
+
+def dco_table(fits):
+    """Frequency of each 10-bit code in the channel's band, linear in log f between samples and past the ends."""
+    fines = np.asarray(fits["fine_codes"], float)
+    found = np.log(np.asarray(fits["fine_hz"], float))
+    if fines.size < 2 or np.any(np.diff(fines) <= 0) or np.any(np.diff(found) <= 0):
+        raise MeasureError("the fine table must rise in code and frequency")
+    inside = np.interp(np.arange(1024), fines, found)
+    low_slope = (found[1] - found[0]) / (fines[1] - fines[0])
+    high_slope = (found[-1] - found[-2]) / (fines[-1] - fines[-2])
+    codes = np.arange(1024)
+    inside = np.where(codes < fines[0], found[0] + low_slope * (codes - fines[0]), inside)
+    return np.exp(np.where(codes > fines[-1], found[-1] + high_slope * (codes - fines[-1]), inside))
+
+
+# ---------------------------------------------------------------- delay lines
+def call_with(function, **offered):
+    """Call function with the offered keywords that it accepts."""
+    accepted = inspect.signature(function).parameters
+    return function(**{key: value for key, value in offered.items() if key in accepted})
+
+
+def lines(where, folder, period, log, offset=True):
+    result = call_with(dline.calibrate, where=where, period=period, period_s=period, folder=Path(folder) / "lines",
+                       log=log, finals=LINE_FINALS, detector=offset)
+    found = {"trim_f": int(result["trim_f"]), "trim_r": int(result["trim_r"]),
+             "tap_f_s": [float(value) for value in result["tap_f_s"]],
+             "tap_r_s": [float(value) for value in result["tap_r_s"]]}
+    if len(found["tap_f_s"]) != dline.FB_TAPS or len(found["tap_r_s"]) != dline.REF_TAPS:
+        raise FitError("the calibration returned the wrong number of taps")
+    found["tau_f_s"] = float(result.get("tau_f_s", dline.unit_delay(found["tap_f_s"])))
+    found["tau_r_s"] = float(result.get("tau_r_s", dline.unit_delay(found["tap_r_s"])))
+
+    # Tap 0 of each line through its multiplexer, from the pins, and the pins' skew. The calibration
+    # drives fb from a kit buffer whose source leads the reference source by KIT_DELAY, so the skew
+    # for sources that switch together is the measured one plus that lead.
+    measured = result.get("measured", {})
+    if not {"skew", "fb", "ref"} <= set(measured) or 0 not in measured["fb"] or 0 not in measured["ref"]:
+        raise FitError("the calibration gives no run through the multiplexers on tap 0")
+    found["fb_path_s"] = float(measured["fb"][0])
+    found["ref_path_s"] = float(measured["ref"][0])
+    found["pin_skew_s"] = float(measured["skew"]) + dline.KIT_DELAY
+    found["lead_s"] = -(float(measured["skew"]) + found["fb_path_s"] - found["ref_path_s"])
+    for key in ("trim_table", "saff_offset_s"):
+        if key in result:
+            found[key] = result[key]
+    return found
+
+
+def tap_delay(fits, line, tap):
+    """Delay from a line's input pin to its output through the multiplexer, at one tap.
+
+    The taps' differences come from the calibration and tap 0's path from its run through the
+    multiplexers, so paths that differ from tap 0's are counted as equal.
+    """
+    taps = fits["tap_f_s"] if line == "fb" else fits["tap_r_s"]
+    path = fits["fb_path_s"] if line == "fb" else fits["ref_path_s"]
+    if not 0 <= tap < len(taps):
+        raise FitError(f"{line} line has no tap {tap}")
+    return path + taps[tap] - taps[0]
+
+
+def trim_table(where, folder):
+    """Unit delay of both lines at sampled trim codes, both lines set alike, from tap probes."""
+    taus_f, taus_r = [], []
+    for code in TRIM_SAMPLES:
+        taps = dline.probe(where, code, code, Path(folder) / "trims", f"trim_{code}")
+        taus_f.append(dline.unit_delay(taps["fb"]))
+        taus_r.append(dline.unit_delay(taps["ref"]))
+    return {"trim": list(TRIM_SAMPLES), "tau_f_s": taus_f, "tau_r_s": taus_r}
+
+
+def detector(where, folder, found, log):
+    """Detector offset by bisection through the block, both lines on tap 0."""
+    result = dline.detector(where, found["trim_r"], found["trim_f"], Path(folder) / "detector", found["lead_s"],
+                            span=8e-12, resolution=1e-12, log=log)
+    return float(result["offset"])
+
+
+def saff_ramp(where, folder, found):
+    """Slope (V/s) of the detector's data ramp at mid-rail, from one edge through the block."""
+    node = "xsa.inp"
+    waves = dline.simulate(where, found["trim_r"], found["trim_f"], [(0, 0, found["lead_s"])],
+                           Path(folder) / "ramp", "ramp", "block", (node,), dline.START + dline.PROBE_SPAN)
+    level = where["vdd"] / 2
+    rises = timing.crossings(waves["time"], waves[node], level, "rise")
+    rises = rises[rises > dline.START]
+    if rises.size == 0:
+        raise FitError("the detector's data ramp never rose")
+    index = int(np.searchsorted(waves["time"], rises[0]))
+    span = slice(max(index - 2, 0), index + 2)
+    slope = np.polyfit(waves["time"][span], waves[node][span], 1)[0]
+    if slope <= 0:
+        raise FitError("the detector's data ramp does not rise at mid-rail")
+    return float(slope)
+
+
+def thermal_jitter(capacitance, slope, temperature_c):
+    """rms time error of an edge of the given slope (V/s) from kT/C noise on its node."""
+    if capacitance <= 0 or slope <= 0:
+        raise MeasureError("capacitance and slope must be positive")
+    return math.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance) / slope
+
+
+# ---------------------------------------------------------------- all fits
+def channel_hz(nint, nfrac):
+    return (nint + nfrac / 65536) * F_REF
+
+
+def dco_part(where, nint, nfrac, folder):
+    """Tuning map, the channel's band and fine table, the mmd's timing."""
+    folder = Path(folder)
+    target = channel_hz(nint, nfrac)
+    low, high = tuning_map(where, folder / "map")
+    band = dco.choose_band(target, low, high)
+    fines, found, divider = fine_sweep(where, folder / "fine", band, nint + (1 if nfrac else 0), target)
+    word, kdco = channel_word(fines, found, target)
+    return {"band": int(band), "fine_codes": [int(code) for code in fines], "fine_hz": [float(f) for f in found],
+            "kdco_ppm": float(kdco), "preset_fine15": int(word),
+            "bands_hz": [[float(a), float(b)] for a, b in zip(low, high)], **divider}
+
+
+def line_part(where, nint, nfrac, folder, log=print, offset=True):
+    """Calibrated trims, taps and pin skew of both lines, the detector's ramp and, with offset, its offset."""
+    folder = Path(folder)
+    found = lines(where, folder, 1 / channel_hz(nint, nfrac), log, offset)
+    if "trim_table" not in found:
+        found["trim_table"] = trim_table(where, folder)
+        found["notes"] = ["trim_table: unit delays read at the taps inside the block, both trims set to each code"]
+    found["saff_slope"] = saff_ramp(where, folder, found)
+    if offset and "saff_offset_s" not in found:
+        found["saff_offset_s"] = detector(where, folder, found, log)
+    return found
+
+
+def noise_part(where, dco_found, folder):
+    """DCO phase noise at the channel's codes, or None where the estimate does not exist yet."""
+    try:
+        from boxtick import dco_noise as noise_module
+    except ImportError:
+        return None
+    return noise_module.estimate(where, dco_found["band"], dco_found["preset_fine15"] >> 5, Path(folder) / "dco_noise")
+
+
+def assemble(where, nint, nfrac, folder, dco_found, lines_found, offset, noise, minutes):
+    """The fits dictionary from its parts, written as fits.json in folder."""
+    netlist = where["netlist"]
+    temperature = where["temp"]
+    vdd = where["vdd"]
+
+    # Devices are silent in transient, so both noise figures are kT/C estimates on the drawn wire load.
+    saff_node = wire_capacitance(netlist, "cancel_saff", "inp")
+    element_node = wire_capacitance(netlist, "cancel_element", "out")
+    fits = {
+        "corner":        where["name"],
+        "f_ref_hz":      F_REF,
+        "nint":          int(nint),
+        "nfrac":         int(nfrac),
+        **dco_found,
+        "trim_f":        int(lines_found["trim_f"]),
+        "trim_r":        int(lines_found["trim_r"]),
+        "tau_f_s":       lines_found["tau_f_s"],
+        "tau_r_s":       lines_found["tau_r_s"],
+        "trim_table":    lines_found["trim_table"],
+        "tap_f_s":       lines_found["tap_f_s"],
+        "tap_r_s":       lines_found["tap_r_s"],
+        "pin_skew_s":    lines_found["pin_skew_s"],
+        "fb_path_s":     lines_found["fb_path_s"],
+        "ref_path_s":    lines_found["ref_path_s"],
+        "saff_offset_s": float(offset),
+        "saff_sigma_s":  math.sqrt(2) * thermal_jitter(saff_node, lines_found["saff_slope"], temperature),
+        "line_jitter_s": thermal_jitter(element_node, vdd / (2 * lines_found["tau_f_s"]), temperature),
+    }
+    notes = list(lines_found.get("notes", [])) + [
+        "saff_sigma_s: estimate, kT/C of the drawn wire on each detector input ramp, both inputs, over "
+        "the simulated slope of that ramp at mid-rail; the latch's own device noise is not included",
+        "line_jitter_s: estimate, kT/C of the drawn wire on a delay element's output over a ramp of vdd/2 "
+        "in one fb unit delay",
+        "fine_hz: bias and ring settled first with the DCO filter shorted, windows of "
+        f"{SPREAD_CYCLES} cycles over the DAC and {FINE_CYCLES} cycles at the three codes around the channel, "
+        f"{FINE_STEP * 1e12:.0f} ps step limit as in the transistor run",
+        f"bands_hz: one window of {MAP_PERIODS} cycles a code, {MAP_STEPS} steps a cycle at the fastest code",
+        "div_delay_s: from the last DCO edge before div rises (launching edge), mmd at a fixed modulus",
+    ]
+    if noise is None:
+        notes.append("dco_noise: left out, because boxtick.dco_noise.estimate does not exist yet")
+    else:
+        fits["dco_noise"] = noise
+    fits["notes"] = notes
+    fits["fit_minutes"] = minutes
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "fits.json").write_text(json.dumps(fits, indent=1) + "\n")
+    return fits
+
+
+def measure(where, nint, nfrac, folder, log=print):
+    """The corner's fits for the loop model and the loop bench, also written as fits.json in folder.
+
+    Two lanes run side by side: the DCO, mmd and phase noise, and the delay lines with the detector.
+    """
+    folder = Path(folder)
+    started = time.monotonic()
+
+    def dco_lane():
+        found = dco_part(where, nint, nfrac, folder)
+        return found, noise_part(where, found, folder)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        dco_job = pool.submit(dco_lane)
+        line_job = pool.submit(line_part, where, nint, nfrac, folder, log)
+        dco_found, noise = dco_job.result()
+        lines_found = line_job.result()
+    return assemble(where, nint, nfrac, folder, dco_found, lines_found, lines_found["saff_offset_s"], noise,
+                    (time.monotonic() - started) / 60)
