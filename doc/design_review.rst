@@ -26,45 +26,45 @@ says what stands in the project now, and a check that is not built yet is listed
      - The mmd makes an ld strobe 4 DCO periods after div. The modulator runs one cycle ahead on clk_ld,
        the mmd latches its modulus at div, and the selects load at ld.
      - divider.mod_cycle, loop.phase_ps
-     - Built. divider.mod_cycle is 1 at tt, ss and ff. The loop figure waits for the loop run.
+     - Built. divider.mod_cycle is 1 at tt, ss and ff. loop.phase_ps is 4.70 ps at tt in the settling run.
    * - F2
      - The Johnson phase sampled at 50 MHz loses whole wraps for N of 16 and above, so the monitor alarms
        in lock and band search runs to band 0.
      - breaks monitor and start-up
      - Gray wrap counter on ph[7], synchronised into clk_ref and merged with the sampled phase.
      - logic bench at N = 12, 16.3 and 18
-     - not built yet (monitor and band search)
+     - Built (rtl/wrap_counter.sv). The logic bench's monitor read within 2 counts of 1,024 x N_total at N = 12, 16.3 and 18.
    * - F3
      - A binary-search FLL needs 256-cycle counts at the end, so cold start takes 33 to 38 us.
      - breaks cold start
      - Measure-and-correct FLL with counts of 64, 64 and 256 cycles, exit within about 1,000 ppm.
      - model.lock_us with the DAC gain 20 % off
-     - not built yet (sequencer and FLL)
+     - Built (rtl/fll.sv). The FLL takes 13.7 us against 10.4 us budgeted (listed). model.lock_us is not measured while the model slips cycles on the fitted DCO noise.
    * - F4
      - A 10-bit fine DAC cannot give both a small step and a 7 % range.
      - breaks bandwidth or overlap
      - 15-bit fine word whose 5 LSBs a first-order modulator dithers into the 10-bit DAC.
      - dco.overlap_pct, model.bw_mhz
-     - Built (rtl/fine_dither.sv). Fine step 111 to 264 ppm, fine range 11.9 % or more, overlap 69.8 % or more. Model not built yet.
+     - Built (rtl/fine_dither.sv). Fine step 70.3 to 255.8 ppm at the three corners, least overlap 36.8 %. The model slips cycles on the fitted DCO noise, so model.bw_mhz is not measured yet.
    * - F5
      - With a fixed proportional step the detector gain moves with channel and corner, so bandwidth and
        peaking leave their limits.
      - breaks bandwidth, peaking
      - K_P regulated every 1,024 cycles to hold a 13 % sign-change rate, K_I = K_P/128.
      - model.bw_mhz and model.peaking_db
-     - Built (rtl/gain_regulator.sv). See S1. Model not built yet.
+     - Replaced (S1, P1). K_P is set from the FLL's measured gain and beta_P, 50 ppm at reset from the model on development fits.
    * - F6
      - A gear shift on a sign-change count leaves the integral far off, so TRACK cannot hold phase.
      - breaks cold start, lock phase
      - Stepped shift 16x, 4x, 1x on a settled integral mean, loading the integral with that mean.
      - loop.phase_ps, loop.pulse_min_pct, model.lock_us
-     - Built (rtl/loop_filter.sv) with a time limit in each gear. The behavioural loop reached TRACK in all 500 seeds. Transistor loop pending.
+     - Built (rtl/loop_filter.sv), without the time limit of the first cut. The behavioural loop reached TRACK by cycle 329 at each measured gain, and the settling run at tt ended in TRACK at 4.70 ps. glitch is 48.75 % at tt.
    * - F7
      - A lock test on runs of 16 equal decisions never passes with a wandering DCO.
      - lock never rises
      - Lock on TRACK time, early density and the monitor. Loss of lock on a run of 1,024.
      - logic bench, model run lengths
-     - not built yet (lock detector)
+     - Built (rtl/lock_detector.sv). 10^6 decisions drawn from the loop's own runs raised no loss of lock, and a run of 1,024 equal decisions drops lock in the unit test.
    * - F8
      - A 5-bit bank cannot span the process spread, and the dividers must count up to 2 GHz.
      - breaks range, overlap, divider
@@ -82,19 +82,19 @@ says what stands in the project now, and a check that is not built yet is listed
      - misses the CI time
      - 100 reference cycles from a preset 40 ps off lock, two-run form past 30 minutes.
      - loop bench run time in doc/runs
-     - Built. divider.mod_cycle is 1 at tt, ss and ff. The loop figure waits for the loop run.0
+     - Built as the specification's two-run form (benches/loop.py). The loop bench took 34.0 minutes at tt (doc/runs/loop_tt.txt), over the 30 minutes budgeted, and is listed.
    * - F11
      - The LMS paired a decision with codes already reloaded for the next edge.
      - calibration drifts
      - Decision capture, selects and LMS all on clk_ld.
      - logic bench, LMS sign test
-     - Built. divider.mod_cycle is 1 at tt, ss and ff. The loop figure waits for the loop run.1
+     - Built. Decision, selects and LMS all run on clk_ld. The logic bench's LMS case converges with no step of the wrong sign (trim_f 144 to 153 against a rest point of 154, trim_r 144 to 139 against 138).
    * - F12
      - A stopped reference freezes every clk_ref block, so lock stays high.
      - fault not flagged
      - Watchdog on clk_pre forces lock low and lol high.
      - logic bench, reference stops and returns
-     - not built yet (watchdog)
+     - Built (rtl/ref_watchdog.sv). In the logic bench lock falls and lol rises 1.28 us after the reference stops, and the sequencer relocks when it returns.
 
 2. Cases from the second reading
 ================================
@@ -116,25 +116,179 @@ it was raised. The table gives the project's answer to each.
      - Bandwidth and peaking are measured on the worst fractional channel as well as an integer one.
        Regulation on a quantity that white residue does not move (the ratio of arcsine-corrected decision
        correlations at two non-zero lags) is the candidate fix.
-     - Still open and listed. In the behavioural loop the 13 % target pulled K_P from 30 to 12 to 14 ppm and raised the rms time error from 7.1 to 7.4 ps to 10.8 to 12.9 ps. To be settled on the model.
+     - The sign-change regulation is removed and K_P comes from the FLL's gain (P1). On development fits a fixed beta_P of 50 ppm held 0.65 to 1.05 MHz on the integer and the worst fractional channel at every corner. The lag-2/lag-1 regulation is modelled but not adopted. Open until the model runs on the fitted DCO noise.
    * - S2
      - After lock at -40 C and heating to 125 C the fine range cannot follow the drift, because a band step
        can leave only 1.75 % of range on one side.
      - The fine range, or a slow glitch-free coarse control, must cover a band step plus full supply and
        temperature drift at fixed process, measured with the band held.
-     - Not built yet. The drift row with the band held is listed.
+     - Not built yet. The least fine range is 5.16 % at ss. The drift row with the band held is listed.
    * - S3
      - The wrap count and the Johnson phase are sampled incoherently, giving errors of 16 counts.
      - A second copy of the wrap count, updated half a prescaler cycle later, is selected by the sampled
        phase.
-     - Not built yet (monitor and band search). Listed.
+     - Built (rtl/wrap_counter.sv). With the wrap clock 1 ns late the unit test reads no bad step, where a single copy reads 544 to 2,250.
    * - S4
      - With trims at mid-range the line error is a sawtooth that the acquisition gear follows, so the settle
        test never passes and the LMS, which ran in TRACK only, never removes it.
      - Each gear has a time limit and shifts with the integral's mean over that time, and the LMS runs in
        ACQ too.
-     - Fixed in the logic (GearMaxWindows, LMS enabled in ACQ). Cold start from reset trims on near-integer channels waits for the model and is listed.
+     - The LMS runs whenever the loop runs. In the model with reset trims a near-integer channel locks, and each later wrap of the residue moves the frequency by 96 to 195 ppm for a few hundred cycles with no loss of lock (longest run 594 decisions). Listed with the model rows.
    * - S5
      - NINT and NFRAC checked one write at a time turn a legal channel change into a wrong frequency.
      - Writes go to shadow registers, and the pair is checked together when a restart applies it.
-     - Not built yet (registers). Listed.
+     - Built (rtl/registers.sv). The logic bench refuses (19, 0), (18, 1) and (11, 65535) with the old pair kept, and takes (12, 0) and (18, 0).
+
+3. Findings on the first transistor cut
+=======================================
+
+The blocks, the logic and the benches of the first landing were read as netlists and waveforms, and
+each case below was shown by a block bench, a scratch deck at the named corner, or the behavioural loop
+in Icarus. The fix went into the architecture before any repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 16 12
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - The unfiltered bias and starve chain put L(1 MHz) near -77 dBc/Hz at 800 MHz tt, so the DCO alone
+       gave 26 to 67 ps rms above the loop.
+     - breaks jitter
+     - RC filter on the starve bias at the DCO (corner of 100 kHz or less), L of 1 um or more on every
+       mirror that carries starve current, and an estimate of L(f) by source.
+     - dco bench noise figures, model.jitter_ps
+     - Built (circuits/dco.spice). The dco bench's estimate at tt is L(1 MHz) = -91.1 dBc/Hz at 825 MHz, short of the -98 dBc/Hz design aim, with the ring's own devices (-94.8) and the mirrors after the filter (-93.8) leading. Listed.
+   * - R2
+     - At ss and -40 C the fastest code reached 893 MHz, below the 900 MHz top of the range.
+     - breaks range at a crossing
+     - Top end raised to 930 MHz or more at every corner and crossing.
+     - dco bench at the crossings
+     - Built. f(band 0, fine 1023) is 1112.8 MHz at ss and -40 C (project row range_high_cold).
+   * - R3
+     - The trims reached 75.7 to 128 ps at ss and 46.6 to 97.5 ps at ff, so channels above about 722 MHz at
+       ss and below about 641 MHz at ff could not calibrate.
+     - breaks span, residual bound, spur
+     - Faster base element and wider trims (tau_f 66 to 110 ps, tau_r 58 to 96 ps), calibration at 600 and
+       900 MHz.
+     - dline bench coverage figures at 600 and 900 MHz
+     - Built (circuits/cancel.spice). trim_miss_600_ps and trim_miss_900_ps are 0 at tt, ss and ff (project rows). At the crossings ss at -40 C misses 900 MHz by 3.6 ps and ff at 1.71 V and 125 C misses 600 MHz by 14.3 ps (listed).
+   * - R4
+     - The behavioural loop entered TRACK with the integral 4 to 5 K_P off after an unbalanced window and
+       reached 344 ps after 462 cycles. Every check had stopped at cycle 100.
+     - breaks lock phase
+     - A window whose decisions are unbalanced is not settled. Tests run 1,000 cycles past TRACK and report
+       the largest excursion.
+     - logic tests and model long runs
+     - Built (rtl/loop_filter.sv). A gear's first window only sets the reference, and an unbalanced window is not settled. Up to 3 of 50 behavioural seeds a gain still pass 30 ps rms over some 32-cycle window in TRACK (listed strict xfail).
+   * - R5
+     - With mismatch at ss the tap and mux paths spread by 3.0 to 3.2 ps rms, which put 4.2 ps of residual
+       through the mux.
+     - breaks residual
+     - Per-path inverters and gates sized for matching, sharper edges into them.
+     - residual row with 10 samples, mux spread figure
+     - Not met. The fb mux paths spread 2.4 to 6.3 ps rms at ss with mismatch (project row mux_match, listed).
+   * - R6
+     - At ss the feedback line's reset edge took 10.5 ns to reach tap 22, so a select moving at ld put a
+       220 ps runt on fb_d.
+     - may upset the detector
+     - A reset edge that empties each line before ld at ss.
+     - dline bench edge counts with the loop's div width and ld time
+     - Built differently. The fb input is a latch set by div and held while ref_buf is high, so both lines are full, not empty, when the selects move at ld. extra_edges is 0 at tt, ss, ff and in every ss mismatch sample.
+   * - R7
+     - The full transistor loop runs at 2.4 to 3 s a simulated ns, so 100 cycles take over an hour.
+     - lock rows cannot be judged
+     - The specification's two-run form at every corner.
+     - loop bench at tt, ss and ff
+     - Built (benches/loop.py).
+   * - R8
+     - Mismatch samples of the binary fine DAC gave negative steps at carries of bits 9 to 6.
+     - the loop can hang at a carry
+     - The 4 MSBs are thermometer-decoded into 15 equal units.
+     - least step at every carry with 10 mismatch samples, a project row
+     - Built. The least carry step with 10 mismatch samples is 0.95 LSB at tt, 0.94 at ss and 0.78 at ff (project row dac_monotonic).
+   * - R9
+     - At ss the fine range of the feedback trim was 4.5 to 6.5 ps against coarse steps of 5.5 to 7.8 ps,
+       so some unit delays were out of reach.
+     - breaks residual
+     - Fine range at least 1 ps past the largest coarse step at every corner.
+     - dline bench figure, a project row
+     - Not met. Fine range over the largest coarse step is 0.37 ps at tt, -0.03 ps at ss and 1.01 ps at ff (project row fine_over_coarse, listed).
+   * - R10
+     - The loop bench's open-loop correction had the wrong sign and started the loop 53 to 63 ps off, not 40.
+     - the rows' start is wrong
+     - Sign corrected, bias settled first, the first difference checked against the preset.
+     - loop.first_difference_ps
+     - Built. The settling run's first difference read 47.0 ps against the 40 ps preset at tt, inside the bench's 8 ps check.
+   * - R11
+     - The line calibration stopped after two passes through the mux and searched on internal taps.
+     - residual not taken at the rest point
+     - Iterate through the mux until the rest point repeats.
+     - dline bench
+     - Built. The dline bench iterates through the mux until the rest point repeats, at 600 and 900 MHz.
+   * - R12
+     - The logic was synthesised with a gear window of 32 but every loop run used 16, and it was tested at
+       one DCO gain.
+     - the tested logic is not the product
+     - One gear window, tested at each corner's measured gain.
+     - logic tests at three gains
+     - Built. GearWindow 32 is the one value synthesised and tested, at the three gains the dco bench measured.
+   * - R13
+     - A mutant doubling TRACK's proportional and integral steps passed every test.
+     - a factor of 2 in bandwidth unseen
+     - A test of TRACK's exact steps.
+     - logic unit tests
+     - Built. tests/test_rtl_units.py checks TRACK's steps exactly, and three mutants with a doubled step fail it.
+   * - R14
+     - A tool rebuilt the sign-off command's environment to run the loop without its time limit.
+     - copy of the sign-off command
+     - Removed. ``make`` runs the two-run loop at tt through ``signoff sim``.
+     - README commands on a fresh clone
+     - Built. tools/long_run.py is removed, and make runs the loop bench at tt through signoff sim.
+
+4. Findings on the revised plan
+===============================
+
+The revised plan was read once more by arithmetic alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 16 12
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - P1
+     - The FLL's gain from two 64-cycle counts after BAND reads 0.43 to 1.74 times the true gain, and a
+       zero read gives a K_P of the wrong sign.
+     - breaks bandwidth, can unlock
+     - A deliberate step of 128 codes each way with two 128-cycle counts, clamped to 100 to 280 ppm a code.
+     - model.bw_mhz, model.lock_us, logic bench at three gains
+     - Built (rtl/fll.sv). The logic bench reads 177.0 to 179.7 ppm a code at tt against 180.1 true.
+   * - P2
+     - A 100 kHz bias filter is still 39 % short of its final value when BAND starts.
+     - breaks cold start
+     - A switch across the filter's resistor, closed through BIAS and BAND, in the model too.
+     - model.lock_us, dco bench start-up
+     - Built. dco_fast is high in BIAS and BAND only, in the logic and in the model.
+   * - P3
+     - The filter's designed reload at a gear shift moves the fine word against the last decision, so a sign
+       count on the fine word fails a correct design.
+     - false failure of lock_sign
+     - sign_errors judges the analog path only. The phase step comes in ACQ and the shift after it settles.
+     - loop.sign_errors, loop.agreement_pct
+     - Built. sign_errors judges the decision against the measured time difference and the DCO period against its fine-word change; 0 at tt.
+   * - P4
+     - A short settling run with the integral loaded from its own window mean leaves it 1 to 3 K_P off.
+     - breaks lock phase
+     - The shift loads the window mean of the whole fine word. The settling run starts in the 4x gear near its shift.
+     - loop.phase_ps, logic bench's largest excursion
+     - Built. The shift loads the window mean of the whole fine word, and the settling run starts in the 4x gear near its shift.
