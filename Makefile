@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 SHELL        := /bin/bash
 .SHELLFLAGS  := -o pipefail -c
 
-.PHONY: all loop rtl test pytest signoff frozen-lines fits crossings clean
+.PHONY: all loop rtl test pytest signoff fits clean
 
 # ---------------------------------------------------------------- main job
 all: loop doc/figures/lock_transient.png
@@ -58,12 +58,6 @@ signoff:
 	done
 
 # ---------------------------------------------------------------- recorded runs
-# The loop bench at tt with both delay lines held at code 0, beside the cancelled run.
-frozen-lines:
-	mkdir -p doc/runs
-	BOXTICK_LOOP_LINES=frozen signoff sim $(CONFIG) loop --corner tt --out $(BUILD)/sim/frozen-tt \
-	    | tee doc/runs/frozen_lines_tt.txt
-
 # Fits of each corner for the logic bench's plant, from the model bench's run folders.
 fits:
 	for corner in $(CORNERS); do \
