@@ -6,8 +6,10 @@ fractional error of the first-order delta-sigma divider is cancelled in time, be
 delay lines with unequal unit delays (a vernier of 7 reference elements and 22 feedback elements), whose
 unit delays a sign-LMS calibrates in the background. The rest of the loop is plain: a sense-amplifier
 flip-flop as bang-bang detector, a three-stage current-starved ring DCO with a binary MIM bank and a
-10-bit fine DAC, a TSPC multi-modulus divider (12 to 19), a TSPC Johnson prescaler for the frequency
-monitor, a constant-gm bias and a tapered output buffer into the 1 pF spine.
+thermometer-decoded 10-bit fine DAC behind a filtered starve bias, a TSPC multi-modulus divider (12 to 19),
+a TSPC Johnson prescaler for the frequency monitor, a constant-gm bias and a tapered output buffer into
+the 1 pF spine. The logic starts the loop by itself: bias, binary band search, a measure-and-correct FLL
+that also measures the DCO's gain, alignment, and a PI filter that shifts from 16x to 4x to 1x gain.
 
 ## 1. Block diagram
 
@@ -17,62 +19,95 @@ monitor, a constant-gm bias and a tapered output buffer into the 1 pF spine.
  dco --+--> mmd (/12..19) --> div ----------->  cancel: fbbuf  -> fb line (22 x tau_f) -> fb_d  --+
    ^   |                      ld --> clk_ld                ^ nr, nf        ^ trim_r, trim_f
    |   +--> outbuf --> clk_out (1 pF)                      |               |
-   |   +--> prescaler (/16) --> ph[7:0]            logic: PI filter with gears, fine-word dither,
-   +---- band[5:0], fine[9:0] <------------------- modulator, mapper, line selects, sign-LMS
-  bias --> DCO starve bias, delay-line trim reference
+   |   +--> prescaler (/16) --> ph[7:0] --> clk_pre  logic: sequencer, band search, FLL, PI gears,
+   +---- band[5:0], fine[9:0], fast <--------------- fine-word dither, modulator, mapper, LMS,
+  bias --> DCO starve bias, delay-line trim reference   lock detector, watchdog, monitor, registers
 ```
 
 ## 2. Results
 
-Every figure below comes from a transistor-level schematic run (no block is drawn yet) or from the
-logic's behavioural loop in Icarus, as its column says. The row names are those of the locked limits.
+Every figure below comes from one run of `.ci/run` on a clean clone (`make test`, which runs
+`signoff run signoff/boxtick.toml`), on transistor-level schematics with estimated wire loads. No block is
+drawn yet, so nothing is extracted. The loop rows come from the specification's two-run form: the settling
+run (cancellation path and bias on transistors, DCO and mmd behavioural, fitted at the corner) and ten
+reference cycles with every block on transistors. Phase noise is an estimate from simulated sensitivities
+and device noise. Rows of the locked limits come first, then the project's own rows.
 
-| row | limit | tt | ss | ff | run |
+The rows of the locked limits read as follows.
+
+| row (figure) | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low (dco.fmin_mhz) | at most 600 MHz | 398.0 | 317.3 | 490.6 | schematic, `signoff sim signoff/boxtick.toml dco --corner C` |
-| range_high (dco.fmax_mhz) | at least 900 MHz | 1167.5 | 978.8 | 1379.8 | schematic, same |
-| band_overlap (dco.overlap_pct) | at least 20 % | 80.4 | 69.8 | 86.0 | schematic, same |
-| divide_top (divider.miscounts) | 0 edges | 0 | 0 | 0 | schematic, `signoff sim signoff/boxtick.toml divider --corner C` |
-| span (dline.span_ns) | at least 1.67 ns | 1.739 | 1.746 | 1.634 | schematic, `signoff sim signoff/boxtick.toml dline --corner C --samples 0` |
-| residual_bound (dline.residual_ratio) | at most 1.0 | 0.911 | 0.848 | 17.7 | schematic, same |
-| residual (dline.residual_ps, ss with mismatch) | at most 6 ps | | 2.75 to 9.51 over 10 samples, 2 over | | schematic, 10 seeded samples in `signoff run signoff/boxtick.toml` |
-| lock_tt, lock, lock_tt_phase, lock_phase, glitch, power (loop bench) | | not measured | not measured | not measured | the bench times out at its 30-minute limit, see below |
+| range_low (dco.fmin_mhz) | at most 600 MHz | 372.4 | 288.0 | 479.7 | schematic, dco bench |
+| range_high (dco.fmax_mhz) | at least 900 MHz | 1402.2 | 1147.5 | 1751.7 | schematic, dco bench |
+| band_overlap (dco.overlap_pct) | at least 20 % | 69.6 | 36.8 | 83.0 | schematic, dco bench |
+| divide_top (divider.miscounts) | 0 edges | 0 | 0 | 0 | schematic, divider bench |
+| span (dline.span_ns) | at least 1.67 ns | 1.754 | 1.754 | 1.748 | schematic, dline bench |
+| residual (dline.residual_ps, 10 mismatch samples) | at most 6 ps | | 2.83 to 7.23, 1 over (listed) | | schematic, dline bench |
+| residual_bound (dline.residual_ratio) | at most 1.0 | 0.529 | 0.830 | 0.984 | schematic, dline bench |
+| lock_tt, lock (loop.lock_ppm) | at most 100 ppm | 11.7 | no figure (listed) | 25.8 | schematic, settling run of the loop bench |
+| lock_tt_phase, lock_phase (loop.phase_ps) | at most 30 ps | 3.94 | no figure (listed) | 7.44 | schematic, settling run |
+| lock_count (loop.count_errors) | 0 cycles | 0 | 0, not taken (listed) | 0 | schematic, transistor run |
+| lock_sign (loop.sign_errors) | 0 decisions | 0 | 0, not taken (listed) | 0 | schematic, transistor run |
+| agreement (loop.agreement_pct) | at most 20 % | 19.0 | 35.1, not taken (listed) | 32.4 (listed) | schematic transistor run against the model |
+| glitch (loop.pulse_min_pct) | at least 40 % | 48.7 | 49.6, not taken (listed) | 49.6 | schematic, transistor run |
+| power (loop.power_mw) | at most 24 mW | 6.65 | | | schematic, transistor run near 795 MHz |
+| bandwidth, peaking, jitter, spur, cold_start (model) | | not measured (listed) | not measured | not measured | model on the corner's fits: the loop slips cycles on the fitted DCO noise |
+| logic_bench (logic.failures) | 0 cases | 0 of 21 | | | cocotb and Icarus, logic bench |
+| reset (logic.reset_unknowns) | 0 outputs | 0 | | | Icarus reset test |
+| monitor_flag, monitor_quiet, setup, hold, routed | | not built (listed) | | | |
 
-The model rows (bandwidth, peaking, jitter, spur, cold start, agreement), the logic bench, the monitor and
-the flow rows are not built yet and stand in `signoff/pending` with their reasons.
+At ss the settling run started 52.16 ps off against its 40 ps preset, past the bench's 8 ps check, so the
+bench stopped after both runs and signoff takes none of its ss figures. The ss figures in the table are
+those the bench printed before it stopped. The settling run at tt started 45.5 ps off and ended in TRACK.
 
-`make test` on a clean clone (`.ci/run`, 8 cores) took 2,249 s of wall time and ended `SIGNOFF OPEN`,
-with every failing item on the pending list. In that run the loop bench timed out at its 30-minute limit
-at tt, ss and ff, while its presets and open-loop run had completed. A separate run at tt showed the
-open-loop part working: the DCO ran at 795.17 MHz at its preset codes, and fb_d less ref_d stayed
-within about 10 ps over the residue's sawtooth, so the cancellation holds. The 100-cycle main run had not
-finished after 35 minutes (doc/notes/loop-run-time.rst).
+The project's own rows (its configuration, not locked) read as follows.
 
-Further figures printed by the same runs are given below, unjudged by any row.
+| row (figure) | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| range_high_cold (dco.fmax_mhz at ss, -40 C) | at least 930 MHz | | 1112.8 | | schematic, dco bench |
+| dac_monotonic (dco_steps.carry_step_min_lsb, 10 samples) | above 0 LSB | 0.95 | 0.94 | 0.78 | schematic, dco_steps bench |
+| trim_cover_600, trim_cover_900 (dline.trim_miss_*_ps) | 0 ps | 0, 0 | 0, 0 | 0, 0 | schematic, dline bench |
+| fine_over_coarse (dline.fine_over_coarse_ps) | at least 1 ps | 0.37 | -0.03 | 1.01 | schematic, dline bench (listed) |
+| fine_trim_step (dline.fine_step_ps) | at most 0.5 ps | 0.68 | 0.49 | 0.77 | schematic, dline bench (listed) |
+| no_runt (dline.extra_edges) | 0 edges | 0 | 0 | 0 | schematic, dline bench |
+| mux_match (dline.mux_spread_ps, 10 samples) | at most 1.5 ps | | 2.39 to 6.30 (listed) | | schematic, dline bench |
+| element_match (dline.element_sigma_pct, 10 samples) | at most 1.5 % | | 1.02 to 1.73 (listed) | | schematic, dline bench |
+| spine_rise, spine_fall (outbuf.rise_ps, fall_ps) | at most 150 ps | 91.9, 75.0 | 109.6, 97.8 | 75.5, 55.1 | schematic, outbuf bench |
+| spine_duty (outbuf.duty_pct) | 45 to 55 % | 53.1 | 53.1 | 53.5 | schematic, outbuf bench |
+
+The lock transient of the settling run at tt in that CI run is drawn below (`tools/plot_lock.py` on the
+run folder; `make` redraws it from its own run). The loop enters at 45.5 ps in the 4x gear, shifts to TRACK
+at cycle 25, and the LMS holds the trims.
+
+![lock transient at tt](doc/figures/lock_transient.png)
+
+Further figures printed by the same run are given below, unjudged by any row.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| DCO fine step (ppm per DAC code) | 176.1 | 111.4 | 263.5 | schematic, dco bench |
-| DCO least fine range (%) | 19.3 | 11.9 | 29.3 | schematic, dco bench |
-| DCO largest band step (%) | 3.58 | 3.67 | 3.56 | schematic, dco bench |
-| divider: cycle in which a written modulus applies (F1) | 1 | 1 | 1 | schematic, divider bench |
-| divider: div to ld delay (input periods) | 4.29 | 4.33 | 4.27 | schematic, divider bench |
-| outbuf 10-90 % rise into 1 pF at 900 MHz (ps) | 91.9 | 109.6 | 75.5 | schematic, `signoff sim signoff/boxtick.toml outbuf --corner C` |
-| outbuf duty cycle (%) | 50.6 | 49.8 | 50.8 | schematic, outbuf bench |
-| delay lines: calibrated tau_f for 600 MHz (ps) | 104.0 | 104.2 | 97.6 (trim at its end) | schematic, dline bench |
-| delay lines: calibrated tau_r for 600 MHz (ps) | 91.4 | 91.1 | 85.5 | schematic, dline bench |
-| delay lines: residual without mismatch (ps) | 1.31 | 0.98 | 30.5 | schematic, dline bench |
-| delay lines: fine trim step of a fb element (ps) | 0.226 | 0.182 | 0.272 | schematic, dline bench |
-| SAFF offset (ps) | -3.2 | -3.7 | -2.8 | schematic, dline bench |
-| SAFF resolving time (ns) | 0.55 | 0.76 | 0.47 | schematic, dline bench |
+| DCO L(1 MHz), estimate (dBc/Hz) | -91.1 at 825 MHz | -89.4 at 809 MHz | -87.9 at 844 MHz | schematic, dco bench (ISF from 24 kicks, `.noise` by source) |
+| DCO L(1 MHz) of the ring, starve mirrors, bias core (dBc/Hz) | -94.8, -93.8, -106.9 | -90.1, -97.8, -114.3 | -100.7, -88.9, -98.2 | schematic, dco bench |
+| DCO fine step (ppm a code) and least fine range (%) | 129.0, 9.6 | 70.3, 5.2 | 255.8, 18.0 | schematic, dco bench |
+| DCO supply current (uA) | 974 | 903 | 1069 | schematic, dco bench |
+| divider: cycle in which a written modulus applies, ld delay (DCO periods) | 1, 4.35 | 1, 4.39 | 1, 4.35 | schematic, divider bench |
+| delay lines: calibrated tau_f, tau_r for 600 MHz (ps) | 104.4, 91.2 | 104.4, 91.2 | 104.1, 91.2 | schematic, dline bench |
+| delay lines: residual without mismatch, 600 and 900 MHz (ps) | 1.69, 1.43 | 1.39, 0.91 | 2.58, 2.21 | schematic, dline bench |
+| SAFF offset (ps) and resolving time (ns) | -3.60, 0.52 | -3.43, 0.70 | -2.63, 0.39 | schematic, dline bench |
+| settling run: first difference against the 40 ps preset (ps) | 45.5 | 52.2 | 42.8 | schematic, settling run |
+| settling run: agreement with the model over the step (%) | 17.9 | | 19.2 | schematic, settling run against the model |
+| loop bench time, both runs side by side (min) | 34.7 | 29.9 | 37.7 | CI run |
 
-The logic was first closed around behavioural blocks in Icarus (`tests/rtl/tb_loop_behavioural.sv`, run by
-`python3 -m pytest tests/test_rtl_loop.py`): channel 15 + 59000/65536 (795.0 MHz), a DCO of 100 ppm a code
-with 2.2 ps of wander a reference cycle, ideal lines, and a preset 40 ps off lock. Over 500 seeds every run
-reached TRACK by cycle 82, and the rms time difference at the detector over the last 32 cycles had a median
-of 6.8 ps and a 90th percentile of 15.3 ps (4 runs over 30 ps, the worst 32.7 ps). With both lines held at
-code 0 the same runs ended at 409 to 442 ps rms.
+The model rows are not measured because, with the DCO noise that the dco bench estimates, the model's loop
+slips cycles: the DCO wanders about 5 ps a reference cycle against a 1 ps proportional step. On development
+fits with the DCO at its -98 dBc/Hz design aim (`doc/runs/model_tt.txt`) the model gave a bandwidth of 0.65
+to 1.05 MHz, at most 0.81 dB of peaking, 10.5 to 11.1 ps of jitter at tt and ss, -42.5 dBc of spur and a
+worst cold start of 36.0 us. Those are not sign-off figures.
 
+The CI run (`.ci/run` on a clean clone, 8 cores, with the loop bench's time-out at 45 minutes) took 82
+minutes of wall time: 10 minutes of build and pytest (332 passed, 3 strict xfails listed as
+logic_track_window_phase) and 72 minutes of `signoff run`. Both planted faults were caught. The run ended
+`SIGNOFF FAIL` on five loop rows at ss that the pending list did not hold yet, and every other failing item
+was on the list, which now holds those five too.
 
 ## 3. Use
 
@@ -80,13 +115,11 @@ Two commands on a fresh machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: the typical-corner transistor loop, its figures in `doc/runs/loop_tt.txt`, and `doc/figures/lock_transient.png` |
-| `make test` | what CI runs: builds the logic from source (Yosys synthesis, Icarus), runs pytest, then `signoff run` whole on each configuration in `signoff/` |
+| `make` | the main job: the loop bench at tt through `signoff sim` (fits, settling run and ten-cycle transistor run), its figures in `doc/runs/loop_tt_make.txt`, and `doc/figures/lock_transient.png` |
+| `make test` | what CI runs: builds the logic from source (Yosys synthesis of `boxtick_top`, Icarus builds of the co-simulation wrappers), runs pytest, then `signoff run` whole on each configuration in `signoff/` |
 
-The loop needs more than an hour at tt, past the 30 minutes that its sign-off bench allows, so `make`
-runs the bench's own command (`benches/closed_loop.py`) at tt through `tools/long_run.py`, with the
-kit's tt models and the same simulator settings, and no time limit. `make frozen-lines` makes the same
-run with both delay lines held at code 0 and writes it to `doc/runs/`.
+`make fits` keeps each corner's fits from the model bench as `tests/cases/fits_<corner>.json` for the
+logic bench's plant.
 
 `signoff` is a tool the project needs and does not contain: it judges the benches, the model and the logic
 against the specification's rows. Only a last line `SIGNOFF PASS` is signed off. A run that ends
@@ -98,12 +131,14 @@ packages).
 
 ## 4. Layout of the repository
 
+The folders hold the following.
+
 | folder | contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per analog block, and `boxtick_analog.spice`, which wires them |
-| `rtl/` | the loop's logic, one SystemVerilog module per file |
-| `benches/` | ngspice benches and the command benches that signoff runs |
-| `boxtick/` | measurement code and ngspice helpers shared by the benches |
+| `rtl/` | the logic, one SystemVerilog module per file, with `boxtick_top` at the top |
+| `benches/` | ngspice benches, the command benches that signoff runs, and the co-simulation wrappers |
+| `boxtick/` | measurement code, the corner fits, the DCO noise estimate and the sampled loop model |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code and the logic |
+| `tests/` | pytest tests of the measurement code, the model and the logic, the cocotb logic bench, and the planted faults |
 | `doc/` | floor plan sketch, design review table, run records and design notes |
