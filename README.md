@@ -77,7 +77,7 @@ The project's own rows (its configuration, not locked) read as follows.
 
 The lock transient of the settling run at tt in that CI run is drawn below (`tools/plot_lock.py` on the
 run folder; `make` redraws it from its own run). The loop enters at 45.5 ps in the 4x gear, shifts to TRACK
-at cycle 25, and the LMS holds the trims.
+at cycle 25.
 
 ![lock transient at tt](doc/figures/lock_transient.png)
 
