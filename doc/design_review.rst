@@ -26,7 +26,7 @@ says what stands in the project now, and a check that is not built yet is listed
      - The mmd makes an ld strobe 4 DCO periods after div. The modulator runs one cycle ahead on clk_ld,
        the mmd latches its modulus at div, and the selects load at ld.
      - divider.mod_cycle, loop.phase_ps
-     - Built. divider.mod_cycle is 1 at tt, ss and ff. loop.phase_ps is 4.70 ps at tt in the settling run.
+     - Built. divider.mod_cycle is 1 at tt, ss and ff. loop.phase_ps is 3.94 ps at tt and 7.44 ps at ff in the CI run's settling runs.
    * - F2
      - The Johnson phase sampled at 50 MHz loses whole wraps for N of 16 and above, so the monitor alarms
        in lock and band search runs to band 0.
@@ -58,7 +58,7 @@ says what stands in the project now, and a check that is not built yet is listed
      - breaks cold start, lock phase
      - Stepped shift 16x, 4x, 1x on a settled integral mean, loading the integral with that mean.
      - loop.phase_ps, loop.pulse_min_pct, model.lock_us
-     - Built (rtl/loop_filter.sv), without the time limit of the first cut. The behavioural loop reached TRACK by cycle 329 at each measured gain, and the settling run at tt ended in TRACK at 4.70 ps. glitch is 48.75 % at tt.
+     - Built (rtl/loop_filter.sv), without the time limit of the first cut. The behavioural loop reached TRACK by cycle 329 at each measured gain, and the settling run at tt ended in TRACK at 3.94 ps. glitch is 48.7 % at tt and 49.6 % at ff.
    * - F7
      - A lock test on runs of 16 equal decisions never passes with a wandering DCO.
      - lock never rises
@@ -82,7 +82,7 @@ says what stands in the project now, and a check that is not built yet is listed
      - misses the CI time
      - 100 reference cycles from a preset 40 ps off lock, two-run form past 30 minutes.
      - loop bench run time in doc/runs
-     - Built as the specification's two-run form (benches/loop.py). The loop bench took 34.0 minutes at tt (doc/runs/loop_tt.txt), over the 30 minutes budgeted, and is listed.
+     - Built as the specification's two-run form (benches/loop.py). In the CI run the loop bench took 34.7, 29.9 and 37.7 minutes at tt, ss and ff, over the 30 minutes budgeted at tt and ff, and is listed.
    * - F11
      - The LMS paired a decision with codes already reloaded for the next edge.
      - calibration drifts
@@ -224,7 +224,7 @@ in Icarus. The fix went into the architecture before any repair.
      - the rows' start is wrong
      - Sign corrected, bias settled first, the first difference checked against the preset.
      - loop.first_difference_ps
-     - Built. The settling run's first difference read 47.0 ps against the 40 ps preset at tt, inside the bench's 8 ps check.
+     - Built. In the CI run the settling run's first difference read 45.5 ps at tt and 42.8 ps at ff against the 40 ps preset, and 52.16 ps at ss, where the bench's 8 ps check stopped it (listed).
    * - R11
      - The line calibration stopped after two passes through the mux and searched on internal taps.
      - residual not taken at the rest point
@@ -285,7 +285,7 @@ The revised plan was read once more by arithmetic alone.
      - false failure of lock_sign
      - sign_errors judges the analog path only. The phase step comes in ACQ and the shift after it settles.
      - loop.sign_errors, loop.agreement_pct
-     - Built. sign_errors judges the decision against the measured time difference and the DCO period against its fine-word change; 0 at tt.
+     - Built. sign_errors judges the decision against the measured time difference and the DCO period against its fine-word change; 0 at tt, ss and ff.
    * - P4
      - A short settling run with the integral loaded from its own window mean leaves it 1 to 3 K_P off.
      - breaks lock phase
