@@ -54,7 +54,7 @@ def envelope(probe):
 
 # ---------------------------------------------------------------- sweep deck
 def bits(value, width):
-    return [(value >> bit) & 1 for bit in range(width)]
+    return [(int(value) >> bit) & 1 for bit in range(width)]
 
 
 def bench_lines(where, fast=True):

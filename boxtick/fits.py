@@ -92,15 +92,11 @@ def dco_has_fast(where):
 
 
 # ---------------------------------------------------------------- DCO decks
-def bits(value, width):
-    return [(int(value) >> bit) & 1 for bit in range(width)]
-
-
 def code_sources(codes, begins, vdd):
     """PWL sources for band and fine bits, one code a window, 1 kohm and the route from each."""
     lines = []
     for name, width, column in (("band", 6, 0), ("fine", 10, 1)):
-        levels = np.array([bits(code[column], width) for code in codes])
+        levels = np.array([dco.bits(code[column], width) for code in codes])
         for bit in range(width):
             points = [f"0 {vdd * levels[0, bit]:g}"]
             for index in range(1, len(codes)):
