@@ -7,6 +7,13 @@ import numpy as np
 
 from boxtick import model as m
 
+# ---------------------------------------------------------------- start-up timing
+# Reference cycles as the control logic counts them, beside the sequence constants in boxtick.model.
+BAND_SETTLE       = 6           # a bank change to the first sample of its count
+WORD_SETTLE       = 8           # a fine word change to the first sample of its count
+RECIPROCAL_CYCLES = 18          # the gain's 17-bit reciprocal, from the last gain count's apply
+CORRECTION_COUNTS = (64, 128)   # counts after the first correction, which uses the gain counts
+
 
 # ---------------------------------------------------------------- PI filter
 class LoopFilter:
@@ -296,7 +303,7 @@ def fll_kp(beta_ppm, gain256, n_fix):
 def fll_correct(word, measured, n_fix, gain256, cycles):
     """The fine word after a count of cycles reference periods, less the counted error over the gain."""
     inverse = ((1 << 30) // gain256) & 0x1FFFF
-    shift, scale = {64: (10, 24), 256: (8, 26)}[cycles]
+    shift, scale = {64: (10, 24), 128: (9, 25), 256: (8, 26)}[cycles]
     error = (measured << 16) - ((n_fix << 16) >> shift)
     error = min(max(error, -(1 << 29)), 1 << 29)
     correction = (error * inverse + (1 << (scale - 1))) >> scale
@@ -304,15 +311,45 @@ def fll_correct(word, measured, n_fix, gain256, cycles):
     return min(max(word - correction, 0), m.WORD_MAX)
 
 
+# ---------------------------------------------------------------- start-up schedule
+def band_schedule():
+    """The band search from the edge that takes its start: (bank edge, first sample, cycles) of each
+    bit's count, and the edge that sets the last bank and raises done."""
+    period = BAND_SETTLE + m.BAND_COUNT
+    steps = [(bit * period, bit * period + BAND_SETTLE, m.BAND_COUNT) for bit in range(6)]
+    return steps, 6 * period
+
+
+def fll_schedule():
+    """The FLL from the edge that takes its start: (word edge, first sample, cycles) of each count,
+    and the edge that sets the last word and raises done. Each count's result is applied one cycle
+    after it, and the first correction waits for the gain's reciprocal."""
+    steps, edge = [], 0
+    for index, cycles in enumerate((m.GAIN_COUNT, m.GAIN_COUNT) + CORRECTION_COUNTS):
+        if index == 2:
+            edge += RECIPROCAL_CYCLES
+        steps.append((edge, edge + WORD_SETTLE, cycles))
+        edge += WORD_SETTLE + cycles + m.APPLY_CYCLES
+    return steps, edge
+
+
+def startup_cycles():
+    """Reference cycles from the entry of BIAS, BAND, FLL and ALIGN to that of the next state."""
+    return {"bias": m.BIAS_CYCLES,
+            "band": m.START_CYCLES + band_schedule()[1] + m.DONE_CYCLES,
+            "fll": m.START_CYCLES + fll_schedule()[1] + m.DONE_CYCLES,
+            "align": m.ALIGN_HOLD + m.ALIGN_WAIT}
+
+
 # ---------------------------------------------------------------- start-up sequence
 def cold_start(fits, nint, nfrac, beta_ppm, seed=1, dac_gain=1.0, noise=True, bias_switch=True, cycles=None,
                residue_reset=True):
     """Reset to lock on one channel: BIAS, BAND, FLL, ALIGN, ACQ and TRACK, from reset trims.
 
-    The steps follow the control logic to the reference cycle (its settle, count, apply, start and
-    done cycles, the count's sampling lag and the word's crossing into clk_ld), and the loop runs
-    cycles divider cycles from ACQ (by default 4,096, or four turns of the residue and 1,024
-    more on a near-integer channel). Returns lock_us (lock_time), the lock flag's time, the FLL's
+    The steps follow the control logic to the reference cycle (band_schedule and fll_schedule, the
+    start and done cycles, the count's sampling lag and the word's crossing into clk_ld), and the
+    loop runs cycles divider cycles from ACQ (by default 4,096, or four turns of the residue and
+    1,024 more on a near-integer channel). Returns lock_us (lock_time), the lock flag's time, the FLL's
     gain and K_P, the state times, the error after each wrap of the residue once locked, and the
     longest run of equal decisions after lock. With residue_reset the modulator and the selects
     restart with the mmd in ALIGN, as the logic does.
@@ -331,39 +368,40 @@ def cold_start(fits, nint, nfrac, beta_ppm, seed=1, dac_gain=1.0, noise=True, bi
     edge = m.RESET_CYCLES + m.BIAS_CYCLES
 
     # BAND: a bit is kept while the DCO counts fast, because a higher band is slower
-    edge += m.START_CYCLES
+    start = edge + m.START_CYCLES
+    steps, done = band_schedule()
     band = 0
-    for bit in reversed(range(6)):
-        logic.advance_to(plant.ref_time(edge))
+    for bit, (change, sample, window) in zip(reversed(range(6)), steps):
+        logic.advance_to(plant.ref_time(start + change))
         logic.band = band | (1 << bit)
-        counted = logic.count(edge + m.SETTLE_CYCLES, m.BAND_COUNT)
-        if counted << (m.FRACTION_BITS - 5) > n_fix:
+        if logic.count(start + sample, window) << (m.FRACTION_BITS - 5) > n_fix:
             band |= 1 << bit
-        edge += m.SETTLE_CYCLES + m.BAND_COUNT
-    logic.advance_to(plant.ref_time(edge))
+    logic.advance_to(plant.ref_time(start + done))
     logic.band = band
-    edge += m.DONE_CYCLES
+    edge = start + done + m.DONE_CYCLES
     fll_at = plant.ref_time(edge)
 
-    # FLL: gain from a +-128-code step, then three corrections, with the bias filter's switch open
+    # FLL: gain from a +-128-code step, with the bias filter's switch open, then the corrections.
+    # The gain counts together read mid-scale over 256 cycles, so the first correction needs no count.
     if bias_switch:
         plant.set_bias_switch(False, fll_at)
-    edge += m.START_CYCLES
+    start = edge + m.START_CYCLES
+    steps, done = fll_schedule()
     counts = []
-    for step in (m.GAIN_STEP, -m.GAIN_STEP):
-        logic.set_word(edge, middle + step * (1 << m.DITHER_BITS))
-        counts.append(logic.count(edge + m.SETTLE_CYCLES, m.GAIN_COUNT))
-        edge += m.SETTLE_CYCLES + m.GAIN_COUNT + m.APPLY_CYCLES
-    gain256 = fll_gain(counts[0], counts[1], n_fix)
-    kp16 = fll_kp(beta_ppm, gain256, n_fix)
-    word = middle
-    for window in m.FLL_COUNTS:
-        logic.set_word(edge, word)
-        measured = logic.count(edge + m.SETTLE_CYCLES, window)
-        word = fll_correct(word, measured, n_fix, gain256, window)
-        edge += m.SETTLE_CYCLES + window + m.APPLY_CYCLES
-    logic.set_word(edge, word)
-    edge += m.DONE_CYCLES
+    for index, (change, sample, window) in enumerate(steps):
+        if index < 2:
+            word = middle + (1 - 2 * index) * m.GAIN_STEP * (1 << m.DITHER_BITS)
+        elif index == 2:
+            gain256 = fll_gain(counts[0], counts[1], n_fix)
+            kp16 = fll_kp(beta_ppm, gain256, n_fix)
+            word = fll_correct(middle, counts[0] + counts[1], n_fix, gain256, 2 * m.GAIN_COUNT)
+        else:
+            word = fll_correct(word, counts[-1], n_fix, gain256, steps[index - 1][2])
+        logic.set_word(start + change, word)
+        counts.append(logic.count(start + sample, window))
+    word = fll_correct(word, counts[-1], n_fix, gain256, steps[-1][2])
+    logic.set_word(start + done, word)
+    edge = start + done + m.DONE_CYCLES
     align_at = plant.ref_time(edge)
 
     # ALIGN: the mmd is held, then restarts on a reference edge

@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 module band_search #(
   parameter int unsigned CountWidth   = 20,
-  parameter int unsigned SettleCycles = 8,
+  parameter int unsigned SettleCycles = 6,
   parameter int unsigned CountCycles  = 32
 ) (
   input  logic                  clk_i,
@@ -16,100 +16,79 @@ module band_search #(
   output logic                  done_o
 );
 
-  typedef enum logic [1:0] {
-    Idle   = 2'd0,
-    Settle = 2'd1,
-    Count  = 2'd2
-  } step_e;
-
-  localparam int unsigned TimerBits = $clog2(SettleCycles + CountCycles + 1);
+  localparam int unsigned TimerBits = $clog2(CountCycles + 1);
   localparam int unsigned Shift     = 16 - $clog2(CountCycles);
 
   if (CountCycles != (1 << $clog2(CountCycles))) begin : gen_window_check
     $error("CountCycles must be a power of two");
   end
 
-  step_e                 step_q, step_d;
-  logic [TimerBits-1:0]  timer_q, timer_d;
-  logic [5:0]            band_q, band_d;
-  logic [5:0]            bit_q, bit_d;
-  logic [CountWidth-1:0] start_count_q, start_count_d, counted;
-  logic                  done_q, done_d, fast;
+  logic [5:0]            band_q, band_d, bit_q, bit_d, kept;
+  logic [CountWidth-1:0] counted;
+  logic                  done_q, done_d, fast, window_done, window_start;
+
+  // ---------------------------------------------------------------- count
+  // Six settle cycles cover the count's 3-cycle lag and up to 1.9 cycles before the model's DCO
+  // takes a new bank, at the next ld and after the DAC's settling (slowest at ss, far below the
+  // target).
+  count_window #(
+    .CountWidth   (CountWidth),
+    .SettleCycles (SettleCycles),
+    .TimerBits    (TimerBits)
+  ) u_window (
+    .clk_i     (clk_i),
+    .rst_ni    (rst_ni),
+    .clear_i   (clear_i),
+    .start_i   (window_start),
+    .window_i  (TimerBits'(CountCycles)),
+    .count_i   (count_i),
+    .done_o    (window_done),
+    .counted_o (counted)
+  );
 
   // ---------------------------------------------------------------- comparison
   // The window holds CountCycles x N_total DCO cycles at the target. A higher band code is slower.
-  assign counted = count_i - start_count_q;
-  assign fast    = ({11'd0, counted} << Shift) > {10'd0, n_total_i};
+  assign fast = ({11'd0, counted} << Shift) > {10'd0, n_total_i};
+  assign kept = fast ? band_q : (band_q & ~bit_q);
 
   // ---------------------------------------------------------------- search
   always_comb begin
-    step_d        = step_q;
-    timer_d       = timer_q;
-    band_d        = band_q;
-    bit_d         = bit_q;
-    start_count_d = start_count_q;
-    done_d        = 1'b0;
+    band_d       = band_q;
+    bit_d        = bit_q;
+    done_d       = 1'b0;
+    window_start = 1'b0;
 
-    unique case (step_q)
-      Idle: ;
-
-      Settle: begin
-        timer_d = timer_q + 1'b1;
-        if (timer_q == TimerBits'(SettleCycles - 1)) begin
-          step_d        = Count;
-          timer_d       = '0;
-          start_count_d = count_i;
-        end
+    if (window_done) begin
+      if (bit_q[0]) begin
+        band_d = kept;
+        done_d = 1'b1;
+      end else begin
+        band_d       = kept | (bit_q >> 1);
+        bit_d        = bit_q >> 1;
+        window_start = 1'b1;
       end
-
-      Count: begin
-        timer_d = timer_q + 1'b1;
-        if (timer_q == TimerBits'(CountCycles - 1)) begin
-          timer_d = '0;
-          if (!fast) begin
-            band_d = band_q & ~bit_q;
-          end
-          if (bit_q[0]) begin
-            step_d = Idle;
-            done_d = 1'b1;
-          end else begin
-            step_d = Settle;
-            bit_d  = bit_q >> 1;
-            band_d = (fast ? band_q : band_q & ~bit_q) | (bit_q >> 1);
-          end
-        end
-      end
-
-      default: step_d = Idle;
-    endcase
+    end
 
     if (start_i) begin
-      step_d  = Settle;
-      timer_d = '0;
-      bit_d   = 6'b100000;
-      band_d  = 6'b100000;
+      bit_d        = 6'b100000;
+      band_d       = 6'b100000;
+      window_start = 1'b1;
     end
     if (clear_i) begin
-      step_d = Idle;
       band_d = 6'b100000;
+      done_d = 1'b0;
     end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      step_q        <= Idle;
-      timer_q       <= '0;
-      band_q        <= 6'b100000;
-      bit_q         <= 6'b100000;
-      start_count_q <= '0;
-      done_q        <= 1'b0;
+      band_q <= 6'b100000;
+      bit_q  <= 6'b100000;
+      done_q <= 1'b0;
     end else begin
-      step_q        <= step_d;
-      timer_q       <= timer_d;
-      band_q        <= band_d;
-      bit_q         <= bit_d;
-      start_count_q <= start_count_d;
-      done_q        <= done_d;
+      band_q <= band_d;
+      bit_q  <= bit_d;
+      done_q <= done_d;
     end
   end
 

@@ -21,24 +21,20 @@ module fll #(
 );
 
   typedef enum logic [2:0] {
-    GainHigh = 3'd0,
-    GainLow  = 3'd1,
-    First    = 3'd2,
-    Second   = 3'd3,
-    Last     = 3'd4
+    Idle     = 3'd0,
+    GainHigh = 3'd1,
+    GainLow  = 3'd2,
+    Divide   = 3'd3,
+    First    = 3'd4,
+    Last     = 3'd5
   } phase_e;
 
-  typedef enum logic [1:0] {
-    Idle   = 2'd0,
-    Settle = 2'd1,
-    Count  = 2'd2,
-    Apply  = 2'd3
-  } step_e;
-
-  localparam logic [14:0] WordMid    = 15'd16384;
-  localparam logic [14:0] WordStep   = 15'(StepCodes * 32);
-  localparam int unsigned TimerBits  = 9;
-  localparam int unsigned Product    = 48;
+  localparam logic [14:0] WordMid      = 15'd16384;
+  localparam logic [14:0] WordStep     = 15'(StepCodes * 32);
+  localparam int unsigned TimerBits    = 8;
+  localparam int unsigned Product      = 48;
+  localparam int unsigned InverseBits  = 17;
+  localparam int unsigned InverseSteps = 5;
 
   // Gain bounds of 100 and 280 ppm a code as 2^26 / 20000 and 2^26 x 7 / 50000.
   localparam logic [13:0] GainLowScale  = 14'd3355;
@@ -48,42 +44,58 @@ module fll #(
   if (GainCycles != 128 || StepCodes != 128) begin : gen_scale_check
     $error("the gain scaling assumes 128-cycle counts on a 256-code step");
   end
-  // Both divisions start at the end of the gain counts and must finish within the first count.
-  if (SettleCycles + 64 <= 41) begin : gen_divide_check
-    $error("the first count ends before the divisions");
-  end
 
-  phase_e                       phase_q, phase_d;
-  step_e                        step_q, step_d;
-  logic [TimerBits-1:0]         timer_q, timer_d, window;
-  logic [CountWidth-1:0]        start_count_q, start_count_d, counted;
-  logic [CountWidth-1:0]        high_count_q, high_count_d;
-  logic [CountWidth-1:0]        measured_q, measured_d;
-  logic [14:0]                  word_q, word_d;
-  logic [15:0]                  gain_q, gain_d;
-  logic [11:0]                  kp_q, kp_d;
-  logic                         done_q, done_d, divide_start;
+  phase_e                      phase_q, phase_d;
+  logic                        apply_q, apply_d;
+  logic [CountWidth-1:0]       high_count_q, high_count_d;
+  logic [CountWidth-1:0]       measured_q, measured_d;
+  logic [14:0]                 word_q, word_d;
+  logic [15:0]                 gain_q, gain_d;
+  logic [11:0]                 kp_q, kp_d;
+  logic                        done_q, done_d;
+  logic [InverseBits-1:0]      inverse_q;
+  logic [15:0]                 remainder_q;
+  logic [InverseSteps-1:0]     inverse_steps_q;
 
-  logic signed [CountWidth:0]   difference;
-  logic [34:0]                  low_bound_full, high_bound_full;
-  logic [16:0]                  low_bound, high_bound, raw_gain, clamped_gain;
-  logic [39:0]                  kp_dividend, kp_divisor, kp_quotient;
-  logic [31:0]                  inverse_quotient;
-  logic                         kp_done, inverse_done;
-  logic signed [39:0]           error, error_clamped;
-  logic signed [Product-1:0]    correction_full, correction, correction_limited;
-  logic signed [17:0]           word_next;
+  logic [TimerBits-1:0]        window;
+  logic [CountWidth-1:0]       counted;
+  logic                        window_start, window_done, divide_start;
+  logic signed [CountWidth:0]  difference;
+  logic [34:0]                 low_bound_full, high_bound_full;
+  logic [16:0]                 low_bound, high_bound, raw_gain, clamped_gain;
+  logic [39:0]                 kp_dividend, kp_divisor, kp_quotient;
+  logic                        kp_done;
+  logic signed [InverseBits:0] trial;
+  logic [CountWidth:0]         sum;
+  logic [14:0]                 base;
+  logic signed [39:0]          expected, error, error_clamped;
+  logic signed [Product-1:0]   correction_full, correction, correction_limited;
+  logic signed [17:0]          word_next;
+  logic [14:0]                 corrected;
 
   // ---------------------------------------------------------------- counting windows
   always_comb begin
     unique case (phase_q)
-      GainHigh, GainLow: window = TimerBits'(GainCycles);
-      First, Second:     window = TimerBits'(64);
-      default:           window = TimerBits'(256);
+      First:   window = TimerBits'(64);
+      Last:    window = TimerBits'(128);
+      default: window = TimerBits'(GainCycles);
     endcase
   end
 
-  assign counted = count_i - start_count_q;
+  count_window #(
+    .CountWidth   (CountWidth),
+    .SettleCycles (SettleCycles),
+    .TimerBits    (TimerBits)
+  ) u_window (
+    .clk_i     (clk_i),
+    .rst_ni    (rst_ni),
+    .clear_i   (clear_i),
+    .start_i   (window_start),
+    .window_i  (window),
+    .count_i   (count_i),
+    .done_o    (window_done),
+    .counted_o (counted)
+  );
 
   // ---------------------------------------------------------------- gain in 1/256 counts
   // The step moves D = N_total x g x 2^15 / 10^6 counts over 128 cycles for g ppm a code.
@@ -98,9 +110,9 @@ module fll #(
   assign clamped_gain    = (raw_gain < low_bound)  ? low_bound :
                            (raw_gain > high_bound) ? high_bound : raw_gain;
 
-  // ---------------------------------------------------------------- K_P and 1/gain
+  // ---------------------------------------------------------------- K_P
   // K_P in 1/16 LSB of the 15-bit word is beta x N_fix x 2^10 / (15625 x gain_256).
-  assign divide_start = (step_q == Apply) && (phase_q == GainLow);
+  assign divide_start = apply_q && (phase_q == GainLow);
   assign kp_dividend  = 40'(beta_i) * 40'(n_total_i) * 40'd1024
                         + ((40'(MillionOver64) * 40'(clamped_gain)) >> 1);
   assign kp_divisor   = 40'(MillionOver64) * 40'(clamped_gain);
@@ -115,136 +127,160 @@ module fll #(
     .quotient_o (kp_quotient)
   );
 
-  divider #(.Width(32)) u_inverse_divider (
-    .clk_i      (clk_i),
-    .rst_ni     (rst_ni),
-    .start_i    (divide_start),
-    .dividend_i (32'd1 << 30),
-    .divisor_i  (32'(clamped_gain)),
-    .done_o     (inverse_done),
-    .quotient_o (inverse_quotient)
-  );
+  // ---------------------------------------------------------------- 2^30 / gain
+  // The division starts at bit 16 with a remainder of 2^13, because every clamped gain lies above
+  // 2^13 (N_total >= 12). The first correction waits for it, so 17 cycles replace 32.
+  assign trial = $signed({1'b0, remainder_q, 1'b0}) - $signed({2'b0, gain_q});
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      inverse_q       <= '0;
+      remainder_q     <= '0;
+      inverse_steps_q <= '0;
+    end else if (divide_start) begin
+      inverse_q       <= '0;
+      remainder_q     <= 16'd8192;
+      inverse_steps_q <= InverseSteps'(InverseBits);
+    end else if (inverse_steps_q != '0) begin
+      inverse_q       <= {inverse_q[InverseBits-2:0], !trial[InverseBits]};
+      remainder_q     <= trial[InverseBits] ? {remainder_q[14:0], 1'b0} : trial[15:0];
+      inverse_steps_q <= inverse_steps_q - 1'b1;
+    end
+  end
 
   // ---------------------------------------------------------------- correction
-  // The word moves by the counted error over the gain: error x 64 / gain_256 after 64 cycles,
-  // error x 16 / gain_256 after 256, with error in 1/65536 counts.
-  assign error           = $signed({4'd0, measured_q, 16'd0})
-                           - $signed({3'd0, n_total_i, 16'd0} >> ((phase_q == Last) ? 8 : 10));
+  // The word moves by error x 2^12 / (window x gain_256), with the error in 1/65536 counts. The
+  // first correction reads both gain counts as one 256-cycle count at mid-scale. Their mean lies
+  // low where the fine curve bends (1,000 to 1,800 ppm on the tt fits), which the later counts
+  // remove.
+  always_comb begin
+    unique case (phase_q)
+      Divide: begin
+        sum      = {1'b0, high_count_q} + {1'b0, measured_q};
+        base     = WordMid;
+        expected = 40'({n_total_i, 16'd0} >> 8);
+      end
+      First: begin
+        sum      = {1'b0, measured_q};
+        base     = word_q;
+        expected = 40'({n_total_i, 16'd0} >> 10);
+      end
+      default: begin
+        sum      = {1'b0, measured_q};
+        base     = word_q;
+        expected = 40'({n_total_i, 16'd0} >> 9);
+      end
+    endcase
+  end
+
+  assign error           = $signed({3'd0, sum, 16'd0}) - expected;
   assign error_clamped   = (error > $signed(40'd1 << 29))  ? $signed(40'd1 << 29) :
                            (error < -$signed(40'd1 << 29)) ? -$signed(40'd1 << 29) : error;
-  assign correction_full = Product'(error_clamped) * $signed({1'b0, inverse_quotient[16:0]});
-  assign correction      = (phase_q == Last) ? (correction_full + (Product'(1) <<< 25)) >>> 26
-                                             : (correction_full + (Product'(1) <<< 23)) >>> 24;
+  assign correction_full = Product'(error_clamped) * $signed({1'b0, inverse_q});
+
+  always_comb begin
+    unique case (phase_q)
+      Divide:  correction = (correction_full + (Product'(1) <<< 25)) >>> 26;
+      First:   correction = (correction_full + (Product'(1) <<< 23)) >>> 24;
+      default: correction = (correction_full + (Product'(1) <<< 24)) >>> 25;
+    endcase
+  end
+
   assign correction_limited = (correction > Product'(32767))  ? Product'(32767) :
                               (correction < -Product'(32767)) ? -Product'(32767) : correction;
-  assign word_next          = $signed({3'd0, word_q}) - 18'(correction_limited);
+  assign word_next          = $signed({3'd0, base}) - 18'(correction_limited);
+  assign corrected          = (word_next < 0)          ? 15'd0 :
+                              (word_next > 18'sd32767) ? 15'h7fff : word_next[14:0];
 
   // ---------------------------------------------------------------- sequence
   always_comb begin
-    phase_d       = phase_q;
-    step_d        = step_q;
-    timer_d       = timer_q;
-    start_count_d = start_count_q;
-    high_count_d  = high_count_q;
-    measured_d    = measured_q;
-    word_d        = word_q;
-    gain_d        = gain_q;
-    kp_d          = kp_q;
-    done_d        = 1'b0;
+    phase_d      = phase_q;
+    apply_d      = 1'b0;
+    high_count_d = high_count_q;
+    measured_d   = measured_q;
+    word_d       = word_q;
+    gain_d       = gain_q;
+    kp_d         = kp_q;
+    done_d       = 1'b0;
+    window_start = 1'b0;
 
     if (kp_done) begin
       kp_d = (kp_quotient > 40'd4095) ? 12'hfff : kp_quotient[11:0];
     end
 
-    unique case (step_q)
-      Idle: ;
+    if (window_done) begin
+      measured_d = counted;
+      apply_d    = 1'b1;
+    end
 
-      Settle: begin
-        timer_d = timer_q + 1'b1;
-        if (timer_q == TimerBits'(SettleCycles - 1)) begin
-          step_d        = Count;
-          timer_d       = '0;
-          start_count_d = count_i;
+    // each count's result, one cycle after its window
+    if (apply_q) begin
+      unique case (phase_q)
+        GainHigh: begin
+          high_count_d = measured_q;
+          word_d       = WordMid - WordStep;
+          phase_d      = GainLow;
+          window_start = 1'b1;
         end
-      end
-
-      Count: begin
-        timer_d = timer_q + 1'b1;
-        if (timer_q == window - 1'b1) begin
-          step_d     = Apply;
-          timer_d    = '0;
-          measured_d = counted;
+        GainLow: begin
+          gain_d  = clamped_gain[15:0];
+          phase_d = Divide;
         end
-      end
+        First: begin
+          word_d       = corrected;
+          phase_d      = Last;
+          window_start = 1'b1;
+        end
+        Last: begin
+          word_d  = corrected;
+          phase_d = Idle;
+          done_d  = 1'b1;
+        end
+        default: ;
+      endcase
+    end
 
-      Apply: begin
-        unique case (phase_q)
-          GainHigh: begin
-            high_count_d = measured_q;
-            word_d       = WordMid - WordStep;
-            phase_d      = GainLow;
-            step_d       = Settle;
-          end
-          GainLow: begin
-            gain_d  = clamped_gain[15:0];
-            word_d  = WordMid;
-            phase_d = First;
-            step_d  = Settle;
-          end
-          default: begin
-            word_d = (word_next < 0)          ? 15'd0 :
-                     (word_next > 18'sd32767) ? 15'h7fff : word_next[14:0];
-            if (phase_q == Last) begin
-              step_d = Idle;
-              done_d = 1'b1;
-            end else begin
-              phase_d = phase_e'(phase_q + 3'd1);
-              step_d  = Settle;
-            end
-          end
-        endcase
-      end
-
-      default: step_d = Idle;
-    endcase
+    if (phase_q == Divide && inverse_steps_q == '0) begin
+      word_d       = corrected;
+      phase_d      = First;
+      window_start = 1'b1;
+    end
 
     if (start_i) begin
-      phase_d = GainHigh;
-      step_d  = Settle;
-      timer_d = '0;
-      word_d  = WordMid + WordStep;
+      phase_d      = GainHigh;
+      apply_d      = 1'b0;
+      word_d       = WordMid + WordStep;
+      window_start = 1'b1;
     end
 
     // A restart stops a search in progress, which would otherwise step the word during BAND.
     if (clear_i) begin
-      step_d = Idle;
-      word_d = WordMid;
+      phase_d = Idle;
+      apply_d = 1'b0;
+      word_d  = WordMid;
+      done_d  = 1'b0;
     end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      phase_q       <= GainHigh;
-      step_q        <= Idle;
-      timer_q       <= '0;
-      start_count_q <= '0;
-      high_count_q  <= '0;
-      measured_q    <= '0;
-      word_q        <= WordMid;
-      gain_q        <= '0;
-      kp_q          <= '0;
-      done_q        <= 1'b0;
+      phase_q      <= Idle;
+      apply_q      <= 1'b0;
+      high_count_q <= '0;
+      measured_q   <= '0;
+      word_q       <= WordMid;
+      gain_q       <= '0;
+      kp_q         <= '0;
+      done_q       <= 1'b0;
     end else begin
-      phase_q       <= phase_d;
-      step_q        <= step_d;
-      timer_q       <= timer_d;
-      start_count_q <= start_count_d;
-      high_count_q  <= high_count_d;
-      measured_q    <= measured_d;
-      word_q        <= word_d;
-      gain_q        <= gain_d;
-      kp_q          <= kp_d;
-      done_q        <= done_d;
+      phase_q      <= phase_d;
+      apply_q      <= apply_d;
+      high_count_q <= high_count_d;
+      measured_q   <= measured_d;
+      word_q       <= word_d;
+      gain_q       <= gain_d;
+      kp_q         <= kp_d;
+      done_q       <= done_d;
     end
   end
 

@@ -24,9 +24,9 @@ state  code    length (cycles)                     bias_en   dco_fast mmd_rst  p
 OFF    0       while CTRL.enable is low            0         0        1        1
 BIAS   1       75, held while the reference is     1         1        1 [#]_   1 [#]_
                lost
-BAND   2       6 x (8 + 32)                        1         1        0        0
-FLL    3       5 x (8 + 1) + 2 x 128 + 2 x 64      1         0        0        0
-               + 256
+BAND   2       6 x (6 + 32)                        1         1        0        0
+FLL    3       4 x (8 + 1) + 2 x 128 + 64 + 128    1         0        0        0
+               + 18
 ALIGN  4       4 with mmd_rst high, then 4         1         0        1, 0     0
 ACQ    5       until the loop's gear is 3          1         0        0        0
 TRACK  6       while running                       1         0        0        0
@@ -38,8 +38,10 @@ TRACK  6       while running                       1         0        0        0
 Band search sets one bank bit a step from the top, with the fine code at 512, and keeps it while
 the 32-cycle count exceeds 32 x N_total. The FLL steps the fine word to 512 + 128 and 512 - 128
 codes for two 128-cycle counts, clamps the gain to 100 to 280 ppm a code, and sets K_P (in 1/16 of a
-fine-word LSB) to beta_P x 512 over that gain. It then corrects the word after counts of 64, 64 and
-256 cycles by the counted error over the gain.
+fine-word LSB) to beta_P x 512 over that gain. Once the gain's reciprocal is ready (18 cycles), it
+sets the word from the two gain counts, read together as one 256-cycle count at mid-scale, and then
+corrects it after counts of 64 and 128 cycles by the counted error over the gain. Each count starts
+6 (BAND) or 8 (FLL) cycles after its code changes.
 
 2. Registers
 ============

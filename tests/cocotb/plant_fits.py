@@ -30,7 +30,8 @@ ASSUMED = ("dco_noise: the architecture's design target L(1 MHz) = -98 dBc/Hz at
            "bands_hz: band ends spaced evenly in log f between fmax (band 0) and fmin (band 63), "
            "each band spanning 1023 fine steps of fine_step_ppm",
            "trim_table: linear in the trim with trim_step_ps a code, set so that the reset trim "
-           "0x90 (or the trim a case names) gives tau_f = T_v/16 and tau_r = 7 T_v/128")
+           "0x90 (or the trim a case names) gives tau_f = T_v/16 and tau_r = 7 T_v/128",
+           "fine_settle_s: the landing printed no fine settling time, so a new code moves the DCO at ld")
 
 
 class FiguresError(ValueError):
@@ -104,7 +105,7 @@ def from_figures(corner, nint, nfrac, trim_f=TRIM_RESET, trim_r=TRIM_RESET, figu
         "fine_codes": list(FINE_CODES), "fine_hz": fine_hz, "kdco_ppm": row["fine_step_ppm"],
         "preset_fine15": int(round(word)), "bands_hz": bands,
         "div_delay_s": row["div_delay_ps"] * 1e-12, "ld_delay_s": delay, "div_width_s": delay,
-        "ld_width_s": delay,
+        "ld_width_s": delay, "fine_settle_s": 0.0,
         "trim_f": TRIM_RESET, "trim_r": TRIM_RESET, "tau_f_s": tau_f, "tau_r_s": tau_r, "trim_table": table,
         "tap_f_s": [index * tau_f for index in range(model.FB_TAPS)],
         "tap_r_s": [index * tau_r for index in range(model.REF_TAPS)],

@@ -62,6 +62,56 @@ module tb_fll;
     count <= 20'($rtoi(phase) % (1 << 20));
   end
 
+  // ---------------------------------------------------------------- schedule, counts and words
+  // Edges are numbered from the one that takes each block's start. A code edge is where the band or
+  // word for a count is set, a sample edge where a count's first or last value is taken. The FLL's
+  // counts and words are printed for the model's arithmetic to replay.
+  int band_edge = 0, fll_edge = 0, band_now, fll_now;
+  int band_codes = 0, band_samples = 0, band_ends = 0, fll_codes = 0, fll_samples = 0, fll_ends = 0;
+
+  always @(posedge clk) begin
+    band_now = band_start ? 0 : band_edge + 1;
+    fll_now  = fll_start ? 0 : fll_edge + 1;
+    band_edge <= band_now;
+    fll_edge  <= fll_now;
+
+    if (u_band.window_start) begin
+      $display("band_code_edge_%0d = %0d", band_codes, band_now);
+      band_codes++;
+    end
+    if (u_band.u_window.step_q == 2'd1 && u_band.u_window.timer_q == u_band.SettleCycles - 1) begin
+      $display("band_sample_edge_%0d = %0d", band_samples, band_now);
+      band_samples++;
+    end
+    if (u_band.window_done) begin
+      $display("band_end_edge_%0d = %0d", band_ends, band_now);
+      band_ends++;
+    end
+    if (u_band.done_d) $display("band_done_edge = %0d", band_now);
+
+    if (u_fll.window_start) begin
+      $display("fll_code_edge_%0d = %0d", fll_codes, fll_now);
+      fll_codes++;
+    end
+    if (u_fll.u_window.step_q == 2'd1 && u_fll.u_window.timer_q == u_fll.SettleCycles - 1) begin
+      $display("fll_sample_edge_%0d = %0d", fll_samples, fll_now);
+      fll_samples++;
+    end
+    if (u_fll.window_done) begin
+      $display("fll_end_edge_%0d = %0d", fll_ends, fll_now);
+      $display("fll_count_%0d = %0d", fll_ends, u_fll.counted);
+      fll_ends++;
+    end
+    if (u_fll.done_d) $display("fll_done_edge = %0d", fll_now);
+  end
+
+  // each word set for a count, read just after the edge that sets it
+  always @(posedge clk) begin
+    if (u_fll.window_start) begin
+      #1 $display("fll_word_%0d = %0d", fll_codes - 1, word);
+    end
+  end
+
   initial begin
     if (!$value$plusargs("gain_ppm=%f", gain_ppm)) gain_ppm = 176.1;
     if (!$value$plusargs("nint=%d", nint))         nint     = 16;
@@ -81,6 +131,7 @@ module tb_fll;
     wait (fll_done);
     repeat (Latency + 2) @(posedge clk);
 
+    $display("gain_256 = %0d", gain);
     $display("band = %0d", band);
     $display("band_hz = %.1f", dco_hz(band, 512.0));
     $display("next_band_hz = %.1f", dco_hz(band + 1, 512.0));

@@ -16,6 +16,7 @@ sys.path.insert(0, str(HERE.parents[1]))
 import harness as hw  # noqa: E402
 import plant_fits  # noqa: E402
 from boxtick import model  # noqa: E402
+from boxtick import model_logic  # noqa: E402
 
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
 SEED    = int(os.environ.get("LOGIC_SEED", "1"))
@@ -84,11 +85,13 @@ class Trace:
         self.edges = []
         self.times = []
         self.states = {}
+        self.entries = {}
         self.fast_wrong = 0
 
     def __call__(self, bench, kind):
         state = bench.state()
         self.states.setdefault(state, bench.now)
+        self.entries.setdefault(state, bench.ref_cycles)
         if kind == "ref" and int(bench.dut.dco_fast_o.value) != (state in ("bias", "band")):
             self.fast_wrong += 1
         if kind != "ld":
@@ -99,6 +102,12 @@ class Trace:
             self.dt.append(bench.last["dt_s"])
             self.edges.append(bench.last["dco_cycles"])
             self.times.append(bench.last["time_s"])
+
+
+def state_cycles(trace):
+    """Reference cycles from the entry of each start-up state to that of the next."""
+    order = [name for name in hw.STATE_NAMES if name in trace.entries]
+    return {name: trace.entries[after] - trace.entries[name] for name, after in zip(order, order[1:])}
 
 
 def frequency_error_ppm(trace, target_hz, cycles=32):
@@ -135,14 +144,20 @@ async def cold_start(dut, corner, channel):
     error = frequency_error_ppm(trace, target)
     monitor_valid = bool(status & 64)
     monitor_error = monitor - 1024 * (nint + nfrac / model.FRACTION)
+
+    # BIAS, BAND, FLL and ALIGN must take exactly the cycles that the model's cold start steps through
+    cycles = state_cycles(trace)
+    timeline = {name: cycles.get(name) for name in model_logic.startup_cycles()}
     passed = (abs(error) <= LOCK_LIMIT_PPM and abs(gain / clamped - 1) <= 0.046 and not status & 2
               and not status & 8 and monitor_valid and abs(monitor_error) <= MONITOR_COUNTS
-              and trace.fast_wrong == 0)
+              and trace.fast_wrong == 0 and timeline == model_logic.startup_cycles())
     print("state entries (us):", {key: round(value * 1e6, 2) for key, value in trace.states.items()})
+    print("state cycles:", cycles, "model:", model_logic.startup_cycles())
     record(f"cold_start_{corner}_{channel}", passed, track_us=trace.track_at * 1e6, band=band,
            gain_ppm=gain, true_gain_ppm=true_gain, kp16=kp, error_ppm=error, excursion_ps=excursion,
            monitor_valid=int(monitor_valid), monitor_error_counts=monitor_error,
-           dco_fast_wrong=trace.fast_wrong, lol=(status >> 1) & 1, fits=source)
+           dco_fast_wrong=trace.fast_wrong, lol=(status >> 1) & 1, band_cycles=timeline["band"],
+           fll_cycles=timeline["fll"], fits=source)
 
 
 # ================================================================ calibration
