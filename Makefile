@@ -36,13 +36,13 @@ $(BUILD)/rtl/boxtick_top.json: $(RTL)
 	mkdir -p $(@D)
 	yosys -q -l $(BUILD)/rtl/yosys.log -p "read_slang $(RTL) --top boxtick_top; synth -top boxtick_top; write_json $@"
 
-$(BUILD)/rtl/loop_cosim.vvp: $(RTL) benches/loop_cosim.sv
+$(BUILD)/rtl/loop_cosim.vvp: $(RTL) benches/loop_cosim.sv benches/loop_preset.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -o $@ -s loop_cosim benches/loop_cosim.sv $(RTL)
+	iverilog -g2012 -o $@ -s loop_cosim benches/loop_cosim.sv benches/loop_preset.sv $(RTL)
 
-$(BUILD)/rtl/loop_settle.vvp: $(RTL) benches/loop_settle.sv
+$(BUILD)/rtl/loop_settle.vvp: $(RTL) benches/loop_settle.sv benches/loop_preset.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -o $@ -s loop_settle benches/loop_settle.sv $(RTL)
+	iverilog -g2012 -o $@ -s loop_settle benches/loop_settle.sv benches/loop_preset.sv $(RTL)
 
 # ---------------------------------------------------------------- tests and sign-off
 test: rtl pytest signoff

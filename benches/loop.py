@@ -35,6 +35,7 @@ LOGIC_AT     = 2e-9                 # logic reset released
 DCO_START    = 6e-9                 # first edge of the behavioural DCO
 COSIM_DELAY  = 10e-12               # d_cosim output delay
 SETTLE_STEP  = "200p"               # nothing forces small steps between edges
+AIM_AFTER    = 4e-9                 # past the first decision's slowest fb_d edge
 
 # ---------------------------------------------------------------- transistor run
 RUN_HOLD     = 2
@@ -71,9 +72,13 @@ class BenchError(RuntimeError):
 
 
 # ---------------------------------------------------------------- logic
+def logic_sources():
+    return [str(ROOT / "benches" / "loop_preset.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+
+
 def compile_logic(folder, wrapper, top, parameters):
     overrides = [f"-P{top}.{name}={value}" for name, value in parameters.items()]
-    sources = [str(ROOT / "benches" / wrapper)] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    sources = [str(ROOT / "benches" / wrapper)] + logic_sources()
     done = subprocess.run(["iverilog", "-g2012", "-o", f"{top}.vvp", "-s", top, *overrides, *sources],
                           cwd=folder, capture_output=True, text=True)
     if done.returncode != 0:
@@ -197,8 +202,7 @@ module rehearsal;
   always @(posedge word[27]) $fdisplay(file, "%0d %0d %0d", $time, word[25:23], word[22:18]);
 endmodule
 """)
-    sources = ["rehearsal.sv", str(ROOT / "benches" / "loop_settle.sv")] + sorted(
-        str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    sources = ["rehearsal.sv", str(ROOT / "benches" / "loop_settle.sv")] + logic_sources()
     for command in (["iverilog", "-g2012", "-o", "rehearsal.vvp", "-s", "rehearsal", *sources],
                     ["vvp", "-n", "rehearsal.vvp"]):
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
@@ -210,7 +214,7 @@ endmodule
     return table[:, 0] * 1e-15, table[:, 1].astype(int), table[:, 2].astype(int)
 
 
-def settle_deck(where, fits, vvp, ref_delay, stop):
+def settle_deck(where, fits, vvp, ref_delay, stop, marks=(), name="settle"):
     vdd = where["vdd"]
     loads = {name: "19f" for name in SELECTS} | {"div": "8f", "ld": "21f"}
     outputs = [name if name != "div" else "fb" for name in SETTLE_OUT]
@@ -241,9 +245,34 @@ def settle_deck(where, fits, vvp, ref_delay, stop):
              "*------------------------------------------------------------------ logic, DCO and mmd",
              *bridges(where, ["rstn", "early"], outputs, vvp),
              *cells(outputs, loads),
+             *time_marks(marks),
              ""]
     saved = ["v(ref)", "v(fb)", "v(ref_d)", "v(fb_d)", "v(early)", "v(ld)"]
-    return "\n".join(lines + control("settle", saved, SETTLE_STEP, stop)) + "\n"
+    return "\n".join(lines + control(name, saved, SETTLE_STEP, stop)) + "\n"
+
+
+def time_marks(times):
+    """A source with a corner at each time, so that a time point falls on each held div edge.
+
+    Without it the bridged div edge lands on whatever step the deck takes, up to 8 ps late at ss.
+    """
+    if len(times) == 0:
+        return []
+    corners = " ".join(f"{t:.6e} 0 {t + 1e-12:.6e} 1m {t + 2e-12:.6e} 0" for t in sorted(times))
+    return ["*------------------------------------------------------------------ time points on the held div edges",
+            f"Vmark  mark    0  PWL(0 0 {corners})",
+            "Rmark  mark    0  1k"]
+
+
+def first_difference(where, waves, first_div):
+    """fb_d - ref_d at the first decision after first_div."""
+    vdd = where["vdd"]
+    reference = rises(waves, "v(ref_d)", vdd)
+    reference = reference[reference > first_div - REF_PERIOD / 2]
+    difference = measure.time_differences(reference, rises(waves, "v(fb_d)", vdd), REF_PERIOD / 4)
+    if difference.size == 0 or not np.isfinite(difference[0]):
+        raise BenchError("no fb_d edge meets the first ref_d edge after the held cycles")
+    return float(difference[0])
 
 
 def settling_run(where, fits, folder, log):
@@ -253,6 +282,7 @@ def settling_run(where, fits, folder, log):
     parameters = logic_parameters(fits, 2, SETTLE_HOLD, SETTLE_SHIFT) | {
         "DivDelayFs": int(round(fits["div_delay_s"] * 1e15)), "DivWidthFs": int(round(fits["div_width_s"] * 1e15)),
         "LdDelayFs": int(round(fits["ld_delay_s"] * 1e15)), "LdWidthFs": int(round(fits["ld_width_s"] * 1e15)),
+        "SettleFs": int(round(fits["fine_settle_s"] * 1e15)),
         "StartFs": int(round(DCO_START * 1e15))}
 
     # reference phase from the held cycles
@@ -261,15 +291,26 @@ def settling_run(where, fits, folder, log):
     ref_ramp = (divs[first] + COSIM_DELAY + fits["pin_skew_s"] + block_fits.tap_delay(fits, "fb", nf[first])
                 - block_fits.tap_delay(fits, "ref", nr[first]) - PRESET_S)
     ref_delay = float(np.mod(ref_ramp, REF_PERIOD))
+    marks = divs[:first + 1] + COSIM_DELAY
 
-    # run
+    # aim: the held cycles alone, whose first decision does not depend on the loop
     (folder / "dco_table.txt").write_text((folder / "rehearsal" / "dco_table.txt").read_text())
     vvp = compile_logic(folder, "loop_settle.sv", "loop_settle", parameters)
+    aim_stop = divs[first] + AIM_AFTER
+    waves, aim_minutes, _ = simulate(where, folder, "aim", settle_deck(where, fits, vvp, ref_delay, aim_stop, marks, "aim"))
+    aimed = first_difference(where, waves, divs[first])
+    ref_delay = float(np.mod(ref_delay + aimed - PRESET_S, REF_PERIOD))
+    log(f"aim run: {aim_minutes:.1f} min, first difference {aimed * 1e12:.2f} ps from the fits, "
+        f"reference moved {(aimed - PRESET_S) * 1e12:+.2f} ps")
+
+    # run
     stop = DCO_START + (SETTLE_HOLD + SETTLE_RUN + 1.5) * REF_PERIOD
-    waves, minutes, reversals = simulate(where, folder, "settle", settle_deck(where, fits, vvp, ref_delay, stop))
+    waves, minutes, reversals = simulate(where, folder, "settle",
+                                         settle_deck(where, fits, vvp, ref_delay, stop, marks))
     log(f"settling run: {minutes:.1f} min, {waves['time'].size} time points")
     return {"folder": folder, "waves": waves, "first_div": divs[first], "kp": parameters["KpPreset"],
-            "figures": {"settle_minutes": minutes, "settle_cosim_reversals": reversals}}
+            "figures": {"settle_minutes": minutes + aim_minutes, "settle_aim_minutes": aim_minutes,
+                        "settle_fit_difference_ps": aimed * 1e12, "settle_cosim_reversals": reversals}}
 
 
 def settle_figures(where, fits, folder, waves, first_div, kp):
@@ -587,6 +628,7 @@ def print_fits(fits):
         "fit_tau_r_ps":      fits["tau_r_s"] * 1e12,
         "fit_div_delay_ps":  fits["div_delay_s"] * 1e12,
         "fit_ld_delay_ns":   fits["ld_delay_s"] * 1e9,
+        "fit_fine_settle_ns": fits["fine_settle_s"] * 1e9,
         "fit_offset_ps":     fits["saff_offset_s"] * 1e12,
     })
 

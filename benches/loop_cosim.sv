@@ -33,9 +33,6 @@ module loop_cosim #(
   if (GearPreset < 1 || GearPreset > 3) begin : gen_gear_check
     $error("GearPreset must be 1, 2 or 3");
   end
-  if (HoldCycles < 1) begin : gen_hold_check
-    $error("HoldCycles must be at least 1, so that the filter loads its presets");
-  end
 
   // A reset pulse at time 0 clears the registers even when the bench's rstn never falls.
   logic power_on_n = 1'b1;
@@ -57,71 +54,39 @@ module loop_cosim #(
   wire [7:0]  trim_f;
   wire [1:0]  gear;
 
-  // ---------------------------------------------------------------- hold, run and shift
-  // run rises on the HoldCycles-th ld after reset, so the filter takes its first step one ld later.
-  int unsigned ld_count = 0;
-  int unsigned run_count = 0;
-  logic        started  = 1'b0;
-  logic        run      = 1'b0;
-
-  always @(posedge ld or negedge rst_n) begin
-    if (!rst_n) begin
-      ld_count  <= 0;
-      run_count <= 0;
-      started   <= 1'b0;
-      run       <= 1'b0;
-    end else begin
-      ld_count <= ld_count + 1;
-      started  <= 1'b1;
-      if (ld_count + 1 >= HoldCycles) run <= 1'b1;
-      if (run) run_count <= run_count + 1;
-    end
-  end
-
-  // The window is preset one ld before its close, as a gear's second window, full and centred on
-  // the integral with balanced decisions, so that the settle rule fires on ld ShiftAfter after run.
-  always @(negedge ld) begin
-    if (rst_n && run && ShiftAfter > 0 && run_count + 1 == ShiftAfter) begin
-      u_loop.u_filter.window_count_q = '1;
-      u_loop.u_filter.window_sum_q   = u_loop.u_filter.integ_q * (GearWindow - 1);
-      u_loop.u_filter.word_sum_q     = u_loop.u_filter.integ_q * (GearWindow - 1);
-      u_loop.u_filter.early_count_q  = GearWindow / 2;
-      u_loop.u_filter.reference_q    = u_loop.u_filter.integ_q;
-      u_loop.u_filter.pending_q      = 1'b0;
-      u_loop.u_filter.first_q        = 1'b0;
-    end
-  end
-
   // ---------------------------------------------------------------- datapath
-  boxtick_loop #(
+  logic run;
+  logic started;
+
+  loop_preset #(
+    .HoldCycles         (HoldCycles),
+    .ShiftAfter         (ShiftAfter),
     .GearWindow         (GearWindow),
     .LmsThreshold       (LmsThreshold),
     .TrimEndUpdates     (TrimEndUpdates),
     .TrimIncreasesDelay (TrimIncreasesDelay)
-  ) u_loop (
-    .clk_ld_i     (ld),
-    .rst_ni       (rst_n),
-    .early_i      (early),
-    .nint_i       (5'(Nint)),
-    .nfrac_i      (16'(Nfrac)),
-    .run_i        (run),
-    .align_ni     (1'b1),
-    .word_i       (WordPreset),
-    .gear_i       (2'(GearPreset)),
-    .kp_i         (12'(KpPreset)),
-    .trim_r_i     (TrimRPreset),
-    .trim_f_i     (TrimFPreset),
-    .cal_enable_i (1'b1),
-    .fine_o       (fine),
-    .mod_o        (mod),
-    .nr_o         (nr),
-    .nf_o         (nf),
-    .trim_r_o     (trim_r),
-    .trim_f_o     (trim_f),
-    .word_o       (),
-    .gear_o       (gear),
-    .cal_fail_o   (),
-    .decision_o   ()
+  ) u_preset (
+    .ld_i       (ld),
+    .rst_ni     (rst_n),
+    .early_i    (early),
+    .nint_i     (5'(Nint)),
+    .nfrac_i    (16'(Nfrac)),
+    .word_i     (WordPreset),
+    .gear_i     (2'(GearPreset)),
+    .kp_i       (12'(KpPreset)),
+    .trim_r_i   (TrimRPreset),
+    .trim_f_i   (TrimFPreset),
+    .fine_o     (fine),
+    .mod_o      (mod),
+    .nr_o       (nr),
+    .nf_o       (nf),
+    .trim_r_o   (trim_r),
+    .trim_f_o   (trim_f),
+    .word_o     (),
+    .gear_o     (gear),
+    .cal_fail_o (),
+    .run_o      (run),
+    .started_o  (started)
   );
 
   // ---------------------------------------------------------------- output word

@@ -21,6 +21,7 @@ module loop_settle #(
   parameter int unsigned DivWidthFs         = 2500000,
   parameter int unsigned LdDelayFs          = 5400000,
   parameter int unsigned LdWidthFs          = 2500000,
+  parameter int unsigned SettleFs           = 0,
   parameter int unsigned StartFs            = 1000000
 ) (
   input  wire [1:0]   in_i,
@@ -34,9 +35,6 @@ module loop_settle #(
   end
   if (GearPreset < 1 || GearPreset > 3) begin : gen_gear_check
     $error("GearPreset must be 1, 2 or 3");
-  end
-  if (HoldCycles < 1) begin : gen_hold_check
-    $error("HoldCycles must be at least 1, so that the filter loads its presets");
   end
   if (DivWidthFs == 0 || LdWidthFs == 0 || LdDelayFs == 0) begin : gen_pulse_check
     $error("div and ld need a width and ld must follow div");
@@ -64,71 +62,39 @@ module loop_settle #(
   wire  [1:0] gear;
   wire [14:0] word;
 
-  // ---------------------------------------------------------------- hold, run and shift
-  // run rises on the HoldCycles-th ld after reset, so the filter takes its first step one ld later.
-  int unsigned ld_count  = 0;
-  int unsigned run_count = 0;
-  logic        started   = 1'b0;
-  logic        run       = 1'b0;
-
-  always @(posedge ld or negedge rst_n) begin
-    if (!rst_n) begin
-      ld_count  <= 0;
-      run_count <= 0;
-      started   <= 1'b0;
-      run       <= 1'b0;
-    end else begin
-      ld_count <= ld_count + 1;
-      started  <= 1'b1;
-      if (ld_count + 1 >= HoldCycles) run <= 1'b1;
-      if (run) run_count <= run_count + 1;
-    end
-  end
-
-  // The window is preset one ld before its close, as a gear's second window, full and centred on
-  // the integral with balanced decisions, so that the settle rule fires on ld ShiftAfter after run.
-  always @(negedge ld) begin
-    if (rst_n && run && ShiftAfter > 0 && run_count + 1 == ShiftAfter) begin
-      u_loop.u_filter.window_count_q = '1;
-      u_loop.u_filter.window_sum_q   = u_loop.u_filter.integ_q * (GearWindow - 1);
-      u_loop.u_filter.word_sum_q     = u_loop.u_filter.integ_q * (GearWindow - 1);
-      u_loop.u_filter.early_count_q  = GearWindow / 2;
-      u_loop.u_filter.reference_q    = u_loop.u_filter.integ_q;
-      u_loop.u_filter.pending_q      = 1'b0;
-      u_loop.u_filter.first_q        = 1'b0;
-    end
-  end
-
   // ---------------------------------------------------------------- datapath
-  boxtick_loop #(
+  logic run;
+  logic started;
+
+  loop_preset #(
+    .HoldCycles         (HoldCycles),
+    .ShiftAfter         (ShiftAfter),
     .GearWindow         (GearWindow),
     .LmsThreshold       (LmsThreshold),
     .TrimEndUpdates     (TrimEndUpdates),
     .TrimIncreasesDelay (TrimIncreasesDelay)
-  ) u_loop (
-    .clk_ld_i     (ld),
-    .rst_ni       (rst_n),
-    .early_i      (early),
-    .nint_i       (5'(Nint)),
-    .nfrac_i      (16'(Nfrac)),
-    .run_i        (run),
-    .align_ni     (1'b1),
-    .word_i       (WordPreset),
-    .gear_i       (2'(GearPreset)),
-    .kp_i         (12'(KpPreset)),
-    .trim_r_i     (TrimRPreset),
-    .trim_f_i     (TrimFPreset),
-    .cal_enable_i (1'b1),
-    .fine_o       (fine),
-    .mod_o        (mod),
-    .nr_o         (nr),
-    .nf_o         (nf),
-    .trim_r_o     (trim_r),
-    .trim_f_o     (trim_f),
-    .word_o       (word),
-    .gear_o       (gear),
-    .cal_fail_o   (),
-    .decision_o   ()
+  ) u_preset (
+    .ld_i       (ld),
+    .rst_ni     (rst_n),
+    .early_i    (early),
+    .nint_i     (5'(Nint)),
+    .nfrac_i    (16'(Nfrac)),
+    .word_i     (WordPreset),
+    .gear_i     (2'(GearPreset)),
+    .kp_i       (12'(KpPreset)),
+    .trim_r_i   (TrimRPreset),
+    .trim_f_i   (TrimFPreset),
+    .fine_o     (fine),
+    .mod_o      (mod),
+    .nr_o       (nr),
+    .nf_o       (nf),
+    .trim_r_o   (trim_r),
+    .trim_f_o   (trim_f),
+    .word_o     (word),
+    .gear_o     (gear),
+    .cal_fail_o (),
+    .run_o      (run),
+    .started_o  (started)
   );
 
   // Until the first ld after reset the registers hold their reset values, and before the first
@@ -164,8 +130,9 @@ module loop_settle #(
   endfunction
 
   // ---------------------------------------------------------------- DCO and divider
-  // At an ld edge the part of the DCO period still to run is rescaled to the new code, which is
-  // read 1 fs after ld, once the loop's registers have taken the edge.
+  // SettleFs after an ld edge the part of the DCO period still to run is rescaled to the new
+  // code, the phase that the DAC's first-order settle of that time constant leaves once it has run
+  // out. The code is read 1 fs later, once the loop's registers have taken the edge.
   int unsigned count = 0;
   int unsigned modulus = 12;
   real         t_ld_next = -1.0;
@@ -185,7 +152,7 @@ module loop_settle #(
         div <= #(DivDelayFs + DivWidthFs) 1'b0;
         ld  <= #(DivDelayFs + LdDelayFs) 1'b1;
         ld  <= #(DivDelayFs + LdDelayFs + LdWidthFs) 1'b0;
-        t_ld_next = $realtime + DivDelayFs + LdDelayFs;
+        t_ld_next = $realtime + DivDelayFs + LdDelayFs + SettleFs;
       end
 
       t_from = t_edge;

@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from boxtick import dco, dline, spice
 from boxtick import measure as timing
@@ -28,6 +29,8 @@ FINE_START    = 40e-9            # bias settled before the first fine window
 FINE_SETTLE   = 10e-9            # the DAC's step still moves the period by 0.1 % 6 ns after a code change
 FINE_CYCLES   = 20               # 20 ppm is 0.5 ps over 20 cycles at 800 MHz
 FINE_STEP     = 25e-12           # the transistor run's step limit, so that both decks step alike
+CODE_RAMP     = 100e-12          # code source edges
+SETTLE_MISFIT  = 0.01             # rms misfit of the settling fit, in DCO cycles
 SPREAD        = (0, 128, 256, 384, 512, 640, 768, 896, 1023)
 SPREAD_CYCLES = 10
 DENSE         = (-24, 0, 24)
@@ -102,7 +105,7 @@ def code_sources(codes, begins, vdd):
             for index in range(1, len(codes)):
                 if levels[index, bit] != levels[index - 1, bit]:
                     points += [f"{begins[index]:.6e} {vdd * levels[index - 1, bit]:g}",
-                               f"{begins[index] + 100e-12:.6e} {vdd * levels[index, bit]:g}"]
+                               f"{begins[index] + CODE_RAMP:.6e} {vdd * levels[index, bit]:g}"]
             lines += [f"V{name}{bit}  s{name}{bit}  0  PWL({' '.join(points)})",
                       f"R{name}{bit}  s{name}{bit}  {name}{bit}  1k",
                       f"C{name}{bit}  {name}{bit}  0  {CODE_LOAD:.3e}"]
@@ -200,7 +203,43 @@ def code_windows(where, folder, name, band, fines, cycles, target, with_mmd=Fals
     begins[0] = FINE_START - FINE_SETTLE
     waves = run_codes(where, Path(folder) / name, name, codes, begins, ends[-1], FINE_STEP, with_mmd, modulus)
     edges = timing.crossings(waves["time"], waves["v(out)"], where["vdd"] / 2)
-    return window_frequencies(edges, begins, ends, FINE_SETTLE, cycles), waves, edges
+    return window_frequencies(edges, begins, ends, FINE_SETTLE, cycles), waves, edges, begins, ends
+
+
+def fine_settling(edges, begins, ends):
+    """Settled frequency of each window and the fine DAC's time constant, from the edge count.
+
+    After the code change at begins[i] the count follows a first-order settle shared by every
+    step, n(t) = n_i + f_i t + (f_(i-1) - f_i) tau (1 - exp(-t / tau)). The first window, long
+    after start-up, is a straight line.
+    """
+    edges = np.asarray(edges, float)
+    changes = np.asarray(begins[1:], float) + CODE_RAMP / 2
+    spans = [(FINE_START, ends[0])] + list(zip(changes, ends[1:]))
+    picked = [np.nonzero((edges > start) & (edges < stop))[0] for start, stop in spans]
+    if len(picked) < 2 or min(index.size for index in picked) < 8:
+        raise FitError("too few DCO edges in a window of the fine settling fit")
+    lines = [np.polyfit((edges[index] - start) * 1e9, index.astype(float), 1)
+             for index, (start, _) in zip(picked, spans)]
+
+    def misfit(values):
+        tau, rates, counts = values[0], values[1:len(spans) + 1], values[len(spans) + 1:]
+        parts = []
+        for window, (index, (start, _)) in enumerate(zip(picked, spans)):
+            t = (edges[index] - start) * 1e9
+            count = counts[window] + rates[window] * t
+            if window:
+                count += (rates[window - 1] - rates[window]) * tau * (1 - np.exp(-t / tau))
+            parts.append(count - index)
+        return np.concatenate(parts)
+
+    start = [FINE_SETTLE * 1e9 / 3] + [line[0] for line in lines] + [line[1] for line in lines]
+    low = [0.01] + [0.0] * len(spans) + [-np.inf] * len(spans)
+    high = [FINE_SETTLE * 1e9 * 4] + [np.inf] * (2 * len(spans))
+    found = optimize.least_squares(misfit, start, bounds=(low, high), x_scale="jac")
+    if not found.success or np.sqrt(np.mean(found.fun ** 2)) > SETTLE_MISFIT:
+        raise FitError(f"the fine settling fit misses the edges by {np.sqrt(np.mean(found.fun ** 2)):.4f} cycles rms")
+    return found.x[1:len(spans) + 1] * 1e9, found.x[0] * 1e-9
 
 
 def fine_sweep(where, folder, band, modulus, target):
@@ -209,18 +248,20 @@ def fine_sweep(where, folder, band, modulus, target):
     The DAC is far from log-linear in code, so the spread run places the dense one.
     """
     spread = np.array(SPREAD)
-    found, _, _ = code_windows(where, folder, "spread", band, spread, SPREAD_CYCLES, target)
+    found = code_windows(where, folder, "spread", band, spread, SPREAD_CYCLES, target)[0]
     if not found[0] <= target <= found[-1]:
         raise FitError(f"{target / 1e6:.3f} MHz lies outside band {band}: {found[0] / 1e6:.1f} to "
                        f"{found[-1] / 1e6:.1f} MHz")
     estimate = channel_word(spread, found, target)[0] / 32
     dense = sorted({int(np.clip(round(estimate + offset), 0, 1023)) for offset in DENSE})
-    near, waves, edges = code_windows(where, folder, "dense", band, dense, FINE_CYCLES, target, True, modulus)
+    _, waves, edges, begins, ends = code_windows(where, folder, "dense", band, dense, FINE_CYCLES, target, True,
+                                                 modulus)
+    near, settle = fine_settling(edges, begins, ends)
     keep = [index for index, code in enumerate(spread) if min(abs(code - other) for other in dense) > 8]
     fines = np.concatenate([spread[keep], dense])
     hz = np.concatenate([found[keep], near])
     order = np.argsort(fines)
-    return fines[order], hz[order], divider_timing(waves, edges, where["vdd"])
+    return fines[order], hz[order], divider_timing(waves, edges, where["vdd"]) | {"fine_settle_s": float(settle)}
 
 
 def divider_timing(waves, edges, vdd):
@@ -438,7 +479,9 @@ def assemble(where, nint, nfrac, folder, dco_found, lines_found, offset, noise, 
         "in one fb unit delay",
         "fine_hz: bias and ring settled first with the DCO filter shorted, windows of "
         f"{SPREAD_CYCLES} cycles over the DAC and {FINE_CYCLES} cycles at the three codes around the channel, "
-        f"{FINE_STEP * 1e12:.0f} ps step limit as in the transistor run",
+        f"{FINE_STEP * 1e12:.0f} ps step limit as in the transistor run; the three codes around the channel "
+        "are the settled frequencies of a first-order fit to the edge count",
+        "fine_settle_s: time constant of that fit, shared by both code steps around the channel",
         f"bands_hz: one window of {MAP_PERIODS} cycles a code, {MAP_STEPS} steps a cycle at the fastest code",
         "div_delay_s: from the last DCO edge before div rises (launching edge), mmd at a fixed modulus",
     ]

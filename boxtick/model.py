@@ -58,8 +58,6 @@ BAND_COUNT      = 32
 GAIN_STEP       = 128     # DAC codes each way
 GAIN_COUNT      = 128
 GAIN_CLAMP_PPM  = (100.0, 280.0)
-FLL_COUNTS      = (64, 64, 256)
-SETTLE_CYCLES   = 8       # between a code change and the first sample of its count
 COUNT_LAG       = 3       # a count sample reads the DCO this many cycles before its edge
 START_CYCLES    = 1       # a start pulse, registered, before the first settle
 DONE_CYCLES     = 1       # a done pulse, registered, before the next state
@@ -94,7 +92,11 @@ BIAS_FILTER_HZ = 100e3
 
 
 # ---------------------------------------------------------------- fits
-SCALARS = ("f_ref_hz", "kdco_ppm", "div_delay_s", "ld_delay_s", "div_width_s", "ld_width_s",
+# The sampled DCO moves to a new code's rate at ld plus the DAC's time constant, the same phase
+# once a first-order settle has run out; this must come well before the cycle's last edge.
+SETTLED_SHARE = 0.8
+
+SCALARS = ("f_ref_hz", "kdco_ppm", "div_delay_s", "ld_delay_s", "div_width_s", "ld_width_s", "fine_settle_s",
            "tau_f_s", "tau_r_s", "saff_offset_s", "saff_sigma_s", "line_jitter_s")
 
 
@@ -135,9 +137,11 @@ def check_fits(fits, noise=True):
     for key in ("f_ref_hz", "kdco_ppm", "div_delay_s", "ld_delay_s", "div_width_s", "tau_f_s", "tau_r_s"):
         if fits[key] <= 0:
             raise FitsError(f"fits {key!r} must be positive")
-    for key in ("saff_sigma_s", "line_jitter_s"):
+    for key in ("saff_sigma_s", "line_jitter_s", "fine_settle_s"):
         if fits[key] < 0:
             raise FitsError(f"fits {key!r} must not be negative")
+    if (fits["div_delay_s"] + fits["ld_delay_s"] + fits["fine_settle_s"]) * fits["f_ref_hz"] > SETTLED_SHARE:
+        raise FitsError("the fine code settles too late in the reference cycle for the sampled DCO")
     nint = _number(fits, "nint", 12, 18)
     nfrac = _number(fits, "nfrac", 0, FRACTION - 1)
     if nint != int(nint) or nfrac != int(nfrac) or nint + nfrac / FRACTION > 18.0:
@@ -424,6 +428,7 @@ class Plant:
         self.div_delay = float(fits["div_delay_s"])
         self.ld_delay = float(fits["ld_delay_s"])
         self.delay = self.div_delay + self.ld_delay
+        self.settle = float(fits["fine_settle_s"])
         self.width = float(fits["div_width_s"])
         self.offset = float(fits["saff_offset_s"])
         self.noise = noise
@@ -552,15 +557,16 @@ class Plant:
         modulus = MMD_BASE + (mod if self.modulus is None else self.modulus)
         self.modulus = mod
 
-        # old code until ld, the new one after it
+        # old code until ld, the new one a DAC time constant after it
         ld = self.edge_time + self.delay
         rate = self.tuning.hz(int(band), int(fine10)) * self.bias(ld)
-        self._segment(ld, rate)
-        remaining = self.edge_count + modulus - self.phase(ld)
+        moved = ld + self.settle
+        self._segment(moved, rate)
+        remaining = self.edge_count + modulus - self.phase(moved)
         duration = remaining / rate
         if self.dco_noise is not None:
             duration += self.dco_noise.step()
-        self.edge_time = ld + duration
+        self.edge_time = moved + duration
         self.rates[-1] = remaining / duration
         self.edge_count += modulus
         self.cycles += 1

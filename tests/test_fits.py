@@ -121,3 +121,24 @@ def test_tap_delay_adds_the_tap_to_the_path_of_tap_zero():
         fits.tap_delay(found, "ref", 8)
     with pytest.raises(fits.FitError):
         fits.tap_delay(found, "fb", -1)
+
+
+def test_fine_settling_finds_the_time_constant_and_settled_rates():
+    rates, tau = (790e6, 795e6, 799e6), 4e-9
+    begins = np.array([fits.FINE_START - fits.FINE_SETTLE, 81e-9, 122e-9])
+    ends = np.append(begins[1:], 163e-9)
+    changes = begins[1:] + fits.CODE_RAMP / 2
+
+    def count(t):
+        n = rates[0] * t
+        for change, old, new in zip(changes, rates, rates[1:]):
+            after = np.clip(t - change, 0, None)
+            n += (new - old) * (after - tau * (1 - np.exp(-after / tau)))
+        return n
+
+    times = np.linspace(0, 163e-9, 400001)
+    counts = count(times)
+    edges = np.interp(np.arange(1, int(counts[-1])), counts, times)
+    found, settle = fits.fine_settling(edges, begins, ends)
+    assert settle == pytest.approx(tau, rel=0.01)
+    assert found == pytest.approx(rates, rel=2e-6)

@@ -39,6 +39,7 @@ def known_fits():
         "bands_hz": [[float(a), float(b)] for a, b in zip(low, high)],
         "band": 0, "fine_codes": [0, 1023], "fine_hz": [0.0, 0.0], "kdco_ppm": PPM,
         "div_delay_s": 200e-12, "ld_delay_s": 4.3 * T_V, "div_width_s": 2 * T_V, "ld_width_s": 4 * T_V,
+        "fine_settle_s": 0.0,
         "trim_f": CALIBRATED, "trim_r": CALIBRATED, "tau_f_s": T_V / 16, "tau_r_s": 7 * T_V / 128,
         "trim_table": {"trim": codes, "tau_f_s": [tau(T_V / 16, c) for c in codes],
                        "tau_r_s": [tau(7 * T_V / 128, c) for c in codes]},
@@ -437,15 +438,6 @@ def test_cold_start_measures_the_gain_and_locks(fits):
     assert result["acq_us"] < result["lock_us"] < 30
 
 
-def test_cold_start_keeps_the_logic_timing(fits):
-    # BIAS 75, BAND 242, FLL 687 and ALIGN 8 reference cycles after 3 of reset, from the first edge
-    result = cold_start(fits, NINT, NFRAC, 50.0, seed=2, noise=False, cycles=600)
-    first = 0.5 / F_REF
-    assert result["fll_us"] == pytest.approx((first + 320 / F_REF) * 1e6)
-    assert result["align_us"] == pytest.approx((first + 1007 / F_REF) * 1e6)
-    assert result["acq_us"] == pytest.approx((first + 1015 / F_REF) * 1e6)
-
-
 @pytest.mark.parametrize("reset", [False, True])
 def test_cold_start_keeps_the_residue_through_align_unless_asked(fits, monkeypatch, reset):
     calls = []
@@ -607,3 +599,20 @@ def test_load_fits_refuses_a_missing_file(tmp_path):
     (tmp_path / "bad.json").write_text("{")
     with pytest.raises(m.FitsError):
         m.load_fits(tmp_path / "bad.json")
+
+
+def test_plant_moves_to_a_new_code_one_settle_after_ld(fits):
+    settled = dict(fits, fine_settle_s=2e-9)
+    lengths = []
+    for plant in (m.Plant(fits, noise=False), m.Plant(settled, noise=False)):
+        plant.cycle(0, 500, 4, 0, 0, CALIBRATED, CALIBRATED)
+        start = plant.cycle(0, 500, 4, 0, 0, CALIBRATED, CALIBRATED)["time_s"]
+        lengths.append(plant.cycle(0, 700, 4, 0, 0, CALIBRATED, CALIBRATED)["time_s"] - start)
+    # the old rate runs 2 ns longer, which leaves the edge 2 ns (1 - f_old / f_new) late
+    ratio = m.dco_hz(plant.tuning, 0, 700) / m.dco_hz(plant.tuning, 0, 500)
+    assert lengths[1] - lengths[0] == pytest.approx(2e-9 * (1 - 1 / ratio), rel=1e-3)
+
+
+def test_fits_refuse_a_settle_that_runs_past_the_cycle(fits):
+    with pytest.raises(m.FitsError, match="settles too late"):
+        m.check_fits(dict(fits, fine_settle_s=0.8 / F_REF))

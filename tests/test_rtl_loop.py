@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "rtl" / "tb_loop_behavioural.sv"
+PRESET = ROOT / "benches" / "loop_preset.sv"
 DATAPATH = ["boxtick_loop", "loop_filter", "fine_dither", "frac_modulator", "line_select", "sign_lms"]
 RTL = [ROOT / "rtl" / f"{name}.sv" for name in DATAPATH]
 FIGURES = ROOT / "tests" / "cases" / "bench_figures.txt"
@@ -38,7 +39,7 @@ def compile_bench(folder, **parameters):
     image = folder / "tb_loop_behavioural.vvp"
     options = [f"-Ptb_loop_behavioural.{name}={number}" for name, number in parameters.items()]
     subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "tb_loop_behavioural", *options,
-                    str(BENCH), *map(str, RTL)], check=True, capture_output=True, text=True)
+                    str(BENCH), str(PRESET), *map(str, RTL)], check=True, capture_output=True, text=True)
     return image
 
 

@@ -16,6 +16,7 @@ DATAPATH = ["boxtick_loop", "loop_filter", "fine_dither", "frac_modulator", "lin
 RTL = [ROOT / "rtl" / f"{name}.sv" for name in DATAPATH]
 COSIM = ROOT / "benches" / "loop_cosim.sv"
 SETTLE = ROOT / "benches" / "loop_settle.sv"
+PRESET = ROOT / "benches" / "loop_preset.sv"
 SETTLE_BENCH = ROOT / "tests" / "rtl" / "tb_loop_settle.sv"
 
 GEAR_HOLD, GEAR_ACQ, GEAR_MID, GEAR_TRACK = 0, 1, 2, 3
@@ -501,7 +502,7 @@ async def cosim_vectors(dut):
     await Timer(10, unit="ns")
     assert fields() == preset, "outputs left the presets before the first ld"
 
-    loop = dut.u_loop
+    loop = dut.u_preset.u_loop
     gears = []
     for edge in range(1, 200):
         early = edge % 2
@@ -529,7 +530,7 @@ async def cosim_vectors(dut):
 
 # ---------------------------------------------------------------- pytest entry points
 def run(tmp_path, testcase, top="boxtick_loop", parameters=None, **setup):
-    sources = ([COSIM] if top == "loop_cosim" else []) + RTL
+    sources = ([COSIM, PRESET] if top == "loop_cosim" else []) + RTL
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel=top, build_dir=tmp_path, parameters=parameters or {},
                  timescale=("1ns", "1ps"), always=True)
@@ -652,7 +653,7 @@ def settle_run(folder, table, **parameters):
     image = folder / "tb_loop_settle.vvp"
     options = [f"-Ptb_loop_settle.{name}={number}" for name, number in parameters.items()]
     subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "tb_loop_settle", *options,
-                    str(SETTLE_BENCH), str(SETTLE), *map(str, RTL)], check=True, capture_output=True)
+                    str(SETTLE_BENCH), str(SETTLE), str(PRESET), *map(str, RTL)], check=True, capture_output=True)
     done = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
     if done.returncode != 0 or "FATAL" in done.stdout:
         raise RuntimeError(f"settling wrapper stopped:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")

@@ -72,7 +72,7 @@ module tb_loop_behavioural;
   logic        clk_ld = 1'b0;
   logic        rst_n;
   logic        early  = 1'b0;
-  logic        run    = 1'b0;
+  logic        run;
   logic [9:0]  fine;
   logic [2:0]  mod;
   logic [2:0]  nr;
@@ -81,45 +81,35 @@ module tb_loop_behavioural;
   logic [7:0]  trim_f;
   logic [1:0]  gear;
   logic        cal_fail;
-  int          lds_after_reset = 0;
 
-  boxtick_loop #(
+  loop_preset #(
+    .HoldCycles     (HoldCycles),
     .GearWindow     (GearWindow),
     .LmsThreshold   (LmsThreshold),
     .TrimEndUpdates (TrimEndUpdates)
-  ) u_loop (
-    .clk_ld_i     (clk_ld),
-    .rst_ni       (rst_n),
-    .early_i      (early),
-    .nint_i       (5'(Nint)),
-    .nfrac_i      (16'(Nfrac)),
-    .run_i        (run),
-    .align_ni     (1'b1),
-    .word_i       (15'(fine_preset)),
-    .gear_i       (2'd1),
-    .kp_i         (kp),
-    .trim_r_i     (8'h90),
-    .trim_f_i     (8'h90),
-    .cal_enable_i (1'b1),
-    .fine_o       (fine),
-    .mod_o        (mod),
-    .nr_o         (nr),
-    .nf_o         (nf),
-    .trim_r_o     (trim_r),
-    .trim_f_o     (trim_f),
-    .word_o       (),
-    .gear_o       (gear),
-    .cal_fail_o   (cal_fail),
-    .decision_o   ()
+  ) u_preset (
+    .ld_i       (clk_ld),
+    .rst_ni     (rst_n),
+    .early_i    (early),
+    .nint_i     (5'(Nint)),
+    .nfrac_i    (16'(Nfrac)),
+    .word_i     (15'(fine_preset)),
+    .gear_i     (2'd1),
+    .kp_i       (kp),
+    .trim_r_i   (8'h90),
+    .trim_f_i   (8'h90),
+    .fine_o     (fine),
+    .mod_o      (mod),
+    .nr_o       (nr),
+    .nf_o       (nf),
+    .trim_r_o   (trim_r),
+    .trim_f_o   (trim_f),
+    .word_o     (),
+    .gear_o     (gear),
+    .cal_fail_o (cal_fail),
+    .run_o      (run),
+    .started_o  ()
   );
-
-  // the filter and LMS run from the HoldCycles-th ld after reset
-  always @(posedge clk_ld) begin
-    if (rst_n) begin
-      lds_after_reset++;
-      if (lds_after_reset >= HoldCycles) run <= 1'b1;
-    end
-  end
 
   // ---------------------------------------------------------------- noise source
   function automatic real uniform();
@@ -243,12 +233,12 @@ module tb_loop_behavioural;
 
   // fine-word step at each shift, against the word the old gear would have given
   always @(negedge clk_ld) begin
-    if (rst_n && u_loop.u_filter.apply) begin : shift_step
+    if (rst_n && u_preset.u_loop.u_filter.apply) begin : shift_step
       real k_p, p_old, kept, step;
-      k_p   = u_loop.u_filter.kp_i / 16.0;
-      p_old = (u_loop.u_filter.gear_q == 2'd1) ? 16.0 * k_p : 4.0 * k_p;
-      kept  = u_loop.u_filter.integ_q / 2048.0 + (u_loop.u_filter.early_i ? -p_old : p_old);
-      step  = (u_loop.u_filter.word_full / 2048.0 - kept) / k_p;
+      k_p   = u_preset.u_loop.u_filter.kp_i / 16.0;
+      p_old = (u_preset.u_loop.u_filter.gear_q == 2'd1) ? 16.0 * k_p : 4.0 * k_p;
+      kept  = u_preset.u_loop.u_filter.integ_q / 2048.0 + (u_preset.u_loop.u_filter.early_i ? -p_old : p_old);
+      step  = (u_preset.u_loop.u_filter.word_full / 2048.0 - kept) / k_p;
       step  = (step < 0.0) ? -step : step;
       if (step > shift_step_max_kp) shift_step_max_kp = step;
       shifts++;
@@ -268,7 +258,7 @@ module tb_loop_behavioural;
       if (gear_start[gear] < 0) begin
         gear_start[gear] = cycle;
         if (gear == 2'd3) begin
-          track_error_kp = (u_loop.u_filter.integ_q / 2048.0 - fine_preset) / (kp / 16.0);
+          track_error_kp = (u_preset.u_loop.u_filter.integ_q / 2048.0 - fine_preset) / (kp / 16.0);
         end
       end
       if (ref_running && t_ref_d > 0.0) begin
@@ -277,7 +267,7 @@ module tb_loop_behavioural;
       end
       if (trace) begin
         $display("trace %0d gear %0d early %0d integ %0.2f word %0d fine %0d dt_ps %0.2f",
-                 cycle, gear, early, u_loop.u_filter.integ_q / 2048.0, u_loop.u_filter.word_o,
+                 cycle, gear, early, u_preset.u_loop.u_filter.integ_q / 2048.0, u_preset.u_loop.u_filter.word_o,
                  fine, dt_ps[cycle]);
       end
       edges_at[cycle] = dco_edges;

@@ -78,7 +78,7 @@ module tb_loop_settle;
   // the modulus and code the loop sets at this ld, read once its registers have taken the edge
   always @(posedge ld) begin
     $display("ld_rise %0t early %0d gear %0d", $time, early, out_word[1:0]);
-    #2 $display("ld_set %0t mod %0d fine %0d", $time, u_settle.u_loop.mod_o, u_settle.u_loop.fine_o);
+    #2 $display("ld_set %0t mod %0d fine %0d", $time, u_settle.u_preset.u_loop.mod_o, u_settle.u_preset.u_loop.fine_o);
     lds++;
     if (lds == Cycles) begin
       #(LdWidthFs);
