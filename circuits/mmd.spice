@@ -29,26 +29,34 @@ Cw5     rsts    vss     4.6f                                                    
 
 *------------------------------------------------------------------ modulus latches
 * Transparent while div is high. The logic moves mod just after ld, so the
-* latches only ever see a settled code.
+* latches only ever see a settled code. The keeper is a clocked inverter that
+* is off while div is high, because a ratioed keeper held the node near the
+* trip point against the pass gate at ss and -40 C.
 XML0s   mod0    div     p0      vss  sky130_fd_pr__nfet_01v8  w=0.65   l=0.15  ad=0.189 as=0.189 pd=1.88 ps=1.88              $ pass gate
 XML0t   mod0    divb    p0      vdd  sky130_fd_pr__pfet_01v8  w=0.84   l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26              $ pass gate, full high level
 XML0p   p0b     p0      vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.84   l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26              $ four gates
 XML0n   p0b     p0      vss     vss  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ min
-XML0q   p0      p0b     vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.42   l=1.00  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ weak keeper
-XML0r   p0      p0b     vss     vss  sky130_fd_pr__nfet_01v8  w=0.42   l=1.00  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ weak keeper
+XML0q   p0t     p0b     vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ clocked keeper, min
+XML0u   p0      div     p0t     vdd  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ off while div is high, min
+XML0v   p0      divb    p0s     vss  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ off while div is high, min
+XML0r   p0s     p0b     vss     vss  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ clocked keeper, min
 XML1s   mod1    div     p1      vss  sky130_fd_pr__nfet_01v8  w=0.65   l=0.15  ad=0.189 as=0.189 pd=1.88 ps=1.88              $ as bit 0
 XML1t   mod1    divb    p1      vdd  sky130_fd_pr__pfet_01v8  w=0.84   l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26              $ as bit 0
 XML1p   p1b     p1      vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.84   l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26              $ as bit 0
 XML1n   p1b     p1      vss     vss  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ as bit 0
-XML1q   p1      p1b     vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.42   l=1.00  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ as bit 0
-XML1r   p1      p1b     vss     vss  sky130_fd_pr__nfet_01v8  w=0.42   l=1.00  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ as bit 0
+XML1q   p1t     p1b     vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ as bit 0
+XML1u   p1      div     p1t     vdd  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ as bit 0
+XML1v   p1      divb    p1s     vss  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ as bit 0
+XML1r   p1s     p1b     vss     vss  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ as bit 0
 XML2s   mod2    div     m2      vss  sky130_fd_pr__nfet_01v8  w=0.65   l=0.15  ad=0.189 as=0.189 pd=1.88 ps=1.88              $ as bit 0
 XML2t   mod2    divb    m2      vdd  sky130_fd_pr__pfet_01v8  w=0.84   l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26              $ as bit 0
 XML2p   m2b     m2      vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.84   l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26              $ as bit 0
 XML2n   m2b     m2      vss     vss  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ as bit 0
-XML2q   m2      m2b     vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.42   l=1.00  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ as bit 0
-XML2r   m2      m2b     vss     vss  sky130_fd_pr__nfet_01v8  w=0.42   l=1.00  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ as bit 0
-XML3p   divb    div     vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.84   l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26              $ three pass gates
+XML2q   m2t     m2b     vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ as bit 0
+XML2u   m2      div     m2t     vdd  sky130_fd_pr__pfet_01v8  w=0.42   l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ as bit 0
+XML2v   m2      divb    m2s     vss  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ as bit 0
+XML2r   m2s     m2b     vss     vss  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ as bit 0
+XML3p   divb    div     vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.84   l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26              $ three pass gates, three keepers
 XML3n   divb    div     vss     vss  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42              $ min
 Cw6     divb    vss     2.8f                                                                                                  $ 15 um route
 Cw7     p0      vss     3.4f                                                                                                  $ 20 um route

@@ -39,7 +39,7 @@ says what stands in the project now, and a check that is not built yet is listed
      - breaks cold start
      - Measure-and-correct FLL with counts of 64, 64 and 256 cycles, exit within about 1,000 ppm.
      - model.lock_us with the DAC gain 20 % off
-     - Built (rtl/fll.sv). The FLL takes 13.7 us against 10.4 us budgeted (listed). model.lock_us is not measured while the model slips cycles on the fitted DCO noise.
+     - Built (rtl/fll.sv). The first correction comes from the two gain counts, then counts of 64 and 128 cycles: the FLL takes 504 cycles (10.08 us) against 10.4 us budgeted, and ACQ begins 16.41 us after reset. On the tt fits without the DCO noise every channel away from an integer or a simple fraction locks within 19.3 us; near-integer and near-rational channels from reset trims take up to 35.8 us or never lock (S4, listed). model.lock_us is not measured while the model slips cycles on the fitted DCO noise.
    * - F4
      - A 10-bit fine DAC cannot give both a small step and a 7 % range.
      - breaks bandwidth or overlap
@@ -133,7 +133,7 @@ it was raised. The table gives the project's answer to each.
        test never passes and the LMS, which ran in TRACK only, never removes it.
      - Each gear has a time limit and shifts with the integral's mean over that time, and the LMS runs in
        ACQ too.
-     - The LMS runs whenever the loop runs. In the model with reset trims a near-integer channel locks, and each later wrap of the residue moves the frequency by 96 to 195 ppm for a few hundred cycles with no loss of lock (longest run 594 decisions). Listed with the model rows.
+     - The LMS runs whenever the loop runs. In the model with reset trims a near-integer channel locks, and each later wrap of the residue moves the frequency by 96 to 195 ppm for a few hundred cycles with no loss of lock (longest run 594 decisions). With the shorter start-up, on the tt fits without the DCO noise, 15 + 64 locks at up to 35.8 us and 15 + 65472 and 14 + 53197 (near 13/16) do not lock from reset trims, while with calibrated trims all lock within 19.1 us (doc/notes/model-lock-near-rational.rst). Trim presets by channel or a faster calibration of the fb line are needed. Listed with the model rows.
    * - S5
      - NINT and NFRAC checked one write at a time turn a legal channel change into a wrong frequency.
      - Writes go to shadow registers, and the pair is checked together when a restart applies it.
