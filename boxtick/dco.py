@@ -25,9 +25,10 @@ PROBE_LOW  = (300e6, 150e6)   # probe windows hold PERIODS cycles at these, band
 PROBE_HIGH = 2.0e9       # and STEPS time steps a cycle at this one
 FINE_PERIODS = 16        # windows of the fine-code measures
 FINE_SETTLE  = 6e-9
-# The starve chain (vf, vn, vp) holds a few pF of 1 um mirror gates, so a fine code change
-# settles far slower than a band change.
-FINE_CHANGE_SETTLE = 12e-9   # within 0.2 % of a full-scale step at tt
+# The starve chain (vf, vn, vp) holds several pF of mirror gates, so a fine code change settles
+# far slower than a band change. A full-scale step at ss and -40 C was still 1.7 % short after
+# 12 ns, which read band 56 faster than band 57.
+FINE_CHANGE_SETTLE = 30e-9
 
 CODE_EDGE  = 100e-12
 CODE_LOAD  = 19e-15      # logic output wire, floor plan
