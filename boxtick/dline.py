@@ -46,7 +46,7 @@ KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
 
 # ---------------------------------------------------------------- trim codes
 # A coarse step adds the diode width of this many fine steps (circuits/cancel.spice, cancel_trim).
-COARSE_UNITS = 25
+COARSE_UNITS = 22
 
 
 def integer(value, name):

@@ -23,17 +23,18 @@ Cw2     out     vss     1.6f                                                    
 
 * Every trim bit adds diode width rather than current, so the element delay grows with
 * the total width, coarse and fine alike, and the ratio of coarse step to fine step holds
-* at every corner. A coarse step weighs 25.4 fine steps against the 31 of a fine range,
-* so that the fine range passes the coarse step even where the delay rises fastest with
-* width (coarse 0 at ss).
+* at every corner. A coarse step weighs 22 fine steps against the 31 of a fine range, so
+* that the fine range passes the coarse step by 1 ps where the delay rises slowest with
+* width (high codes at ss). Segments 6 and 7 are drawn 4 % and 6 % under their binary
+* share, because the wide segments conduct more than the narrow ones.
 XMPR    vn      vp      vdd     vdd  sky130_fd_pr__pfet_01v8  w=13    l=1     ad=3.77 as=3.77 pd=26.6 ps=26.6            $ 65 uA, 3.25x the reference
 XMNB    vn      vn      vss     vss  sky130_fd_pr__nfet_01v8  w=2     l=1     ad=0.58 as=0.58 pd=4.58 ps=4.58            $ W/L 2, fastest element, 58 ps at ss
 
 * diode segments, each switched in at its drain
 * A switch below the segment would leave its source floating while open.
-XMN7    d7      vn      vss     vss  sky130_fd_pr__nfet_01v8  w=21.1  l=1     ad=6.119 as=6.119 pd=42.78 ps=42.78        $ W/L 21.1
-XMN6    d6      vn      vss     vss  sky130_fd_pr__nfet_01v8  w=10.56 l=1     ad=3.062 as=3.062 pd=21.7 ps=21.7          $ W/L 10.6
-XMN5    d5      vn      vss     vss  sky130_fd_pr__nfet_01v8  w=5.28  l=1     ad=1.531 as=1.531 pd=11.14 ps=11.14        $ W/L 5.28
+XMN7    d7      vn      vss     vss  sky130_fd_pr__nfet_01v8  w=17.4  l=1     ad=5.046 as=5.046 pd=35.38 ps=35.38        $ W/L 17.4, 3.74 coarse units
+XMN6    d6      vn      vss     vss  sky130_fd_pr__nfet_01v8  w=8.9   l=1     ad=2.581 as=2.581 pd=18.38 ps=18.38        $ W/L 8.9, 1.91 coarse units
+XMN5    d5      vn      vss     vss  sky130_fd_pr__nfet_01v8  w=4.65  l=1     ad=1.349 as=1.349 pd=9.88 ps=9.88          $ W/L 4.65, one coarse unit
 XMN4    d4      vn      vss     vss  sky130_fd_pr__nfet_01v8  w=3.33  l=1     ad=0.966 as=0.966 pd=7.24 ps=7.24          $ W/L 3.33
 XMN3    d3      vn      vss     vss  sky130_fd_pr__nfet_01v8  w=1.664 l=1     ad=0.483 as=0.483 pd=3.91 ps=3.91          $ W/L 1.66
 XMN2    d2      vn      vss     vss  sky130_fd_pr__nfet_01v8  w=0.832 l=1     ad=0.241 as=0.241 pd=2.24 ps=2.24          $ W/L 0.832
@@ -104,6 +105,37 @@ XMO3    late    qa      vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad
 XMO4    late    qa      vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cancel_saff
 
+*------------------------------------------------------------------ tap buffer
+.subckt cancel_tap vdd vss tap out
+* A small first stage keeps the load on the tap node low, and the second stage gives
+* the first multiplexer gate a sharp edge. Only the set edge is timed, so each stage is
+* sized for the device that carries it.
+XMN1    x       tap     vss     vss  sky130_fd_pr__nfet_01v8  w=2.8   l=0.2   ad=0.812 as=0.812 pd=6.18 ps=6.18          $ set edge, 0.56 um2 for matching
+XMP1    x       tap     vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58            $ reset edge only
+XMP2    out     x       vdd     vdd  sky130_fd_pr__pfet_01v8  w=14    l=0.2   ad=4.06 as=4.06 pd=28.58 ps=28.58          $ set edge into the first gate, 2.8 um2 for matching
+XMN2    out     x       vss     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58            $ reset edge only
+Cw1     x       vss     0.8f                                                                                             $ wire, 1 um
+.ends cancel_tap
+
+*------------------------------------------------------------ multiplexer cell
+.subckt cancel_mux vdd vss a b s sb out
+* a passes while s is low, b while s is high
+* The set edge alternates between rising and falling from level to level. Each device is
+* sized for matching on the edge that it carries, with the drive to keep that edge sharp.
+XMAP    m       s       a       vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.15  ad=2.9 as=2.9 pd=20.58 ps=20.58            $ passes the rising edge, 1.5 um2 for matching
+XMAN    m       sb      a       vss  sky130_fd_pr__nfet_01v8  w=9     l=0.15  ad=2.61 as=2.61 pd=18.58 ps=18.58          $ passes the falling edge, 1.35 um2 for matching
+XMBP    m       sb      b       vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.15  ad=2.9 as=2.9 pd=20.58 ps=20.58            $ as XMAP
+XMBN    m       s       b       vss  sky130_fd_pr__nfet_01v8  w=9     l=0.15  ad=2.61 as=2.61 pd=18.58 ps=18.58          $ as XMAN
+XMRP    out     m       vdd     vdd  sky130_fd_pr__pfet_01v8  w=12    l=0.15  ad=3.48 as=3.48 pd=24.58 ps=24.58          $ restores every level, 1.8 um2 for matching
+XMRN    out     m       vss     vss  sky130_fd_pr__nfet_01v8  w=12    l=0.15  ad=3.48 as=3.48 pd=24.58 ps=24.58          $ 1.8 um2 for matching, as XMRP
+Cw1     m       vss     2.5f                                                                                             $ wire, 5 um
+.ends cancel_mux
+
+*---------------------------------------------------------------- output driver
+.subckt cancel_drive vdd vss in out
+XMP     out     in      vdd     vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.15  ad=2.9 as=2.9 pd=20.58 ps=20.58            $ detector input and 30 um of route
+XMN     out     in      vss     vss  sky130_fd_pr__nfet_01v8  w=5     l=0.15  ad=1.45 as=1.45 pd=10.58 ps=10.58
+.ends cancel_drive
 *------------------------------------------------------------ cancellation path
 .subckt cancel vdd vss ref fb nr2 nr1 nr0 nf4 nf3 nf2 nf1 nf0 trim_r7 trim_r6 trim_r5 trim_r4 trim_r3 trim_r2 trim_r1 trim_r0 trim_f7 trim_f6 trim_f5 trim_f4 trim_f3 trim_f2 trim_f1 trim_f0 iref_dl early late ref_buf ref_d fb_d
 
@@ -187,6 +219,7 @@ XMfL2   fz      fo23    vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad
 *--------------------------------------------------------------- select drivers
 * Both polarities of every select come from equal local drivers. A transmission gate whose
 * gate hangs on a weaker line passes its edge later, which shows as a step between tap groups.
+* Each line carries up to 12 cells of gates (0.34 pF), settled well before the next edge.
 XMSnr2a nr2b    nr2     vdd     vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSnr2b nr2b    nr2     vss     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSnr2c nr2t    nr2b    vdd     vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -220,304 +253,107 @@ XMSnf0b nf0b    nf0     vss     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad
 XMSnf0c nf0t    nf0b    vdd     vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSnf0d nf0t    nf0b    vss     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-*------------------------------------------------ ref tap multiplexer, 3 levels
-* Each tap drives one buffer, so its load does not move with the select. Every level is
-* restored at once, because a slow edge into an inverter turns its threshold mismatch into
-* delay: with two gates between inverters the paths spread by 10 ps at ss with mismatch.
-XMr1_0a ru0     rn0     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58            $ L = 0.2 for threshold matching
-XMr1_0b ru0     rn0     vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMr1_0c rm1_0   nr0t    ru0     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr1_0d rm1_0   nr0b    ru0     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMr1_1a ru1     rn1     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr1_1b ru1     rn1     vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMr1_1c rm1_0   nr0b    ru1     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr1_1d rm1_0   nr0t    ru1     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwr1_0  rm1_0   vss     1.4f                                                                                             $ wire, 3 um
-XMr1_2a ru2     rn2     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr1_2b ru2     rn2     vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMr1_2c rm1_1   nr0t    ru2     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr1_2d rm1_1   nr0b    ru2     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMr1_3a ru3     rn3     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr1_3b ru3     rn3     vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMr1_3c rm1_1   nr0b    ru3     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr1_3d rm1_1   nr0t    ru3     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwr1_1  rm1_1   vss     1.4f                                                                                             $ wire, 3 um
-XMr1_4a ru4     rn4     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr1_4b ru4     rn4     vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMr1_4c rm1_2   nr0t    ru4     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr1_4d rm1_2   nr0b    ru4     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMr1_5a ru5     rn5     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr1_5b ru5     rn5     vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMr1_5c rm1_2   nr0b    ru5     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr1_5d rm1_2   nr0t    ru5     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwr1_2  rm1_2   vss     1.4f                                                                                             $ wire, 3 um
-XMr1_6a ru6     rn6     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr1_6b ru6     rn6     vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMr1_6c rm1_3   nr0t    ru6     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr1_6d rm1_3   nr0b    ru6     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMr1_7a ru7     rn7     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr1_7b ru7     rn7     vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMr1_7c rm1_3   nr0b    ru7     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr1_7d rm1_3   nr0t    ru7     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwr1_3  rm1_3   vss     1.4f                                                                                             $ wire, 3 um
-* level 1 restored, level 2
-XMRr1_0p rr1_0   rm1_0   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRr1_0n rr1_0   rm1_0   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRr1_1p rr1_1   rm1_1   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRr1_1n rr1_1   rm1_1   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRr1_2p rr1_2   rm1_2   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRr1_2n rr1_2   rm1_2   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRr1_3p rr1_3   rm1_3   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRr1_3n rr1_3   rm1_3   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMr2_0p rm2_0   nr1t    rr1_0   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr2_0n rm2_0   nr1b    rr1_0   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMr2_1p rm2_0   nr1b    rr1_1   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr2_1n rm2_0   nr1t    rr1_1   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwr2_0  rm2_0   vss     1.7f                                                                                             $ wire, 6 um
-XMr2_2p rm2_1   nr1t    rr1_2   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr2_2n rm2_1   nr1b    rr1_2   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMr2_3p rm2_1   nr1b    rr1_3   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr2_3n rm2_1   nr1t    rr1_3   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwr2_1  rm2_1   vss     1.7f                                                                                             $ wire, 6 um
-* level 2 restored, level 3
-XMRr2_0p rr2_0   rm2_0   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRr2_0n rr2_0   rm2_0   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRr2_1p rr2_1   rm2_1   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRr2_1n rr2_1   rm2_1   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMr3_0p rm3_0   nr2t    rr2_0   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr3_0n rm3_0   nr2b    rr2_0   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMr3_1p rm3_0   nr2b    rr2_1   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr3_1n rm3_0   nr2t    rr2_1   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwr3_0  rm3_0   vss     2.4f                                                                                             $ wire, 12 um
-* drive the detector
-XMOr1   ref_d   rm3_0   vdd     vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58            $ sampling clock or data of the detector
-XMOr2   ref_d   rm3_0   vss     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
+*--------------------------------------------- ref tap multiplexer, 3 levels
+* Every tap drives one buffer, so its load does not move with the select, and every
+* path crosses the same number of cells.
+Xrt0     vdd vss rn0     ru0     cancel_tap
+Xrt1     vdd vss rn1     ru1     cancel_tap
+Xrt2     vdd vss rn2     ru2     cancel_tap
+Xrt3     vdd vss rn3     ru3     cancel_tap
+Xrt4     vdd vss rn4     ru4     cancel_tap
+Xrt5     vdd vss rn5     ru5     cancel_tap
+Xrt6     vdd vss rn6     ru6     cancel_tap
+Xrt7     vdd vss rn7     ru7     cancel_tap
+Xrm1_0   vdd vss ru0     ru1     nr0t nr0b rm1_0   cancel_mux
+Xrm1_1   vdd vss ru2     ru3     nr0t nr0b rm1_1   cancel_mux
+Xrm1_2   vdd vss ru4     ru5     nr0t nr0b rm1_2   cancel_mux
+Xrm1_3   vdd vss ru6     ru7     nr0t nr0b rm1_3   cancel_mux
+Cwrm1_0 rm1_0   vss     2.8f                                                                                             $ wire, 14 um
+Cwrm1_1 rm1_1   vss     2.8f                                                                                             $ wire, 14 um
+Cwrm1_2 rm1_2   vss     2.8f                                                                                             $ wire, 14 um
+Cwrm1_3 rm1_3   vss     2.8f                                                                                             $ wire, 14 um
+Xrm2_0   vdd vss rm1_0   rm1_1   nr1t nr1b rm2_0   cancel_mux
+Xrm2_1   vdd vss rm1_2   rm1_3   nr1t nr1b rm2_1   cancel_mux
+Cwrm2_0 rm2_0   vss     4f                                                                                               $ wire, 26 um
+Cwrm2_1 rm2_1   vss     4f                                                                                               $ wire, 26 um
+Xrm3_0   vdd vss rm2_0   rm2_1   nr2t nr2b rm3_0   cancel_mux
+Cwrm3_0 rm3_0   vss     1.2f                                                                                             $ wire, 2 um
+Xrd     vdd vss rm3_0 ref_d cancel_drive
 
-*------------------------------------------------- fb tap multiplexer, 5 levels
-* Each tap drives one buffer, so its load does not move with the select. Every level is
-* restored at once, because a slow edge into an inverter turns its threshold mismatch into
-* delay: with two gates between inverters the paths spread by 10 ps at ss with mismatch.
-XMf1_0a fu0     fn0     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58            $ L = 0.2 for threshold matching
-XMf1_0b fu0     fn0     vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_0c fm1_0   nf0t    fu0     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_0d fm1_0   nf0b    fu0     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_1a fu1     fn1     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_1b fu1     fn1     vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_1c fm1_0   nf0b    fu1     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_1d fm1_0   nf0t    fu1     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf1_0  fm1_0   vss     1.4f                                                                                             $ wire, 3 um
-XMf1_2a fu2     fn2     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_2b fu2     fn2     vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_2c fm1_1   nf0t    fu2     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_2d fm1_1   nf0b    fu2     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_3a fu3     fn3     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_3b fu3     fn3     vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_3c fm1_1   nf0b    fu3     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_3d fm1_1   nf0t    fu3     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf1_1  fm1_1   vss     1.4f                                                                                             $ wire, 3 um
-XMf1_4a fu4     fn4     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_4b fu4     fn4     vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_4c fm1_2   nf0t    fu4     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_4d fm1_2   nf0b    fu4     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_5a fu5     fn5     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_5b fu5     fn5     vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_5c fm1_2   nf0b    fu5     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_5d fm1_2   nf0t    fu5     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf1_2  fm1_2   vss     1.4f                                                                                             $ wire, 3 um
-XMf1_6a fu6     fn6     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_6b fu6     fn6     vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_6c fm1_3   nf0t    fu6     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_6d fm1_3   nf0b    fu6     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_7a fu7     fn7     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_7b fu7     fn7     vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_7c fm1_3   nf0b    fu7     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_7d fm1_3   nf0t    fu7     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf1_3  fm1_3   vss     1.4f                                                                                             $ wire, 3 um
-XMf1_8a fu8     fn8     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_8b fu8     fn8     vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_8c fm1_4   nf0t    fu8     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_8d fm1_4   nf0b    fu8     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_9a fu9     fn9     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_9b fu9     fn9     vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_9c fm1_4   nf0b    fu9     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_9d fm1_4   nf0t    fu9     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf1_4  fm1_4   vss     1.4f                                                                                             $ wire, 3 um
-XMf1_10a fu10    fn10    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_10b fu10    fn10    vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_10c fm1_5   nf0t    fu10    vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_10d fm1_5   nf0b    fu10    vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_11a fu11    fn11    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_11b fu11    fn11    vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_11c fm1_5   nf0b    fu11    vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_11d fm1_5   nf0t    fu11    vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf1_5  fm1_5   vss     1.4f                                                                                             $ wire, 3 um
-XMf1_12a fu12    fn12    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_12b fu12    fn12    vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_12c fm1_6   nf0t    fu12    vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_12d fm1_6   nf0b    fu12    vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_13a fu13    fn13    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_13b fu13    fn13    vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_13c fm1_6   nf0b    fu13    vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_13d fm1_6   nf0t    fu13    vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf1_6  fm1_6   vss     1.4f                                                                                             $ wire, 3 um
-XMf1_14a fu14    fn14    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_14b fu14    fn14    vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_14c fm1_7   nf0t    fu14    vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_14d fm1_7   nf0b    fu14    vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_15a fu15    fn15    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_15b fu15    fn15    vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_15c fm1_7   nf0b    fu15    vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_15d fm1_7   nf0t    fu15    vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf1_7  fm1_7   vss     1.4f                                                                                             $ wire, 3 um
-XMf1_16a fu16    fn16    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_16b fu16    fn16    vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_16c fm1_8   nf0t    fu16    vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_16d fm1_8   nf0b    fu16    vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_17a fu17    fn17    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_17b fu17    fn17    vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_17c fm1_8   nf0b    fu17    vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_17d fm1_8   nf0t    fu17    vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf1_8  fm1_8   vss     1.4f                                                                                             $ wire, 3 um
-XMf1_18a fu18    fn18    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_18b fu18    fn18    vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_18c fm1_9   nf0t    fu18    vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_18d fm1_9   nf0b    fu18    vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_19a fu19    fn19    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_19b fu19    fn19    vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_19c fm1_9   nf0b    fu19    vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_19d fm1_9   nf0t    fu19    vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf1_9  fm1_9   vss     1.4f                                                                                             $ wire, 3 um
-XMf1_20a fu20    fn20    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_20b fu20    fn20    vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_20c fm1_10  nf0t    fu20    vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_20d fm1_10  nf0b    fu20    vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_21a fu21    fn21    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_21b fu21    fn21    vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_21c fm1_10  nf0b    fu21    vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_21d fm1_10  nf0t    fu21    vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf1_10 fm1_10  vss     1.4f                                                                                             $ wire, 3 um
-XMf1_22a fu22    fn22    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_22b fu22    fn22    vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.2   ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf1_22c fm1_11  nf0t    fu22    vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_22d fm1_11  nf0b    fu22    vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-* transmission gate in place of tap 23
-XMf1_23c fm1_11  nf0b    vss     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1_23d fm1_11  nf0t    vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf1_11 fm1_11  vss     1.4f                                                                                             $ wire, 3 um
-* level 1 restored, level 2
-XMRf1_0p fr1_0   fm1_0   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf1_0n fr1_0   fm1_0   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRf1_1p fr1_1   fm1_1   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf1_1n fr1_1   fm1_1   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRf1_2p fr1_2   fm1_2   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf1_2n fr1_2   fm1_2   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRf1_3p fr1_3   fm1_3   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf1_3n fr1_3   fm1_3   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRf1_4p fr1_4   fm1_4   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf1_4n fr1_4   fm1_4   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRf1_5p fr1_5   fm1_5   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf1_5n fr1_5   fm1_5   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRf1_6p fr1_6   fm1_6   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf1_6n fr1_6   fm1_6   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRf1_7p fr1_7   fm1_7   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf1_7n fr1_7   fm1_7   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRf1_8p fr1_8   fm1_8   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf1_8n fr1_8   fm1_8   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRf1_9p fr1_9   fm1_9   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf1_9n fr1_9   fm1_9   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRf1_10p fr1_10  fm1_10  vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf1_10n fr1_10  fm1_10  vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRf1_11p fr1_11  fm1_11  vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf1_11n fr1_11  fm1_11  vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMf2_0p fm2_0   nf1t    fr1_0   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf2_0n fm2_0   nf1b    fr1_0   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf2_1p fm2_0   nf1b    fr1_1   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf2_1n fm2_0   nf1t    fr1_1   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf2_0  fm2_0   vss     1.7f                                                                                             $ wire, 6 um
-XMf2_2p fm2_1   nf1t    fr1_2   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf2_2n fm2_1   nf1b    fr1_2   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf2_3p fm2_1   nf1b    fr1_3   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf2_3n fm2_1   nf1t    fr1_3   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf2_1  fm2_1   vss     1.7f                                                                                             $ wire, 6 um
-XMf2_4p fm2_2   nf1t    fr1_4   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf2_4n fm2_2   nf1b    fr1_4   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf2_5p fm2_2   nf1b    fr1_5   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf2_5n fm2_2   nf1t    fr1_5   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf2_2  fm2_2   vss     1.7f                                                                                             $ wire, 6 um
-XMf2_6p fm2_3   nf1t    fr1_6   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf2_6n fm2_3   nf1b    fr1_6   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf2_7p fm2_3   nf1b    fr1_7   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf2_7n fm2_3   nf1t    fr1_7   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf2_3  fm2_3   vss     1.7f                                                                                             $ wire, 6 um
-XMf2_8p fm2_4   nf1t    fr1_8   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf2_8n fm2_4   nf1b    fr1_8   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf2_9p fm2_4   nf1b    fr1_9   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf2_9n fm2_4   nf1t    fr1_9   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf2_4  fm2_4   vss     1.7f                                                                                             $ wire, 6 um
-XMf2_10p fm2_5   nf1t    fr1_10  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf2_10n fm2_5   nf1b    fr1_10  vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf2_11p fm2_5   nf1b    fr1_11  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf2_11n fm2_5   nf1t    fr1_11  vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf2_5  fm2_5   vss     1.7f                                                                                             $ wire, 6 um
-* level 2 restored, level 3
-XMRf2_0p fr2_0   fm2_0   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf2_0n fr2_0   fm2_0   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRf2_1p fr2_1   fm2_1   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf2_1n fr2_1   fm2_1   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRf2_2p fr2_2   fm2_2   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf2_2n fr2_2   fm2_2   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRf2_3p fr2_3   fm2_3   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf2_3n fr2_3   fm2_3   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRf2_4p fr2_4   fm2_4   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf2_4n fr2_4   fm2_4   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRf2_5p fr2_5   fm2_5   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf2_5n fr2_5   fm2_5   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMf3_0p fm3_0   nf2t    fr2_0   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf3_0n fm3_0   nf2b    fr2_0   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf3_1p fm3_0   nf2b    fr2_1   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf3_1n fm3_0   nf2t    fr2_1   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf3_0  fm3_0   vss     2.4f                                                                                             $ wire, 12 um
-XMf3_2p fm3_1   nf2t    fr2_2   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf3_2n fm3_1   nf2b    fr2_2   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf3_3p fm3_1   nf2b    fr2_3   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf3_3n fm3_1   nf2t    fr2_3   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf3_1  fm3_1   vss     2.4f                                                                                             $ wire, 12 um
-XMf3_4p fm3_2   nf2t    fr2_4   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf3_4n fm3_2   nf2b    fr2_4   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf3_5p fm3_2   nf2b    fr2_5   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf3_5n fm3_2   nf2t    fr2_5   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf3_2  fm3_2   vss     2.4f                                                                                             $ wire, 12 um
-* level 3 restored, level 4
-XMRf3_0p fr3_0   fm3_0   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf3_0n fr3_0   fm3_0   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRf3_1p fr3_1   fm3_1   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf3_1n fr3_1   fm3_1   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRf3_2p fr3_2   fm3_2   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf3_2n fr3_2   fm3_2   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMf4_0p fm4_0   nf3t    fr3_0   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf4_0n fm4_0   nf3b    fr3_0   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf4_1p fm4_0   nf3b    fr3_1   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf4_1n fm4_0   nf3t    fr3_1   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf4_0  fm4_0   vss     4f                                                                                               $ wire, 25 um
-XMf4_2p fm4_1   nf3t    fr3_2   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf4_2n fm4_1   nf3b    fr3_2   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf4_3p fm4_1   nf3b    vss     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf4_3n fm4_1   nf3t    vss     vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf4_1  fm4_1   vss     4f                                                                                               $ wire, 25 um
-* level 4 restored, level 5
-XMRf4_0p fr4_0   fm4_0   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf4_0n fr4_0   fm4_0   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMRf4_1p fr4_1   fm4_1   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRf4_1n fr4_1   fm4_1   vss     vss  sky130_fd_pr__nfet_01v8  w=1.7   l=0.15  ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMf5_0p fm5_0   nf4t    fr4_0   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf5_0n fm5_0   nf4b    fr4_0   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMf5_1p fm5_0   nf4b    fr4_1   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf5_1n fm5_0   nf4t    fr4_1   vss  sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406 as=0.406 pd=3.38 ps=3.38
-Cwf5_0  fm5_0   vss     4.6f                                                                                             $ wire, 30 um
-* drive the detector
-XMOf1   fb_d    fm5_0   vdd     vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58            $ sampling clock or data of the detector
-XMOf2   fb_d    fm5_0   vss     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
-
+*---------------------------------------------- fb tap multiplexer, 5 levels
+Xft0     vdd vss fn0     fu0     cancel_tap
+Xft1     vdd vss fn1     fu1     cancel_tap
+Xft2     vdd vss fn2     fu2     cancel_tap
+Xft3     vdd vss fn3     fu3     cancel_tap
+Xft4     vdd vss fn4     fu4     cancel_tap
+Xft5     vdd vss fn5     fu5     cancel_tap
+Xft6     vdd vss fn6     fu6     cancel_tap
+Xft7     vdd vss fn7     fu7     cancel_tap
+Xft8     vdd vss fn8     fu8     cancel_tap
+Xft9     vdd vss fn9     fu9     cancel_tap
+Xft10    vdd vss fn10    fu10    cancel_tap
+Xft11    vdd vss fn11    fu11    cancel_tap
+Xft12    vdd vss fn12    fu12    cancel_tap
+Xft13    vdd vss fn13    fu13    cancel_tap
+Xft14    vdd vss fn14    fu14    cancel_tap
+Xft15    vdd vss fn15    fu15    cancel_tap
+Xft16    vdd vss fn16    fu16    cancel_tap
+Xft17    vdd vss fn17    fu17    cancel_tap
+Xft18    vdd vss fn18    fu18    cancel_tap
+Xft19    vdd vss fn19    fu19    cancel_tap
+Xft20    vdd vss fn20    fu20    cancel_tap
+Xft21    vdd vss fn21    fu21    cancel_tap
+Xft22    vdd vss fn22    fu22    cancel_tap
+* tap 23 does not exist, and its gate passes vss
+Xfm1_0   vdd vss fu0     fu1     nf0t nf0b fm1_0   cancel_mux
+Xfm1_1   vdd vss fu2     fu3     nf0t nf0b fm1_1   cancel_mux
+Xfm1_2   vdd vss fu4     fu5     nf0t nf0b fm1_2   cancel_mux
+Xfm1_3   vdd vss fu6     fu7     nf0t nf0b fm1_3   cancel_mux
+Xfm1_4   vdd vss fu8     fu9     nf0t nf0b fm1_4   cancel_mux
+Xfm1_5   vdd vss fu10    fu11    nf0t nf0b fm1_5   cancel_mux
+Xfm1_6   vdd vss fu12    fu13    nf0t nf0b fm1_6   cancel_mux
+Xfm1_7   vdd vss fu14    fu15    nf0t nf0b fm1_7   cancel_mux
+Xfm1_8   vdd vss fu16    fu17    nf0t nf0b fm1_8   cancel_mux
+Xfm1_9   vdd vss fu18    fu19    nf0t nf0b fm1_9   cancel_mux
+Xfm1_10  vdd vss fu20    fu21    nf0t nf0b fm1_10  cancel_mux
+Xfm1_11  vdd vss fu22    vss     nf0t nf0b fm1_11  cancel_mux
+Cwfm1_0 fm1_0   vss     2.8f                                                                                             $ wire, 14 um
+Cwfm1_1 fm1_1   vss     2.8f                                                                                             $ wire, 14 um
+Cwfm1_2 fm1_2   vss     2.8f                                                                                             $ wire, 14 um
+Cwfm1_3 fm1_3   vss     2.8f                                                                                             $ wire, 14 um
+Cwfm1_4 fm1_4   vss     2.8f                                                                                             $ wire, 14 um
+Cwfm1_5 fm1_5   vss     2.8f                                                                                             $ wire, 14 um
+Cwfm1_6 fm1_6   vss     2.8f                                                                                             $ wire, 14 um
+Cwfm1_7 fm1_7   vss     2.8f                                                                                             $ wire, 14 um
+Cwfm1_8 fm1_8   vss     2.8f                                                                                             $ wire, 14 um
+Cwfm1_9 fm1_9   vss     2.8f                                                                                             $ wire, 14 um
+Cwfm1_10fm1_10  vss     2.8f                                                                                             $ wire, 14 um
+Cwfm1_11fm1_11  vss     2.8f                                                                                             $ wire, 14 um
+Xfm2_0   vdd vss fm1_0   fm1_1   nf1t nf1b fm2_0   cancel_mux
+Xfm2_1   vdd vss fm1_2   fm1_3   nf1t nf1b fm2_1   cancel_mux
+Xfm2_2   vdd vss fm1_4   fm1_5   nf1t nf1b fm2_2   cancel_mux
+Xfm2_3   vdd vss fm1_6   fm1_7   nf1t nf1b fm2_3   cancel_mux
+Xfm2_4   vdd vss fm1_8   fm1_9   nf1t nf1b fm2_4   cancel_mux
+Xfm2_5   vdd vss fm1_10  fm1_11  nf1t nf1b fm2_5   cancel_mux
+Cwfm2_0 fm2_0   vss     4f                                                                                               $ wire, 26 um
+Cwfm2_1 fm2_1   vss     4f                                                                                               $ wire, 26 um
+Cwfm2_2 fm2_2   vss     4f                                                                                               $ wire, 26 um
+Cwfm2_3 fm2_3   vss     4f                                                                                               $ wire, 26 um
+Cwfm2_4 fm2_4   vss     4f                                                                                               $ wire, 26 um
+Cwfm2_5 fm2_5   vss     4f                                                                                               $ wire, 26 um
+Xfm3_0   vdd vss fm2_0   fm2_1   nf2t nf2b fm3_0   cancel_mux
+Xfm3_1   vdd vss fm2_2   fm2_3   nf2t nf2b fm3_1   cancel_mux
+Xfm3_2   vdd vss fm2_4   fm2_5   nf2t nf2b fm3_2   cancel_mux
+Cwfm3_0 fm3_0   vss     6.6f                                                                                             $ wire, 46 um
+Cwfm3_1 fm3_1   vss     6.6f                                                                                             $ wire, 46 um
+Cwfm3_2 fm3_2   vss     6.6f                                                                                             $ wire, 46 um
+Xfm4_0   vdd vss fm3_0   fm3_1   nf3t nf3b fm4_0   cancel_mux
+Xfm4_1   vdd vss fm3_2   vss     nf3t nf3b fm4_1   cancel_mux
+Cwfm4_0 fm4_0   vss     7.6f                                                                                             $ wire, 54 um
+Cwfm4_1 fm4_1   vss     7.6f                                                                                             $ wire, 54 um
+Xfm5_0   vdd vss fm4_0   fm4_1   nf4t nf4b fm5_0   cancel_mux
+Cwfm5_0 fm5_0   vss     1.2f                                                                                             $ wire, 2 um
+Xfd     vdd vss fm5_0 fb_d cancel_drive
 *--------------------------------------------------------------------- detector
 Xsa    vdd vss ref_d fb_d early late cancel_saff
 Cw5     ref_d   vss     4.6f                                                                                             $ wire, 30 um
