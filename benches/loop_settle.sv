@@ -131,8 +131,8 @@ module loop_settle #(
 
   // ---------------------------------------------------------------- DCO and divider
   // SettleFs after an ld edge the part of the DCO period still to run is rescaled to the new
-  // code, the phase that the DAC's first-order settle of that time constant leaves once it has run
-  // out. The code is read 1 fs later, once the loop's registers have taken the edge.
+  // code, which loses the phase that the DAC's settling loses once it has run out. The code is
+  // read 1 fs later, once the loop's registers have taken the edge.
   int unsigned count = 0;
   int unsigned modulus = 12;
   real         t_ld_next = -1.0;

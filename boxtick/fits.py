@@ -10,7 +10,6 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize
 
 from boxtick import dco, dline, spice
 from boxtick import measure as timing
@@ -30,7 +29,6 @@ FINE_SETTLE   = 10e-9            # the DAC's step still moves the period by 0.1 
 FINE_CYCLES   = 20               # 20 ppm is 0.5 ps over 20 cycles at 800 MHz
 FINE_STEP     = 25e-12           # the transistor run's step limit, so that both decks step alike
 CODE_RAMP     = 100e-12          # code source edges
-SETTLE_MISFIT  = 0.01             # rms misfit of the settling fit, in DCO cycles
 SPREAD        = (0, 128, 256, 384, 512, 640, 768, 896, 1023)
 SPREAD_CYCLES = 10
 DENSE         = (-24, 0, 24)
@@ -207,39 +205,31 @@ def code_windows(where, folder, name, band, fines, cycles, target, with_mmd=Fals
 
 
 def fine_settling(edges, begins, ends):
-    """Settled frequency of each window and the fine DAC's time constant, from the edge count.
+    """Delay of the step that loses the same phase as the fine DAC's settling, from the dense run.
 
-    After the code change at begins[i] the count follows a first-order settle shared by every
-    step, n(t) = n_i + f_i t + (f_(i-1) - f_i) tau (1 - exp(-t / tau)). The first window, long
-    after start-up, is a straight line.
+    Each window's edge count after FINE_SETTLE is a straight line. At a code change the previous
+    window's line, carried on, leads the new one by the phase that the settling loses, which a step
+    to the new rate delayed by that lead over the rate step loses too. A DAC that overshoots gains
+    phase instead, and that is held as no delay, because the sampled DCO cannot take a code before
+    the logic has given it.
     """
     edges = np.asarray(edges, float)
-    changes = np.asarray(begins[1:], float) + CODE_RAMP / 2
-    spans = [(FINE_START, ends[0])] + list(zip(changes, ends[1:]))
-    picked = [np.nonzero((edges > start) & (edges < stop))[0] for start, stop in spans]
-    if len(picked) < 2 or min(index.size for index in picked) < 8:
-        raise FitError("too few DCO edges in a window of the fine settling fit")
-    lines = [np.polyfit((edges[index] - start) * 1e9, index.astype(float), 1)
-             for index, (start, _) in zip(picked, spans)]
-
-    def misfit(values):
-        tau, rates, counts = values[0], values[1:len(spans) + 1], values[len(spans) + 1:]
-        parts = []
-        for window, (index, (start, _)) in enumerate(zip(picked, spans)):
-            t = (edges[index] - start) * 1e9
-            count = counts[window] + rates[window] * t
-            if window:
-                count += (rates[window - 1] - rates[window]) * tau * (1 - np.exp(-t / tau))
-            parts.append(count - index)
-        return np.concatenate(parts)
-
-    start = [FINE_SETTLE * 1e9 / 3] + [line[0] for line in lines] + [line[1] for line in lines]
-    low = [0.01] + [0.0] * len(spans) + [-np.inf] * len(spans)
-    high = [FINE_SETTLE * 1e9 * 4] + [np.inf] * (2 * len(spans))
-    found = optimize.least_squares(misfit, start, bounds=(low, high), x_scale="jac")
-    if not found.success or np.sqrt(np.mean(found.fun ** 2)) > SETTLE_MISFIT:
-        raise FitError(f"the fine settling fit misses the edges by {np.sqrt(np.mean(found.fun ** 2)):.4f} cycles rms")
-    return found.x[1:len(spans) + 1] * 1e9, found.x[0] * 1e-9
+    lines = []
+    for start, stop in zip(begins, ends):
+        index = np.nonzero((edges > start + FINE_SETTLE) & (edges < stop))[0]
+        if index.size < 8:
+            raise FitError("too few DCO edges in a window of the fine settling fit")
+        lines.append(np.polyfit(edges[index] - start, index.astype(float), 1))
+    delays = []
+    for window in range(1, len(lines)):
+        change = begins[window] + CODE_RAMP / 2
+        before = np.polyval(lines[window - 1], change - begins[window - 1])
+        after = np.polyval(lines[window], change - begins[window])
+        step = lines[window][0] - lines[window - 1][0]
+        if step == 0:
+            raise FitError("two codes of the fine settling fit run at the same rate")
+        delays.append((before - after) / step)
+    return max(0.0, float(np.mean(delays)))
 
 
 def fine_sweep(where, folder, band, modulus, target):
@@ -254,9 +244,9 @@ def fine_sweep(where, folder, band, modulus, target):
                        f"{found[-1] / 1e6:.1f} MHz")
     estimate = channel_word(spread, found, target)[0] / 32
     dense = sorted({int(np.clip(round(estimate + offset), 0, 1023)) for offset in DENSE})
-    _, waves, edges, begins, ends = code_windows(where, folder, "dense", band, dense, FINE_CYCLES, target, True,
-                                                 modulus)
-    near, settle = fine_settling(edges, begins, ends)
+    near, waves, edges, begins, ends = code_windows(where, folder, "dense", band, dense, FINE_CYCLES, target, True,
+                                                    modulus)
+    settle = fine_settling(edges, begins, ends)
     keep = [index for index, code in enumerate(spread) if min(abs(code - other) for other in dense) > 8]
     fines = np.concatenate([spread[keep], dense])
     hz = np.concatenate([found[keep], near])
@@ -479,9 +469,9 @@ def assemble(where, nint, nfrac, folder, dco_found, lines_found, offset, noise, 
         "in one fb unit delay",
         "fine_hz: bias and ring settled first with the DCO filter shorted, windows of "
         f"{SPREAD_CYCLES} cycles over the DAC and {FINE_CYCLES} cycles at the three codes around the channel, "
-        f"{FINE_STEP * 1e12:.0f} ps step limit as in the transistor run; the three codes around the channel "
-        "are the settled frequencies of a first-order fit to the edge count",
-        "fine_settle_s: time constant of that fit, shared by both code steps around the channel",
+        f"{FINE_STEP * 1e12:.0f} ps step limit as in the transistor run",
+        "fine_settle_s: delay of a step that loses the phase the DAC's settling loses, mean of both code steps "
+        "around the channel, none where the DAC overshoots",
         f"bands_hz: one window of {MAP_PERIODS} cycles a code, {MAP_STEPS} steps a cycle at the fastest code",
         "div_delay_s: from the last DCO edge before div rises (launching edge), mmd at a fixed modulus",
     ]

@@ -92,8 +92,8 @@ BIAS_FILTER_HZ = 100e3
 
 
 # ---------------------------------------------------------------- fits
-# The sampled DCO moves to a new code's rate at ld plus the DAC's time constant, the same phase
-# once a first-order settle has run out; this must come well before the cycle's last edge.
+# The sampled DCO moves to a new code's rate fine_settle_s after ld, a step that loses the phase the
+# DAC's settling loses once it has run out; this must come well before the cycle's last edge.
 SETTLED_SHARE = 0.8
 
 SCALARS = ("f_ref_hz", "kdco_ppm", "div_delay_s", "ld_delay_s", "div_width_s", "ld_width_s", "fine_settle_s",
@@ -557,7 +557,7 @@ class Plant:
         modulus = MMD_BASE + (mod if self.modulus is None else self.modulus)
         self.modulus = mod
 
-        # old code until ld, the new one a DAC time constant after it
+        # old code until ld, the new one the DAC's settling delay after it
         ld = self.edge_time + self.delay
         rate = self.tuning.hz(int(band), int(fine10)) * self.bias(ld)
         moved = ld + self.settle

@@ -123,22 +123,25 @@ def test_tap_delay_adds_the_tap_to_the_path_of_tap_zero():
         fits.tap_delay(found, "fb", -1)
 
 
-def test_fine_settling_finds_the_time_constant_and_settled_rates():
-    rates, tau = (790e6, 795e6, 799e6), 4e-9
+def dense_edges(response, rates=(790e6, 795e6, 799e6)):
+    """Edges of a DCO whose rate follows response(t) after each code change of the dense run."""
     begins = np.array([fits.FINE_START - fits.FINE_SETTLE, 81e-9, 122e-9])
     ends = np.append(begins[1:], 163e-9)
     changes = begins[1:] + fits.CODE_RAMP / 2
-
-    def count(t):
-        n = rates[0] * t
-        for change, old, new in zip(changes, rates, rates[1:]):
-            after = np.clip(t - change, 0, None)
-            n += (new - old) * (after - tau * (1 - np.exp(-after / tau)))
-        return n
-
     times = np.linspace(0, 163e-9, 400001)
-    counts = count(times)
-    edges = np.interp(np.arange(1, int(counts[-1])), counts, times)
-    found, settle = fits.fine_settling(edges, begins, ends)
-    assert settle == pytest.approx(tau, rel=0.01)
-    assert found == pytest.approx(rates, rel=2e-6)
+    rate = np.full(times.size, rates[0])
+    for change, old, new in zip(changes, rates, rates[1:]):
+        after = times >= change
+        rate[after] += (new - old) * response(times[after] - change)
+    counts = np.concatenate([[0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(times))])
+    return np.interp(np.arange(1, int(counts[-1])), counts, times), begins, ends
+
+
+def test_fine_settling_gives_the_time_constant_of_a_first_order_dac():
+    edges, begins, ends = dense_edges(lambda t: 1 - np.exp(-t / 2e-9))
+    assert fits.fine_settling(edges, begins, ends) == pytest.approx(2e-9, rel=0.02)
+
+
+def test_fine_settling_holds_an_overshooting_dac_as_no_delay():
+    edges, begins, ends = dense_edges(lambda t: 1 + 0.5 * np.exp(-t / 3e-9))
+    assert fits.fine_settling(edges, begins, ends) == 0.0

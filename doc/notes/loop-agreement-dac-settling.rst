@@ -38,13 +38,23 @@ at the codes it was given, read between ld edges.
 3. Fix
 ======
 
-The fits now fit the settle on the dense run and keep the settled frequencies of its three codes
-(``boxtick.fits.fine_settling``, key ``fine_settle_s``), and the model and the settling run's
-behavioural DCO move to a new code's rate one time constant after ld, which leaves the phase where the
-first-order settle leaves it once it has run out.
+The fits now read the DAC's settling from the dense run as the delay of a step that loses the same
+phase: the previous window's edge-count line, carried on past the code change, leads the new window's
+line by the lost phase, and that lead over the rate step is the delay (``boxtick.fits.fine_settling``,
+key ``fine_settle_s``). The model and the settling run's behavioural DCO move to a new code's rate that
+long after ld, which leaves the phase where the settling leaves it once it has run out. A DAC that
+overshoots gains phase, and that is held as no delay.
 
-Replayed on the CI run's fits and transistor waveforms, the model gives the following agreement (the
-model's step response against the transistor run's, same preset and K_P).
+On the CI run's dense windows this reads 3.23, 6.27 and 3.18 ns at tt, ss and ff for that DCO. A
+first-order fit with settled frequencies, tried first, gave 2.99, 9.36 and 2.94 ns, but it failed on
+the wider ring that followed, whose DAC overshoots and then settles over some 30 ns: at ss its three
+settled frequencies came out out of order, and the model bench stopped on a falling table. The
+delay method reads 1.17 ns at tt and no delay at ss on that ring (CI run at 161d4ec, model bench's
+dense windows).
+
+Replayed on the CI run's fits and transistor waveforms (first DCO), the model gave the following
+agreement with the first-order fit (the model's step response against the transistor run's, same
+preset and K_P).
 
 ========================================  =====  =====  =====
 model                                     tt     ss     ff
@@ -56,4 +66,5 @@ settled table and DAC time constant       17.5   22.0   36.9
 The settle mends ss and not ff. With the window-read table, delays of 3.5, 7 and 3 ns and each
 run's measured offset added to the model's DCO as a constant, the replay read 26.7, 26.7 and 11.5 %,
 so a constant offset does not account for the rest either: the offset drifts through the run. The
-drift is mended in the DCO, and the row is judged again on the next full run.
+drift is a DCO matter (doc/notes/dco-band-cap-drift.rst), and the row is judged again on the next
+full run.
