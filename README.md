@@ -26,58 +26,65 @@ that also measures the DCO's gain, alignment, and a PI filter that shifts from 1
 
 ## 2. Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (`make test`, which runs
-`signoff run signoff/boxtick.toml`), on transistor-level schematics with estimated wire loads. No block is
-drawn yet, so nothing is extracted. The loop rows come from the specification's two-run form: the settling
-run (cancellation path and bias on transistors, DCO and mmd behavioural, fitted at the corner) and ten
-reference cycles with every block on transistors. Phase noise is an estimate from simulated sensitivities
-and device noise. Rows of the locked limits come first, then the project's own rows.
+Every figure below comes from one run of `.ci/run` on a clean clone at commit 161d4ec (`make test`, which
+runs `signoff run signoff/boxtick.toml`), on transistor-level schematics with estimated wire loads, unless
+its run says otherwise. No block is drawn yet, so nothing is extracted. The loop rows come from the
+specification's two-run form: the settling run (cancellation path and bias on transistors, DCO and mmd
+behavioural, fitted at the corner) and ten reference cycles with every block on transistors. Phase noise
+is an estimate from simulated sensitivities and device noise. Rows of the locked limits come first, then
+the project's own rows.
 
 The rows of the locked limits read as follows.
 
 | row (figure) | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low (dco.fmin_mhz) | at most 600 MHz | 372.4 | 288.0 | 479.7 | schematic, dco bench |
-| range_high (dco.fmax_mhz) | at least 900 MHz | 1402.2 | 1147.5 | 1751.7 | schematic, dco bench |
-| band_overlap (dco.overlap_pct) | at least 20 % | 69.6 | 36.8 | 83.0 | schematic, dco bench |
+| range_low (dco.fmin_mhz) | at most 600 MHz | 386.2 | 309.1 | 483.8 | schematic, dco bench |
+| range_high (dco.fmax_mhz) | at least 900 MHz | 1288.5 | 1065.6 | 1600.6 | schematic, dco bench |
+| band_overlap (dco.overlap_pct) | at least 20 % | 84.0 | 71.6 | 91.1 | schematic, dco bench |
 | divide_top (divider.miscounts) | 0 edges | 0 | 0 | 0 | schematic, divider bench |
-| span (dline.span_ns) | at least 1.67 ns | 1.754 | 1.754 | 1.748 | schematic, dline bench |
-| residual (dline.residual_ps, 10 mismatch samples) | at most 6 ps | | 2.83 to 7.23, 1 over (listed) | | schematic, dline bench |
-| residual_bound (dline.residual_ratio) | at most 1.0 | 0.529 | 0.830 | 0.984 | schematic, dline bench |
-| lock_tt, lock (loop.lock_ppm) | at most 100 ppm | 11.7 | no figure (listed) | 25.8 | schematic, settling run of the loop bench |
-| lock_tt_phase, lock_phase (loop.phase_ps) | at most 30 ps | 3.94 | no figure (listed) | 7.44 | schematic, settling run |
-| lock_count (loop.count_errors) | 0 cycles | 0 | 0, not taken (listed) | 0 | schematic, transistor run |
-| lock_sign (loop.sign_errors) | 0 decisions | 0 | 0, not taken (listed) | 0 | schematic, transistor run |
-| agreement (loop.agreement_pct) | at most 20 % | 19.0 | 35.1, not taken (listed) | 32.4 (listed) | schematic transistor run against the model |
-| glitch (loop.pulse_min_pct) | at least 40 % | 48.7 | 49.6, not taken (listed) | 49.6 | schematic, transistor run |
-| power (loop.power_mw) | at most 24 mW | 6.65 | | | schematic, transistor run near 795 MHz |
+| span (dline.span_ns) | at least 1.67 ns | 1.750 | 1.746 | 1.751 | schematic, dline bench |
+| residual (dline.residual_ps, 10 mismatch samples) | at most 6 ps | | 1.70 to 2.62 | | schematic, dline bench |
+| residual_bound (dline.residual_ratio) | at most 1.0 | 0.604 | 0.564 | 0.869 | schematic, dline bench |
+| lock_tt, lock (loop.lock_ppm) | at most 100 ppm | 20.7 | 11.2 (see below) | no figure | schematic, settling run of the loop bench |
+| lock_tt_phase, lock_phase (loop.phase_ps) | at most 30 ps | 9.69 | 23.9 (see below) | no figure | schematic, settling run |
+| lock_count (loop.count_errors) | 0 cycles | 0 | 0 (see below) | no figure | schematic, transistor run |
+| lock_sign (loop.sign_errors) | 0 decisions | 0 | 0 (see below) | no figure | schematic, transistor run |
+| agreement (loop.agreement_pct) | at most 20 % | 126 (listed) | 35.6 (see below, listed) | no figure (listed) | schematic transistor run against the model |
+| glitch (loop.pulse_min_pct) | at least 40 % | 46.4 | 49.6 (see below) | no figure | schematic, transistor run |
+| power (loop.power_mw) | at most 24 mW | 9.10 | | | schematic, transistor run near 795 MHz |
 | bandwidth, peaking, jitter, spur, cold_start (model) | | not measured (listed) | not measured | not measured | model on the corner's fits: the loop slips cycles on the fitted DCO noise |
 | logic_bench (logic.failures) | 0 cases | 0 of 21 | | | cocotb and Icarus, logic bench |
 | reset (logic.reset_unknowns) | 0 outputs | 0 | | | Icarus reset test |
 | monitor_flag, monitor_quiet, setup, hold, routed | | not built (listed) | | | |
 
-At ss the settling run started 52.16 ps off against its 40 ps preset, past the bench's 8 ps check, so the
-bench stopped after both runs and signoff takes none of its ss figures. The ss figures in the table are
-those the bench printed before it stopped. The settling run at tt started 45.5 ps off and ended in TRACK.
+In that CI run the model and loop benches at ss stopped in their fits: the first fit of the fine DAC's
+settling put the three codes around the channel out of order on the wider ring, whose DAC overshoots
+(doc/notes/loop-agreement-dac-settling.rst). The fits were mended after that run (the settling read as a
+delay, each fine window read 30 ns after its code change), and the model bench at ss then got past its
+fits and stopped on the DCO noise as at tt (`signoff sim signoff/boxtick.toml model --corner ss`). At ff
+the loop bench ran past its 60-minute limit in the transistor run, which took over 37 minutes on the
+wider ring, so signoff took no ff loop figure; the limit is now 100 minutes (listed as loop_bench_time).
+The ss loop figures in the table come from `signoff sim signoff/boxtick.toml loop --corner ss` on the
+first, narrower ring at commit f53aed4, with the aim run: the settling run started 0.53 ps from its preset
+and ended in TRACK. The whole loop bench has not run at ss or ff on the wider ring.
 
 The project's own rows (its configuration, not locked) read as follows.
 
 | row (figure) | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_high_cold (dco.fmax_mhz at ss, -40 C) | at least 930 MHz | | 1112.8 | | schematic, dco bench |
-| dac_monotonic (dco_steps.carry_step_min_lsb, 10 samples) | above 0 LSB | 0.95 | 0.94 | 0.78 | schematic, dco_steps bench |
+| range_high_cold (dco.fmax_mhz at ss, -40 C) | at least 930 MHz | | 1028.5 | | schematic, dco bench |
+| dac_monotonic (dco_steps.carry_step_min_lsb, 10 samples) | above 0 LSB | 0.96 | 1.03 | 0.78 | schematic, dco_steps bench |
 | trim_cover_600, trim_cover_900 (dline.trim_miss_*_ps) | 0 ps | 0, 0 | 0, 0 | 0, 0 | schematic, dline bench |
-| fine_over_coarse (dline.fine_over_coarse_ps) | at least 1 ps | 0.37 | -0.03 | 1.01 | schematic, dline bench (listed) |
-| fine_trim_step (dline.fine_step_ps) | at most 0.5 ps | 0.68 | 0.49 | 0.77 | schematic, dline bench (listed) |
+| fine_over_coarse (dline.fine_over_coarse_ps) | at least 1 ps | 2.55 | 1.59 | 2.87 | schematic, dline bench |
+| fine_trim_step (dline.fine_step_ps) | at most 0.5 ps | 0.673 | 0.483 | 0.758 | schematic, dline bench (listed) |
 | no_runt (dline.extra_edges) | 0 edges | 0 | 0 | 0 | schematic, dline bench |
-| mux_match (dline.mux_spread_ps, 10 samples) | at most 1.5 ps | | 2.39 to 6.30 (listed) | | schematic, dline bench |
-| element_match (dline.element_sigma_pct, 10 samples) | at most 1.5 % | | 1.02 to 1.73 (listed) | | schematic, dline bench |
+| mux_match (dline.mux_spread_ps, 10 samples) | at most 1.5 ps | | 1.63 to 2.70 (listed) | | schematic, dline bench |
+| element_match (dline.element_sigma_pct, 10 samples) | at most 1.5 % | | 1.03 to 1.77 (listed) | | schematic, dline bench |
 | spine_rise, spine_fall (outbuf.rise_ps, fall_ps) | at most 150 ps | 91.9, 75.0 | 109.6, 97.8 | 75.5, 55.1 | schematic, outbuf bench |
 | spine_duty (outbuf.duty_pct) | 45 to 55 % | 53.1 | 53.1 | 53.5 | schematic, outbuf bench |
 
-The lock transient of the settling run at tt in that CI run is drawn below (`tools/plot_lock.py` on the
-run folder; `make` redraws it from its own run). The loop enters at 45.5 ps in the 4x gear, shifts to TRACK
-at cycle 25.
+The lock transient below is that of an earlier CI run at tt (`tools/plot_lock.py` on the run folder; `make`
+redraws it from its own run). The loop enters at 45.5 ps in the 4x gear and shifts to TRACK at cycle 25.
 
 ![lock transient at tt](doc/figures/lock_transient.png)
 
@@ -85,29 +92,32 @@ Further figures printed by the same run are given below, unjudged by any row.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| DCO L(1 MHz), estimate (dBc/Hz) | -91.1 at 825 MHz | -89.4 at 809 MHz | -87.9 at 844 MHz | schematic, dco bench (ISF from 24 kicks, `.noise` by source) |
-| DCO L(1 MHz) of the ring, starve mirrors, bias core (dBc/Hz) | -94.8, -93.8, -106.9 | -90.1, -97.8, -114.3 | -100.7, -88.9, -98.2 | schematic, dco bench |
-| DCO fine step (ppm a code) and least fine range (%) | 129.0, 9.6 | 70.3, 5.2 | 255.8, 18.0 | schematic, dco bench |
-| DCO supply current (uA) | 974 | 903 | 1069 | schematic, dco bench |
-| divider: cycle in which a written modulus applies, ld delay (DCO periods) | 1, 4.35 | 1, 4.39 | 1, 4.35 | schematic, divider bench |
-| delay lines: calibrated tau_f, tau_r for 600 MHz (ps) | 104.4, 91.2 | 104.4, 91.2 | 104.1, 91.2 | schematic, dline bench |
-| delay lines: residual without mismatch, 600 and 900 MHz (ps) | 1.69, 1.43 | 1.39, 0.91 | 2.58, 2.21 | schematic, dline bench |
-| SAFF offset (ps) and resolving time (ns) | -3.60, 0.52 | -3.43, 0.70 | -2.63, 0.39 | schematic, dline bench |
-| settling run: first difference against the 40 ps preset (ps) | 45.5 | 52.2 | 42.8 | schematic, settling run |
-| settling run: agreement with the model over the step (%) | 17.9 | | 19.2 | schematic, settling run against the model |
-| loop bench time, both runs side by side (min) | 34.7 | 29.9 | 37.7 | CI run |
+| DCO L(1 MHz), estimate (dBc/Hz) | -95.3 at 838 MHz | -93.2 at 820 MHz | -94.6 at 874 MHz | schematic, dco bench (ISF from 24 kicks, `.noise` by source) |
+| DCO L(1 MHz) of the ring, starve mirrors, bias core (dBc/Hz) | -97.7, -100.2, -109.2 | -94.2, -100.6, -115.6 | -105.5, -96.8, -102.1 | schematic, dco bench |
+| DCO fine step (ppm a code), fine range (%), settling (ns) | 132.2, 15.6, 10.3 | 84.9, 9.2, 13.6 | 211.4, 27.2, 8.6 | schematic, dco bench |
+| DCO supply current (uA) | 2087 | 1862 | 2413 | schematic, dco bench |
+| divider: cycle in which a written modulus applies, ld delay (DCO periods) | 1, 4.32 | 1, 4.36 | 1, 4.31 | schematic, divider bench |
+| delay lines: calibrated tau_f, tau_r for 600 MHz (ps) | 104.2, 90.8 | 104.1, 91.1 | 104.1, 90.6 | schematic, dline bench |
+| delay lines: residual without mismatch, 600 and 900 MHz (ps) | 1.39, 1.16 | 0.86, 0.90 | 2.62, 1.88 | schematic, dline bench |
+| SAFF offset (ps) and resolving time (ns) | -2.79, 0.52 | -2.88, 0.68 | -2.42, 0.39 | schematic, dline bench |
+| settling run: first difference against the 40 ps preset (ps) | 40.01 | 39.47 (f53aed4) | 41.58 from the fits, then moved | schematic, settling run after its aim run |
+| settling run: agreement with the model over the step (%) | 30.0 | 13.6 (f53aed4) | no figure | schematic, settling run against the model |
+| loop bench time, both runs side by side (min) | 37.9 | | over 60, stopped | CI run |
 
-The model rows are not measured because, with the DCO noise that the dco bench estimates, the model's loop
-slips cycles: the DCO wanders about 5 ps a reference cycle against a 1 ps proportional step. On development
-fits with the DCO at its -98 dBc/Hz design aim (`doc/runs/model_tt.txt`) the model gave a bandwidth of 0.65
-to 1.05 MHz, at most 0.81 dB of peaking, 10.5 to 11.1 ps of jitter at tt and ss, -42.5 dBc of spur and a
-worst cold start of 36.0 us. Those are not sign-off figures.
+With the wider ring the agreement row is further off than before (126 % at tt against 19 % on the first
+ring): the new DAC overshoots a step by 4 to 15 % and settles over some 30 ns, so the transistor DCO's first
+cycle after a decision moves 780 ppm more than its fitted table, which the model's delayed step does not
+hold. The model rows are not measured because, with the DCO noise that the dco bench estimates (-95.3
+dBc/Hz at tt), the model's loop still slips cycles on the integer channel (doc/notes/model-dco-noise-slips.rst).
+On development fits with the DCO at its -98 dBc/Hz design aim (`doc/runs/model_tt.txt`) the model gave a
+bandwidth of 0.65 to 1.05 MHz, at most 0.81 dB of peaking, 10.5 to 11.1 ps of jitter at tt and ss, -42.5
+dBc of spur and a worst cold start of 36.0 us. Those are not sign-off figures.
 
-The CI run (`.ci/run` on a clean clone, 8 cores, with the loop bench's time-out at 45 minutes) took 82
-minutes of wall time: 10 minutes of build and pytest (332 passed, 3 strict xfails listed as
-logic_track_window_phase) and 72 minutes of `signoff run`. Both planted faults were caught. The run ended
-`SIGNOFF FAIL` on five loop rows at ss that the pending list did not hold yet, and every other failing item
-was on the list, which now holds those five too.
+The CI run (`.ci/run` on a clean clone at 161d4ec, 8 cores) took 104 minutes of wall time: 10 minutes of
+build and pytest (343 passed, 3 strict xfails listed as logic_track_window_phase) and 96 minutes of
+`signoff run`. Both planted faults were caught. It ended `SIGNOFF FAIL` on lock, lock_phase, lock_count,
+lock_sign and glitch, which had no ss figure (the fits' error above) and no ff figure (the time limit);
+every other failing item was on the pending list.
 
 ## 3. Use
 
