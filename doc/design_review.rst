@@ -163,13 +163,13 @@ in Icarus. The fix went into the architecture before any repair.
      - RC filter on the starve bias at the DCO (corner of 100 kHz or less), L of 1 um or more on every
        mirror that carries starve current, and an estimate of L(f) by source.
      - dco bench noise figures, model.jitter_ps
-     - Built (circuits/dco.spice). The dco bench's estimate at tt is L(1 MHz) = -91.1 dBc/Hz at 825 MHz, short of the -98 dBc/Hz design aim, with the ring's own devices (-94.8) and the mirrors after the filter (-93.8) leading. Listed.
+     - Built (circuits/dco.spice). With the ring 2.5 times wider and 0.45 um nfets the dco bench's estimate is L(1 MHz) = -95.3 dBc/Hz at tt (838 MHz), -93.2 at ss and -94.6 at ff (CI run at 161d4ec), short of the -98 dBc/Hz design aim, with the ring nfets leading at tt and ss and the vf chain at ff. The model still slips cycles on this noise. Listed.
    * - R2
      - At ss and -40 C the fastest code reached 893 MHz, below the 900 MHz top of the range.
      - breaks range at a crossing
      - Top end raised to 930 MHz or more at every corner and crossing.
      - dco bench at the crossings
-     - Built. f(band 0, fine 1023) is 1112.8 MHz at ss and -40 C (project row range_high_cold).
+     - Built. f(band 0, fine 1023) is 1028.5 MHz at ss and -40 C on the wider ring (project row range_high_cold).
    * - R3
      - The trims reached 75.7 to 128 ps at ss and 46.6 to 97.5 ps at ff, so channels above about 722 MHz at
        ss and below about 641 MHz at ff could not calibrate.
@@ -192,7 +192,7 @@ in Icarus. The fix went into the architecture before any repair.
      - breaks residual
      - Per-path inverters and gates sized for matching, sharper edges into them.
      - residual row with 10 samples, mux spread figure
-     - Not met. The fb mux paths spread 2.4 to 6.3 ps rms at ss with mismatch (project row mux_match, listed).
+     - Not met. With one repeated mux cell and a two-stage tap buffer the paths spread 1.63 to 2.70 ps rms at ss over 10 mismatch samples (project row mux_match, listed), and the residual row is met (1.70 to 2.62 ps). Part of the figure is the bench's own unit-delay trend between two runs.
    * - R6
      - At ss the feedback line's reset edge took 10.5 ns to reach tap 22, so a select moving at ld put a
        220 ps runt on fb_d.
@@ -211,20 +211,20 @@ in Icarus. The fix went into the architecture before any repair.
      - the loop can hang at a carry
      - The 4 MSBs are thermometer-decoded into 15 equal units.
      - least step at every carry with 10 mismatch samples, a project row
-     - Built. The least carry step with 10 mismatch samples is 0.95 LSB at tt, 0.94 at ss and 0.78 at ff (project row dac_monotonic).
+     - Built. The least carry step with 10 mismatch samples is 0.96 LSB at tt, 1.03 at ss and 0.78 at ff on the wider ring (project row dac_monotonic).
    * - R9
      - At ss the fine range of the feedback trim was 4.5 to 6.5 ps against coarse steps of 5.5 to 7.8 ps,
        so some unit delays were out of reach.
      - breaks residual
      - Fine range at least 1 ps past the largest coarse step at every corner.
      - dline bench figure, a project row
-     - Not met. Fine range over the largest coarse step is 0.37 ps at tt, -0.03 ps at ss and 1.01 ps at ff (project row fine_over_coarse, listed).
+     - Built. With trim segments for a coarse step of 22 fine steps the fine range passes the largest coarse step by 2.55 ps at tt, 1.59 ps at ss and 2.87 ps at ff (project row fine_over_coarse). The largest fine step is 0.67 and 0.76 ps at tt and ff (row fine_trim_step, listed).
    * - R10
      - The loop bench's open-loop correction had the wrong sign and started the loop 53 to 63 ps off, not 40.
      - the rows' start is wrong
      - Sign corrected, bias settled first, the first difference checked against the preset.
      - loop.first_difference_ps
-     - Built. In the CI run the settling run's first difference read 45.5 ps at tt and 42.8 ps at ff against the 40 ps preset, and 52.16 ps at ss, where the bench's 8 ps check stopped it (listed).
+     - Built. An aim run of the held cycles now moves the reference by its measured first difference before the settling run (doc/notes/loop-settle-preset-ss.rst). The settling run then started at 40.01 ps at tt (CI run at 161d4ec) and 39.47 ps at ss (loop bench on the first ring), where it had started 52.16 ps off.
    * - R11
      - The line calibration stopped after two passes through the mux and searched on internal taps.
      - residual not taken at the rest point
