@@ -264,12 +264,17 @@ def time_marks(times):
             "Rmark  mark    0  1k"]
 
 
-def first_difference(where, waves, first_div):
-    """fb_d - ref_d at the first decision after first_div."""
+def settle_differences(where, waves, first_div):
+    """ref_d edges from the first decision after first_div on, and fb_d - ref_d at each."""
     vdd = where["vdd"]
     reference = rises(waves, "v(ref_d)", vdd)
     reference = reference[reference > first_div - REF_PERIOD / 2]
-    difference = measure.time_differences(reference, rises(waves, "v(fb_d)", vdd), REF_PERIOD / 4)
+    return reference, measure.time_differences(reference, rises(waves, "v(fb_d)", vdd), REF_PERIOD / 4)
+
+
+def first_difference(where, waves, first_div):
+    """fb_d - ref_d at the first decision after first_div."""
+    difference = settle_differences(where, waves, first_div)[1]
     if difference.size == 0 or not np.isfinite(difference[0]):
         raise BenchError("no fb_d edge meets the first ref_d edge after the held cycles")
     return float(difference[0])
@@ -314,12 +319,8 @@ def settling_run(where, fits, folder, log):
 
 
 def settle_figures(where, fits, folder, waves, first_div, kp):
-    vdd = where["vdd"]
     cycles = measure.read_settle_log(Path(folder) / "settle_log.txt")
-    reference = rises(waves, "v(ref_d)", vdd)
-    feedback = rises(waves, "v(fb_d)", vdd)
-    reference = reference[reference > first_div - REF_PERIOD / 2]
-    difference = measure.time_differences(reference, feedback, REF_PERIOD / 4)
+    reference, difference = settle_differences(where, waves, first_div)
     start = 0
     steps = difference[start:start + SETTLE_SHIFT]
     np.savetxt(Path(folder) / "differences.txt", np.column_stack([reference, difference]),
