@@ -45,12 +45,12 @@ The rows of the locked limits read as follows.
 | span (dline.span_ns) | at least 1.67 ns | 1.750 | 1.746 | 1.751 | schematic, dline bench |
 | residual (dline.residual_ps, 10 mismatch samples) | at most 6 ps | | 1.70 to 2.62 | | schematic, dline bench |
 | residual_bound (dline.residual_ratio) | at most 1.0 | 0.604 | 0.564 | 0.869 | schematic, dline bench |
-| lock_tt, lock (loop.lock_ppm) | at most 100 ppm | 20.7 | 11.2 (see below) | no figure | schematic, settling run of the loop bench |
-| lock_tt_phase, lock_phase (loop.phase_ps) | at most 30 ps | 9.69 | 23.9 (see below) | no figure | schematic, settling run |
+| lock_tt, lock (loop.lock_ppm) | at most 100 ppm | 20.7 | 25.3 (see below) | no figure | schematic, settling run of the loop bench |
+| lock_tt_phase, lock_phase (loop.phase_ps) | at most 30 ps | 9.69 | 7.02 (see below) | no figure | schematic, settling run |
 | lock_count (loop.count_errors) | 0 cycles | 0 | 0 (see below) | no figure | schematic, transistor run |
 | lock_sign (loop.sign_errors) | 0 decisions | 0 | 0 (see below) | no figure | schematic, transistor run |
-| agreement (loop.agreement_pct) | at most 20 % | 126 (listed) | 35.6 (see below, listed) | no figure (listed) | schematic transistor run against the model |
-| glitch (loop.pulse_min_pct) | at least 40 % | 46.4 | 49.6 (see below) | no figure | schematic, transistor run |
+| agreement (loop.agreement_pct) | at most 20 % | 126 (listed) | 129 (see below, listed) | no figure (listed) | schematic transistor run against the model |
+| glitch (loop.pulse_min_pct) | at least 40 % | 46.4 | 47.6 (see below) | no figure | schematic, transistor run |
 | power (loop.power_mw) | at most 24 mW | 9.10 | | | schematic, transistor run near 795 MHz |
 | bandwidth, peaking, jitter, spur, cold_start (model) | | not measured (listed) | not measured | not measured | model on the corner's fits: the loop slips cycles on the fitted DCO noise |
 | logic_bench (logic.failures) | 0 cases | 0 of 21 | | | cocotb and Icarus, logic bench |
@@ -64,9 +64,10 @@ delay, each fine window read 30 ns after its code change), and the model bench a
 fits and stopped on the DCO noise as at tt (`signoff sim signoff/boxtick.toml model --corner ss`). At ff
 the loop bench ran past its 60-minute limit in the transistor run, which took over 37 minutes on the
 wider ring, so signoff took no ff loop figure; the limit is now 100 minutes (listed as loop_bench_time).
-The ss loop figures in the table come from `signoff sim signoff/boxtick.toml loop --corner ss` on the
-first, narrower ring at commit f53aed4, with the aim run: the settling run started 0.53 ps from its preset
-and ended in TRACK. The whole loop bench has not run at ss or ff on the wider ring.
+The ss loop figures in the table come from `signoff sim signoff/boxtick.toml loop --corner ss` at commit
+2990de8, after both mends, on the wider ring: the settling run started 0.65 ps from its preset and ended in
+TRACK, and the bench took 28.0 minutes on a machine running one other loop bench. The same run at ff had
+not finished when this was written, so ff has no loop figure on the wider ring.
 
 The project's own rows (its configuration, not locked) read as follows.
 
@@ -100,9 +101,9 @@ Further figures printed by the same run are given below, unjudged by any row.
 | delay lines: calibrated tau_f, tau_r for 600 MHz (ps) | 104.2, 90.8 | 104.1, 91.1 | 104.1, 90.6 | schematic, dline bench |
 | delay lines: residual without mismatch, 600 and 900 MHz (ps) | 1.39, 1.16 | 0.86, 0.90 | 2.62, 1.88 | schematic, dline bench |
 | SAFF offset (ps) and resolving time (ns) | -2.79, 0.52 | -2.88, 0.68 | -2.42, 0.39 | schematic, dline bench |
-| settling run: first difference against the 40 ps preset (ps) | 40.01 | 39.47 (f53aed4) | 41.58 from the fits, then moved | schematic, settling run after its aim run |
-| settling run: agreement with the model over the step (%) | 30.0 | 13.6 (f53aed4) | no figure | schematic, settling run against the model |
-| loop bench time, both runs side by side (min) | 37.9 | | over 60, stopped | CI run |
+| settling run: first difference against the 40 ps preset (ps) | 40.01 | 40.65 (see below) | 41.58 from the fits, then moved | schematic, settling run after its aim run |
+| settling run: agreement with the model over the step (%) | 30.0 | 22.6 (see below) | no figure | schematic, settling run against the model |
+| loop bench time, both runs side by side (min) | 37.9 | 28.0 (see below) | over 60, stopped | CI run |
 
 With the wider ring the agreement row is further off than before (126 % at tt against 19 % on the first
 ring): the new DAC overshoots a step by 4 to 15 % and settles over some 30 ns, so the transistor DCO's first
