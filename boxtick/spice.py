@@ -8,8 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
+# A device line that ngspice drops with only a warning counts as an error.
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
-                   r"no such command|Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
+                   r"no such command|Unable to open input file|^Too (few|many) parameters for subcircuit|"
+                   r"is not a valid \w+ instance line", re.M)
 
 
 class SimulationError(RuntimeError):

@@ -327,8 +327,8 @@ Cwfm1_6 fm1_6   vss     2.8f                                                    
 Cwfm1_7 fm1_7   vss     2.8f                                                                                             $ wire, 14 um
 Cwfm1_8 fm1_8   vss     2.8f                                                                                             $ wire, 14 um
 Cwfm1_9 fm1_9   vss     2.8f                                                                                             $ wire, 14 um
-Cwfm1_10fm1_10  vss     2.8f                                                                                             $ wire, 14 um
-Cwfm1_11fm1_11  vss     2.8f                                                                                             $ wire, 14 um
+Cwfm1_10 fm1_10  vss     2.8f                                                                                             $ wire, 14 um
+Cwfm1_11 fm1_11  vss     2.8f                                                                                             $ wire, 14 um
 Xfm2_0   vdd vss fm1_0   fm1_1   nf1t nf1b fm2_0   cancel_mux
 Xfm2_1   vdd vss fm1_2   fm1_3   nf1t nf1b fm2_1   cancel_mux
 Xfm2_2   vdd vss fm1_4   fm1_5   nf1t nf1b fm2_2   cancel_mux

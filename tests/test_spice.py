@@ -63,3 +63,10 @@ def test_read_wrdata_with_and_without_a_header(tmp_path):
     (tmp_path / "empty.txt").write_text("")
     with pytest.raises(spice.SimulationError):
         spice.read_wrdata(tmp_path / "empty.txt", ["v(out)"])
+
+
+def test_error_pattern_takes_a_dropped_device_line_as_an_error():
+    dropped = "Warning: 'c.xdut.cwfm1_10fm1_10 0 xdut.2.8f ' is not a valid capacitor instance line, ignored!\n"
+    clean = "Warning: Eta0 = -0.0261666 is negative.\nNote: Simulation executed from .control section\n"
+    assert spice.ERROR.search(dropped)
+    assert not spice.ERROR.search(clean)
