@@ -45,7 +45,9 @@ $(BUILD)/rtl/loop_settle.vvp: $(RTL) benches/loop_settle.sv benches/loop_preset.
 	iverilog -g2012 -o $@ -s loop_settle benches/loop_settle.sv benches/loop_preset.sv $(RTL)
 
 # ---------------------------------------------------------------- tests and sign-off
-test: rtl pytest signoff
+# pytest takes one core for about 4 minutes, beside sign-off's first benches
+test: rtl
+	$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -40,7 +40,7 @@ def settling_deck(where, band, step):
         text += [f"Vf{bit}  sf{bit}  0  pwl(" + " ".join(points) + ")",
                  f"Xf{bit}  sf{bit} 0 0 vdd vdd f{bit} sky130_fd_sc_hd__buf_2",
                  f"Cf{bit}  f{bit}  0  {dco.CODE_LOAD}"]
-    text += ["", ".ic v(xdco.n1)=0", ".option method=trap",
+    text += ["", ".ic v(xdco.n1)=0", ".option method=trap", spice.TRAN_OPTIONS,
              f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
              ".control", "set wr_singlescale", "run", "wrdata out.txt v(out)", ".endc", ".end"]
     return "\n".join(text) + "\n"

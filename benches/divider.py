@@ -140,6 +140,7 @@ def deck(where, name, stop, period, modulus=None, write_at=None, margin=False, s
     text += ["",
              "*------------------------------------------------------------------ run",
              ".option method=trap chgtol=1e-15",
+             spice.TRAN_OPTIONS,
              f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
              ".control",
              "set wr_singlescale",

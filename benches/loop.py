@@ -51,7 +51,7 @@ PRE_KICK     = "v(xclk.xdco.n1)=0"
 DIV_LOAD     = block_fits.DIV_LOAD  # route and the cancel block's fb inverter, for the phase run
 REF_PIN_LOAD = 30e-15               # route and the cancel block's ref inverter, for the phase run
 
-RUN_LIMIT    = 80                   # minutes, a generous limit for one ngspice run
+RUN_LIMIT    = 45                   # minutes for one ngspice run, inside the bench's own limit
 
 KIT = ["sky130_fd_sc_hd__buf_2"]
 
@@ -223,6 +223,7 @@ def settle_deck(where, fits, vvp, ref_delay, stop, marks=(), name="settle"):
              spice.preamble(where).rstrip(),
              spice.kit_cells(KIT).rstrip(),
              ".option method=trap chgtol=1e-15",
+             spice.TRAN_OPTIONS,
              "",
              "*------------------------------------------------------------------ supplies and inputs",
              f"Vdd    vdd     0  {vdd}",
@@ -356,6 +357,7 @@ def phase_deck(where, vvp, stop):
              f'.include "{ROOT}/circuits/boxtick_analog.spice"',
              spice.kit_cells(KIT).rstrip(),
              ".option method=trap chgtol=1e-15",
+             spice.TRAN_OPTIONS,
              "",
              f"Vdd    vdd     0  {vdd}",
              f"Vlogic vlogic  0  {vdd}",
@@ -400,6 +402,7 @@ def transistor_deck(where, vvp, ref_delay, stop):
              f'.include "{ROOT}/circuits/boxtick_analog.spice"',
              spice.kit_cells(KIT).rstrip(),
              ".option method=trap chgtol=1e-15",
+             spice.TRAN_OPTIONS,
              "",
              "*------------------------------------------------------------------ supplies and inputs",
              f"Vdd    vdd     0  {vdd}",

@@ -103,6 +103,7 @@ def deck(where, codes, windows, step):
              "* The ring starts from its balanced operating point: hold one node low to kick it.",
              ".ic v(xdco.n1)=0",
              ".option method=trap",
+             spice.TRAN_OPTIONS,
              f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
              f".meas tran idd_dco avg i(Vdd) from={START:.4e} to={stop:.4e}",
              f".meas tran idd_bias avg i(Vddb) from={START:.4e} to={stop:.4e}",

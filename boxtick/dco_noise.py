@@ -103,6 +103,7 @@ def kick_deck(where, band, fine10, period):
     text += ["",
              ".ic v(xdco.n1)=0",
              ".option method=trap",
+             spice.TRAN_OPTIONS,
              f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
              ".control",
              "set wr_singlescale",

@@ -36,7 +36,7 @@ KIT_DELAY = 60e-12
 
 # trtol=1 keeps the slow starved ramps within about 0.4 % of a 1 ps step run
 TRAN = ".tran 5p {stop:.6g} 0 200p"
-OPTIONS = "method=trap trtol=1"
+OPTIONS = "method=trap trtol=1 gminsteps=0"   # with the options of every transient deck (spice.TRAN_OPTIONS)
 
 # Detector time error in lock (integer channel). It smooths the sign of each decision the way
 # the loop's own noise does, so the correlations below are the ones that the LMS averages.

@@ -147,6 +147,7 @@ def dco_deck(where, title, codes, begins, stop, step, with_mmd, modulus=None):
               "* The ring starts from its balanced operating point unless one node is held.",
               f".ic {KICK}",
               ".option method=trap chgtol=1e-15",
+              spice.TRAN_OPTIONS,
               f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
               ".control",
               "set wr_singlescale",

@@ -41,6 +41,14 @@ def preamble(where):
     return f'.include "{where["header"]}"\n.include "{where["netlist"]}"\n'
 
 
+# Options of every transient deck (doc/notes/bench-run-time.rst). At ff the bias cell's operating
+# point defeats plain Newton and both gmin stepping methods, and source stepping finds it:
+# gminsteps=0 goes there at once (45 s in place of 150 s on the loop's deck). Where plain Newton
+# converges (tt, ss) nothing changes. KLU was tried and left out: 23 % faster at tt, but it stalled
+# for over 10 minutes in the operating point at ff.
+TRAN_OPTIONS = ".option gminsteps=0"
+
+
 # ---------------------------------------------------------------- runs
 def run(deck, folder, name, minutes=30, raw=False):
     """Write the deck as NAME.sp in the folder, run ngspice in batch mode, and return its log.
