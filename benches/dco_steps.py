@@ -14,7 +14,7 @@ from boxtick import dco, measure, spice  # noqa: E402
 BAND = 0
 
 # vn moves about 40 uV a code, so the Newton tolerances must sit well below that.
-OPTIONS = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15 gminsteps=0"   # source stepping at once (spice.TRAN_OPTIONS)
+OPTIONS = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15"
 
 
 def deck(where):
