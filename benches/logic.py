@@ -18,9 +18,13 @@ sys.path.insert(0, str(ROOT))
 CORNERS = ("tt", "ss", "ff")
 CHANNELS = ("n12", "n16_3", "n18", "near_integer")
 QUIET = ("tt_n16_3", "ss_near_integer")
+MONITOR_CHANNELS = ("n12", "n16_3", "n18")
+FLAG_CASES = [f"monitor_flag_{channel}_{sign}_{phase}" for channel in MONITOR_CHANNELS
+              for sign in ("plus", "minus") for phase in ("early", "late")]
+QUIET_CASES = [f"monitor_quiet_{channel}" for channel in MONITOR_CHANNELS]
 CASES = ([f"cold_start_{corner}_{channel}" for corner in CORNERS for channel in CHANNELS]
          + ["lms_converges", "calibration_fails", "reference_lost", "refused_pairs", "restart_in_fll"]
-         + [f"lock_quiet_{condition}" for condition in QUIET])
+         + [f"lock_quiet_{condition}" for condition in QUIET] + FLAG_CASES + QUIET_CASES)
 STREAM_LOCK_CYCLES = 1024     # two density windows past the 512 cycles in TRACK
 
 
@@ -83,6 +87,43 @@ def summarise(results_path, xml_path, expected):
     return outcome, records, failed_tests
 
 
+# ---------------------------------------------------------------- monitor figures
+def count_figure(record, key, least):
+    value = record.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise BenchError(f"{record.get('case')} gave {key} = {value!r}, not a count of at least {least}")
+    return value
+
+
+def monitor_figures(records, flag_cases=FLAG_CASES, quiet_cases=QUIET_CASES):
+    """(windows until the latest flag, false flags in lock, cases that never flagged) from the cases.
+
+    A case that left no result, or a result without its count, fails the bench.
+    """
+    by_case = {record.get("case"): record for record in records}
+    missing = [case for case in (*flag_cases, *quiet_cases) if case not in by_case]
+    if missing or not flag_cases or not quiet_cases:
+        raise BenchError(f"no monitor result from {missing or 'an empty case list'}")
+
+    windows, unflagged = [], []
+    for case in flag_cases:
+        record = by_case[case]
+        windows.append(count_figure(record, "windows", 1))
+        if count_figure(record, "flagged", 0) not in (0, 1):
+            raise BenchError(f"{case} gave flagged = {record['flagged']!r}")
+        if not record["flagged"]:
+            unflagged.append(case)
+
+    flags = 0
+    for case in quiet_cases:
+        record = by_case[case]
+        raised = count_figure(record, "flags", 0)
+        if raised > count_figure(record, "windows", 1):
+            raise BenchError(f"{case} gave more flags than windows")
+        flags += raised
+    return max(windows), flags, unflagged
+
+
 def run_cocotb(folder):
     run = subprocess.run([sys.executable, str(COCOTB / "run_bench.py"), str(folder)], capture_output=True,
                          text=True)
@@ -137,9 +178,14 @@ def main():
         streams.append(stream)
 
     excursions = [record["excursion_ps"] for record in records if "excursion_ps" in record]
+    windows, false_flags, unflagged = monitor_figures(records)
+    for case in unflagged:
+        print(f"# {case}: no flag in the windows run, so monitor_windows is only a lower bound")
     print(f"cases = {len(outcome)}")
     print(f"failures = {sum(1 for passed in outcome.values() if not passed)}")
     print(f"reset_unknowns = {unknowns}")
+    print(f"monitor_windows = {windows}")
+    print(f"monitor_false_flags = {false_flags}")
     if excursions:
         print(f"track_excursion_max_ps = {max(excursions):.1f}")
     if streams:

@@ -34,6 +34,20 @@ class Transfer:
         return self.phase == 3
 
 
+class HeldTuning:
+    """The plant's tuning map with its frequency held, as a DCO whose codes no longer reach it."""
+
+    def __init__(self, tuning, hz):
+        self.tuning = tuning
+        self.held_hz = float(hz)
+
+    def hz(self, band, fine10):
+        return self.held_hz
+
+    def __getattr__(self, name):
+        return getattr(self.tuning, name)
+
+
 class Harness:
     """Drives clk_ref, clk_ld, clk_pre and ph from the plant, and the plant from the logic's codes.
 
@@ -58,6 +72,7 @@ class Harness:
         self.pre_index = 0
         self.pre_high = False
         self.pre_next = None
+        self.pre_skew = 0.0
         self.transfers = []
         self.mmd_reset = 1
         self.pre_reset = 1
@@ -129,15 +144,22 @@ class Harness:
     def _pre_time(self):
         if self.pre_offset is None:
             return None
-        return self.plant.time_of(self.pre_offset + self.pre_index)
+        return self.plant.time_of(self.pre_offset + self.pre_index) + self.pre_skew
+
+    def set_pre_skew(self, seconds, period):
+        """Delay clk_pre (and so the wrap count) behind the Johnson state that clk_ref samples."""
+        if not 0 <= seconds < 8 * period:
+            raise ValueError(f"a skew of {seconds:.3g} s is not within half a prescaler cycle")
+        self.pre_skew = float(seconds)
 
     def _johnson_state(self, time):
         if self.pre_offset is None:
             return 0
         edges = int(math.floor(self.plant.phase(time) + 1e-9)) - self.pre_offset
-        # Keep the sampled state consistent with the level of ph[7] already driven.
+        # Keep the sampled state consistent with the level of ph[7] already driven. With a skew the
+        # state may be one half-cycle ahead of it, because the next toggle is still in flight.
         last = self.pre_index - 8
-        edges = min(max(edges, last), last + 7)
+        edges = min(max(edges, last), last + (15 if self.pre_skew else 7))
         return edges % 16
 
     # ---------------------------------------------------------------- events
@@ -244,6 +266,11 @@ class Harness:
         self.ld_rise = max(result["ld_s"], time)
         for callback in self.watch:
             callback(self, "ld")
+
+    # ---------------------------------------------------------------- DCO faults
+    def hold_dco(self, hz):
+        """Run the plant's DCO at hz from its next cycle on, whatever codes the logic drives."""
+        self.plant.tuning = HeldTuning(self.plant.tuning, hz)
 
     # ---------------------------------------------------------------- reference
     def stop_reference(self):

@@ -14,6 +14,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parents[1]))
 
 import harness as hw  # noqa: E402
+import monitor  # noqa: E402
 import plant_fits  # noqa: E402
 from boxtick import model  # noqa: E402
 from boxtick import model_logic  # noqa: E402
@@ -49,6 +50,13 @@ CAL_FAIL_PRESET = 0xFD
 CAL_FAIL_CYCLES = 150000
 HOLD_CYCLES     = 5000
 RESTART_AFTER_S = 3e-6
+
+# monitor cases: the step comes a share of a window after a window end
+MONITOR_CHANNELS = ("n12", "n16_3", "n18")
+STEP_SIGNS       = {"plus": 1, "minus": -1}
+STEP_PHASES      = {"early": 0.25, "late": 0.75}
+FLAG_WINDOWS     = 4
+QUIET_WINDOWS    = 32
 
 
 def record(name, passed, **figures):
@@ -352,3 +360,91 @@ async def restart_in_fll(dut):
     passed = reached and len(moves) == 1 and abs(error) <= LOCK_LIMIT_PPM
     record("restart_in_fll", passed, words_in_band=len(moves), error_ppm=error,
            track_us=trace.track_at * 1e6 if reached else -1.0, fits=source)
+
+
+# ================================================================ monitor
+def monitor_setup(bench, nint, nfrac):
+    """Skew clk_pre behind the sampled Johnson state; the windows record, and its watcher."""
+    period = 1 / ((nint + nfrac / model.FRACTION) * F_REF)
+    bench.set_pre_skew(monitor.pre_skew_s(nint, nfrac, F_REF), period)
+    windows = monitor.Windows(monitor.expected_count(nint, nfrac))
+
+    def follow(bench, kind):
+        if kind == "ref":
+            dut = bench.dut
+            windows.observe(int(dut.u_monitor.window_o.value), int(dut.monitor_alarm_o.value),
+                            int(dut.u_monitor.count_o.value))
+
+    bench.watch.append(follow)
+    return windows
+
+
+def status_alarm(status):
+    return bool(status & 32) and bool(status & 64)
+
+
+@cocotb.test()
+@cocotb.parametrize(channel=MONITOR_CHANNELS, sign=tuple(STEP_SIGNS), phase=tuple(STEP_PHASES))
+async def monitor_flag(dut, channel, sign, phase):
+    """In lock the DCO is held 1 % off its channel; the monitor must flag it, with the right sign."""
+    nint, nfrac = CHANNELS[channel]
+    name = f"monitor_flag_{channel}_{sign}_{phase}"
+    bench, source = await bring_up(dut, "tt", nint, nfrac)
+    windows = monitor_setup(bench, nint, nfrac)
+    threshold = monitor.threshold_counts(nint, nfrac)
+    await bench.write(hw.MON_THR, threshold)
+    lock_us = await locked(bench)
+    if lock_us is None:
+        record(name, False, reason="no lock", state=bench.state(), fits=source)
+        return
+
+    # step at the chosen share of a window
+    start = int(STEP_PHASES[phase] * monitor.WINDOW)
+    await bench.run(until=lambda: int(dut.u_monitor.cycle_q.value) == start, cycles=2 * monitor.WINDOW)
+    alarm_before = int(dut.monitor_alarm_o.value)
+    step = STEP_SIGNS[sign] * monitor.STEP
+    windows.mark()
+
+    # The DCO is held rather than scaled, so that no window after the step reads less than the full
+    # error because the loop's integral has pulled part of it back.
+    bench.hold_dco((nint + nfrac / model.FRACTION) * F_REF * (1 + step))
+    await bench.run(until=lambda: windows.until_flag is not None or windows.count >= FLAG_WINDOWS,
+                    cycles=(FLAG_WINDOWS + 1) * monitor.WINDOW)
+    status = await bench.read(hw.STATUS)
+
+    # every full window after the step must read the step itself
+    counted = [error / windows.expected for error in windows.errors]
+    full = [abs(error - step * windows.expected) for error in windows.errors[1:]]
+    flagged = windows.until_flag is not None
+    passed = (not alarm_before and flagged and status_alarm(status) and counted and counted[-1] * step > 0
+              and all(miss <= MONITOR_COUNTS for miss in full))
+    record(name, passed, windows=windows.until_flag if flagged else windows.count, flagged=int(flagged),
+           step_pct=step * 100, step_cycle=start, threshold_counts=threshold,
+           flag_error_pct=counted[-1] * 100 if counted else math.nan,
+           full_window_miss_counts=max(full, default=0.0), alarm_before=alarm_before,
+           status_alarm=int(status_alarm(status)), lock_us=lock_us, skew_ns=bench.pre_skew * 1e9,
+           fits=source)
+
+
+@cocotb.test()
+@cocotb.parametrize(channel=MONITOR_CHANNELS)
+async def monitor_quiet(dut, channel):
+    """Locked at the corner with the most DCO wander, with the skewed count: no window may flag."""
+    nint, nfrac = CHANNELS[channel]
+    name = f"monitor_quiet_{channel}"
+    corner, wander = monitor.worst_wander({key: plant_fits.for_case(key, nint, nfrac)[0] for key in CORNERS})
+    bench, source = await bring_up(dut, corner, nint, nfrac)
+    windows = monitor_setup(bench, nint, nfrac)
+    threshold = monitor.threshold_counts(nint, nfrac)
+    await bench.write(hw.MON_THR, threshold)
+    lock_us = await locked(bench)
+    if lock_us is None:
+        record(name, False, reason="no lock", corner=corner, state=bench.state(), fits=source)
+        return
+
+    windows.mark()
+    await bench.run(until=lambda: windows.count >= QUIET_WINDOWS, cycles=(QUIET_WINDOWS + 1) * monitor.WINDOW)
+    passed = windows.count == QUIET_WINDOWS and windows.flags == 0 and windows.error_max <= MONITOR_COUNTS
+    record(name, passed, flags=windows.flags, windows=windows.count, error_max_counts=windows.error_max,
+           threshold_counts=threshold, corner=corner, wander_ps=wander * 1e12, lock_us=lock_us,
+           skew_ns=bench.pre_skew * 1e9, fits=source)
