@@ -51,7 +51,7 @@ PRE_KICK     = "v(xclk.xdco.n1)=0"
 DIV_LOAD     = block_fits.DIV_LOAD  # route and the cancel block's fb inverter, for the phase run
 REF_PIN_LOAD = 30e-15               # route and the cancel block's ref inverter, for the phase run
 
-RUN_LIMIT    = 45                   # minutes for one ngspice run, inside the bench's own limit
+RUN_LIMIT    = 50                   # minutes for one ngspice run, inside the bench's own limit
 
 KIT = ["sky130_fd_sc_hd__buf_2"]
 
