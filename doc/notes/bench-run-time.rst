@@ -36,10 +36,15 @@ Parsing the deck and expanding the kit's device subcircuits costs 92 s a run on 
 
 - Every transient deck sets ``gminsteps=0`` (``spice.TRAN_OPTIONS``), so ngspice goes from plain
   Newton straight to source stepping. On the loop's deck at ff the operating point took 45 s in
-  place of about 150 s. At tt and ss plain Newton converges and nothing changes.
+  place of about 150 s. At tt and ss plain Newton converges and nothing changes. The dco_steps
+  bench's DC sweep keeps gmin stepping: with source stepping at each of its 128 points a sample at
+  ff had run 7 minutes unfinished, against 2 to 4 minutes before.
 - KLU was tried as well. It cut the transient at tt by a quarter (0.3 ps on the DCO's 40th edge)
   but stalled for over ten minutes in the operating point at ff, with or without gmin stepping,
   so it is left out.
-- The loop bench's limit is 60 minutes and one ngspice run's 45, the model bench's 40, so that a
-  stalled run ends the bench well inside CI's two hours.
+- The loop bench's limit is 70 minutes and one ngspice run's 50, the model bench's 40, so that a
+  stalled run ends the bench inside CI's two hours. The loop bench at ff then took 51.1 minutes
+  through ``signoff sim`` on a machine at a load of 5 (fits 12.2, settling run 34.8, transistor run
+  35.4, the two runs side by side), so the three loop benches, which start about half an hour into
+  ``signoff run``, set its end.
 - pytest runs beside ``signoff run`` (``make -j2``), which takes its 4 minutes off the wall time.
