@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 SHELL        := /bin/bash
 .SHELLFLAGS  := -o pipefail -c
 
-.PHONY: all loop rtl test pytest signoff fits clean
+.PHONY: all loop rtl test pytest signoff fits flow clean
 
 # ---------------------------------------------------------------- main job
 all: loop doc/figures/lock_transient.png
@@ -60,6 +60,12 @@ signoff:
 	done
 
 # ---------------------------------------------------------------- recorded runs
+# The logic through the stock OpenROAD flow (about 50 minutes on 3 cores), its figures kept.
+flow:
+	mkdir -p doc/runs
+	flow/run.sh $(BUILD)/flow
+	$(PYTHON) benches/flow.py --read $(BUILD)/flow | tee doc/runs/flow.txt
+
 # Fits of each corner for the logic bench's plant, from the model bench's run folders.
 fits:
 	for corner in $(CORNERS); do \
