@@ -127,7 +127,7 @@ it was raised. The table gives the project's answer to each.
      - The wrap count and the Johnson phase are sampled incoherently, giving errors of 16 counts.
      - A second copy of the wrap count, updated half a prescaler cycle later, is selected by the sampled
        phase.
-     - Built (rtl/wrap_counter.sv). With the wrap clock 1 ns late the unit test reads no bad step, where a single copy reads 544 to 2,250.
+     - Built (rtl/wrap_counter.sv). With the wrap clock 1 ns late the unit test reads no bad step, where a single copy reads 544 to 2,250. The logic bench's monitor cases now delay the wrap clock 7 DCO periods behind the sampled phase: no flag in 96 locked windows at N = 12, 16.3 and 18, where a copy of the RTL without the late count flagged every window at 16.3 (doc/notes/logic-monitor-count-skew.rst). The real skew waits for the routed logic.
    * - S4
      - With trims at mid-range the line error is a sawtooth that the acquisition gear follows, so the settle
        test never passes and the LMS, which ran in TRACK only, never removes it.
