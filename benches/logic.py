@@ -25,6 +25,13 @@ QUIET_CASES = [f"monitor_quiet_{channel}" for channel in MONITOR_CHANNELS]
 CASES = ([f"cold_start_{corner}_{channel}" for corner in CORNERS for channel in CHANNELS]
          + ["lms_converges", "calibration_fails", "reference_lost", "refused_pairs", "restart_in_fll"]
          + [f"lock_quiet_{condition}" for condition in QUIET] + FLAG_CASES + QUIET_CASES)
+# Four groups of about equal run time, matched against cocotb's full test names
+GROUPS = {
+    "quiet":      r"\.monitor_quiet\b",
+    "checks":     r"\.(calibration_fails|lms_converges|reference_lost|refused_pairs|restart_in_fll)\b",
+    "locked":     r"\.(lock_quiet|monitor_flag)\b",
+    "cold_start": r"\.cold_start\b",
+}
 STREAM_LOCK_CYCLES = 1024     # two density windows past the 512 cycles in TRACK
 
 
@@ -57,27 +64,37 @@ def parse_reset(returncode, text):
 
 # ---------------------------------------------------------------- cocotb cases
 def summarise(results_path, xml_path, expected):
-    """{case: passed} over the expected cases; a case without a result or whose test failed is False."""
-    if not xml_path.is_file():
-        raise BenchError(f"cocotb wrote no {xml_path.name}: the simulation did not run")
-    try:
-        tree = ElementTree.parse(xml_path)
-    except ElementTree.ParseError as error:
-        raise BenchError(f"{xml_path}: {error}") from None
-    tests = list(tree.iter("testcase"))
-    if not tests:
-        raise BenchError(f"{xml_path} lists no test")
+    """{case: passed} over the expected cases; a case without a result or whose test failed is False.
+
+    Either path may be a list, one entry for each group of cases run apart.
+    """
+    results_paths = results_path if isinstance(results_path, (list, tuple)) else [results_path]
+    xml_paths = xml_path if isinstance(xml_path, (list, tuple)) else [xml_path]
+    tests = []
+    for path in xml_paths:
+        if not path.is_file():
+            raise BenchError(f"cocotb wrote no {path.name} in {path.parent.name}: the simulation did not run")
+        try:
+            tree = ElementTree.parse(path)
+        except ElementTree.ParseError as error:
+            raise BenchError(f"{path}: {error}") from None
+        found = list(tree.iter("testcase"))
+        if not found:
+            raise BenchError(f"{path} lists no test")
+        tests += found
     failed_tests = sum(1 for test in tests if test.find("failure") is not None or test.find("error") is not None)
 
     outcome = {case: False for case in expected}
     records = []
-    if results_path.is_file():
-        for line in results_path.read_text().splitlines():
+    for path in results_paths:
+        if not path.is_file():
+            continue
+        for line in path.read_text().splitlines():
             try:
                 record = json.loads(line)
                 records.append(record)
             except json.JSONDecodeError:
-                raise BenchError(f"{results_path}: unreadable line {line!r}") from None
+                raise BenchError(f"{path}: unreadable line {line!r}") from None
     for record in records:
         if record.get("case") in outcome:
             outcome[record["case"]] = bool(record.get("passed"))
@@ -125,10 +142,20 @@ def monitor_figures(records, flag_cases=FLAG_CASES, quiet_cases=QUIET_CASES):
 
 
 def run_cocotb(folder):
-    run = subprocess.run([sys.executable, str(COCOTB / "run_bench.py"), str(folder)], capture_output=True,
-                         text=True)
-    (folder / "cocotb.out").write_text(run.stdout + run.stderr)
-    return summarise(folder / "results.jsonl", folder / "results.xml", CASES)
+    """The groups of cases side by side, each built and run in a folder of its own."""
+    runs = {}
+    for name, pattern in GROUPS.items():
+        group = folder / name
+        group.mkdir(parents=True, exist_ok=True)
+        for stale in (group / "results.jsonl", group / "results.xml"):
+            stale.unlink(missing_ok=True)
+        runs[name] = subprocess.Popen([sys.executable, str(COCOTB / "run_bench.py"), str(group), "--filter", pattern],
+                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    for name, run in runs.items():
+        output, _ = run.communicate()
+        (folder / name / "cocotb.out").write_text(output)
+    return summarise([folder / name / "results.jsonl" for name in GROUPS],
+                     [folder / name / "results.xml" for name in GROUPS], CASES)
 
 
 # ---------------------------------------------------------------- report
@@ -150,8 +177,6 @@ def main():
     unknowns = reset_unknowns(folder, rtl)
 
     cocotb_folder = folder / "cocotb"
-    if (cocotb_folder / "results.jsonl").exists():
-        (cocotb_folder / "results.jsonl").unlink()
     cocotb_folder.mkdir(parents=True, exist_ok=True)
     outcome, records, _ = run_cocotb(cocotb_folder)
     for record in records:
@@ -167,7 +192,7 @@ def main():
     for condition in QUIET:
         case = f"lock_stream_{condition}"
         try:
-            stream = lock_stream.run(folder / case, cocotb_folder / f"locked_decisions_{condition}.txt")
+            stream = lock_stream.run(folder / case, cocotb_folder / "locked" / f"locked_decisions_{condition}.txt")
         except lock_stream.StreamError as error:
             print(f"# {case}: FAIL {error}")
             outcome[case] = False

@@ -59,3 +59,18 @@ def test_unknown_case_fails(tmp_path):
     paths = write(tmp_path, [{"case": "fourth", "passed": True}])
     with pytest.raises(logic.BenchError):
         logic.summarise(*paths, CASES)
+
+
+def test_groups_run_apart_add_up_and_a_group_without_its_report_fails(tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    paths = [write(first, [{"case": "first", "passed": True}]),
+             write(second, [{"case": "second", "passed": True}, {"case": "third", "passed": False}], failed=("third",))]
+    outcome, records, failed = logic.summarise([path[0] for path in paths], [path[1] for path in paths], CASES)
+    assert outcome == {"first": True, "second": True, "third": False}
+    assert len(records) == 3 and failed == 1
+
+    (second / "results.xml").unlink()
+    with pytest.raises(logic.BenchError):
+        logic.summarise([path[0] for path in paths], [path[1] for path in paths], CASES)
