@@ -48,3 +48,9 @@ Parsing the deck and expanding the kit's device subcircuits costs 92 s a run on 
   35.4, the two runs side by side), so the three loop benches, which start about half an hour into
   ``signoff run``, set its end.
 - pytest runs beside ``signoff run`` (``make -j2``), which takes its 4 minutes off the wall time.
+- The loop bench lowers its nice value by 5, and its ngspice runs inherit it. Where sign-off's
+  eight workers and the loop benches' second lanes oversubscribe the eight cores, the runs that end
+  the whole run take the cores first.
+- The logic bench runs its cocotb cases in four groups side by side (2.4 minutes in place of 5.4
+  through ``signoff sim``). Its planted fault reruns that bench alone after every other check, so
+  this shortens the end of the run.
