@@ -26,13 +26,13 @@ that also measures the DCO's gain, alignment, and a PI filter that shifts from 1
 
 ## 2. Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone at commit 161d4ec (`make test`, which
+Every figure below comes from one run of `.ci/run` on a clean clone at commit 94b7843 (`make test`, which
 runs `signoff run signoff/boxtick.toml`), on transistor-level schematics with estimated wire loads, unless
 its run says otherwise. No block is drawn yet, so nothing is extracted. The loop rows come from the
 specification's two-run form: the settling run (cancellation path and bias on transistors, DCO and mmd
 behavioural, fitted at the corner) and ten reference cycles with every block on transistors. Phase noise
-is an estimate from simulated sensitivities and device noise. Rows of the locked limits come first, then
-the project's own rows.
+is an estimate from simulated sensitivities and device noise. The datasheet (`doc/datasheet.rst`) holds
+the same run's tables, generated from its values file.
 
 The rows of the locked limits read as follows.
 
@@ -42,32 +42,22 @@ The rows of the locked limits read as follows.
 | range_high (dco.fmax_mhz) | at least 900 MHz | 1288.5 | 1065.6 | 1600.6 | schematic, dco bench |
 | band_overlap (dco.overlap_pct) | at least 20 % | 84.0 | 71.6 | 91.1 | schematic, dco bench |
 | divide_top (divider.miscounts) | 0 edges | 0 | 0 | 0 | schematic, divider bench |
-| span (dline.span_ns) | at least 1.67 ns | 1.750 | 1.746 | 1.751 | schematic, dline bench |
-| residual (dline.residual_ps, 10 mismatch samples) | at most 6 ps | | 1.70 to 2.62 | | schematic, dline bench |
-| residual_bound (dline.residual_ratio) | at most 1.0 | 0.604 | 0.564 | 0.869 | schematic, dline bench |
-| lock_tt, lock (loop.lock_ppm) | at most 100 ppm | 20.7 | 25.3 (see below) | no figure | schematic, settling run of the loop bench |
-| lock_tt_phase, lock_phase (loop.phase_ps) | at most 30 ps | 9.69 | 7.02 (see below) | no figure | schematic, settling run |
-| lock_count (loop.count_errors) | 0 cycles | 0 | 0 (see below) | no figure | schematic, transistor run |
-| lock_sign (loop.sign_errors) | 0 decisions | 0 | 0 (see below) | no figure | schematic, transistor run |
-| agreement (loop.agreement_pct) | at most 20 % | 126 (listed) | 129 (see below, listed) | no figure (listed) | schematic transistor run against the model |
-| glitch (loop.pulse_min_pct) | at least 40 % | 46.4 | 47.6 (see below) | no figure | schematic, transistor run |
-| power (loop.power_mw) | at most 24 mW | 9.10 | | | schematic, transistor run near 795 MHz |
+| span (dline.span_ns) | at least 1.67 ns | 1.751 | 1.747 | 1.752 | schematic, dline bench |
+| residual (dline.residual_ps, 10 mismatch samples) | at most 6 ps | | 1.71 to 2.63 | | schematic, dline bench |
+| residual_bound (dline.residual_ratio) | at most 1.0 | 0.662 | 0.567 | 0.896 | schematic, dline bench |
+| lock_tt, lock (loop.lock_ppm) | at most 100 ppm | 13.9 | 5.2 | 32.7 | schematic, settling run of the loop bench |
+| lock_tt_phase, lock_phase (loop.phase_ps) | at most 30 ps | 5.19 | 5.44 | 6.32 | schematic, settling run |
+| lock_count (loop.count_errors) | 0 cycles | 0 | 0 | 0 | schematic, transistor run |
+| lock_sign (loop.sign_errors) | 0 decisions | 0 | 0 | 0 | schematic, transistor run |
+| agreement (loop.agreement_pct) | at most 20 % | 134.9 (listed) | 130.8 (listed) | 64.9 (listed) | schematic transistor run against the model |
+| glitch (loop.pulse_min_pct) | at least 40 % | 46.5 | 47.5 | 47.3 | schematic, transistor run |
+| power (loop.power_mw) | at most 24 mW | 9.09 | | | schematic, transistor run near 795 MHz |
 | bandwidth, peaking, jitter, spur, cold_start (model) | | not measured (listed) | not measured | not measured | model on the corner's fits: the loop slips cycles on the fitted DCO noise |
-| logic_bench (logic.failures) | 0 cases | 0 of 21 | | | cocotb and Icarus, logic bench |
+| logic_bench (logic.failures) | 0 cases | 0 of 36 | | | cocotb and Icarus, logic bench |
 | reset (logic.reset_unknowns) | 0 outputs | 0 | | | Icarus reset test |
-| monitor_flag, monitor_quiet, setup, hold, routed | | not built (listed) | | | |
-
-In that CI run the model and loop benches at ss stopped in their fits: the first fit of the fine DAC's
-settling put the three codes around the channel out of order on the wider ring, whose DAC overshoots
-(doc/notes/loop-agreement-dac-settling.rst). The fits were mended after that run (the settling read as a
-delay, each fine window read 30 ns after its code change), and the model bench at ss then got past its
-fits and stopped on the DCO noise as at tt (`signoff sim signoff/boxtick.toml model --corner ss`). At ff
-the loop bench ran past its 60-minute limit in the transistor run, which took over 37 minutes on the
-wider ring, so signoff took no ff loop figure; the limit is now 100 minutes (listed as loop_bench_time).
-The ss loop figures in the table come from `signoff sim signoff/boxtick.toml loop --corner ss` at commit
-2990de8, after both mends, on the wider ring: the settling run started 0.65 ps from its preset and ended in
-TRACK, and the bench took 28.0 minutes on a machine running one other loop bench. The same run at ff had
-not finished when this was written, so ff has no loop figure on the wider ring.
+| monitor_flag (logic.monitor_windows) | at most 2 windows | 2 | | | logic bench: 1 % error, 0.5 % threshold, N = 12, 16.3 and 18 |
+| monitor_quiet (logic.monitor_false_flags) | 0 flags | 0 in 96 windows | | | logic bench: locked, worst wander, wrap clock 7 DCO periods late |
+| setup, hold, routed (flow) | | -15.12 ns, 0.09 ns, 0 (listed) | | | `make flow`, outside CI (doc/runs/flow.txt) |
 
 The project's own rows (its configuration, not locked) read as follows.
 
@@ -76,11 +66,11 @@ The project's own rows (its configuration, not locked) read as follows.
 | range_high_cold (dco.fmax_mhz at ss, -40 C) | at least 930 MHz | | 1028.5 | | schematic, dco bench |
 | dac_monotonic (dco_steps.carry_step_min_lsb, 10 samples) | above 0 LSB | 0.96 | 1.03 | 0.78 | schematic, dco_steps bench |
 | trim_cover_600, trim_cover_900 (dline.trim_miss_*_ps) | 0 ps | 0, 0 | 0, 0 | 0, 0 | schematic, dline bench |
-| fine_over_coarse (dline.fine_over_coarse_ps) | at least 1 ps | 2.55 | 1.59 | 2.87 | schematic, dline bench |
+| fine_over_coarse (dline.fine_over_coarse_ps) | at least 1 ps | 2.54 | 1.59 | 2.86 | schematic, dline bench |
 | fine_trim_step (dline.fine_step_ps) | at most 0.5 ps | 0.673 | 0.483 | 0.758 | schematic, dline bench (listed) |
 | no_runt (dline.extra_edges) | 0 edges | 0 | 0 | 0 | schematic, dline bench |
-| mux_match (dline.mux_spread_ps, 10 samples) | at most 1.5 ps | | 1.63 to 2.70 (listed) | | schematic, dline bench |
-| element_match (dline.element_sigma_pct, 10 samples) | at most 1.5 % | | 1.03 to 1.77 (listed) | | schematic, dline bench |
+| mux_match (dline.mux_spread_ps, 10 samples) | at most 1.5 ps | | 1.48 to 2.34 (listed) | | schematic, dline bench |
+| element_match (dline.element_sigma_pct, 10 samples) | at most 1.5 % | | 1.06 to 1.77 (listed) | | schematic, dline bench |
 | spine_rise, spine_fall (outbuf.rise_ps, fall_ps) | at most 150 ps | 91.9, 75.0 | 109.6, 97.8 | 75.5, 55.1 | schematic, outbuf bench |
 | spine_duty (outbuf.duty_pct) | 45 to 55 % | 53.1 | 53.1 | 53.5 | schematic, outbuf bench |
 
@@ -98,27 +88,36 @@ Further figures printed by the same run are given below, unjudged by any row.
 | DCO fine step (ppm a code), fine range (%), settling (ns) | 132.2, 15.6, 10.3 | 84.9, 9.2, 13.6 | 211.4, 27.2, 8.6 | schematic, dco bench |
 | DCO supply current (uA) | 2087 | 1862 | 2413 | schematic, dco bench |
 | divider: cycle in which a written modulus applies, ld delay (DCO periods) | 1, 4.32 | 1, 4.36 | 1, 4.31 | schematic, divider bench |
-| delay lines: calibrated tau_f, tau_r for 600 MHz (ps) | 104.2, 90.8 | 104.1, 91.1 | 104.1, 90.6 | schematic, dline bench |
-| delay lines: residual without mismatch, 600 and 900 MHz (ps) | 1.39, 1.16 | 0.86, 0.90 | 2.62, 1.88 | schematic, dline bench |
-| SAFF offset (ps) and resolving time (ns) | -2.79, 0.52 | -2.88, 0.68 | -2.42, 0.39 | schematic, dline bench |
-| settling run: first difference against the 40 ps preset (ps) | 40.01 | 40.65 (see below) | 41.58 from the fits, then moved | schematic, settling run after its aim run |
-| settling run: agreement with the model over the step (%) | 30.0 | 22.6 (see below) | no figure | schematic, settling run against the model |
-| loop bench time, both runs side by side (min) | 37.9 | 28.0 (see below) | over 60, stopped | CI run |
+| delay lines: calibrated tau_f, tau_r for 600 MHz (ps) | 104.3, 90.8 | 104.2, 91.1 | 104.1, 90.6 | schematic, dline bench |
+| delay lines: residual without mismatch, 600 and 900 MHz (ps) | 1.52, 1.20 | 0.87, 0.73 | 2.70, 1.87 | schematic, dline bench |
+| cancellation path supply (uA) | 735 | 740 | 746 | schematic, dline bench |
+| SAFF offset (ps) and resolving time (ns) | -2.95, 0.51 | -3.03, 0.67 | -2.45, 0.40 | schematic, dline bench |
+| settling run: first difference against the 40 ps preset (ps) | 40.37 | 40.65 | 40.07 | schematic, settling run after its aim run |
+| settling run: agreement with the model over the step (%) | 28.3 | 17.7 | 34.9 | schematic, settling run against the model |
+| loop bench time, both runs side by side (min) | 36.2 | 33.2 | 41.0 | CI run, loop bench reniced to -5 (see below) |
 
-With the wider ring the agreement row is further off than before (126 % at tt against 19 % on the first
-ring): the new DAC overshoots a step by 4 to 15 % and settles over some 30 ns, so the transistor DCO's first
-cycle after a decision moves 780 ppm more than its fitted table, which the model's delayed step does not
-hold. The model rows are not measured because, with the DCO noise that the dco bench estimates (-95.3
-dBc/Hz at tt), the model's loop still slips cycles on the integer channel (doc/notes/model-dco-noise-slips.rst).
-On development fits with the DCO at its -98 dBc/Hz design aim (`doc/runs/model_tt.txt`) the model gave a
-bandwidth of 0.65 to 1.05 MHz, at most 0.81 dB of peaking, 10.5 to 11.1 ps of jitter at tt and ss, -42.5
-dBc of spur and a worst cold start of 36.0 us. Those are not sign-off figures.
+The agreement row is far off on the wider ring (64.9 to 134.9 % against 20 %): its DAC overshoots a step
+by 4 to 15 % and settles over some 30 ns, so the transistor DCO's first cycle after a decision moves about
+780 ppm more than its fitted table, which the model's delayed step does not hold, and the band bank's off
+units creep for microseconds after start-up. The model rows are not measured because, with the DCO noise
+that the dco bench estimates (-95.3 dBc/Hz at tt), the model's loop still slips cycles on the integer
+channel (doc/notes/model-dco-noise-slips.rst). On development fits with the DCO at its -98 dBc/Hz design
+aim (`doc/runs/model_tt.txt`) the model gave a bandwidth of 0.65 to 1.05 MHz, at most 0.81 dB of peaking,
+10.5 to 11.1 ps of jitter at tt and ss, -42.5 dBc of spur and a worst cold start of 36.0 us. Those are not
+sign-off figures.
 
-The CI run (`.ci/run` on a clean clone at 161d4ec, 8 cores) took 104 minutes of wall time: 10 minutes of
-build and pytest (343 passed, 3 strict xfails listed as logic_track_window_phase) and 96 minutes of
-`signoff run`. Both planted faults were caught. It ended `SIGNOFF FAIL` on lock, lock_phase, lock_count,
-lock_sign and glitch, which had no ss figure (the fits' error above) and no ff figure (the time limit);
-every other failing item was on the pending list.
+The logic's stock OpenROAD flow (`make flow`, recorded in `doc/runs/flow.txt`) routes 15,659 cells with
+no routing, antenna or unrouted-net violation and meets hold (0.09 ns at the fast corner), but misses
+setup by 15.12 ns at the slow corner: the loop filter's load chain and the FLL's correction product take
+about twice their clock periods. One run takes about 51 minutes on 3 cores, so it runs outside CI.
+
+The CI run (`.ci/run` on a clean clone at 94b7843, 8 cores, with other work on the machine during its
+first 15 minutes) took 5,653 s (94 minutes) of wall time. pytest (372 passed, 3 strict xfails listed as
+logic_track_window_phase) ran beside `signoff run`, which took 91 minutes. It ended `SIGNOFF OPEN`: every
+failing item was on the pending list, and both planted faults were caught. The loop benches started 45 to
+47 minutes into the sign-off run, after the block benches and the ten mismatch samples of the dline bench.
+In that run their processes were reniced to -5 from outside as they started, which the loop bench has done
+itself since commit 0e4860e, and the logic bench still ran its cases in one group.
 
 ## 3. Use
 
@@ -130,14 +129,16 @@ Two commands on a fresh machine with the tools below:
 | `make test` | what CI runs: builds the logic from source (Yosys synthesis of `boxtick_top`, Icarus builds of the co-simulation wrappers), runs pytest, then `signoff run` whole on each configuration in `signoff/` |
 
 `make fits` keeps each corner's fits from the model bench as `tests/cases/fits_<corner>.json` for the
-logic bench's plant.
+logic bench's plant. `make flow` takes the logic through the stock OpenROAD flow on sky130hd at its slow
+and fast corners (about 51 minutes on 3 cores, so it runs outside CI) and keeps the figures that
+`benches/flow.py` reads from the flow's reports in `doc/runs/flow.txt`.
 
 `signoff` is a tool the project needs and does not contain: it judges the benches, the model and the logic
 against the specification's rows. Only a last line `SIGNOFF PASS` is signed off. A run that ends
 `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, which CI prints.
 
-The tools used are ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, the SKY130A PDK under
-`$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib, pytest and cocotb (`.ci/run` installs the Python
+The tools used are ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts
+under `$FLOW_HOME` (for `make flow`), the SKY130A PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib, pytest and cocotb (`.ci/run` installs the Python
 packages).
 
 ## 4. Layout of the repository
@@ -152,4 +153,6 @@ The folders hold the following.
 | `boxtick/` | measurement code, the corner fits, the DCO noise estimate and the sampled loop model |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, the model and the logic, the cocotb logic bench, and the planted faults |
-| `doc/` | floor plan sketch, design review table, run records and design notes |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for the logic, and its run script |
+| `tools/` | the lock-transient plot, the fits' copier and the generator of the datasheet's performance tables |
+| `doc/` | datasheet, floor plan sketch, design review table, run records and design notes |
