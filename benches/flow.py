@@ -82,12 +82,16 @@ NOT_ROUTED = re.compile(r"^.*Net \S+ is not routed\.", re.M)
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.M)
 
 
+def last_count(pattern, log_text, missing):
+    counts = pattern.findall(log_text)
+    if not counts:
+        raise FlowError(missing)
+    return int(counts[-1])
+
+
 def route_count(log_text):
     """Violations left by the detailed router's last iteration."""
-    counts = ROUTE_COUNT.findall(log_text)
-    if not counts:
-        raise FlowError("the route log holds no violation count: detailed routing did not finish")
-    return int(counts[-1])
+    return last_count(ROUTE_COUNT, log_text, "the route log holds no violation count: detailed routing did not finish")
 
 
 def drc_entries(report_text):
@@ -100,10 +104,7 @@ def drc_entries(report_text):
 
 def antenna_nets(log_text):
     """Nets that break the antenna rule in the last check_antennas of the route log."""
-    counts = ANTENNA_NETS.findall(log_text)
-    if not counts:
-        raise FlowError("the route log holds no check_antennas result")
-    return int(counts[-1])
+    return last_count(ANTENNA_NETS, log_text, "the route log holds no check_antennas result")
 
 
 def unrouted_nets(log_text):

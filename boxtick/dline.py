@@ -36,7 +36,7 @@ KIT_DELAY = 60e-12
 
 # trtol=1 keeps the slow starved ramps within about 0.4 % of a 1 ps step run
 TRAN = ".tran 5p {stop:.6g} 0 200p"
-OPTIONS = "method=trap trtol=1 gminsteps=0"   # with the options of every transient deck (spice.TRAN_OPTIONS)
+OPTIONS = "method=trap trtol=1"
 
 # Detector time error in lock (integer channel). It smooths the sign of each decision the way
 # the loop's own noise does, so the correlations below are the ones that the LMS averages.
@@ -170,6 +170,7 @@ def deck(where, trim_r, trim_f, cycles, folder, bias="block", probes=(), stop=No
     vectors = " ".join(["v(ref) v(fb) v(ref_d) v(fb_d) v(early) v(late) i(vdut)"]
                        + [f"v(xdut.{node})" for node in probes])
     lines += [f".option {OPTIONS}",
+              spice.TRAN_OPTIONS,
               TRAN.format(stop=stop),
               ".control",
               f"save {vectors}",
