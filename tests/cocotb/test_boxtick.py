@@ -144,14 +144,14 @@ async def cold_start(dut, corner, channel):
     gain_256 = await bench.read(hw.GAIN)
     kp = await bench.read(hw.KP)
     status = await bench.read(hw.STATUS)
-    monitor = await bench.read(hw.MON_COUNT)
+    monitor_count = await bench.read(hw.MON_COUNT)
     gain = gain_256 / 256 * 2e6 / ((nint << 16) + nfrac)
     true_gain = bench.plant.tuning.slope_ppm(band, 512)
     clamped = min(max(true_gain, 100.0), 280.0)
     excursion = max(abs(value) for value in trace.dt if not math.isnan(value)) * 1e12
     error = frequency_error_ppm(trace, target)
     monitor_valid = bool(status & 64)
-    monitor_error = monitor - 1024 * (nint + nfrac / model.FRACTION)
+    monitor_error = monitor_count - monitor.expected_count(nint, nfrac)
 
     # BIAS, BAND, FLL and ALIGN must take exactly the cycles that the model's cold start steps through
     cycles = state_cycles(trace)
@@ -271,7 +271,7 @@ async def lock_quiet(dut, condition):
     status = await bench.read(hw.STATUS)
     count = await bench.read(hw.MON_COUNT)
     density = await bench.read(hw.MON_DENSITY)
-    expected = 1024 * (nint + nfrac / model.FRACTION)
+    expected = monitor.expected_count(nint, nfrac)
     passed = (lock_us is not None and not losses and not status & 2 and abs(count - expected) <= 2
               and 384 <= density <= 640)
     record(f"lock_quiet_{corner}_{channel}", passed, lock_us=lock_us if lock_us is not None else -1.0,
