@@ -323,14 +323,17 @@ def band_schedule():
 def fll_schedule():
     """The FLL from the edge that takes its start: (word edge, first sample, cycles) of each count,
     and the edge that sets the last word and raises done. Each count's result is applied one cycle
-    after it, and the first correction waits for the gain's reciprocal."""
+    after it, the first correction waits for the gain's reciprocal, and every corrected word waits
+    PRODUCT_CYCLES more for its registered product."""
     steps, edge = [], 0
     for index, cycles in enumerate((m.GAIN_COUNT, m.GAIN_COUNT) + CORRECTION_COUNTS):
         if index == 2:
             edge += RECIPROCAL_CYCLES
+        if index >= 2:
+            edge += m.PRODUCT_CYCLES
         steps.append((edge, edge + WORD_SETTLE, cycles))
         edge += WORD_SETTLE + cycles + m.APPLY_CYCLES
-    return steps, edge
+    return steps, edge + m.PRODUCT_CYCLES
 
 
 def startup_cycles():

@@ -33,6 +33,9 @@ module fll #(
   localparam logic [14:0] WordStep     = 15'(StepCodes * 32);
   localparam int unsigned TimerBits    = 8;
   localparam int unsigned Product      = 48;
+  localparam int unsigned ErrorBits    = 31;
+  localparam int unsigned KeptBits     = 25;
+  localparam int unsigned DroppedBits  = Product - KeptBits;
   localparam int unsigned InverseBits  = 17;
   localparam int unsigned InverseSteps = 5;
 
@@ -50,16 +53,20 @@ module fll #(
   logic [CountWidth-1:0]       high_count_q, high_count_d;
   logic [CountWidth-1:0]       measured_q, measured_d;
   logic [14:0]                 word_q, word_d;
-  logic [15:0]                 gain_q, gain_d;
+  logic [16:0]                 gain_q, gain_d;
   logic [11:0]                 kp_q, kp_d;
   logic                        done_q, done_d;
   logic [InverseBits-1:0]      inverse_q;
   logic [15:0]                 remainder_q;
   logic [InverseSteps-1:0]     inverse_steps_q;
+  logic                        reciprocal_ready_q, kp_start_q;
+  logic                        product_valid_q;
+  logic signed [ErrorBits-1:0] error_q;
+  logic signed [KeptBits-1:0]  product_q;
 
   logic [TimerBits-1:0]        window;
   logic [CountWidth-1:0]       counted;
-  logic                        window_start, window_done, divide_start;
+  logic                        window_start, window_done, divide_start, product_start;
   logic signed [CountWidth:0]  difference;
   logic [34:0]                 low_bound_full, high_bound_full;
   logic [16:0]                 low_bound, high_bound, raw_gain, clamped_gain;
@@ -69,7 +76,8 @@ module fll #(
   logic [CountWidth:0]         sum;
   logic [14:0]                 base;
   logic signed [39:0]          expected, error, error_clamped;
-  logic signed [Product-1:0]   correction_full, correction, correction_limited;
+  logic signed [Product-1:0]   correction_full;
+  logic signed [KeptBits-1:0]  correction, correction_limited;
   logic signed [17:0]          word_next;
   logic [14:0]                 corrected;
 
@@ -111,16 +119,17 @@ module fll #(
                            (raw_gain > high_bound) ? high_bound : raw_gain;
 
   // ---------------------------------------------------------------- K_P
-  // K_P in 1/16 LSB of the 15-bit word is beta x N_fix x 2^10 / (15625 x gain_256).
+  // K_P in 1/16 LSB of the 15-bit word is beta x N_fix x 2^10 / (15625 x gain_256). The divider
+  // starts a cycle after the gain is registered, to keep the gain's clamp out of its operands.
   assign divide_start = apply_q && (phase_q == GainLow);
   assign kp_dividend  = 40'(beta_i) * 40'(n_total_i) * 40'd1024
-                        + ((40'(MillionOver64) * 40'(clamped_gain)) >> 1);
-  assign kp_divisor   = 40'(MillionOver64) * 40'(clamped_gain);
+                        + ((40'(MillionOver64) * 40'(gain_q)) >> 1);
+  assign kp_divisor   = 40'(MillionOver64) * 40'(gain_q);
 
   divider #(.Width(40)) u_kp_divider (
     .clk_i      (clk_i),
     .rst_ni     (rst_ni),
-    .start_i    (divide_start),
+    .start_i    (kp_start_q),
     .dividend_i (kp_dividend),
     .divisor_i  (kp_divisor),
     .done_o     (kp_done),
@@ -130,7 +139,7 @@ module fll #(
   // ---------------------------------------------------------------- 2^30 / gain
   // The division starts at bit 16 with a remainder of 2^13, because every clamped gain lies above
   // 2^13 (N_total >= 12). The first correction waits for it, so 17 cycles replace 32.
-  assign trial = $signed({1'b0, remainder_q, 1'b0}) - $signed({2'b0, gain_q});
+  assign trial = $signed({1'b0, remainder_q, 1'b0}) - $signed({2'b0, gain_q[15:0]});
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -148,6 +157,17 @@ module fll #(
     end
   end
 
+  // reciprocal and K_P start pulses
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      reciprocal_ready_q <= 1'b0;
+      kp_start_q         <= 1'b0;
+    end else begin
+      reciprocal_ready_q <= !divide_start && (inverse_steps_q == InverseSteps'(1));
+      kp_start_q         <= divide_start;
+    end
+  end
+
   // ---------------------------------------------------------------- correction
   // The word moves by error x 2^12 / (window x gain_256), with the error in 1/65536 counts. The
   // first correction reads both gain counts as one 256-cycle count at mid-scale. Their mean lies
@@ -161,36 +181,60 @@ module fll #(
         expected = 40'({n_total_i, 16'd0} >> 8);
       end
       First: begin
-        sum      = {1'b0, measured_q};
+        sum      = {1'b0, counted};
         base     = word_q;
         expected = 40'({n_total_i, 16'd0} >> 10);
       end
       default: begin
-        sum      = {1'b0, measured_q};
+        sum      = {1'b0, counted};
         base     = word_q;
         expected = 40'({n_total_i, 16'd0} >> 9);
       end
     endcase
   end
 
-  assign error           = $signed({3'd0, sum, 16'd0}) - expected;
-  assign error_clamped   = (error > $signed(40'd1 << 29))  ? $signed(40'd1 << 29) :
-                           (error < -$signed(40'd1 << 29)) ? -$signed(40'd1 << 29) : error;
-  assign correction_full = Product'(error_clamped) * $signed({1'b0, inverse_q});
+  // The error register follows its inputs every cycle, so it holds the count's error from the
+  // window's last cycle when the apply cycle takes the product. The word follows a cycle later.
+  assign product_start = (reciprocal_ready_q && phase_q == Divide)
+                         || (apply_q && (phase_q == First || phase_q == Last));
 
+  // error and clamp
+  assign error         = $signed({3'd0, sum, 16'd0}) - expected;
+  assign error_clamped = (error > $signed(40'd1 << 29))  ? $signed(40'd1 << 29) :
+                         (error < -$signed(40'd1 << 29)) ? -$signed(40'd1 << 29) : error;
+
+  // product
+  // Only the bits from 2^23 up are kept. The rounding adds at least 2^23 before a shift of 24 or
+  // more, so the bits below cannot carry into the result.
+  assign correction_full = Product'(error_q) * $signed({1'b0, inverse_q});
+
+  // rounding and word
   always_comb begin
     unique case (phase_q)
-      Divide:  correction = (correction_full + (Product'(1) <<< 25)) >>> 26;
-      First:   correction = (correction_full + (Product'(1) <<< 23)) >>> 24;
-      default: correction = (correction_full + (Product'(1) <<< 24)) >>> 25;
+      Divide:  correction = (product_q + KeptBits'(4)) >>> 3;
+      First:   correction = (product_q + KeptBits'(1)) >>> 1;
+      default: correction = (product_q + KeptBits'(2)) >>> 2;
     endcase
   end
 
-  assign correction_limited = (correction > Product'(32767))  ? Product'(32767) :
-                              (correction < -Product'(32767)) ? -Product'(32767) : correction;
+  assign correction_limited = (correction > KeptBits'(32767))  ? KeptBits'(32767) :
+                              (correction < -KeptBits'(32767)) ? -KeptBits'(32767) : correction;
   assign word_next          = $signed({3'd0, base}) - 18'(correction_limited);
   assign corrected          = (word_next < 0)          ? 15'd0 :
                               (word_next > 18'sd32767) ? 15'h7fff : word_next[14:0];
+
+  // correction registers
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      product_valid_q <= 1'b0;
+      error_q         <= '0;
+      product_q       <= '0;
+    end else begin
+      product_valid_q <= product_start && !clear_i && !start_i;
+      error_q         <= error_clamped[ErrorBits-1:0];
+      if (product_start) product_q <= correction_full[Product-1:DroppedBits];
+    end
+  end
 
   // ---------------------------------------------------------------- sequence
   always_comb begin
@@ -223,8 +267,20 @@ module fll #(
           window_start = 1'b1;
         end
         GainLow: begin
-          gain_d  = clamped_gain[15:0];
+          gain_d  = clamped_gain;
           phase_d = Divide;
+        end
+        default: ;
+      endcase
+    end
+
+    // each corrected word, a cycle after its product
+    if (product_valid_q) begin
+      unique case (phase_q)
+        Divide: begin
+          word_d       = corrected;
+          phase_d      = First;
+          window_start = 1'b1;
         end
         First: begin
           word_d       = corrected;
@@ -238,12 +294,6 @@ module fll #(
         end
         default: ;
       endcase
-    end
-
-    if (phase_q == Divide && inverse_steps_q == '0) begin
-      word_d       = corrected;
-      phase_d      = First;
-      window_start = 1'b1;
     end
 
     if (start_i) begin
@@ -286,7 +336,7 @@ module fll #(
 
   assign word_o = word_q;
   assign kp_o   = kp_q;
-  assign gain_o = gain_q;
+  assign gain_o = gain_q[15:0];
   assign done_o = done_q;
 
 endmodule

@@ -23,8 +23,9 @@ def fits():
 
 
 def test_start_up_cycles_known_answer():
-    # BAND: six bits of 6 + 32 cycles; FLL: two gain counts, the reciprocal, counts of 64 and 128
-    assert logic.startup_cycles() == {"bias": 75, "band": 230, "fll": 504, "align": 8}
+    # BAND: six bits of 6 + 32 cycles; FLL: two gain counts, the reciprocal, counts of 64 and 128,
+    # each corrected word a cycle behind its product
+    assert logic.startup_cycles() == {"bias": 75, "band": 230, "fll": 507, "align": 8}
 
 
 def test_cold_start_keeps_the_logic_timing(fits):
