@@ -179,7 +179,9 @@ def analyse(fits, channel, seed):
     # source on, and sigma_t is read back from it. The rms of the time error is not used, because
     # slow excursions of the flicker-driven DCO swell it without setting the small-signal gain.
     share = 1 - (float(fits["div_delay_s"]) + float(fits["ld_delay_s"]) + float(fits["fine_settle_s"])) * f_ref
-    p_word, i_word = channel.kp16 / 16, channel.kp16 / 16 / 128
+    multiple, ratio = m.GEAR_STEPS["track"]
+    p_word = multiple * channel.kp16 / 16
+    i_word = p_word * ratio
     loop = {"f_ref": f_ref, "k_bb": 0.0, "p_word": p_word, "i_word": i_word,
             "ppm_per_word": channel.local_ppm / (1 << m.DITHER_BITS), "share": share}
     measured = measured_transfer(fits, channel, TRANSFER_HZ, TRANSFER_S, seed=seed)
