@@ -39,7 +39,8 @@ def one(job):
             "missed": int(np.sum(~np.isfinite(dt))), "rms_ps": float(np.nanstd(dt)) * 1e12}
     if line["missed"] == 0:
         result = figures.analyse(fits, channel, SEED)
-        line.update(bw_mhz=result["bw"] / 1e6, peaking_db=result["peaking"], linear_ps=result["jitter"] * 1e12)
+        line.update(bw_mhz=result["bw"] / 1e6, peaking_db=result["peaking"], linear_ps=result["jitter"] * 1e12,
+                    spur_dbc=result["spur"])
     line["jitter_ps"] = figures.output_jitter(fits, channel, SEED) * 1e12
     return line
 
@@ -52,11 +53,11 @@ def main():
     jobs = [(path, beta, share, which) for path in arguments.fits for beta, share in SETTINGS
             for which in ("integer", "fractional")]
     print(f"{'corner':6} {'beta_P':>6} {'K_I/K_P':>7} {'channel':15} {'missed':>6} {'rms ps':>8} "
-          f"{'bw MHz':>6} {'peak dB':>7} {'linear ps':>9} {'jitter ps':>9}")
+          f"{'bw MHz':>6} {'peak dB':>7} {'linear ps':>9} {'spur dBc':>8} {'jitter ps':>9}")
     with Pool(arguments.j) as pool:
         for line in pool.imap(one, jobs):
-            linear = (f"{line['bw_mhz']:6.2f} {line['peaking_db']:7.2f} {line['linear_ps']:9.1f}"
-                      if "bw_mhz" in line else f"{'-':>6} {'-':>7} {'-':>9}")
+            linear = (f"{line['bw_mhz']:6.2f} {line['peaking_db']:7.2f} {line['linear_ps']:9.1f} {line['spur_dbc']:8.1f}"
+                      if "bw_mhz" in line else f"{'-':>6} {'-':>7} {'-':>9} {'-':>8}")
             print(f"{line['corner']:6} {line['beta']:6.0f} {'1/%d' % round(1 / line['share']):>7} "
                   f"{line['channel']:15} {line['missed']:6d} {line['rms_ps']:8.1f} {linear} "
                   f"{line['jitter_ps']:9.1f}", flush=True)
