@@ -369,8 +369,8 @@ is that of the model on the tt fits with the DCO noise left out (run folder buil
      - binary search over the 6 bank bits with the fine code at 512, one 32-cycle count a bit after a 6-cycle settle
    * - FLL
      - 3
-     - 504
-     - 10.08
+     - 507
+     - 10.14
      - gain measured on a step of 128 codes either way with two 128-cycle counts, K_P set to beta_P over that gain, then the word corrected after counts of 64 and 128 cycles
    * - ALIGN
      - 4
@@ -379,8 +379,8 @@ is that of the model on the tt fits with the DCO noise left out (run folder buil
      - the divider restarts on a reference edge
    * - ACQ
      - 5
-     - from 820
-     - from 16.41
+     - from 823
+     - from 16.47
      - acquisition gears 16x and 4x, each shift when the integral has settled over a 32-cycle balanced window
    * - TRACK
      - 6
@@ -389,9 +389,10 @@ is that of the model on the tt fits with the DCO noise left out (run folder buil
      - tracking gear, LMS calibration of both lines
 
 In the same logic bench run the twelve cold starts reached TRACK 19.9 to 21.9 us after reset. On the
-model's tt fits with the DCO noise left out, the channels 12 + 0, 16 + 19661, 18 + 0 and 15 + 59000
-came within 100 ppm 18.4 to 19.3 us after reset (the slowest of DAC gains 0.8, 1.0 and 1.2 on each).
-From reset trims the near-integer channel 15 + 64 took up to 35.8 us and 15 + 65472 did not lock.
+model's fits of each corner with the DCO noise left out (doc/runs/model_cold_start.txt), the channels
+12 + 0, 16 + 19661, 18 + 0 and 15 + 59000 came within 100 ppm 17.29 to 21.73 us after reset at DAC
+gains 0.8, 1.0 and 1.2. From reset trims the near-integer channel 15 + 64 took up to 47.61 us, and
+15 + 65472 did not lock in three of the nine starts.
 With the DCO noise that the dco bench estimates, the model's loop slips cycles in TRACK, so the
 cold-start row has no sign-off figure (section 8).
 
@@ -599,9 +600,9 @@ best figure. A figure without a named run comes from the CI run at 94b7843 on sc
      - reason
    * - bandwidth, peaking, jitter, spur (model)
      - Not measured. The model bench stops in its TRACK run (CI run at 94b7843). On development fits with the DCO at -98 dBc/Hz the model gave 0.65 to 1.05 MHz, at most 0.81 dB, 10.5 to 11.1 ps at tt and ss, and -42.5 dBc.
-     - The DCO's flicker FM makes the loop slip cycles at beta_P 50 ppm (4 missed edges in 8,192 cycles on 16 + 0 at tt). On the first DCO's fits the loop held only from 300 ppm, where the model read 17.8 to 21.5 ps.
+     - The DCO's flicker FM makes the loop slip cycles at beta_P 50 ppm (4 missed edges in 8,192 cycles on 16 + 0 at tt). A sweep of beta_P from 50 to 100 ppm and of K_I/K_P from 1/128 to 1/8 on the CI run's fits (doc/runs/model_sweep.txt) found no setting that holds both channels at ff for 2.6 ms. At tt, 100 ppm with 1/32 gave 1.79 and 0.81 MHz, 1.47 and 2.44 dB, and 11.7 ps on 15 + 59000 while 16 + 0 slipped. The DCO's frequency wander of 69 to 199 ppm rms from 10 kHz to 1 MHz exceeds what a decision corrects (doc/notes/model-loop-gain-sweep.rst).
    * - cold_start (model)
-     - Not measured. Without the DCO noise on the tt fits, 15 + 64 took up to 35.8 us and 15 + 65472 did not lock.
+     - Not measured. Without the DCO noise (doc/runs/model_cold_start.txt), channels away from integers lock within 21.73 us at every corner, while from reset trims 15 + 64 took up to 47.61 us and 15 + 65472 did not lock in three of nine starts.
      - The model bench stops on the DCO noise. Reset trims leave a phase step at each wrap of the residue near rational channels.
    * - agreement
      - 134.9 %, 130.8 % and 64.9 % at tt, ss and ff, against 20 %.
@@ -631,7 +632,7 @@ best figure. A figure without a named run comes from the CI run at 94b7843 on sc
      - 739 uA (1.26 mW) at ss, and 729 to 747 uA over the 10 mismatch samples (dline bench), against the 1 mW budget.
      - Larger multiplexer cell for the mux spread.
    * - band search time
-     - 230 cycles (4.6 us) against the 4.1 us budget, ACQ at 16.41 us against 16.1 us (model, tt fits).
+     - 230 cycles (4.6 us) against the 4.1 us budget, ACQ at 16.47 us against 16.1 us (model, tt fits).
      - Each 32-cycle count waits 6 cycles for the count lag and the bank.
    * - phase in TRACK (behavioural loop)
      - 1 to 3 of 50 seeds a gain exceed 30 ps rms over some 32-cycle window, largest 65.4 ps (strict xfail in pytest, CI run).

@@ -39,7 +39,7 @@ says what stands in the project now, and a check that is not built yet is listed
      - breaks cold start
      - Measure-and-correct FLL with counts of 64, 64 and 256 cycles, exit within about 1,000 ppm.
      - model.lock_us with the DAC gain 20 % off
-     - Built (rtl/fll.sv). The first correction comes from the two gain counts, then counts of 64 and 128 cycles: the FLL takes 504 cycles (10.08 us) against 10.4 us budgeted, and ACQ begins 16.41 us after reset. On the tt fits without the DCO noise every channel away from an integer or a simple fraction locks within 19.3 us; near-integer and near-rational channels from reset trims take up to 35.8 us or never lock (S4, listed). model.lock_us is not measured while the model slips cycles on the fitted DCO noise.
+     - Built (rtl/fll.sv). The first correction comes from the two gain counts, then counts of 64 and 128 cycles: the FLL takes 507 cycles (10.14 us, the correction's product registered a cycle ahead of each word) against 10.4 us budgeted, and ACQ begins 16.47 us after reset. Without the DCO noise, on the fits of the CI run at 94b7843, channels away from an integer or a simple fraction lock within 21.73 us at every corner; near-integer channels from reset trims take up to 49.25 us or never lock (S4, listed; doc/runs/model_cold_start.txt). model.lock_us is not measured while the model slips cycles on the fitted DCO noise.
    * - F4
      - A 10-bit fine DAC cannot give both a small step and a 7 % range.
      - breaks bandwidth or overlap

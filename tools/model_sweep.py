@@ -2,10 +2,11 @@
 # ----------------------------------------------------------------------------
 # model_sweep.py  loop model over beta_P and TRACK's K_I share
 # ----------------------------------------------------------------------------
-"""Usage: model_sweep.py [-j N] FITS.json [FITS.json ...]
+"""Usage: model_sweep.py [-j N] [--cold] FITS.json [FITS.json ...]
 
 Runs the model of boxtick.model_figures on the integer channel and the fitted fractional channel of
 each corner's fits, over the TRACK settings below, seed 1, and prints one line a setting and channel.
+With --cold it runs cold starts without the DCO noise instead, at beta_P 50 ppm and three DAC gains.
 """
 import argparse
 import json
@@ -20,11 +21,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from boxtick import model as m                 # noqa: E402
 from boxtick import model_figures as figures   # noqa: E402
+from boxtick import model_logic as logic       # noqa: E402
 
 # (beta_P in ppm, K_I over K_P in TRACK)
 SETTINGS = ((50, 1 / 128), (75, 1 / 128), (100, 1 / 128), (75, 1 / 32), (100, 1 / 32),
             (75, 1 / 16), (100, 1 / 16), (75, 1 / 8), (100, 1 / 8))
 SEED = 1
+
+# cold starts: channels away from integers, then near-integer ones from reset trims
+COLD_CHANNELS = ((12, 0), (16, 19661), (18, 0), (15, 59000), (15, 64), (15, 65472))
+DAC_GAINS     = (0.8, 1.0, 1.2)
 
 
 def one(job):
@@ -45,11 +51,27 @@ def one(job):
     return line
 
 
+def cold(job):
+    path, nint, nfrac, gain = job
+    fits = json.loads(Path(path).read_text())
+    start = logic.cold_start(fits, nint, nfrac, figures.BETA_P_PPM, seed=SEED, dac_gain=gain, noise=False)
+    return fits["corner"], nint, nfrac, gain, start["acq_us"], start["lock_us"]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("-j", type=int, default=1)
+    parser.add_argument("--cold", action="store_true")
     parser.add_argument("fits", nargs="+")
     arguments = parser.parse_args()
+    if arguments.cold:
+        jobs = [(path, nint, nfrac, gain) for path in arguments.fits for nint, nfrac in COLD_CHANNELS
+                for gain in DAC_GAINS]
+        print(f"{'corner':6} {'channel':12} {'DAC gain':>8} {'ACQ us':>7} {'lock us':>8}")
+        with Pool(arguments.j) as pool:
+            for corner, nint, nfrac, gain, acq, lock in pool.imap(cold, jobs):
+                print(f"{corner:6} {f'{nint}+{nfrac}':12} {gain:8.1f} {acq:7.2f} {lock:8.2f}", flush=True)
+        return
     jobs = [(path, beta, share, which) for path in arguments.fits for beta, share in SETTINGS
             for which in ("integer", "fractional")]
     print(f"{'corner':6} {'beta_P':>6} {'K_I/K_P':>7} {'channel':15} {'missed':>6} {'rms ps':>8} "
