@@ -38,6 +38,8 @@ module boxtick_loop #(
   logic [4:0]  q_used;
   logic [2:0]  r_used;
   logic [14:0] word;
+  logic [9:0]  code;
+  logic [4:0]  dither, dither_next;
   logic        spread_f, spread_r, fail_f, fail_r, calibrate;
 
   // ---------------------------------------------------------------- decision capture
@@ -80,21 +82,26 @@ module boxtick_loop #(
   loop_filter #(
     .GearWindow (GearWindow)
   ) u_filter (
-    .clk_i   (clk_ld_i),
-    .rst_ni  (rst_ni),
-    .early_i (decision_q),
-    .run_i   (run_i),
-    .word_i  (word_i),
-    .gear_i  (gear_i),
-    .kp_i    (kp_i),
-    .word_o  (word),
-    .gear_o  (gear_o)
+    .clk_i        (clk_ld_i),
+    .rst_ni       (rst_ni),
+    .early_i      (decision_q),
+    .run_i        (run_i),
+    .word_i       (word_i),
+    .gear_i       (gear_i),
+    .kp_i         (kp_i),
+    .dither_i     (dither),
+    .word_o       (word),
+    .code_o       (code),
+    .dither_o     (dither_next),
+    .gear_o       (gear_o)
   );
 
   fine_dither u_dither (
     .clk_i  (clk_ld_i),
     .rst_ni (rst_ni),
-    .word_i (word),
+    .code_i (code),
+    .acc_i  (dither_next),
+    .acc_o  (dither),
     .code_o (fine_o)
   );
 

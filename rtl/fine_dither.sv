@@ -4,34 +4,32 @@
 module fine_dither (
   input  logic        clk_i,
   input  logic        rst_ni,
-  input  logic [14:0] word_i,
+  input  logic [9:0]  code_i,
+  input  logic [4:0]  acc_i,
+  output logic [4:0]  acc_o,
   output logic [9:0]  code_o
 );
 
   // The code leaves reset at mid-scale, and follows the word from the first clock.
   localparam logic [9:0] CodeReset = 10'd512;
 
-  logic [4:0]  acc_q;
-  logic [9:0]  code_q, code_d;
-  logic [5:0]  sum;
-  logic [10:0] code_full;
+  logic [4:0] acc_q;
+  logic [9:0] code_q;
 
-  assign sum       = {1'b0, acc_q} + {1'b0, word_i[4:0]};
-  assign code_full = {1'b0, word_i[14:5]} + {10'd0, sum[5]};
-
-  // hold the top code rather than wrap
-  assign code_d = code_full[10] ? 10'h3ff : code_full[9:0];
-
+  // The filter forms the next code and accumulator from acc_o for every candidate word (the code is
+  // the word's top ten bits plus the carry of acc_o and its five LSBs, held at the top code), because
+  // it picks the word last.
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       acc_q  <= '0;
       code_q <= CodeReset;
     end else begin
-      acc_q  <= sum[4:0];
-      code_q <= code_d;
+      acc_q  <= acc_i;
+      code_q <= code_i;
     end
   end
 
+  assign acc_o  = acc_q;
   assign code_o = code_q;
 
 endmodule

@@ -32,12 +32,19 @@ module fll #(
   localparam logic [14:0] WordMid      = 15'd16384;
   localparam logic [14:0] WordStep     = 15'(StepCodes * 32);
   localparam int unsigned TimerBits    = 8;
-  localparam int unsigned Product      = 48;
-  localparam int unsigned ErrorBits    = 31;
+  localparam int unsigned Product      = 42;
+  localparam int unsigned ErrorBits    = 25;
   localparam int unsigned KeptBits     = 25;
   localparam int unsigned DroppedBits  = Product - KeptBits;
   localparam int unsigned InverseBits  = 17;
   localparam int unsigned InverseSteps = 5;
+  localparam int unsigned Digits       = (ErrorBits - 1) / 2;
+  localparam int unsigned ScaleBits    = 14;
+  localparam int unsigned BoundSteps   = 2 * ScaleBits;
+  localparam int unsigned BetaSteps    = 8;
+  localparam int unsigned DivideFirst  = ScaleBits + 1;
+  localparam int unsigned DivideSteps  = 15;
+  localparam int unsigned KpSteps      = 41;
 
   // Gain bounds of 100 and 280 ppm a code as 2^26 / 20000 and 2^26 x 7 / 50000.
   localparam logic [13:0] GainLowScale  = 14'd3355;
@@ -57,26 +64,41 @@ module fll #(
   logic [11:0]                 kp_q, kp_d;
   logic                        done_q, done_d;
   logic [InverseBits-1:0]      inverse_q;
+  logic [InverseBits+1:0]      triple_q;
   logic [15:0]                 remainder_q;
   logic [InverseSteps-1:0]     inverse_steps_q;
   logic                        reciprocal_ready_q, kp_start_q;
   logic                        product_valid_q;
   logic signed [ErrorBits-1:0] error_q;
   logic signed [KeptBits-1:0]  product_q;
+  logic [4:0]                  bound_step_q;
+  logic [34:0]                 shift_sum_q;
+  logic [16:0]                 low_bound_q, high_bound_q;
+  logic [5:0]                  kp_step_q;
+  logic [20:0]                 kp_operand_q;
+  logic [7:0]                  kp_bits_q;
+  logic [32:0]                 kp_rest_q;
+  logic [DivideSteps-1:0]      kp_quotient_q;
 
   logic [TimerBits-1:0]        window;
   logic [CountWidth-1:0]       counted;
   logic                        window_start, window_done, divide_start, product_start;
   logic signed [CountWidth:0]  difference;
-  logic [34:0]                 low_bound_full, high_bound_full;
-  logic [16:0]                 low_bound, high_bound, raw_gain, clamped_gain;
-  logic [39:0]                 kp_dividend, kp_divisor, kp_quotient;
-  logic                        kp_done;
+  logic [16:0]                 raw_gain, clamped_gain;
+  logic                        bound_start, bound_bit, shift_bit;
+  logic [34:0]                 shift_addend, shift_next;
+  logic                        kp_scaling, kp_multiplying, kp_dividing, kp_done;
+  logic [32:0]                 kp_rest_next, kp_shifted;
+  logic signed [33:0]          kp_trial;
+  logic [14:0]                 kp_rounded;
+  logic [11:0]                 kp_result;
   logic signed [InverseBits:0] trial;
   logic [CountWidth:0]         sum;
   logic [14:0]                 base;
-  logic signed [39:0]          expected, error, error_clamped;
-  logic signed [Product-1:0]   correction_full;
+  logic [22:0]                 expected;
+  logic signed [31:0]          error, error_clamped;
+  logic signed [Product-1:0]   correction_full, sign_row;
+  logic [InverseBits+1:0]      multiple [Digits];
   logic signed [KeptBits-1:0]  correction, correction_limited;
   logic signed [17:0]          word_next;
   logic [14:0]                 corrected;
@@ -107,34 +129,99 @@ module fll #(
 
   // ---------------------------------------------------------------- gain in 1/256 counts
   // The step moves D = N_total x g x 2^15 / 10^6 counts over 128 cycles for g ppm a code.
-  assign difference      = $signed({1'b0, high_count_q}) - $signed({1'b0, measured_q});
-  assign low_bound_full  = 35'(n_total_i) * 35'(GainLowScale);
-  assign high_bound_full = 35'(n_total_i) * 35'(GainHighScale);
-  assign low_bound       = low_bound_full[34:18];
-  assign high_bound      = high_bound_full[34:18];
-  assign raw_gain        = (difference <= 0) ? '0 :
-                           (difference > (CountWidth+1)'(511)) ? 17'h1ffff :
-                           {difference[8:0], 8'd0};
-  assign clamped_gain    = (raw_gain < low_bound)  ? low_bound :
-                           (raw_gain > high_bound) ? high_bound : raw_gain;
+  assign difference   = $signed({1'b0, high_count_q}) - $signed({1'b0, measured_q});
+  assign raw_gain     = (difference <= 0) ? '0 :
+                        (difference > (CountWidth+1)'(511)) ? 17'h1ffff :
+                        {difference[8:0], 8'd0};
+  assign clamped_gain = (raw_gain < low_bound_q)  ? low_bound_q :
+                        (raw_gain > high_bound_q) ? high_bound_q : raw_gain;
+
+  // ---------------------------------------------------------------- shift-add products
+  // The bounds N_total x 3355 and N_total x 9395 are formed one bit of the constant a cycle from
+  // the start of the GainLow count, and the divisor 15625 x gain in the first cycles of K_P. The
+  // two never overlap, so they share one accumulator. N_total must hold through the GainLow count,
+  // which it does because it changes only with clear_i.
+  assign bound_start  = apply_q && (phase_q == GainHigh);
+  assign bound_bit    = (bound_step_q > 5'(ScaleBits))
+                        ? GainLowScale[4'(bound_step_q - 5'(ScaleBits + 1))]
+                        : GainHighScale[4'(bound_step_q - 5'd1)];
+  assign kp_scaling   = (kp_step_q != '0) && (kp_step_q <= 6'(ScaleBits));
+  assign shift_bit    = kp_scaling ? MillionOver64[4'(6'(ScaleBits) - kp_step_q)] : bound_bit;
+  assign shift_addend = kp_scaling ? 35'(gain_q) : 35'(n_total_i);
+  assign shift_next   = {shift_sum_q[33:0], 1'b0} + (shift_bit ? shift_addend : '0);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      bound_step_q <= '0;
+      shift_sum_q  <= '0;
+      low_bound_q  <= '0;
+      high_bound_q <= '0;
+    end else begin
+      if (bound_start) begin
+        bound_step_q <= 5'(BoundSteps);
+        shift_sum_q  <= '0;
+      end else if (bound_step_q != '0) begin
+        bound_step_q <= bound_step_q - 1'b1;
+        shift_sum_q  <= (bound_step_q == 5'(ScaleBits + 1)) ? '0 : shift_next;
+        if (bound_step_q == 5'(ScaleBits + 1)) low_bound_q  <= shift_next[34:18];
+        if (bound_step_q == 5'd1)              high_bound_q <= shift_next[34:18];
+      end
+
+      if (kp_start_q)      shift_sum_q <= '0;
+      else if (kp_scaling) shift_sum_q <= shift_next;
+    end
+  end
 
   // ---------------------------------------------------------------- K_P
-  // K_P in 1/16 LSB of the 15-bit word is beta x N_fix x 2^10 / (15625 x gain_256). The divider
-  // starts a cycle after the gain is registered, to keep the gain's clamp out of its operands.
-  assign divide_start = apply_q && (phase_q == GainLow);
-  assign kp_dividend  = 40'(beta_i) * 40'(n_total_i) * 40'd1024
-                        + ((40'(MillionOver64) * 40'(gain_q)) >> 1);
-  assign kp_divisor   = 40'(MillionOver64) * 40'(gain_q);
+  // K_P in 1/16 LSB of the 15-bit word is beta x N_fix x 2^10 / (15625 x gain_256), rounded half
+  // up. The divider starts a cycle after the gain is registered and writes kp_q 41 cycles later.
+  // beta x N_fix forms one bit of beta a cycle beside the divisor. The restoring division then gives
+  // 2^11 x beta x N_fix / divisor to 15 bits, and K_P is that quotient plus one, halved. Every
+  // quotient of 2^14 or more sets the first bit and saturates K_P, as does a zero divisor.
+  assign divide_start   = apply_q && (phase_q == GainLow);
+  assign kp_multiplying = (kp_step_q != '0) && (kp_step_q <= 6'(BetaSteps));
+  assign kp_dividing    = (kp_step_q >= 6'(DivideFirst)) && (kp_step_q < 6'(DivideFirst + DivideSteps));
+  assign kp_done        = (kp_step_q == 6'(KpSteps));
 
-  divider #(.Width(40)) u_kp_divider (
-    .clk_i      (clk_i),
-    .rst_ni     (rst_ni),
-    .start_i    (kp_start_q),
-    .dividend_i (kp_dividend),
-    .divisor_i  (kp_divisor),
-    .done_o     (kp_done),
-    .quotient_o (kp_quotient)
-  );
+  assign kp_rest_next = {kp_rest_q[31:0], 1'b0} + (kp_bits_q[7] ? 33'(kp_operand_q) : '0);
+  assign kp_shifted   = {kp_rest_q[31:0], kp_bits_q[7]};
+  assign kp_trial     = $signed({1'b0, kp_shifted}) - $signed({3'd0, shift_sum_q[30:0]});
+  assign kp_rounded   = {1'b0, kp_quotient_q[13:0]} + 1'b1;
+  assign kp_result    = (kp_quotient_q[14] || kp_rounded[14:13] != '0) ? 12'hfff : kp_rounded[12:1];
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      kp_step_q     <= '0;
+      kp_operand_q  <= '0;
+      kp_bits_q     <= '0;
+      kp_rest_q     <= '0;
+      kp_quotient_q <= '0;
+    end else if (kp_start_q) begin
+      kp_step_q    <= 6'd1;
+      kp_operand_q <= n_total_i;
+      kp_bits_q    <= beta_i;
+      kp_rest_q    <= '0;
+    end else if (kp_step_q != '0) begin
+      kp_step_q <= kp_done ? '0 : kp_step_q + 1'b1;
+
+      // product, then its top bits as the first remainder
+      if (kp_multiplying) begin
+        kp_bits_q <= {kp_bits_q[6:0], 1'b0};
+        kp_rest_q <= kp_rest_next;
+        if (kp_step_q == 6'(BetaSteps)) begin
+          kp_bits_q <= {kp_rest_next[3:0], 4'd0};
+          kp_rest_q <= kp_rest_next >> 4;
+        end
+      end
+
+      // restoring division
+      if (kp_dividing) begin
+        kp_bits_q     <= {kp_bits_q[6:0], 1'b0};
+        kp_rest_q     <= kp_trial[33] ? kp_shifted : kp_trial[32:0];
+        kp_quotient_q <= {kp_quotient_q[DivideSteps-2:0], !kp_trial[33]};
+      end
+    end
+  end
 
   // ---------------------------------------------------------------- 2^30 / gain
   // The division starts at bit 16 with a remainder of 2^13, because every clamped gain lies above
@@ -144,14 +231,17 @@ module fll #(
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       inverse_q       <= '0;
+      triple_q        <= '0;
       remainder_q     <= '0;
       inverse_steps_q <= '0;
     end else if (divide_start) begin
       inverse_q       <= '0;
+      triple_q        <= '0;
       remainder_q     <= 16'd8192;
       inverse_steps_q <= InverseSteps'(InverseBits);
     end else if (inverse_steps_q != '0) begin
       inverse_q       <= {inverse_q[InverseBits-2:0], !trial[InverseBits]};
+      triple_q        <= {triple_q[InverseBits:0], 1'b0} + (trial[InverseBits] ? '0 : (InverseBits+2)'(3));
       remainder_q     <= trial[InverseBits] ? {remainder_q[14:0], 1'b0} : trial[15:0];
       inverse_steps_q <= inverse_steps_q - 1'b1;
     end
@@ -178,17 +268,17 @@ module fll #(
       Divide: begin
         sum      = {1'b0, high_count_q} + {1'b0, measured_q};
         base     = WordMid;
-        expected = 40'({n_total_i, 16'd0} >> 8);
+        expected = {n_total_i, 2'd0};
       end
       First: begin
         sum      = {1'b0, counted};
         base     = word_q;
-        expected = 40'({n_total_i, 16'd0} >> 10);
+        expected = {2'd0, n_total_i};
       end
       default: begin
         sum      = {1'b0, counted};
         base     = word_q;
-        expected = 40'({n_total_i, 16'd0} >> 9);
+        expected = {1'b0, n_total_i, 1'b0};
       end
     endcase
   end
@@ -199,14 +289,34 @@ module fll #(
                          || (apply_q && (phase_q == First || phase_q == Last));
 
   // error and clamp
-  assign error         = $signed({3'd0, sum, 16'd0}) - expected;
-  assign error_clamped = (error > $signed(40'd1 << 29))  ? $signed(40'd1 << 29) :
-                         (error < -$signed(40'd1 << 29)) ? -$signed(40'd1 << 29) : error;
+  // The error is held in 1/1024 counts. In 1/65536 counts its six low bits are zero for the count,
+  // for the expected count of each window and for the clamp of +-2^29, so none are kept.
+  assign error         = $signed({1'b0, sum, 10'd0}) - $signed({9'd0, expected});
+  assign error_clamped = (error > 32'sd8388608)  ? 32'sd8388608 :
+                         (error < -32'sd8388608) ? -32'sd8388608 : error;
 
   // product
-  // Only the bits from 2^23 up are kept. The rounding adds at least 2^23 before a shift of 24 or
-  // more, so the bits below cannot carry into the result.
-  assign correction_full = Product'(error_q) * $signed({1'b0, inverse_q});
+  // The product is summed in base 4 from the multiples 0, 1, 2 and 3 of the inverse, with 3 x
+  // inverse formed beside the reciprocal (triple_q), so half the rows of a plain multiplier are
+  // needed. Only the bits from 2^17 up are kept. The rounding adds at least 2^17 before a shift of
+  // 18 or more, so the bits below cannot carry into the result.
+  assign sign_row = error_q[ErrorBits-1] ? -(Product'(inverse_q) << (ErrorBits - 1)) : '0;
+
+  always_comb begin
+    for (int digit = 0; digit < Digits; digit++) begin
+      unique case (error_q[2*digit +: 2])
+        2'd0:    multiple[digit] = '0;
+        2'd1:    multiple[digit] = (InverseBits+2)'(inverse_q);
+        2'd2:    multiple[digit] = {1'b0, inverse_q, 1'b0};
+        default: multiple[digit] = triple_q;
+      endcase
+    end
+
+    correction_full = sign_row;
+    for (int digit = 0; digit < Digits; digit++) begin
+      correction_full = correction_full + (Product'(multiple[digit]) << (2 * digit));
+    end
+  end
 
   // rounding and word
   always_comb begin
@@ -248,9 +358,7 @@ module fll #(
     done_d       = 1'b0;
     window_start = 1'b0;
 
-    if (kp_done) begin
-      kp_d = (kp_quotient > 40'd4095) ? 12'hfff : kp_quotient[11:0];
-    end
+    if (kp_done) kp_d = kp_result;
 
     if (window_done) begin
       measured_d = counted;

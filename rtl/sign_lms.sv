@@ -35,12 +35,16 @@ module sign_lms #(
 
   localparam logic [7:0] TrimReset = 8'h90;
 
+  localparam logic signed [DevWidth-1:0] OffsetReset = -DevWidth'(MeanPreset);
+
   localparam logic signed [CorrWidth-1:0] Limit = CorrWidth'(Threshold) <<< CorrFrac;
+  localparam logic signed [CorrWidth-1:0] Below = Limit - CorrWidth'(1);
 
   logic [CodeWidth-1:0]       code_used_q, code_last_q;
   logic [MeanWidth-1:0]       mean_q, mean_d;
-  logic signed [DevWidth-1:0] deviation, offset;
-  logic signed [CorrWidth-1:0] corr_q, corr_d, corr_sum;
+  logic signed [DevWidth-1:0] deviation, offset_q;
+  logic signed [CorrWidth-1:0] above_q, above_d, below_q, below_d;
+  logic signed [CorrWidth-1:0] above_early, above_late, below_early, below_late;
   logic [SpreadBits-1:0]      spread_cycle_q;
   logic [SpreadBits:0]        spread_count_q, spread_count_d;
   logic                       spread_q, spread_d;
@@ -48,23 +52,31 @@ module sign_lms #(
   logic [4:0]                 fine_q, fine_d;
   logic [EndBits-1:0]         end_count_q, end_count_d;
   logic                       fail_q, fail_d;
-  logic [2:0]                 coarse_load;
-  logic [4:0]                 fine_load;
+  logic [2:0]                 coarse_load, coarse_raised, coarse_lowered;
+  logic [4:0]                 fine_load, fine_raised, fine_lowered;
   logic                       up, down, request, code_up, fine_free, coarse_free;
 
   // ---------------------------------------------------------------- code statistics
   // The copy is taken at the same ld edge as the decision, so both belong to one feedback edge.
-  assign deviation = DevWidth'({code_used_q, {MeanFrac{1'b0}}}) - DevWidth'(mean_q);
-  assign offset    = deviation >>> MeanShift;
-  assign mean_d    = MeanWidth'(DevWidth'(mean_q) + offset);
+  // The code's offset from its mean is registered with the code, from the incoming code and the
+  // next mean, so that the correlation starts from a register.
+  assign mean_d    = MeanWidth'(DevWidth'(mean_q) + offset_q);
+  assign deviation = DevWidth'({code_i, {MeanFrac{1'b0}}}) - DevWidth'(mean_q) - offset_q;
 
   assign spread_count_d = spread_count_q + {{SpreadBits{1'b0}}, code_used_q != code_last_q};
   assign spread_d       = (spread_count_d >= (SpreadBits + 1)'(SpreadMin));
 
   // ---------------------------------------------------------------- correlation
-  assign corr_sum = early_i ? corr_q - CorrWidth'(offset) : corr_q + CorrWidth'(offset);
-  assign up       = (corr_sum >= Limit);
-  assign down     = (corr_sum <= -Limit);
+  // The correlation is kept as its distances to both thresholds (above = corr - Limit,
+  // below = corr + Limit - 1), so that each test is the sign of one sum. Both decisions are
+  // summed, and the decision only picks the results.
+  assign above_early = above_q - CorrWidth'(offset_q);
+  assign above_late  = above_q + CorrWidth'(offset_q);
+  assign below_early = below_q - CorrWidth'(offset_q);
+  assign below_late  = below_q + CorrWidth'(offset_q);
+
+  assign up       = early_i ? ~above_early[CorrWidth-1] : ~above_late[CorrWidth-1];
+  assign down     = early_i ? below_early[CorrWidth-1] : below_late[CorrWidth-1];
   assign request  = enable_i & ~load_i & spread_q & ~fail_q & (up | down);
   assign code_up  = up ? RaiseOnLate : ~RaiseOnLate;
 
@@ -75,32 +87,47 @@ module sign_lms #(
   assign fine_free   = code_up ? (fine_q != 5'd31) : (fine_q != 5'd0);
   assign coarse_free = code_up ? (coarse_q != 3'd7) : (coarse_q != 3'd0);
 
+  // The steps are formed ahead and picked with gates, so that the direction is not merged into
+  // the incrementer.
+  assign fine_raised    = fine_q + 5'd1;
+  assign fine_lowered   = fine_q - 5'd1;
+  assign coarse_raised  = coarse_q + 3'd1;
+  assign coarse_lowered = coarse_q - 3'd1;
+
   always_comb begin
-    corr_d      = corr_q;
+    above_d     = above_q;
+    below_d     = below_q;
     coarse_d    = coarse_q;
     fine_d      = fine_q;
     end_count_d = end_count_q;
     fail_d      = fail_q;
 
     if (enable_i && spread_q && !fail_q) begin
-      corr_d = (up || down) ? '0 : corr_sum;
+      if (up || down) begin
+        above_d = -Limit;
+        below_d = Below;
+      end else begin
+        above_d = early_i ? above_early : above_late;
+        below_d = early_i ? below_early : below_late;
+      end
     end
 
     // A restart reloads the trims and clears the failure, so that the trims never move while held.
     if (load_i) begin
-      corr_d      = '0;
+      above_d     = -Limit;
+      below_d     = Below;
       coarse_d    = coarse_load;
       fine_d      = fine_load;
       end_count_d = '0;
       fail_d      = 1'b0;
     end else if (request) begin
       if (fine_free) begin
-        fine_d      = code_up ? fine_q + 1'b1 : fine_q - 1'b1;
+        fine_d      = ({5{code_up}} & fine_raised) | ({5{~code_up}} & fine_lowered);
         end_count_d = '0;
       end else if (end_count_q == EndBits'(EndUpdates - 1)) begin
         end_count_d = '0;
         if (coarse_free) begin
-          coarse_d = code_up ? coarse_q + 1'b1 : coarse_q - 1'b1;
+          coarse_d = ({3{code_up}} & coarse_raised) | ({3{~code_up}} & coarse_lowered);
           fine_d   = 5'd16;
         end else begin
           fail_d = 1'b1;
@@ -116,7 +143,9 @@ module sign_lms #(
       code_used_q    <= '0;
       code_last_q    <= '0;
       mean_q         <= MeanWidth'(MeanPreset) << MeanShift;
-      corr_q         <= '0;
+      offset_q       <= OffsetReset;
+      above_q        <= -Limit;
+      below_q        <= Below;
       spread_cycle_q <= '0;
       spread_count_q <= '0;
       spread_q       <= 1'b0;
@@ -128,7 +157,9 @@ module sign_lms #(
       code_used_q    <= code_i;
       code_last_q    <= code_used_q;
       mean_q         <= mean_d;
-      corr_q         <= corr_d;
+      offset_q       <= deviation >>> MeanShift;
+      above_q        <= above_d;
+      below_q        <= below_d;
       spread_cycle_q <= spread_cycle_q + 1'b1;
       if (spread_cycle_q == SpreadBits'(SpreadWindow - 1)) begin
         spread_count_q <= '0;

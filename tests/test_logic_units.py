@@ -53,8 +53,14 @@ def simulate(image, *options):
 
 @pytest.fixture(scope="module")
 def fll_bench(tmp_path_factory):
-    return build(tmp_path_factory.mktemp("fll"), "tb_fll", "fll.sv", "band_search.sv", "count_window.sv",
-                 "divider.sv")
+    return build(tmp_path_factory.mktemp("fll"), "tb_fll", "fll.sv", "band_search.sv", "count_window.sv")
+
+
+@pytest.fixture(scope="module")
+def fll_match_bench(tmp_path_factory):
+    # the reference FLL's K_P divider lives beside the testbench, because the design no longer uses it
+    return build(tmp_path_factory.mktemp("fll_match"), "tb_fll_match", "fll.sv", "count_window.sv",
+                 BENCHES / "fll_parallel_divider.sv")
 
 
 @pytest.fixture(scope="module")
@@ -133,3 +139,14 @@ def test_fll_words_replay_in_the_model(fll_bench, gain, nint, nfrac):
     for index in range(2, len(steps)):
         word = logic.fll_correct(word, counts[index], n_fix, gain256, steps[index][2])
         assert (words + [run["word"]])[index + 1] == word
+
+
+# ---------------------------------------------------------------- FLL against its parallel-arithmetic version
+@pytest.mark.parametrize("seed", [1, 2])
+def test_fll_matches_parallel_version(fll_match_bench, seed):
+    run = simulate(fll_match_bench, f"+seed={seed}", "+runs=600")
+    assert run["mismatches"] == 0
+    assert run["dones"] > 300 and run["kp_changes"] > 300
+    for case in ("kp_saturated", "gains_low", "gains_high", "gains_between", "clears_at_apply",
+                 "restarts_in_kp", "beta_writes_in_kp"):
+        assert run[case] > 0, f"no {case} in the run"

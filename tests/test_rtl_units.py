@@ -36,10 +36,6 @@ def value(signal):
     return int(signal.value)
 
 
-def signed(signal):
-    return signal.value.to_signed()
-
-
 def settings():
     found = dict(DEFAULTS)
     for name in found:
@@ -270,12 +266,25 @@ async def filter_polarity(dut):
 
 
 # ---------------------------------------------------------------- gear shifts
-def twelve_kp_steps(dut, old_gear):
-    """Word step at an applied shift, in K_P, against the word of the old gear."""
-    kp = value(dut.u_filter.kp_i) << 7
-    integral, late, _ = filter_state(dut)
-    kept = integral + (P_STEP[old_gear] * kp >> 7 if late else -(P_STEP[old_gear] * kp >> 7))
-    return abs(signed(dut.u_filter.word_full) - kept) / kp
+def kept_word(dut):
+    """Word of the held gear in integral units, before saturation."""
+    integral, late, gear = filter_state(dut)
+    step = P_STEP[gear] * value(dut.u_filter.kp_i)
+    return integral + step if late else integral - step
+
+
+def shift_steps(dut, before):
+    """Word step at an applied shift, in K_P, against the word of the old gear.
+
+    The shifted word is found from the integral one ld after the shift, which differs from it by
+    the new gear's proportional step less its integral step.
+    """
+    integral, late, old_gear = before
+    kp = value(dut.u_filter.kp_i)
+    sign = 1 if late else -1
+    kept = integral + sign * P_STEP[old_gear] * kp
+    shifted = value(dut.u_filter.integ_q) + sign * (P_STEP[old_gear + 1] - I_STEP[old_gear + 1]) * kp
+    return abs(shifted - kept) / (kp << 7)
 
 
 async def run_gears(dut, setup, pattern, limit):
@@ -288,10 +297,10 @@ async def run_gears(dut, setup, pattern, limit):
         first.setdefault(gear, cycle)
         if gear == GEAR_TRACK:
             break
-        if value(dut.u_filter.apply):
-            steps.append(twelve_kp_steps(dut, gear))
+        shifting = value(dut.u_filter.apply)
+        before = filter_state(dut)
         if not value(dut.u_filter.pending_q):
-            words.append(min(max(signed(dut.u_filter.word_full), 0), (1 << 26) - 1))
+            words.append(min(max(kept_word(dut), 0), (1 << 26) - 1))
             if value(dut.u_filter.window_done):
                 closing = words[-WINDOW:]
                 words = []
@@ -300,6 +309,8 @@ async def run_gears(dut, setup, pattern, limit):
                     loads.append((value(dut.u_filter.load_q), sum(closing) // WINDOW))
                 continue
         await step(dut, pattern(cycle))
+        if shifting:
+            steps.append(shift_steps(dut, before))
     return first, steps, loads
 
 
@@ -368,8 +379,9 @@ async def gear_shift_clamp(dut):
     await step(dut, 0)
     assert value(dut.u_filter.apply)
     old_gear = value(dut.gear_o)
-    assert twelve_kp_steps(dut, old_gear) == 12.0
+    before = filter_state(dut)
     await step(dut, 0)
+    assert shift_steps(dut, before) == 12.0
     assert value(dut.gear_o) == old_gear + 1
 
 
@@ -562,10 +574,11 @@ def test_gear_steps(tmp_path, gear, kp):
     run(tmp_path, "gear_steps", gear=gear, kp=kp, word=14389)
 
 
+TRACK_ROW = "GearTrack: {p_step, i_step, p_next, i_next, limit} = {32'd128,  32'd1,   "
 TRACK_MUTANTS = {
-    "both steps": ("assign kp        = Width'(kp_i) <<< 7;", "assign kp        = Width'(kp_i) <<< 8;"),
-    "proportional": ("        p_step = kp;\n        i_step = kp >>> 7;", "        p_step = kp <<< 1;\n        i_step = kp >>> 7;"),
-    "integral": ("        p_step = kp;\n        i_step = kp >>> 7;", "        p_step = kp;\n        i_step = kp >>> 6;"),
+    "both steps": (TRACK_ROW, TRACK_ROW.replace("32'd128,  32'd1,", "32'd256,  32'd2,")),
+    "proportional": (TRACK_ROW, TRACK_ROW.replace("32'd128,", "32'd256,")),
+    "integral": (TRACK_ROW, TRACK_ROW.replace("32'd1,", "32'd2,")),
 }
 
 

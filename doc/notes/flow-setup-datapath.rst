@@ -27,6 +27,79 @@ worst setup slack of -15.12 ns on clk_ld (endpoint u_loop.u_filter.load_q[25]) a
 clk_ref (u_fll.word_o[8]), both at the slow corner. Hold is met with 0.09 ns at the fast corner,
 and the route is clean (no DRC, antenna or unrouted net).
 
+clk_ld: one carry chain from a decision to the word
+---------------------------------------------------
+
+The clk_ld logic is restructured so that a decision passes through one carry chain before it
+reaches the word, the integral and the DAC code. The word of every decision still leaves in the ld
+cycle of that decision, and TRACK still moves the word by K_P and the integral by K_P/128 exactly.
+Every register that the model mirrors keeps its cycle behaviour, so LoopFilter and SignLms in
+boxtick/model_logic.py are unchanged.
+
+In rtl/loop_filter.sv the gear's steps are registered (steps_q) from registered odd multiples of
+kp_i (multiples_q), so each step is a register plus at most one constant add. The word sums carry
+half an LSB, so rounding is a bit select. For each decision the filter forms, from registers only,
+the word and the integral for keeping the gear and for a shift clamped ahead, clamped behind or at
+the load. The clamp and the settle test are signs of three- and four-operand sums through
+carry-save rows, and the window sum takes the saturated word in the same way. The shift and then
+the decision only pick among the results, so the decision's fan-out overlaps the adders. Two
+internal registers change without any effect on the outputs. The load takes the word's mean at
+every window close and counts only while a shift is pending, which keeps the settle test out of
+its path. The reference is no longer loaded at a shift, because the new gear's first window
+replaces it before any test.
+
+The dither's carry, code and next accumulator are formed in the filter for every candidate word,
+from the accumulator of rtl/fine_dither.sv, which now only holds the accumulator and the code. In
+rtl/sign_lms.sv the code's offset from its mean is registered with the code, the correlation is
+kept as its two distances to the thresholds, and the next trim steps are formed ahead of the
+request.
+
+The following table gives the worst setup slack before placement on each group of clk_ld
+endpoints, before and after the change.
+
+=================================  ============  ============
+endpoints                          before (ns)   after (ns)
+=================================  ============  ============
+u_loop.u_filter.load_q             -14.90        3.87
+u_loop.u_filter.word_sum_q         -14.42        3.89
+u_loop.u_filter.integ_q            -12.30        2.79
+u_loop.u_filter.reference_q        -4.18         4.70
+u_loop.u_filter.pending_q          -3.97         3.52
+u_loop.u_filter.steps_q                          4.38
+u_loop.u_filter.multiples_q                      1.78
+u_loop.u_dither.code_o             -14.47        1.73
+u_loop.u_dither.acc_o              -12.39        2.77
+u_snapshot.held_q                  -11.21        3.05
+u_loop.u_lms_f                     -0.90         1.88
+u_loop.u_lms_r                     -0.86         1.39
+u_loop.decision_o (from early_i)   1.00          1.00
+=================================  ============  ============
+
+Every other clk_ld endpoint has 4.2 ns or more (u_filter.window_sum_q 4.21 ns). Every clk_ld
+path meets its period, but five groups keep less than 2 ns. The worst LMS paths (u_lms_r.fine_q,
+end_count_q 1.60 ns) start at the sign of offset_q, which drives about fifty adder bits through one
+inv_1 before placement. u_dither.code_o is the pick of the candidate codes after the clamp test.
+u_filter.multiples_q takes kp_i times 1,921 from the synchroniser in one carry chain, and kp_i only
+changes while run_i is low. decision_o is the flop on the early_i port, whose input delay leaves
+1.4 ns before the edge, so 1.00 ns is all that port can give. The recovery checks from the clk_ld
+reset synchroniser show 1.77 ns, because the net drives 673 flops without a buffer.
+
+After the resizer buffers the netlist (set_max_fanout 16 and repair_design on the same database,
+45 buffers in 30 nets), the LMS groups have 2.04 ns or more and the recovery checks over 4 ns.
+u_dither.code_o (1.73 ns), u_filter.multiples_q (1.78 ns) and decision_o (1.00 ns) stay below
+2 ns.
+
+The figures come from the floorplan of the run ``NUM_CORES=1 flow/run.sh build/f1-flow floorplan``
+(synthesis 1 min 54 s), read in ``openroad -exit`` with the read_db, read_liberty and read_sdc lines
+given for clk_ref below and::
+
+    report_checks -path_delay max -group_path_count 2000 \
+      -to [all_registers -clock clk_ld -edge_triggered] -format end
+
+The buffered figures add ``set_max_fanout 16 [current_design]`` and ``repair_design`` before the
+report, with the kit's probe, delay and lpflow cells set dont_use. The "before" column comes from
+the same commands on the RTL at commit 634eba9.
+
 clk_ref: the FLL's correction in registered steps
 -------------------------------------------------
 
@@ -81,3 +154,78 @@ The figures come from the floorplan of the run ``NUM_CORES=1 flow/run.sh build/f
 
 The "before" column comes from the same commands on the RTL at commit 634eba9. The routed figures
 will come from the next full run of the flow.
+
+clk_ref: the FLL's area
+-----------------------
+
+The FLL's arithmetic in rtl/fll.sv is reduced without changing any output. It still takes 507
+reference cycles, and word_o, kp_o, gain_o and done_o change on the same cycles with the same
+values as in the version of commit 1cda525. Three changes make the difference:
+
+* The gain bounds N_total x 3355 and N_total x 9395 are formed by shift and add, one bit of the
+  constant a cycle, in the first 28 cycles of the GainLow count, and are held in low_bound_q and
+  high_bound_q. The same 35-bit accumulator then forms the divisor 15625 x gain in the first 14
+  cycles of K_P.
+* The 40-bit K_P divider is replaced by a 15-step restoring division inside the same 41 cycles.
+  beta and N_total are read in the cycle the old divider took its operands, and beta x N_total
+  forms in 8 cycles. The quotient of 2^11 x beta x N_total by the divisor, plus one and halved,
+  equals the old rounded quotient, and a quotient of 2^14 or more saturates K_P at 4095 as before.
+* The error is held in 1/1024 counts (25 bits), because its six low bits in 1/65536 counts are
+  always zero. Its product with the inverse is summed in base 4 from the multiples of the inverse,
+  with three times the inverse (triple_q) formed beside the reciprocal.
+
+N_total must hold from the start of the GainLow count to the cycle that registers the gain. In the
+design it changes only when the registers apply a channel, which also clears the FLL.
+
+The following table gives the generic cell count of the FLL alone from
+``yosys -p "read_slang rtl/*.sv --top fll; synth -top fll; stat"``.
+
+==================  ==========  =========
+cells               before      after
+==================  ==========  =========
+flip-flops          331         385
+logic               7,755       4,890
+total               8,086       5,275
+==================  ==========  =========
+
+The next table gives the worst setup slack before placement on each group of u_fll endpoints. The
+"before" column repeats the figures of the previous section (build/f2-flow).
+
+==================================  ============  ============
+endpoints                           before (ns)   after (ns)
+==================================  ============  ============
+u_fll.product_q                     5.07          6.27
+u_fll.word_o                        6.38          6.44
+u_fll.gain_q                        3.84          6.52
+u_fll.low_bound_q, high_bound_q                   8.32
+u_fll.shift_sum_q                                 8.50
+u_fll.error_q                       8.13          9.36
+u_fll.triple_q                                    9.91
+u_fll.kp_rest_q                                   11.33
+u_fll.kp_quotient_q                               11.84
+u_fll.u_kp_divider.quotient_o       4.21
+u_fll.u_kp_divider.divisor_q        7.53
+==================================  ============  ============
+
+No clk_ref path has less than 6.27 ns. The figures come from the floorplan of the run
+``NUM_CORES=1 flow/run.sh build/f3-flow floorplan`` (synthesis 1 min 47 s), read with the read_db,
+read_liberty and read_sdc lines of the previous section and::
+
+    report_checks -path_delay max -path_group clk_ref -group_path_count 2000 \
+      -endpoint_path_count 1 -format end
+
+The equality of the outputs is checked by simulation, not formally. tests/cocotb/tb_fll_match.sv
+runs the new FLL beside the version with parallel products (renamed fll_parallel in that file) on random channels,
+beta, DCO gains, restarts, clears and resets, and compares the four outputs on every cycle. The
+test test_fll_matches_parallel_version in tests/test_logic_units.py runs seeds 1 and 2 with 600
+starts each. Seeds 1 to 3 with 1,500 starts each gave no mismatch in about 2.3 million cycles
+(build/f3/match_final.log). Those runs saturated K_P 45 times and cleared the FLL in the cycle that
+registers the gain 185 times. They were built and run with::
+
+    iverilog -g2012 -s tb_fll_match -o tb_fll_match.vvp tests/cocotb/tb_fll_match.sv \
+      rtl/fll.sv rtl/count_window.sv rtl/divider.sv
+    vvp -n tb_fll_match.vvp +seed=N +runs=1500
+
+The K_P arithmetic alone was also compared with the parallel formula in Python on 312,000 random
+and boundary operands, with no difference. No routed figures exist yet for this version, because
+the flow was run only to the floorplan.

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// divider.sv  sequential unsigned divider, one quotient bit a cycle
+// fll_parallel_divider.sv  restoring divider of the reference FLL
 // ----------------------------------------------------------------------------
 module divider #(
   parameter int unsigned Width = 32
