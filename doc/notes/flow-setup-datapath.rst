@@ -135,8 +135,8 @@ u_fll.error_q                                     8.13
 ==================================  ============  ============
 
 Every other clk_ref endpoint has 4.5 ns or more (u_watchdog 4.56 ns, u_monitor 5.81 ns), the APB
-inputs included. The worst clk_ref path is
-now the gain's clamp (u_registers.nfrac_o to u_fll.gain_q, 3.84 ns). clk_pre is unchanged at
+inputs included. In this cut the worst clk_ref path was the gain's clamp (u_registers.nfrac_o
+to u_fll.gain_q, 3.84 ns), which the reduced FLL below moves to 6.52 ns. clk_pre is unchanged at
 2.55 ns (the half-cycle path to u_wraps.gray_late_q).
 
 The recovery checks on the reset synchroniser's output show 0.55 ns on clk_ref before placement,
