@@ -100,11 +100,16 @@ The agreement row is far off on the wider ring (64.9 to 134.9 % against 20 %): i
 by 4 to 15 % and settles over some 30 ns, so the transistor DCO's first cycle after a decision moves about
 780 ppm more than its fitted table, which the model's delayed step does not hold, and the band bank's off
 units creep for microseconds after start-up. The model rows are not measured because, with the DCO noise
-that the dco bench estimates (-95.3 dBc/Hz at tt), the model's loop still slips cycles on the integer
-channel (doc/notes/model-dco-noise-slips.rst). On development fits with the DCO at its -98 dBc/Hz design
-aim (`doc/runs/model_tt.txt`) the model gave a bandwidth of 0.65 to 1.05 MHz, at most 0.81 dB of peaking,
-10.5 to 11.1 ps of jitter at tt and ss, -42.5 dBc of spur and a worst cold start of 36.0 us. Those are not
-sign-off figures.
+that the dco bench estimates (-95.3 dBc/Hz at tt), the model's loop slips cycles in TRACK
+(doc/notes/model-dco-noise-slips.rst). A sweep of beta_P from 50 to 100 ppm and of TRACK's K_I/K_P
+from 1/128 to 1/8 on that run's fits (`python3 tools/model_sweep.py`, `doc/runs/model_sweep.txt`) found
+no setting that holds both the integer and the fitted channel at ff for 2.6 ms. Where the loop held, a
+faster integral raised the peaking above 2 dB and a larger step the bandwidth above 1.2 MHz: at tt, 100
+ppm with 1/32 gave 1.79 and 0.81 MHz, 1.47 and 2.44 dB, and 11.7 ps of jitter on 15 + 59000 while
+16 + 0 slipped. From 10 kHz to 1 MHz the fitted DCO wanders by 69 to 199 ppm rms of frequency, as much
+as or more than one decision corrects, so the loop is slew-limited, and its flicker must come down by
+about 15 dB (doc/notes/model-loop-gain-sweep.rst, the third recorded attempt on these rows). The loop
+keeps beta_P 50 ppm and K_I/K_P 1/128, on which the transistor runs were met.
 
 The logic's stock OpenROAD flow (`make flow`, recorded in `doc/runs/flow.txt`) routes 15,659 cells with
 no routing, antenna or unrouted-net violation and meets hold (0.09 ns at the fast corner), but misses
@@ -119,6 +124,13 @@ failing item was on the pending list, and both planted faults were caught. The l
 In that run their processes were reniced to -5 from outside as they started, which the loop bench has done
 itself since commit 0e4860e, and the logic bench still ran its cases in one group.
 
+The same command on a clean clone at e849a83, after the logic's timing repair, took 5,914 s (99 minutes)
+with two runs of the stock flow beside it at the lowest priority. pytest gave 401 passed and the same 3
+strict xfails, and `signoff run` ended `SIGNOFF OPEN` with both planted faults caught. Every figure in its
+values file equals that of the run at 94b7843, the loop rows included, so the tables above stand for both.
+The loop bench took 38, 36 and 44 minutes at tt, ss and ff, and the model bench 23, 23 and 37 minutes
+against its 40-minute limit.
+
 ## 3. Use
 
 Two commands on a fresh machine with the tools below:
@@ -129,7 +141,9 @@ Two commands on a fresh machine with the tools below:
 | `make test` | what CI runs: builds the logic from source (Yosys synthesis of `boxtick_top`, Icarus builds of the co-simulation wrappers), runs pytest, then `signoff run` whole on each configuration in `signoff/` |
 
 `make fits` keeps each corner's fits from the model bench as `tests/cases/fits_<corner>.json` for the
-logic bench's plant. `make flow` takes the logic through the stock OpenROAD flow on sky130hd at its slow
+logic bench's plant. `tools/model_sweep.py` runs the loop model over beta_P and TRACK's K_I share on
+fits kept in `tests/cases/sweep/` (`doc/runs/model_sweep.txt`), and with `--cold` the cold starts
+without the DCO noise (`doc/runs/model_cold_start.txt`). `make flow` takes the logic through the stock OpenROAD flow on sky130hd at its slow
 and fast corners (about 51 minutes on 3 cores, so it runs outside CI) and keeps the figures that
 `benches/flow.py` reads from the flow's reports in `doc/runs/flow.txt`.
 
@@ -154,5 +168,5 @@ The folders hold the following.
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, the model and the logic, the cocotb logic bench, and the planted faults |
 | `flow/` | the stock OpenROAD flow's configuration and constraints for the logic, and its run script |
-| `tools/` | the lock-transient plot, the fits' copier and the generator of the datasheet's performance tables |
+| `tools/` | the lock-transient plot, the fits' copier, the model sweep and the generator of the datasheet's performance tables |
 | `doc/` | datasheet, floor plan sketch, design review table, run records and design notes |
