@@ -60,7 +60,7 @@ signoff:
 	done
 
 # ---------------------------------------------------------------- recorded runs
-# The logic through the stock OpenROAD flow (about 50 minutes on 3 cores), its figures kept.
+# The logic through the stock OpenROAD flow (45 minutes or more on 3 cores), its figures kept.
 flow:
 	mkdir -p doc/runs
 	flow/run.sh $(BUILD)/flow

@@ -637,9 +637,9 @@ best figure. A figure without a named run comes from the CI run at 94b7843 on sc
    * - phase in TRACK (behavioural loop)
      - 1 to 3 of 50 seeds a gain exceed 30 ps rms over some 32-cycle window, largest 65.4 ps (strict xfail in pytest, CI run).
      - TRACK can start up to 1.8 K_P off after a 32-cycle middle-gear window.
-   * - setup slack of the logic
-     - -15.12 ns at the slow corner (``make flow``, doc/runs/flow.txt), against 0 ns.
-     - The loop filter's load chain and the FLL's correction product take about twice their clock periods and must be pipelined.
+   * - setup, hold and routing of the logic
+     - +0.23 ns at the slow corner after the clock tree (``flow/run.sh`` at bfeae6d); the routed figure of this logic is not recorded, the earlier logic's was -15.12 ns (doc/runs/flow.txt).
+     - One run takes an estimated 45 minutes or more on 3 cores, because the filter's candidate words raise the logic to 19,140 cells, so the rows have no CI figure.
    * - fine range against drift
      - No row yet. The least fine range is 9.2 % at ss in the CI run and 6.94 % at ss with low passives (crossing run).
      - No figure shows that the fine range covers supply and temperature drift with the band held, and there is no coarse control.
@@ -655,7 +655,7 @@ The parts below are not built yet, so their rows have no figure.
    * - cancellation path layout
      - Not drawn, so residual and every other row stand on the schematic and nothing is extracted.
    * - logic flow in CI (setup, hold, routed)
-     - The stock OpenROAD flow runs outside CI as ``make flow``, because one run takes about 51 minutes on 3 cores. Its recorded run (doc/runs/flow.txt) read a hold slack of 0.09 ns at the fast corner and 0 routing, antenna and unrouted-net violations on 15,659 cells.
+     - The stock OpenROAD flow runs outside CI as ``make flow``, because one run of the logic after its timing repair (19,140 cells) takes an estimated 45 minutes or more on 3 cores. Its figures are in section 8.
    * - planted faults
      - No planted circuit fault moves a model row yet, and no layout fault exists.
    * - crossings

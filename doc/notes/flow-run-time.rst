@@ -14,3 +14,20 @@ The design holds 15,659 cells besides fill and taps (1,367 of them flip-flops, 3
 buffers), on a core of 297,786 um2 at 40 % utilisation. A run near 10 minutes needs fewer cells, chiefly narrower
 products in the FLL, or a router setting that clears the met1 shorts sooner. Neither was tried.
 Until then the flow runs outside CI as ``make flow``, whose figures are kept in doc/runs/flow.txt.
+
+After the timing repair
+=======================
+
+The logic of commit bfeae6d synthesises to 19,140 kit cells against 12,601 before, because the
+clk_ld filter now forms every candidate word, DAC code and dither accumulator of both decisions and
+of each shift from registers (rtl/loop_filter.sv grows from about 2,500 to 10,200 generic cells,
+while the FLL shrinks from 8,086 to 5,275). The run ``flow/run.sh build/flow2`` (NUM_CORES=3)
+took about 17 minutes to the clock tree on an idle machine, and global routing 7.8 minutes. Its
+detailed router met 12,326 violations after the first iteration, against 5,383 before, and ran
+while the CI rehearsal at e849a83 held all eight cores, at the lowest priority, so its time is no
+measure. A flow of this size cannot join a CI run that already takes 94 to 99 minutes of its two
+hours, so the flow stays outside CI as ``make flow``.
+
+A run near 10 minutes needs a filter that takes a shift one ld later, so that only the two
+decisions' candidates are formed, and the same sparing structure in the LMS. That changes the
+loop's cycle behaviour, so the model's LoopFilter must change with it.

@@ -57,7 +57,7 @@ The rows of the locked limits read as follows.
 | reset (logic.reset_unknowns) | 0 outputs | 0 | | | Icarus reset test |
 | monitor_flag (logic.monitor_windows) | at most 2 windows | 2 | | | logic bench: 1 % error, 0.5 % threshold, N = 12, 16.3 and 18 |
 | monitor_quiet (logic.monitor_false_flags) | 0 flags | 0 in 96 windows | | | logic bench: locked, worst wander, wrap clock 7 DCO periods late |
-| setup, hold, routed (flow) | | -15.12 ns, 0.09 ns, 0 (listed) | | | `make flow`, outside CI (doc/runs/flow.txt) |
+| setup, hold, routed (flow) | | +0.23 ns after the clock tree; route not ended (listed) | | | `flow/run.sh` at bfeae6d, outside CI (doc/notes/flow-run-time.rst) |
 
 The project's own rows (its configuration, not locked) read as follows.
 
@@ -111,10 +111,12 @@ as or more than one decision corrects, so the loop is slew-limited, and its flic
 about 15 dB (doc/notes/model-loop-gain-sweep.rst, the third recorded attempt on these rows). The loop
 keeps beta_P 50 ppm and K_I/K_P 1/128, on which the transistor runs were met.
 
-The logic's stock OpenROAD flow (`make flow`, recorded in `doc/runs/flow.txt`) routes 15,659 cells with
-no routing, antenna or unrouted-net violation and meets hold (0.09 ns at the fast corner), but misses
-setup by 15.12 ns at the slow corner: the loop filter's load chain and the FLL's correction product take
-about twice their clock periods. One run takes about 51 minutes on 3 cores, so it runs outside CI.
+The stock OpenROAD flow on the logic at bfeae6d (`flow/run.sh build/flow2`, the command of `make flow`)
+met setup with 0.23 ns at the slow corner and hold after its repair once the clock tree was built, after the
+clk_ld filter, the LMS and the FLL were restructured for timing (doc/notes/flow-setup-datapath.rst). Its
+detailed route had not ended when this was written, so no routed figure of this logic is recorded, and
+`doc/runs/flow.txt` still holds the earlier logic's run (setup -15.12 ns). The filter's candidate words raise
+the design to 19,140 cells after synthesis, and one run takes an estimated 45 minutes or more on 3 cores, so the flow runs outside CI.
 
 The CI run (`.ci/run` on a clean clone at 94b7843, 8 cores, with other work on the machine during its
 first 15 minutes) took 5,653 s (94 minutes) of wall time. pytest (372 passed, 3 strict xfails listed as
@@ -144,7 +146,7 @@ Two commands on a fresh machine with the tools below:
 logic bench's plant. `tools/model_sweep.py` runs the loop model over beta_P and TRACK's K_I share on
 fits kept in `tests/cases/sweep/` (`doc/runs/model_sweep.txt`), and with `--cold` the cold starts
 without the DCO noise (`doc/runs/model_cold_start.txt`). `make flow` takes the logic through the stock OpenROAD flow on sky130hd at its slow
-and fast corners (about 51 minutes on 3 cores, so it runs outside CI) and keeps the figures that
+and fast corners (an estimated 45 minutes or more on 3 cores, so it runs outside CI) and keeps the figures that
 `benches/flow.py` reads from the flow's reports in `doc/runs/flow.txt`.
 
 `signoff` is a tool the project needs and does not contain: it judges the benches, the model and the logic
