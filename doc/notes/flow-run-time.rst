@@ -25,7 +25,8 @@ while the FLL shrinks from 8,086 to 5,275). The run ``flow/run.sh build/flow2`` 
 took about 17 minutes to the clock tree on an idle machine, and global routing 7.8 minutes. Its
 detailed router met 12,326 violations after the first iteration, against 5,383 before, and ran
 while the CI rehearsal at e849a83 held all eight cores, at the lowest priority, so its time is no
-measure. A flow of this size cannot join a CI run that already takes 94 to 99 minutes of its two
+measure. The route ended clean (doc/runs/flow.txt): setup +0.16 ns at the slow corner, hold +0.09
+ns at the fast corner, no routing, antenna or unrouted-net violation, 19,999 cells. A flow of this size cannot join a CI run that already takes 94 to 99 minutes of its two
 hours, so the flow stays outside CI as ``make flow``.
 
 A run near 10 minutes needs a filter that takes a shift one ld later, so that only the two

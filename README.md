@@ -57,7 +57,7 @@ The rows of the locked limits read as follows.
 | reset (logic.reset_unknowns) | 0 outputs | 0 | | | Icarus reset test |
 | monitor_flag (logic.monitor_windows) | at most 2 windows | 2 | | | logic bench: 1 % error, 0.5 % threshold, N = 12, 16.3 and 18 |
 | monitor_quiet (logic.monitor_false_flags) | 0 flags | 0 in 96 windows | | | logic bench: locked, worst wander, wrap clock 7 DCO periods late |
-| setup, hold, routed (flow) | | +0.23 ns after the clock tree; route not ended (listed) | | | `flow/run.sh` at bfeae6d, outside CI (doc/notes/flow-run-time.rst) |
+| setup, hold, routed (flow) | | +0.16 ns, 0.09 ns, 0 (listed: outside CI) | | | `make flow` at bfeae6d, outside CI (doc/runs/flow.txt) |
 
 The project's own rows (its configuration, not locked) read as follows.
 
@@ -111,12 +111,11 @@ as or more than one decision corrects, so the loop is slew-limited, and its flic
 about 15 dB (doc/notes/model-loop-gain-sweep.rst, the third recorded attempt on these rows). The loop
 keeps beta_P 50 ppm and K_I/K_P 1/128, on which the transistor runs were met.
 
-The stock OpenROAD flow on the logic at bfeae6d (`flow/run.sh build/flow2`, the command of `make flow`)
-met setup with 0.23 ns at the slow corner and hold after its repair once the clock tree was built, after the
-clk_ld filter, the LMS and the FLL were restructured for timing (doc/notes/flow-setup-datapath.rst). Its
-detailed route had not ended when this was written, so no routed figure of this logic is recorded, and
-`doc/runs/flow.txt` still holds the earlier logic's run (setup -15.12 ns). The filter's candidate words raise
-the design to 19,140 cells after synthesis, and one run takes an estimated 45 minutes or more on 3 cores, so the flow runs outside CI.
+The logic's stock OpenROAD flow (`make flow` at bfeae6d, recorded in `doc/runs/flow.txt`) routes 19,999 cells
+with 0 routing, antenna or unrouted-net violations, a setup slack of +0.16 ns at the slow corner and a hold
+slack of 0.09 ns at the fast corner, after the clk_ld filter, the LMS and the FLL were restructured for timing
+(doc/notes/flow-setup-datapath.rst). The filter's candidate words raise the design to 19,140 cells after synthesis, and one
+run takes an estimated 45 minutes or more on 3 cores, so the flow runs outside CI (doc/notes/flow-run-time.rst).
 
 The CI run (`.ci/run` on a clean clone at 94b7843, 8 cores, with other work on the machine during its
 first 15 minutes) took 5,653 s (94 minutes) of wall time. pytest (372 passed, 3 strict xfails listed as
