@@ -28,9 +28,8 @@ SETTINGS = ((50, 1 / 128), (75, 1 / 128), (100, 1 / 128), (75, 1 / 32), (100, 1 
             (75, 1 / 16), (100, 1 / 16), (75, 1 / 8), (100, 1 / 8))
 SEED = 1
 
-# cold starts: channels away from integers, then near-integer ones from reset trims
-COLD_CHANNELS = ((12, 0), (16, 19661), (18, 0), (15, 59000), (15, 64), (15, 65472))
-DAC_GAINS     = (0.8, 1.0, 1.2)
+# cold starts: the model bench's channels and the fitted one, then near-integer ones from reset trims
+COLD_CHANNELS = figures.LOCK_CHANNELS + ((15, 59000),) + tuple((15, value) for value in figures.LOCK_FRACTIONS)
 
 
 def one(job):
@@ -66,7 +65,7 @@ def main():
     arguments = parser.parse_args()
     if arguments.cold:
         jobs = [(path, nint, nfrac, gain) for path in arguments.fits for nint, nfrac in COLD_CHANNELS
-                for gain in DAC_GAINS]
+                for gain in figures.DAC_GAINS]
         print(f"{'corner':6} {'channel':12} {'DAC gain':>8} {'ACQ us':>7} {'lock us':>8}")
         with Pool(arguments.j) as pool:
             for corner, nint, nfrac, gain, acq, lock in pool.imap(cold, jobs):
