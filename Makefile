@@ -13,19 +13,23 @@ export TMPDIR := /tmp
 SHELL        := /bin/bash
 .SHELLFLAGS  := -o pipefail -c
 
-.PHONY: all loop rtl test pytest signoff fits flow clean
+.PHONY: all install loop rtl test pytest signoff fits flow clean
 
 # ---------------------------------------------------------------- main job
 all: loop doc/figures/lock_transient.png
 
+# Python packages of the benches, the model and the tests; .ci/run takes the same step
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-input -r requirements.txt
+
 # Both runs of the loop bench at tt, through the sign-off command's own bench runner
 LOOP_RUN := $(BUILD)/sim/loop-tt
 
-loop:
+loop: install
 	mkdir -p doc/runs
 	signoff sim $(CONFIG) loop --corner tt --out $(LOOP_RUN) | tee doc/runs/loop_tt_make.txt
 
-doc/figures/lock_transient.png: tools/plot_lock.py
+doc/figures/lock_transient.png: tools/plot_lock.py loop
 	mkdir -p $(@D)
 	$(PYTHON) tools/plot_lock.py $(LOOP_RUN) $@
 
@@ -46,7 +50,7 @@ $(BUILD)/rtl/loop_settle.vvp: $(RTL) benches/loop_settle.sv benches/loop_preset.
 
 # ---------------------------------------------------------------- tests and sign-off
 # pytest takes one core for about 4 minutes, beside sign-off's first benches
-test: rtl
+test: install rtl
 	$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
 
 pytest:
@@ -67,7 +71,7 @@ flow:
 	$(PYTHON) benches/flow.py --read $(BUILD)/flow | tee doc/runs/flow.txt
 
 # Fits of each corner for the logic bench's plant, from the model bench's run folders.
-fits:
+fits: install
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) model --corner $$corner --out $(BUILD)/sim/fits-$$corner || exit 1; \
 	    $(PYTHON) tools/copy_fits.py $(BUILD)/sim/fits-$$corner tests/cases/fits_$$corner.json || exit 1; \

@@ -161,7 +161,7 @@ def dco_deck(where, title, codes, begins, stop, step, with_mmd, modulus=None):
 def run_codes(where, folder, name, codes, begins, stop, step, with_mmd=False, modulus=None):
     folder = Path(folder)
     text, saved = dco_deck(where, name, codes, begins, stop, step, with_mmd, modulus)
-    spice.run(text, folder, name, minutes=15)
+    spice.run(text, folder, name)
     return spice.read_wrdata(folder / "waves.txt", saved)
 
 

@@ -50,21 +50,18 @@ TRAN_OPTIONS = ".option gminsteps=0"
 
 
 # ---------------------------------------------------------------- runs
-def run(deck, folder, name, minutes=30, raw=False):
+def run(deck, folder, name, raw=False):
     """Write the deck as NAME.sp in the folder, run ngspice in batch mode, and return its log.
 
-    With raw set, the saved vectors go to NAME.raw (binary), for read_raw.
+    With raw set, the saved vectors go to NAME.raw (binary), for read_raw. The bench's own time
+    limit (its minutes in the sign-off configuration) is the only one.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck.rstrip() + "\n.end\n")
-    try:
-        command = ["ngspice", "-b", *(["-r", f"{name}.raw"] if raw else []), path.name]
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path} ran past {minutes} minutes") from None
+    command = ["ngspice", "-b", *(["-r", f"{name}.raw"] if raw else []), path.name]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [match.group(0) for match in ERROR.finditer(log)]
