@@ -138,7 +138,7 @@ Two commands on a fresh machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: the loop bench at tt through `signoff sim` (fits, settling run and ten-cycle transistor run), its figures in `doc/runs/loop_tt_make.txt`, and `doc/figures/lock_transient.png` |
+| `make` | the main job: installs the Python packages (`make install`), runs the loop bench at tt through `signoff sim` (fits, settling run and ten-cycle transistor run), writes its figures to `doc/runs/loop_tt_make.txt` and draws `doc/figures/lock_transient.png` |
 | `make test` | what CI runs: builds the logic from source (Yosys synthesis of `boxtick_top`, Icarus builds of the co-simulation wrappers), runs pytest, then `signoff run` whole on each configuration in `signoff/` |
 
 `make fits` keeps each corner's fits from the model bench as `tests/cases/fits_<corner>.json` for the
@@ -153,8 +153,8 @@ against the specification's rows. Only a last line `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, which CI prints.
 
 The tools used are ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts
-under `$FLOW_HOME` (for `make flow`), the SKY130A PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib, pytest and cocotb (`.ci/run` installs the Python
-packages).
+under `$FLOW_HOME` (for `make flow`), the SKY130A PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib, pytest and cocotb. `make install` installs these from
+`requirements.txt`, and both `make` and `.ci/run` take that step first.
 
 ## 4. Layout of the repository
 
