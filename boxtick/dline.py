@@ -5,6 +5,7 @@ import math
 import numbers
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +25,9 @@ REF_HIGH = 10e-9
 FB_HIGH = 3e-9
 EDGE = 100e-12
 START = 2e-9
-PROBE_SPAN = 14e-9
+# A probe stops before ref falls: the reset edges that follow cost 40 % of its time points and
+# give no tap delay. At 300 ps an element (ss at -40 C) the edge leaves tap 22 after 7.2 ns.
+PROBE_SPAN = REF_HIGH - EDGE
 DCO_PERIOD = 1 / 600e6
 
 # div stays high for two DCO periods and ld follows div by 4.3 of them (divider bench, 4.27 to 4.33)
@@ -35,8 +38,10 @@ LD_DELAY = 4.3
 KIT_DELAY = 60e-12
 
 # trtol=1 keeps the slow starved ramps within about 0.4 % of a 1 ps step run
+# KLU takes a quarter off these decks with the same time points and tap delays to 1e-16 s, and
+# finds the operating point at tt, ss and ff. It stalled only on the loop's transistor deck.
 TRAN = ".tran 5p {stop:.6g} 0 200p"
-OPTIONS = "method=trap trtol=1"
+OPTIONS = "method=trap trtol=1 klu"
 
 # Detector time error in lock (integer channel). It smooths the sign of each decision the way
 # the loop's own noise does, so the correlations below are the ones that the LMS averages.
@@ -75,6 +80,24 @@ def width(code):
     return COARSE_UNITS * (code >> 5) + (code & 31)
 
 
+WIDTHS = np.array([width(code) for code in range(256)], dtype=float)
+
+# ---------------------------------------------------------------- typical trim curves
+# Unit delay (t0, a, b) against trim width w without mismatch, t0 + a w / (w + b) with w in fine
+# steps, fitted to the bench's probes at each corner (within 0.3 ps from code 0 to 255). A curve
+# places a search's first probe, which the search then moves onto the line's own probes, and
+# gives the fine step where those probes span less than a coarse setting. A mismatch sample,
+# which probes no range ends, starts from it. A corner without a curve takes the shape SHAPE
+# through its own range ends.
+TYPICAL = {
+    "tt": {"ref": (47.6e-12, 164.5e-12, 212.0), "fb": (47.6e-12, 174.1e-12, 224.0)},
+    "ss": {"ref": (58.5e-12, 118.8e-12, 191.0), "fb": (58.6e-12, 118.2e-12, 184.0)},
+}
+SHAPE = 200.0
+BENDS = np.append(np.geomspace(20.0, 1e5, 200), math.inf)
+FIT_SPAN = 31
+
+
 def kit_cells(folder):
     """Copy the kit cells that the deck uses into the run folder, to skip parsing the whole library."""
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -96,13 +119,14 @@ def pwl(points):
 
 
 # ---------------------------------------------------------------- bench deck
-def deck(where, trim_r, trim_f, cycles, folder, bias="block", probes=(), stop=None, dco_period=None):
+def deck(where, trim_r, trim_f, cycles, folder, bias="block", probes=(), stop=None, dco_period=None, control=True):
     """The cancel block driven as in the loop.
 
     cycles: (nr, nf, skew) for each reference period, where skew delays the fb edge. The first
     period is a warm-up and is not measured. With dco_period set, fb is as wide as div and the
     selects move at ld of the period before; without it fb is FB_HIGH wide and the selects move
-    at the same time after a DCO period of 600 MHz.
+    at the same time after a DCO period of 600 MHz. With control off the deck ends after its
+    .tran card, for a Session to run.
     """
     vdd = where["vdd"]
     stop = stop or START + PERIOD * len(cycles)
@@ -143,10 +167,9 @@ def deck(where, trim_r, trim_f, cycles, folder, bias="block", probes=(), stop=No
     lines.append("")
 
     # static trims through 1 kohm, in place of the logic's output cells
-    for name, code in (("trim_r", trim_r), ("trim_f", trim_f)):
-        for bit, value in zip(range(7, -1, -1), split(code, 8)):
-            pin = f"{name}{bit}"
-            lines += [f"R{pin} {'vkit' if value else '0'} {pin} 1k", f"C{pin} {pin} 0 19f"]
+    # Each bit has its own source, so that a session can alter the trims without reading the deck again.
+    for pin, level in trim_levels(vdd, trim_r, trim_f).items():
+        lines += [f"V{pin} s{pin} 0 {level:g}", f"R{pin} s{pin} {pin} 1k", f"C{pin} {pin} 0 19f"]
     lines.append("")
 
     if bias == "block":
@@ -167,18 +190,33 @@ def deck(where, trim_r, trim_f, cycles, folder, bias="block", probes=(), stop=No
               "Cl    late 0 21f",
               "Cr    ref_buf 0 21f", ""]
 
-    vectors = " ".join(["v(ref) v(fb) v(ref_d) v(fb_d) v(early) v(late) i(vdut)"]
-                       + [f"v(xdut.{node})" for node in probes])
+    saved = vectors(probes)
     lines += [f".option {OPTIONS}",
               spice.TRAN_OPTIONS,
-              TRAN.format(stop=stop),
-              ".control",
-              f"save {vectors}",
-              "run",
-              "set wr_singlescale",
-              "wrdata waves.txt " + vectors,
-              ".endc", ".end"]
+              TRAN.format(stop=stop)]
+    if control:
+        lines += [".control",
+                  f"save {saved}",
+                  "run",
+                  "set wr_singlescale",
+                  "wrdata waves.txt " + saved,
+                  ".endc"]
+    lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def trim_levels(vdd, trim_r, trim_f):
+    """Source level of every trim pin, MSB first."""
+    levels = {}
+    for name, code in (("trim_r", trim_r), ("trim_f", trim_f)):
+        for bit, value in zip(range(7, -1, -1), split(code, 8)):
+            levels[f"{name}{bit}"] = vdd * value
+    return levels
+
+
+def vectors(probes=()):
+    return " ".join(["v(ref) v(fb) v(ref_d) v(fb_d) v(early) v(late) i(vdut)"]
+                    + [f"v(xdut.{node})" for node in probes])
 
 
 # ---------------------------------------------------------------- waveforms
@@ -325,6 +363,74 @@ def probe(where, trim_r, trim_f, folder, name, bias="block"):
     return internal(waves, where["vdd"], 0, name)
 
 
+class Session:
+    """Probes in one ngspice process, which reads the probe deck once and alters the trims for each.
+
+    Reading the deck and expanding the kit's devices takes 4 to 6 s of a probe's 25 to 30 s at tt,
+    and a bench makes ten or more probes. Each probe keeps its own waveform table and log in the
+    folder. Use it as a context manager.
+    """
+
+    def __init__(self, where, folder, bias="block"):
+        self.where, self.folder, self.count = where, Path(folder), 0
+        self.folder.mkdir(parents=True, exist_ok=True)
+        text = deck(where, 0, 0, [(0, 0, 0.0)], self.folder, bias, NODES, START + PROBE_SPAN, control=False)
+        (self.folder / "session.sp").write_text(text)
+        self.process = subprocess.Popen(["ngspice", "-p", "session.sp"], cwd=self.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command("set noaskquit", "set wr_singlescale", f"save {vectors(NODES)}", name="session")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *failure):
+        self.close()
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.communicate("quit\n")
+            except OSError:
+                self.process.kill()
+                self.process.wait()
+
+    def command(self, *lines, name):
+        """Send the lines, wait for ngspice to echo a marker, and keep what it printed as NAME.log."""
+        if self.process.poll() is not None:
+            raise spice.SimulationError(f"{self.folder}: the ngspice session has ended")
+        marker = f"session-done-{name}"
+        try:
+            self.process.stdin.write("\n".join(lines + (f"echo {marker}",)) + "\n")
+            self.process.stdin.flush()
+        except OSError:
+            raise spice.SimulationError(f"{self.folder}: the ngspice session does not take commands") from None
+        printed = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise spice.SimulationError(f"{self.folder}: ngspice stopped during {name}")
+            if line.strip() == marker:
+                break
+            printed.append(line)
+        log = "".join(printed)
+        (self.folder / f"{name}.log").write_text(log)
+        bad = [match.group(0) for match in spice.ERROR.finditer(log)]
+        if bad:
+            raise spice.SimulationError(f"{self.folder / name}: {bad[:2]}")
+        return log
+
+    def probe(self, trim_r, trim_f, name):
+        """As probe(): every tap of both lines from one edge, at these trims."""
+        self.count += 1
+        name = f"{self.count:02d}_{name}"
+        table = self.folder / f"{name}.txt"
+        table.unlink(missing_ok=True)
+        levels = trim_levels(self.where["vdd"], trim_r, trim_f)
+        alters = [f"alter v{pin} dc = {level:g}" for pin, level in levels.items()]
+        self.command(*alters, "run", f"wrdata {table.name} {vectors(NODES)}", "destroy all", name=name)
+        return internal(load(table, NODES), self.where["vdd"], 0, name)
+
+
 def full(measured):
     """Arrays of every tap, as error() needs them."""
     return {"ref": np.array([measured["ref"][n] for n in range(REF_TAPS)]),
@@ -401,23 +507,119 @@ def interpolate(samples, code):
     return float(np.interp(width(code), [width(c) for c in codes], [unit_delay(samples[c]) for c in codes]))
 
 
-def nearest(samples, target):
-    """Code whose interpolated unit delay lies nearest target."""
-    return min(range(256), key=lambda code: (abs(interpolate(samples, code) - target), code))
+def curve(shape, widths):
+    """Unit delay t0 + a w / (w + b) of a curve (t0, a, b) at trim widths w; t0 + a w where b is infinite."""
+    t0, a, b = shape
+    widths = np.asarray(widths, dtype=float)
+    return t0 + a * widths if math.isinf(b) else t0 + a * widths / (widths + b)
 
 
-def slope(samples, code):
-    """Unit delay added by one fine step at code, from the nearest sampled codes on either side."""
-    codes = sorted(samples, key=width)
-    if len(codes) < 2:
+def rise(shape, here):
+    """Unit delay added by one fine step of width at width here, on a curve."""
+    _, a, b = shape
+    return a if math.isinf(b) else a * b / (here + b) ** 2
+
+
+def typical(where, samples, line):
+    """Typical curve of the corner for a line, or else the typical shape through its range ends."""
+    known = TYPICAL.get(where["name"], {}).get(line)
+    if known:
+        return known
+    if 0 not in samples or 255 not in samples:
+        raise ValueError(f"the {line} line has no typical curve at {where['name']} and was not probed at 0 and 255")
+    low, high = unit_delay(samples[0]), unit_delay(samples[255])
+    end = width(255)
+    return (low, (high - low) * (end + SHAPE) / end, SHAPE)
+
+
+def fitted(samples, shape):
+    """The curve through a line's samples, its bend b chosen on a grid or infinite, or shape itself
+    while the samples hold fewer than three trim widths or span less than a coarse setting.
+
+    Adjacent fine codes differ by 0.1 to 0.5 ps where their mean step is 0.36 ps, so a curve bent
+    to fit samples a few codes apart would follow those differences.
+    """
+    widths = np.array([width(code) for code in samples], dtype=float)
+    if len(set(widths)) < 3 or np.ptp(widths) < FIT_SPAN:
+        return shape
+    taus = np.array([unit_delay(taps) for taps in samples.values()])
+    best = None
+    for bend in BENDS:
+        basis = np.column_stack([np.ones_like(widths), widths if math.isinf(bend) else widths / (widths + bend)])
+        (t0, a), *_ = np.linalg.lstsq(basis, taus, rcond=None)
+        error = float(np.sum((basis @ (t0, a) - taus) ** 2))
+        if best is None or error < best[0]:
+            best = (error, (float(t0), float(a), float(bend)))
+    return best[1]
+
+
+def predict(samples, shape=None):
+    """Unit delay of a line at every code: the shape moved onto each sampled code, its offsets
+    linear in width between them. With no shape, the linear interpolation of the samples."""
+    base = np.zeros(256) if shape is None else curve(shape, WIDTHS)
+    if not samples:
+        if shape is None:
+            raise ValueError("a prediction needs a shape or a sampled code")
+        return base
+    widths = sorted({width(code) for code in samples})
+    offsets = [np.mean([unit_delay(samples[code]) - base[code] for code in samples if width(code) == here])
+               for here in widths]
+    return base + np.interp(WIDTHS, widths, offsets)
+
+
+def bracket(samples, target):
+    """Widths of the sampled codes just below and just above target, None for a side without one."""
+    taus = {code: unit_delay(taps) for code, taps in samples.items()}
+    below = [code for code in taus if taus[code] <= target]
+    above = [code for code in taus if taus[code] >= target]
+    low = width(max(below, key=lambda code: taus[code])) if below else None
+    high = width(min(above, key=lambda code: taus[code])) if above else None
+    return low, high
+
+
+def nearest(samples, target, shape=None):
+    """Code whose predicted unit delay lies nearest target, kept inside the bracket of the samples."""
+    tau = predict(samples, shape)
+    low, high = bracket(samples, target) if samples else (None, None)
+    codes = range(256)
+    if low is not None and high is not None and low <= high:
+        codes = [code for code in codes if low <= WIDTHS[code] <= high]
+    return min(codes, key=lambda code: (abs(tau[code] - target), code))
+
+
+def search(samples, targets, shapes, read, probes):
+    """Codes nearest each line's target from at most `probes` runs, each probing both lines.
+
+    Every run puts each line at the code its prediction places nearest its target, and the search
+    ends once both predictions fall on probed codes. A line still open when the runs are spent
+    keeps the probed code nearest its target.
+    """
+    def wanted():
+        return {line: nearest(samples[line], targets[line], fitted(samples[line], shapes[line])) for line in targets}
+
+    for _ in range(probes):
+        codes = wanted()
+        if all(codes[line] in samples[line] for line in codes):
+            return codes
+        read(codes)
+    codes = wanted()
+    for line in targets:
+        code = codes[line]
+        if code not in samples[line]:
+            code = min(samples[line], key=lambda c: (abs(unit_delay(samples[line][c]) - targets[line]), c))
+        codes[line] = code
+    return codes
+
+
+def slope(samples, code, shape=None):
+    """Unit delay added by one fine step at code, on the curve fitted() to the line's samples, or
+    on the straight line through the outermost sampled widths where there is no curve."""
+    found = fitted(samples, shape)
+    if found is not None:
+        return float(rise(found, width(code)))
+    if len({width(c) for c in samples}) < 2:
         raise ValueError("a fine slope needs two sampled codes")
-    here = width(code)
-    below = [c for c in codes if width(c) <= here]
-    above = [c for c in codes if width(c) > here]
-    low = below[-1] if below else codes[0]
-    high = above[0] if above else codes[-1]
-    if low == high:
-        low, high = codes[-2], codes[-1]
+    low, high = min(samples, key=width), max(samples, key=width)
     return (unit_delay(samples[high]) - unit_delay(samples[low])) / (width(high) - width(low))
 
 
@@ -439,6 +641,15 @@ def trim_figures(samples):
     return figures
 
 
+def setting_step(samples, code):
+    """Mean fine step of a line over the coarse setting of code, from the setting's two ends."""
+    coarse = integer(code, "trim code") >> 5
+    low, high = trim_code(coarse, 0), trim_code(coarse, 31)
+    if low not in samples or high not in samples:
+        raise ValueError(f"coarse setting {coarse} was not probed at both ends")
+    return (unit_delay(samples[high]) - unit_delay(samples[low])) / 31
+
+
 def miss(figures, period):
     """How far the wanted unit delays of a DCO period lie outside the trim range of either line."""
     wanted = {"r": 7 * period / 128, "f": period / 16}
@@ -453,14 +664,14 @@ def tap_step(taps, slope):
 
 
 # ---------------------------------------------------------------- calibration
-def calibrate(where, period, folder, bias="block", log=print, probes=6, finals=4, samples=None, paths=None,
-              detector=True, timing=None, through=False):
+def calibrate(where, period, folder, bias="block", log=print, probes=4, finals=4, samples=None, paths=None,
+              detector=True, timing=None, through=False, ends=True, session=None, spare=None):
     """Trims at which the loop's sign-LMS comes to rest for the DCO period `period` (seconds).
 
     Probe runs read both lines inside the block: first at codes 0 and 255 (unless samples holds
-    earlier probes of the same corner), then at the code of each line whose interpolated unit
-    delay lies nearest its target (T_v/16, 7 T_v/128), until that code repeats or `probes` runs
-    are spent. One run through the multiplexers at those codes gives each tap's path delay
+    earlier probes of the same corner, or ends is off and the corner has typical curves), then by
+    search() for the code of each line nearest its target (T_v/16, 7 T_v/128), in at most
+    `probes` runs. One run through the multiplexers at those codes gives each tap's path delay
     beyond its tap (skipped when paths holds them from the same corner). From there each line
     moves to the fine code where the predicted LMS drive of the taps through the multiplexers
     changes sign, with a probe at every new code, until the rest point repeats or `finals` probes
@@ -468,116 +679,142 @@ def calibrate(where, period, folder, bias="block", log=print, probes=6, finals=4
     ld time the run through the multiplexers takes (default period). With through off (the
     default, for the loop's fits) that run is left out and the paths count as equal, which saves
     most of the time, and the detector takes its lead from a short run on tap 0 of both lines.
+    The probes run in `session`, or in a Session of their own in the folder. spare(line, code)
+    names codes that the caller will probe anyway: a run that leaves one line at a probed code
+    takes the first of them that is still unprobed for that line instead.
     """
     folder = Path(folder)
-    count = {"probe": 0, "full": 0}
+    count = {"probe": 0, "search": 0, "rest": 0, "full": 0}
     samples = {"ref": {}, "fb": {}} if samples is None else samples
     targets = {"ref": 7 * period / 128, "fb": period / 16}
+    own = session is None
+    session = Session(where, folder, bias) if own else session
+    try:
+        def read(codes, stage=None):
+            count["probe"] += 1
+            if stage:
+                count[stage] += 1
+            codes, spent = dict(codes), {"ref": "", "fb": ""}
+            for line in codes:
+                idle = codes[line] in samples[line]
+                unprobed = [code for code in (spare(line, codes[line]) if spare and idle else ())
+                            if code not in samples[line]]
+                if unprobed:
+                    codes[line], spent[line] = unprobed[0], " (spare)"
+            taps = session.probe(codes["ref"], codes["fb"], f"probe_{count['probe']}")
+            for line in codes:
+                samples[line][codes[line]] = taps[line]
+            log(f"  probe {count['probe']}: trim_r {codes['ref'] >> 5}/{codes['ref'] & 31} "
+                f"tau_r {unit_delay(taps['ref']) * 1e12:.2f} ps{spent['ref']}, "
+                f"trim_f {codes['fb'] >> 5}/{codes['fb'] & 31} "
+                f"tau_f {unit_delay(taps['fb']) * 1e12:.2f} ps{spent['fb']}")
 
-    def read(codes):
-        count["probe"] += 1
-        taps = probe(where, codes["ref"], codes["fb"], folder, f"probe_{count['probe']}", bias)
-        for line in codes:
-            samples[line][codes[line]] = taps[line]
-        log(f"  probe {count['probe']}: trim_r {codes['ref'] >> 5}/{codes['ref'] & 31} "
-            f"tau_r {unit_delay(taps['ref']) * 1e12:.2f} ps, trim_f {codes['fb'] >> 5}/{codes['fb'] & 31} "
-            f"tau_f {unit_delay(taps['fb']) * 1e12:.2f} ps")
+        # range ends, then the nearest code of each line
+        known = all(TYPICAL.get(where["name"], {}).get(line) for line in targets)
+        if ends or not known:
+            for code in (0, 255):
+                if code not in samples["ref"] or code not in samples["fb"]:
+                    read({"ref": code, "fb": code})
+        shapes = {line: typical(where, samples[line], line) for line in targets}
+        codes = search(samples, targets, shapes, lambda codes: read(codes, "search"), probes)
 
-    # range ends, then the nearest code of each line
-    for code in (0, 255):
-        if code not in samples["ref"] or code not in samples["fb"]:
-            read({"ref": code, "fb": code})
-    codes = {}
-    while True:
-        wanted = {line: nearest(samples[line], targets[line]) for line in targets}
-        if all(wanted[line] in samples[line] for line in wanted) or count["probe"] >= probes + 2:
+        # path delay of every tap through its multiplexer
+        if not through:
+            measured = measure(where, codes["ref"], codes["fb"], folder, "lead", ref_taps=[0], fb_taps=[0],
+                               bias=bias, dco_period=timing or period)
+            paths = {"ref": np.zeros(REF_TAPS), "fb": np.zeros(FB_TAPS), "measured": measured}
+        elif paths is None or not paths:
+            count["full"] += 1
+            measured = measure(where, codes["ref"], codes["fb"], folder, "taps", bias=bias,
+                               dco_period=timing or period)
+            through = full(measured)
+            paths = {} if paths is None else paths
+            for line in codes:
+                paths[line] = through[line] - samples[line][codes[line]]
+            paths["measured"] = measured
+            log(f"  taps through the multiplexers: residual {residual(through, period) * 1e12:.2f} ps, "
+                f"{measured['extra_edges']} extra edges")
+
+        # rest point of the LMS on the taps through the multiplexers
+        finished, seen, repeated = [], set(), False
+        while True:
+            taps = {line: samples[line][codes[line]] + paths[line] for line in codes}
+            step = {line: tap_step(taps[line], slope(samples[line], codes[line], shapes[line])) for line in codes}
+            distance = sum(rest_distance(taps, period, codes[line], step[line], line) for line in codes)
+            finished.append((distance, dict(codes), taps))
+            seen.add((codes["ref"], codes["fb"]))
+            wanted = {line: rest_code(taps, period, codes[line], step[line], line) for line in codes}
+            log(f"  rest: trim_r {codes['ref'] >> 5}/{codes['ref'] & 31}, "
+                f"trim_f {codes['fb'] >> 5}/{codes['fb'] & 31}, "
+                f"residual {residual(taps, period) * 1e12:.2f} ps, {distance:.2f} steps from rest")
+            repeated = wanted == codes
+            if repeated or (wanted["ref"], wanted["fb"]) in seen:
+                break
+            if any(wanted[line] not in samples[line] for line in wanted):
+                if count["rest"] >= finals:
+                    break
+                read(wanted, "rest")
             codes = wanted
-            break
-        read(wanted)
-    for line in codes:
-        if codes[line] not in samples[line]:
-            read(codes)
-            break
+        if not repeated:
+            log("  the rest point did not repeat; the code nearest its rest point is kept")
+        distance, codes, taps = min(finished, key=lambda run: run[0])
 
-    # path delay of every tap through its multiplexer
-    if not through:
-        measured = measure(where, codes["ref"], codes["fb"], folder, "lead", ref_taps=[0], fb_taps=[0], bias=bias,
-                           dco_period=timing or period)
-        paths = {"ref": np.zeros(REF_TAPS), "fb": np.zeros(FB_TAPS), "measured": measured}
-    elif paths is None or not paths:
-        count["full"] += 1
-        measured = measure(where, codes["ref"], codes["fb"], folder, "taps", bias=bias, dco_period=timing or period)
-        through = full(measured)
-        paths = {} if paths is None else paths
-        for line in codes:
-            paths[line] = through[line] - samples[line][codes[line]]
-        paths["measured"] = measured
-        log(f"  taps through the multiplexers: residual {residual(through, period) * 1e12:.2f} ps, "
-            f"{measured['extra_edges']} extra edges")
+        result = {"trim_r": codes["ref"], "trim_f": codes["fb"],
+                  "tau_r_s": unit_delay(taps["ref"]), "tau_f_s": unit_delay(taps["fb"]),
+                  "tap_r_s": [float(x) for x in taps["ref"]], "tap_f_s": [float(x) for x in taps["fb"]],
+                  "step_r": slope(samples["ref"], codes["ref"], shapes["ref"]),
+                  "step_f": slope(samples["fb"], codes["fb"], shapes["fb"]),
+                  "rest_repeated": int(repeated), "rest_distance": distance,
+                  "extra_edges": paths["measured"]["extra_edges"], "measured": paths["measured"],
+                  "taps": taps, "samples": samples, "paths": paths, "runs": count}
+        shared = sorted(set(samples["ref"]) | set(samples["fb"]))
+        result["trim_table"] = {"trim": shared,
+                                "tau_r_s": [interpolate(samples["ref"], code) for code in shared],
+                                "tau_f_s": [interpolate(samples["fb"], code) for code in shared]}
 
-    # rest point of the LMS on the taps through the multiplexers
-    finished, seen, repeated = [], set(), False
-    while True:
-        taps = {line: samples[line][codes[line]] + paths[line] for line in codes}
-        step = {line: tap_step(taps[line], slope(samples[line], codes[line])) for line in codes}
-        distance = sum(rest_distance(taps, period, codes[line], step[line], line) for line in codes)
-        finished.append((distance, dict(codes), taps))
-        seen.add((codes["ref"], codes["fb"]))
-        wanted = {line: rest_code(taps, period, codes[line], step[line], line) for line in codes}
-        log(f"  rest: trim_r {codes['ref'] >> 5}/{codes['ref'] & 31}, trim_f {codes['fb'] >> 5}/{codes['fb'] & 31}, "
-            f"residual {residual(taps, period) * 1e12:.2f} ps, {distance:.2f} steps from rest")
-        repeated = wanted == codes
-        if repeated or (wanted["ref"], wanted["fb"]) in seen or count["probe"] >= probes + finals + 2:
-            break
-        codes = wanted
-        if any(codes[line] not in samples[line] for line in codes):
-            read(codes)
-    if not repeated:
-        log("  the rest point did not repeat; the code nearest its rest point is kept")
-    distance, codes, taps = min(finished, key=lambda run: run[0])
-
-    result = {"trim_r": codes["ref"], "trim_f": codes["fb"],
-              "tau_r_s": unit_delay(taps["ref"]), "tau_f_s": unit_delay(taps["fb"]),
-              "tap_r_s": [float(x) for x in taps["ref"]], "tap_f_s": [float(x) for x in taps["fb"]],
-              "step_r": slope(samples["ref"], codes["ref"]), "step_f": slope(samples["fb"], codes["fb"]),
-              "rest_repeated": int(repeated), "rest_distance": distance,
-              "extra_edges": paths["measured"]["extra_edges"], "measured": paths["measured"],
-              "taps": taps, "samples": samples, "paths": paths, "runs": count}
-    shared = sorted(set(samples["ref"]) | set(samples["fb"]))
-    result["trim_table"] = {"trim": shared,
-                            "tau_r_s": [interpolate(samples["ref"], code) for code in shared],
-                            "tau_f_s": [interpolate(samples["fb"], code) for code in shared]}
-
-    if detector:
-        measured = paths["measured"]
-        lead = -(measured["skew"] + measured["fb"][0] - measured["ref"][0])
-        decision = globals()["detector"](where, codes["ref"], codes["fb"], folder, lead, span=8e-12,
-                                         resolution=2e-12, bias=bias, log=log)
-        result["saff_offset_s"] = decision["offset"]
-        result["saff_resolve_s"] = decision["resolve"]
-        count["detector"] = decision["runs"]
+        if detector:
+            measured = paths["measured"]
+            lead = -(measured["skew"] + measured["fb"][0] - measured["ref"][0])
+            decision = globals()["detector"](where, codes["ref"], codes["fb"], folder, lead, span=8e-12,
+                                             resolution=2e-12, bias=bias, log=log)
+            result["saff_offset_s"] = decision["offset"]
+            result["saff_resolve_s"] = decision["resolve"]
+            count["detector"] = decision["runs"]
+    finally:
+        if own:
+            session.close()
+    log(f"  {count['search']} search and {count['rest']} rest probes")
     return result
 
 
-def coarse_ends(where, samples, codes, folder, bias="block"):
+def coarse_codes(code):
+    """Ends of the code's coarse setting and the near ends of its neighbours."""
+    coarse = integer(code, "trim code") >> 5
+    ends = {trim_code(coarse, 0), trim_code(coarse, 31)}
+    ends |= {trim_code(coarse - 1, 31)} if coarse > 0 else set()
+    ends |= {trim_code(coarse + 1, 0)} if coarse < 7 else set()
+    return ends
+
+
+def coarse_ends(where, samples, codes, folder, bias="block", session=None):
     """Probe the ends of each coarse setting in use and the near ends of its neighbours.
 
-    codes: {line: [trim codes]}. Both lines are probed in the same runs, each at its own code.
-    Returns the number of runs.
+    codes: {line: [trim codes]}. Both lines are probed in the same runs, each at its own code,
+    in `session` when given. Returns the number of runs.
     """
     wanted = {}
     for line, chosen in codes.items():
-        ends = set()
-        for code in chosen:
-            coarse = integer(code, "trim code") >> 5
-            ends |= {trim_code(coarse, 0), trim_code(coarse, 31)}
-            ends |= {trim_code(coarse - 1, 31)} if coarse > 0 else set()
-            ends |= {trim_code(coarse + 1, 0)} if coarse < 7 else set()
+        ends = set().union(*(coarse_codes(code) for code in chosen))
         wanted[line] = sorted(ends - set(samples[line]))
+    if not any(wanted.values()):
+        return 0
     runs = max(len(ends) for ends in wanted.values())
     for k in range(runs):
         pair = {line: ends[k % len(ends)] if ends else codes[line][0] for line, ends in wanted.items()}
-        taps = probe(where, pair["ref"], pair["fb"], folder, f"ends_{k}", bias)
+        if session is None:
+            taps = probe(where, pair["ref"], pair["fb"], folder, f"ends_{k}", bias)
+        else:
+            taps = session.probe(pair["ref"], pair["fb"], f"ends_{k}")
         for line in pair:
             samples[line][pair[line]] = taps[line]
     return runs

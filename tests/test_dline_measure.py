@@ -2,6 +2,7 @@
 # test_dline_measure.py  delay-line figures on tap tables with known answers
 # ----------------------------------------------------------------------------
 import math
+import os
 
 import numpy as np
 import pytest
@@ -572,9 +573,33 @@ def stand_in_lines(rest_f, rest_r, fine_step=0.45e-12):
     return simulate
 
 
+class OneShot:
+    """A Session that starts a run for every probe, so that the stand-in simulate() serves it."""
+
+    runs = []
+
+    def __init__(self, where, folder, bias="block"):
+        self.where, self.folder = where, folder
+        OneShot.runs = []
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *failure):
+        self.close()
+
+    def close(self):
+        pass
+
+    def probe(self, trim_r, trim_f, name):
+        OneShot.runs.append((trim_r, trim_f))
+        return dline.probe(self.where, trim_r, trim_f, self.folder, name)
+
+
 @pytest.mark.parametrize("rest_f, rest_r, through", [(60.3, 40.2, True), (101.7, 130.6, True), (101.7, 130.6, False)])
 def test_calibrate_rests_at_the_nearest_codes(monkeypatch, tmp_path, rest_f, rest_r, through):
     monkeypatch.setattr(dline, "simulate", stand_in_lines(rest_f, rest_r))
+    monkeypatch.setattr(dline, "Session", OneShot)
     samples, paths = {"ref": {}, "fb": {}}, {}
     result = dline.calibrate(WHERE, T_V, tmp_path, log=lambda text: None, detector=False, samples=samples,
                              paths=paths, through=through)
@@ -594,6 +619,7 @@ def test_calibrate_rests_at_the_nearest_codes(monkeypatch, tmp_path, rest_f, res
 
 def test_calibrate_by_default_leaves_out_the_run_through_the_multiplexers(monkeypatch, tmp_path):
     monkeypatch.setattr(dline, "simulate", stand_in_lines(60.3, 40.2))
+    monkeypatch.setattr(dline, "Session", OneShot)
     monkeypatch.setattr(dline, "detector", lambda *args, **options: {"offset": -3e-12, "resolve": 0.5e-9, "runs": 5})
     calls = []
     measure = dline.measure
@@ -615,3 +641,334 @@ def test_coarse_ends_probes_both_ends_and_the_neighbours(monkeypatch, tmp_path):
     assert runs == 4
     overlap = dline.unit_delay(samples["fb"][dline.trim_code(3, 31)]) - dline.unit_delay(samples["fb"][dline.trim_code(4, 0)])
     assert overlap == pytest.approx((31 - dline.COARSE_UNITS) * 0.45e-12, rel=1e-6)
+
+
+# ---------------------------------------------------------------- trim search
+SS = {"name": "ss", "vdd": 1.71}
+
+
+def curved(corner, shift_r=0.0, shift_f=0.0, wobble=0.0):
+    """Probe taps of lines on the corner's typical curve, shifted, with a wobble over the fine codes."""
+    def taps(code, line):
+        tau = float(dline.curve(dline.TYPICAL[corner][line], dline.width(code)))
+        tau += (shift_r if line == "ref" else shift_f) + wobble * ((code & 31) % 3 - 1)
+        count = dline.REF_TAPS if line == "ref" else dline.FB_TAPS
+        return 30e-12 + np.arange(count) * tau
+    return taps
+
+
+def recorder(samples, taps):
+    runs = []
+    def read(codes):
+        runs.append(dict(codes))
+        for line, code in codes.items():
+            samples[line][code] = taps(code, line)
+    return read, runs
+
+
+def best_codes(taps, targets):
+    return {line: min(range(256), key=lambda code: (abs(dline.unit_delay(taps(code, line)) - targets[line]), code))
+            for line in targets}
+
+
+def test_curve_and_typical_shape_through_the_ends():
+    shape = (50e-12, 100e-12, 200.0)
+    assert dline.curve(shape, [0, 200]) == pytest.approx([50e-12, 100e-12], abs=1e-18)
+    samples = {0: 10e-12 + np.arange(8) * 60e-12, 255: 10e-12 + np.arange(8) * 120e-12}
+    fitted = dline.typical({"name": "ff"}, samples, "ref")
+    end = dline.width(255)
+    assert dline.curve(fitted, [0, end]) == pytest.approx([60e-12, 120e-12], abs=1e-18)
+    assert fitted[2] == dline.SHAPE
+    assert dline.typical(SS, {}, "fb") == dline.TYPICAL["ss"]["fb"]
+
+
+def test_typical_refuses_a_corner_without_curve_or_ends():
+    with pytest.raises(ValueError):
+        dline.typical({"name": "ff"}, {0: np.arange(8) * 60e-12}, "ref")
+
+
+def test_predict_without_shape_is_the_linear_interpolation():
+    samples = samples_of(linear_tau, [0, 100, 255])["fb"]
+    samples[131] = samples[100] + np.arange(dline.FB_TAPS) * 2e-12
+    tau = dline.predict(samples)
+    for code in (0, 45, 100, 120, 131, 200, 255):
+        assert tau[code] == pytest.approx(dline.interpolate(samples, code), abs=1e-18)
+
+
+def test_predict_moves_the_shape_onto_each_sample():
+    shape = dline.TYPICAL["ss"]["ref"]
+    samples = {dline.trim_code(2, 29): curved("ss", shift_r=1.5e-12)(dline.trim_code(2, 29), "ref")}
+    tau = dline.predict(samples, shape)
+    assert tau - dline.curve(shape, dline.WIDTHS) == pytest.approx(np.full(256, 1.5e-12), abs=1e-16)
+    samples[255] = curved("ss", shift_r=-0.5e-12)(255, "ref")
+    tau = dline.predict(samples, shape)
+    assert tau[255] == pytest.approx(float(dline.curve(shape, dline.width(255))) - 0.5e-12, abs=1e-16)
+    with pytest.raises(ValueError):
+        dline.predict({})
+
+
+def test_bracket_and_nearest_stay_between_the_samples():
+    samples = samples_of(linear_tau, [0, 100, 255])["ref"]
+    low, high = dline.bracket(samples, linear_tau(80, "ref"))
+    assert (low, high) == (dline.width(0), dline.width(100))
+    assert dline.bracket(samples, 10e-12) == (None, dline.width(0))
+    # a shape that bends far below the samples would place the code outside the bracket
+    code = dline.nearest(samples, linear_tau(80, "ref"), (0.0, 1e-9, 1e6))
+    assert dline.width(0) <= dline.width(code) <= dline.width(100)
+
+
+@pytest.mark.parametrize("corner, shift, wobble", [("tt", 0.0, 0.0), ("tt", 3e-12, 0.0), ("tt", -4e-12, 0.1e-12),
+                                                   ("ss", 2e-12, 0.1e-12), ("ss", -2.5e-12, 0.0)])
+@pytest.mark.parametrize("mhz", [600, 900])
+def test_search_from_the_ends_takes_at_most_four_runs(corner, shift, wobble, mhz):
+    period = 1 / (mhz * 1e6)
+    targets = {"ref": 7 * period / 128, "fb": period / 16}
+    taps = curved(corner, shift_r=shift, shift_f=-shift, wobble=wobble)
+    samples = {"ref": {}, "fb": {}}
+    read, runs = recorder(samples, taps)
+    read({"ref": 0, "fb": 0})
+    read({"ref": 255, "fb": 255})
+    shapes = {line: dline.typical({"name": "ff"}, samples[line], line) for line in targets}
+    codes = dline.search(samples, targets, shapes, read, 4)
+    assert len(runs) - 2 <= 4
+    wanted = best_codes(taps, targets)
+    for line in targets:
+        assert codes[line] in samples[line]
+        miss = abs(dline.unit_delay(taps(codes[line], line)) - targets[line])
+        assert miss <= abs(dline.unit_delay(taps(wanted[line], line)) - targets[line]) + 0.25e-12
+
+
+def test_search_of_a_sample_starts_from_the_typical_codes():
+    period = 1 / 600e6
+    targets = {"ref": 7 * period / 128, "fb": period / 16}
+    shapes = {line: dline.TYPICAL["ss"][line] for line in targets}
+    start = {line: dline.nearest({}, targets[line], shapes[line]) for line in targets}
+    taps = curved("ss", shift_r=1.2e-12, shift_f=-0.8e-12, wobble=0.05e-12)
+    samples = {"ref": {}, "fb": {}}
+    read, runs = recorder(samples, taps)
+    codes = dline.search(samples, targets, shapes, read, 4)
+    assert runs[0] == start
+    assert len(runs) <= 3
+    assert 0 not in samples["ref"] and 255 not in samples["fb"]
+    wanted = best_codes(taps, targets)
+    for line in targets:
+        assert dline.width(codes[line]) == dline.width(wanted[line])
+
+
+def test_search_keeps_the_best_probe_when_its_runs_are_spent():
+    period = 1 / 600e6
+    targets = {"ref": 7 * period / 128, "fb": period / 16}
+    taps = curved("ss", shift_r=9e-12, shift_f=9e-12)
+    samples = {"ref": {}, "fb": {}}
+    read, runs = recorder(samples, taps)
+    wrong = {"ref": (0.0, 1e-9, 1e6), "fb": (0.0, 1e-9, 1e6)}
+    codes = dline.search(samples, targets, wrong, read, 2)
+    assert len(runs) == 2
+    for line in targets:
+        assert codes[line] in samples[line]
+        assert codes[line] == min(samples[line], key=lambda c: abs(dline.unit_delay(samples[line][c]) - targets[line]))
+
+
+# ---------------------------------------------------------------- probe session on a stand-in ngspice
+FAKE_NGSPICE = """#!{python}
+import os, shutil, sys
+mode = os.environ["FAKE_MODE"]
+with open("alters.txt", "a") as alters:
+    for line in sys.stdin:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "quit":
+            break
+        if words[0] == "echo":
+            print(" ".join(words[1:]), flush=True)
+        elif words[0] == "alter":
+            alters.write(line)
+            alters.flush()
+        elif words[0] == "run":
+            print("Initial Transient Solution", flush=True)
+            if mode == "error":
+                print("Error: no convergence in the operating point", flush=True)
+            if mode == "dies":
+                sys.exit(3)
+        elif words[0] == "wrdata" and mode != "silent":
+            shutil.copy(os.environ["FAKE_TABLE"], words[1])
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    import sys
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(FAKE_NGSPICE.format(python=sys.executable))
+    script.chmod(0o755)
+    waves = stand_in()(WHERE, 0, 0, [(0, 0, 0.0)], tmp_path, "probe", "block", dline.NODES,
+                       dline.START + dline.PROBE_SPAN)
+    table = tmp_path / "table.txt"
+    np.savetxt(table, np.column_stack([waves[name] for name in dline.WAVES + dline.NODES]))
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_TABLE", str(table))
+    monkeypatch.setattr(dline, "kit_cells", lambda folder: tmp_path / "kit_cells.spice")
+    where = dict(WHERE, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
+    return where, tmp_path / "session"
+
+
+def test_session_probes_every_tap_and_sets_each_trim_bit(fake_ngspice, monkeypatch):
+    where, folder = fake_ngspice
+    monkeypatch.setenv("FAKE_MODE", "good")
+    with dline.Session(where, folder) as session:
+        taps = session.probe(dline.trim_code(5, 3), dline.trim_code(0, 16), "first")
+        again = session.probe(255, 0, "second")
+    assert taps["ref"] == pytest.approx(REF_DELAY, abs=1e-15)
+    assert taps["fb"] == pytest.approx(FB_DELAY, abs=1e-15)
+    assert again["fb"] == pytest.approx(FB_DELAY, abs=1e-15)
+    levels = [line.split() for line in (folder / "alters.txt").read_text().splitlines()]
+    assert len(levels) == 32
+    first = {words[1]: float(words[-1]) for words in levels[:16]}
+    assert [first[f"vtrim_r{bit}"] for bit in range(7, -1, -1)] == [VDD, 0, VDD, 0, 0, 0, VDD, VDD]
+    assert [first[f"vtrim_f{bit}"] for bit in range(7, -1, -1)] == [0, 0, 0, VDD, 0, 0, 0, 0]
+    assert {float(words[-1]) for words in levels[16:24]} == {VDD}
+    assert (folder / "01_first.log").read_text().startswith("Initial Transient Solution")
+    assert "Vtrim_r7 strim_r7 0" in (folder / "session.sp").read_text()
+
+
+@pytest.mark.parametrize("mode", ["error", "dies", "silent"])
+def test_session_fails_on_an_error_a_lost_process_or_a_missing_table(fake_ngspice, monkeypatch, mode):
+    where, folder = fake_ngspice
+    monkeypatch.setenv("FAKE_MODE", mode)
+    with dline.Session(where, folder) as session:
+        with pytest.raises(SimulationError):
+            session.probe(0, 0, "probe")
+
+
+def test_calibrate_of_a_sample_probes_no_range_ends(monkeypatch, tmp_path):
+    monkeypatch.setattr(dline, "simulate", stand_in_lines(101.9, 76.1, fine_step=0.3e-12))
+    monkeypatch.setattr(dline, "Session", OneShot)
+    samples, paths = {"ref": {}, "fb": {}}, {}
+    result = dline.calibrate(SS, T_V, tmp_path, log=lambda text: None, detector=False, samples=samples,
+                             paths=paths, through=True, ends=False)
+    assert 0 not in samples["ref"] and 255 not in samples["fb"]
+    assert OneShot.runs[0] == (dline.nearest({}, TAU_R, dline.TYPICAL["ss"]["ref"]),
+                               dline.nearest({}, TAU_F, dline.TYPICAL["ss"]["fb"]))
+    assert result["runs"]["search"] <= 4 and result["runs"]["full"] == 1
+    assert dline.width(result["trim_f"]) == 102
+    assert dline.width(result["trim_r"]) == 76
+
+
+def test_calibrate_probes_the_ends_where_the_corner_has_no_typical_curve(monkeypatch, tmp_path):
+    monkeypatch.setattr(dline, "simulate", stand_in_lines(60.3, 40.2))
+    monkeypatch.setattr(dline, "Session", OneShot)
+    samples = {"ref": {}, "fb": {}}
+    dline.calibrate({"name": "ff", "vdd": VDD}, T_V, tmp_path, log=lambda text: None, detector=False,
+                    samples=samples, paths={}, through=True, ends=False)
+    assert OneShot.runs[:2] == [(0, 0), (255, 255)]
+
+
+def test_coarse_codes_of_a_middle_and_an_end_setting():
+    assert dline.coarse_codes(dline.trim_code(3, 9)) == {dline.trim_code(2, 31), dline.trim_code(3, 0),
+                                                         dline.trim_code(3, 31), dline.trim_code(4, 0)}
+    assert dline.coarse_codes(dline.trim_code(0, 9)) == {0, dline.trim_code(0, 31), dline.trim_code(1, 0)}
+    assert dline.coarse_codes(255) == {dline.trim_code(6, 31), dline.trim_code(7, 0), 255}
+
+
+def test_calibrate_spends_idle_slots_on_spare_codes(monkeypatch, tmp_path):
+    monkeypatch.setattr(dline, "simulate", stand_in_lines(120.2, 70.4, fine_step=0.25e-12))
+    monkeypatch.setattr(dline, "Session", OneShot)
+    plain = dline.calibrate(SS, T_V, tmp_path, log=lambda text: None, detector=False, paths={}, through=True,
+                            ends=False)
+    plain_runs = list(OneShot.runs)
+    samples = {"ref": {}, "fb": {}}
+    result = dline.calibrate(SS, T_V, tmp_path, log=lambda text: None, detector=False, samples=samples, paths={},
+                             through=True, ends=False, spare=lambda line, code: sorted(dline.coarse_codes(code)))
+    assert (result["trim_r"], result["trim_f"]) == (plain["trim_r"], plain["trim_f"])
+    assert len(OneShot.runs) == len(plain_runs)
+    spent = [run for run, old in zip(OneShot.runs, plain_runs) if run != old]
+    assert spent
+    for trim_r, trim_f in spent:
+        assert trim_r in dline.coarse_codes(result["trim_r"]) or trim_f in dline.coarse_codes(result["trim_f"])
+
+
+def test_probe_stops_before_ref_falls():
+    assert dline.PROBE_SPAN < dline.REF_HIGH
+    assert dline.PROBE_SPAN > 22 * 300e-12 + 1e-9
+
+
+def test_fitted_follows_the_samples_once_three_widths_are_probed():
+    shape = dline.TYPICAL["ss"]["fb"]
+    straight = {code: 40e-12 + np.arange(dline.FB_TAPS) * (60e-12 + 0.3e-12 * dline.width(code))
+                for code in (0, 100)}
+    assert dline.fitted(straight, shape) == shape
+    straight[255] = 40e-12 + np.arange(dline.FB_TAPS) * (60e-12 + 0.3e-12 * dline.width(255))
+    tau = dline.curve(dline.fitted(straight, shape), dline.WIDTHS)
+    assert tau == pytest.approx(60e-12 + 0.3e-12 * dline.WIDTHS, abs=0.05e-12)
+    bent = {code: curved("tt")(code, "ref") for code in (0, 70, 120, 255)}
+    tau = dline.curve(dline.fitted(bent, shape), dline.WIDTHS)
+    assert tau == pytest.approx(dline.curve(dline.TYPICAL["tt"]["ref"], dline.WIDTHS), abs=0.05e-12)
+
+
+def test_rise_is_the_derivative_of_the_curve():
+    for shape in ((47e-12, 170e-12, 220.0), (50e-12, 0.4e-12, math.inf)):
+        for here in (0.0, 60.0, 150.0):
+            numeric = (dline.curve(shape, here + 0.01) - dline.curve(shape, here - 0.01)) / 0.02
+            assert dline.rise(shape, here) == pytest.approx(float(numeric), rel=1e-6)
+    assert dline.rise((47e-12, 170e-12, 220.0), 107.0) == pytest.approx(170e-12 * 220 / 327 ** 2, rel=1e-12)
+
+
+def test_slope_follows_the_mean_step_past_the_wobble_of_single_codes():
+    taps = curved("tt", wobble=0.15e-12)
+    code = dline.trim_code(4, 19)
+    samples = {c: taps(c, "fb") for c in (0, 255, code, code + 1)}
+    wanted = dline.rise(dline.TYPICAL["tt"]["fb"], dline.width(code))
+    assert dline.slope(samples, code, dline.TYPICAL["tt"]["fb"]) == pytest.approx(wanted, rel=0.03)
+    near = {c: taps(c, "fb") for c in (code, code + 1, code + 3)}
+    assert dline.slope(near, code, dline.TYPICAL["tt"]["fb"]) == pytest.approx(wanted, rel=1e-9)
+    assert dline.slope(near, code) == pytest.approx(
+        (dline.unit_delay(near[code + 3]) - dline.unit_delay(near[code])) / 3, rel=1e-9)
+
+
+def test_setting_step_is_the_mean_fine_step_of_the_coarse_setting():
+    samples = samples_of(linear_tau)["fb"]
+    assert dline.setting_step(samples, dline.trim_code(3, 17)) == pytest.approx(STEP, rel=1e-9)
+    samples[dline.trim_code(3, 31)] = samples[dline.trim_code(3, 31)] + np.arange(dline.FB_TAPS) * 3.1e-12
+    assert dline.setting_step(samples, dline.trim_code(3, 0)) == pytest.approx(STEP + 0.1e-12, rel=1e-9)
+    del samples[dline.trim_code(5, 0)]
+    with pytest.raises(ValueError):
+        dline.setting_step(samples, dline.trim_code(5, 9))
+
+
+# ---------------------------------------------------------------- bench on stand-in lines
+def bench_module():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "benches" / "dline.py"
+    spec = importlib.util.spec_from_file_location("dline_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("seed", ["", "3"])
+def test_bench_prints_its_figures_from_stand_in_lines(monkeypatch, tmp_path, capsys, seed):
+    bench = bench_module()
+    where = {"name": "ss", "vdd": VDD, "seed": seed, "folder": tmp_path}
+    monkeypatch.setattr(bench.spice, "corner", lambda: where)
+    monkeypatch.setattr(dline, "simulate", stand_in_lines(101.9, 76.1, fine_step=0.3e-12))
+    monkeypatch.setattr(dline, "Session", OneShot)
+    bench.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    figures = {name: float(value) for name, value in printed.items()}
+    assert figures["extra_edges"] == 0
+    assert figures["mux_spread_ps"] == pytest.approx(0.0, abs=0.01)
+    assert figures["span_ns"] == pytest.approx(dline.span(lines()) * 1e9, abs=0.01)
+    assert "offset_ps" not in figures
+    if seed:
+        assert "residual_ratio" not in figures and "trim_miss_600_ps" not in figures
+        assert figures["probes_600"] <= 4
+    else:
+        assert figures["trim_step_600_ps"] == pytest.approx(0.3, rel=1e-3)
+        assert figures["residual_ratio"] == pytest.approx(
+            figures["residual_ps"] / (math.sqrt((22 ** 2 - 1) / 12) * 0.3), rel=1e-3)
+        assert figures["fine_step_ps"] == pytest.approx(0.3, rel=1e-3)
+        assert figures["trim_miss_600_ps"] == 0
