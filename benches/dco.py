@@ -17,9 +17,21 @@ HALF_SPAN    = 64        # fine codes either side of mid code for the step
 SLOT         = 20e-9     # the logic's 50 MHz clock
 SETTLE_CODES = (480, 544, 480, 544)   # 64 lsb steps across the carry from unit 7 to unit 8
 
-# The band sweep judges range and overlap, whose margins are several percent, so it takes half
-# the time steps a cycle of the fine measures to keep the bench's run time down.
-SWEEP_STEPS  = 25
+# ---------------------------------------------------------------- band sweep
+# Range and overlap hold margins of several percent, so the sweep takes 16 steps a cycle at the
+# top of the envelope and windows of dco.PERIODS cycles. At tt, against 50 steps a cycle and
+# 4-cycle windows, this reads the top code 0.6 % low and the codes 0.2 % low on average, because
+# the trapezoidal rule's lag grows with the square of the step, and 0.11 % rms apart from that.
+# Overlap and fine range then read 0.4 and 0.3 points low. The deck keeps one step, so the slower
+# bands get more steps a cycle.
+SWEEP_STEPS  = 16
+PROBE_STEPS  = 10        # about 15 a cycle at the top code, well inside the envelope's 6 %
+
+
+def sweep_codes():
+    """Every band at fine 0 and at fine max, in an order with one fine change."""
+    return ([(band, 0) for band in range(dco.BANDS)]
+            + [(band, dco.FINE_MAX) for band in reversed(range(dco.BANDS))])
 
 
 def settling_deck(where, band, step):
@@ -50,10 +62,10 @@ def main():
     where = spice.corner()
     folder = where["folder"]
 
-    # every band at both ends of the fine range, one fine change a deck
-    codes = [(band, fine) for group in range(0, dco.BANDS, 8) for fine in (0, dco.FINE_MAX)
-             for band in range(group, group + 8)]
-    found, _, bounds = dco.frequencies(where, codes, folder, "bands", steps=SWEEP_STEPS)
+    # every band at both ends of the fine range
+    codes = sweep_codes()
+    bounds = dco.envelope(dco.probe(where, folder, "bands", PROBE_STEPS))
+    found, _, _ = dco.frequencies(where, codes, folder, "bands", bounds, steps=SWEEP_STEPS)
     low = np.array([found[codes.index((band, 0))] for band in range(dco.BANDS)])
     high = np.array([found[codes.index((band, dco.FINE_MAX))] for band in range(dco.BANDS)])
     bands = dco.band_figures(low, high)
@@ -75,7 +87,7 @@ def main():
     # phase noise near 800 MHz, an estimate from simulated sensitivities and device noise
     noise_band = dco.choose_band(NOISE_AT, low, high)
     noise_fine = int(round(dco.fine_code(NOISE_AT, low[noise_band], high[noise_band])))
-    noise = dco_noise.estimate(where, noise_band, noise_fine, folder / "noise")
+    noise = dco_noise.estimate(where, noise_band, noise_fine, folder / "noise", bounds[noise_band])
 
     figures = {
         "fmin_mhz":           bands["fmin_mhz"],

@@ -18,9 +18,12 @@ STEP_BEFORE = 4             # cycles at 12 before the modulus is written
 STEP_AFTER  = 2             # cycles counted after the write
 START       = 12e-9         # ring start-up and eight edges of reset before rst falls
 RELEASE     = 100e-12       # fall time of rst at its source
-F_CEILING   = 3.0e9         # sets the probe's time step
 PROBE       = 6e-9          # probe window after the start-up
-STEPS       = 50            # time steps a DCO period
+STEPS       = 30            # time steps a DCO period, every delay within 1 ps of 50
+SCOUT_STEP  = 33e-12        # the probe's first, coarse run, about 23 steps a cycle at tt
+SCOUT_STOP  = 6e-9
+SCOUT_EDGES = (3, 5)        # rising input edges that give its period
+CLEARANCE   = 100e-12       # least time from rst's mid-supply crossing to an input edge
 SPARE       = 8             # input periods run past the last counted edge
 MARGIN      = 1.05          # loaded DCO slower than the probe
 
@@ -95,7 +98,8 @@ def deck(where, name, stop, period, modulus=None, write_at=None, margin=False, s
 
     With a modulus, mod holds that value. Without one, mod comes from a flop clocked by ld,
     as in the logic, whose data input rises at write_at: 12 before its first ld edge after
-    that, 19 from then on.
+    that, 19 from then on. Without a period the deck finds the DCO's period in a short coarse
+    run and then steps STEPS a period of it.
     """
     vdd = where["vdd"]
     release = f"PWL(0 {vdd} {start:.6e} {vdd} {start + RELEASE:.6e} 0)"
@@ -135,17 +139,26 @@ def deck(where, name, stop, period, modulus=None, write_at=None, margin=False, s
     text += [f"Cph{bit}   ph{bit}  0  {PH_LOAD}" for bit in range(8)]
     waves = "v(in) v(div) v(ld) v(rst_mmd) v(mod0) v(mod2) " + " ".join(f"v(ph{bit})" for bit in range(8))
     # The TSPC nodes hold a few fC, about the default charge tolerance, and with it the step
-    # control gives up on them now and then.
-    step = period / STEPS
+    # control gives up on them now and then. Device bypass is left off although it saves a fifth
+    # of a counting run, because at ff it makes source stepping fail on the operating point.
     text += ["",
              "*------------------------------------------------------------------ run",
              ".option method=trap chgtol=1e-15",
              spice.TRAN_OPTIONS,
-             f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
              ".control",
-             "set wr_singlescale",
-             "run",
-             f"wrdata {name}.txt {waves}",
+             "set wr_singlescale"]
+    if period is None:
+        first, last = SCOUT_EDGES
+        text += [f"tran {SCOUT_STEP:.4e} {SCOUT_STOP:.4e} 0 {SCOUT_STEP:.4e}",
+                 f"meas tran scout_first when v(in)={vdd / 2:g} rise={first}",
+                 f"meas tran scout_last when v(in)={vdd / 2:g} rise={last}",
+                 f"let probe_step = (scout_last - scout_first) / {(last - first) * STEPS}",
+                 "print probe_step",
+                 f"tran $&probe_step {stop:.6e} 0 $&probe_step"]
+    else:
+        step = period / STEPS
+        text += [f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"]
+    text += [f"wrdata {name}.txt {waves}",
              ".endc",
              ".end"]
     return "\n".join(text) + "\n"
@@ -155,8 +168,8 @@ WAVES = ["in", "div", "ld", "rst_mmd", "mod0", "mod2"] + [f"ph{bit}" for bit in 
 
 
 def simulate(where, name, stop, period, **choice):
-    spice.run(deck(where, name, stop, period, **choice), where["folder"], name)
-    return spice.read_wrdata(where["folder"] / f"{name}.txt", WAVES)
+    log = spice.run(deck(where, name, stop, period, **choice), where["folder"], name)
+    return spice.read_wrdata(where["folder"] / f"{name}.txt", WAVES), log
 
 
 # ---------------------------------------------------------------- measures
@@ -166,6 +179,9 @@ def input_edges(waves, vdd):
     if released.size != 1:
         raise BenchError(f"rst fell {released.size} times")
     edges = measure.crossings(waves["time"], waves["in"], vdd / 2, "rise")
+    nearest = np.abs(edges - released[0]).min(initial=np.inf)
+    if nearest < CLEARANCE:
+        raise BenchError(f"rst crossed mid-supply {nearest * 1e12:.0f} ps from an input edge, inside its ramp")
     edges = edges[edges > released[0]]
     if edges.size < 8:
         raise BenchError(f"{edges.size} input edges after rst: the DCO did not run")
@@ -227,18 +243,29 @@ def applied_cycle(waves, vdd):
     return first, wrong
 
 
+def scout_step(log, period):
+    """The step that the probe took from its coarse run, checked against the period it then measured."""
+    step = spice.measures(log).get("probe_step")
+    if step is None or not 0.8 < step * STEPS / period < 1.25:
+        raise BenchError(f"the probe's coarse run gave a step of {step} s for a period of {period:.4e} s")
+    return step
+
+
 # ---------------------------------------------------------------- main
 def probe_period(where):
     """The DCO's period with the dividers held in reset, and a release time for rst.
 
     Up to the release the counting runs repeat this run, so rst is made to cross mid-supply half a
     period after an input edge. An edge inside the release ramp is neither counted nor missed
-    reliably, and the Johnson check would take it as a miscount.
+    reliably, and the Johnson check would take it as a miscount. The probe steps from its own
+    coarse estimate of the period and the counting runs from the probe's, so their edges differ
+    by a few ps at the release; input_edges checks the clearance.
     """
     stop = START + PROBE
-    waves = simulate(where, "probe", stop, 1 / F_CEILING, modulus=12, start=stop + 1e-9)
+    waves, log = simulate(where, "probe", stop, None, modulus=12, start=stop + 1e-9)
     edges = measure.crossings(waves["time"], waves["in"], where["vdd"] / 2, "rise")
     period = 1 / measure.window_frequency(edges, START, stop, 4)
+    scout_step(log, period)
     edge = edges[edges > START][0]
     return period, edge + period / 2 - RELEASE / 2
 
@@ -256,7 +283,7 @@ def main():
     # fixed moduli
     results = []
     for modulus in (12, 19):
-        waves = simulate(where, f"count{modulus}", run_length(period, modulus * CYCLES + 4, start), period,
+        waves, _ = simulate(where, f"count{modulus}", run_length(period, modulus * CYCLES + 4, start), period,
                          modulus=modulus, start=start)
         results.append(count(waves, vdd, modulus, CYCLES))
     period = results[0]["period"]
@@ -264,7 +291,7 @@ def main():
     # both moduli again, MARGIN_SPEED above the DCO's fastest code
     fast = period / MARGIN_SPEED
     for modulus in (12, 19):
-        waves = simulate(where, f"margin{modulus}", run_length(fast, modulus * CYCLES + 4, start), fast,
+        waves, _ = simulate(where, f"margin{modulus}", run_length(fast, modulus * CYCLES + 4, start), fast,
                          modulus=modulus, margin=True, start=start)
         results.append(count(waves, vdd, modulus, CYCLES))
     for result in results:
@@ -274,7 +301,7 @@ def main():
     edge_one = start + 2 * period
     write_at = edge_one + (12 * (STEP_BEFORE - 2) + 10) * period
     stop = run_length(period, 12 * STEP_BEFORE + 19 * STEP_AFTER + 2, start)
-    step = simulate(where, "step", stop, period, write_at=write_at, start=start)
+    step, _ = simulate(where, "step", stop, period, write_at=write_at, start=start)
     mod_cycle, wrong = applied_cycle(step, vdd)
     failures += wrong
 

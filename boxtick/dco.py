@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # dco.py  DCO frequency sweeps and code presets
 # ----------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import numpy as np
@@ -12,13 +13,12 @@ BANDS      = 64
 FINE_MAX   = 1023
 
 # Each sweep first runs the four corner codes, then sets every band's frequency envelope from them
-# (1/f is near linear in band), so that each deck's time step and each window follow the band.
+# (1/f is near linear in band), so that the deck's time step and each window follow the band.
 MARGIN     = 0.06        # envelope around the probed frequencies
 STEPS      = 50          # time steps a cycle at the top of the envelope
 PERIODS    = 2.0         # cycles in a window at the bottom of the envelope
 SETTLE     = 2.5e-9      # after a code change, before the first counted edge
 START      = 10e-9       # ring start-up before the first window
-GROUPS     = tuple((low, low + 8) for low in range(0, 64, 8))
 EDGES      = 2           # fewest rising edges that make a measure
 PROBE      = ((0, 0), (0, 1023), (63, 0), (63, 1023))
 PROBE_LOW  = (300e6, 150e6)   # probe windows hold PERIODS cycles at these, band 0 and band 63
@@ -29,6 +29,14 @@ FINE_SETTLE  = 6e-9
 # far slower than a band change. A full-scale step at ss and -40 C was still 1.7 % short after
 # 12 ns, which read band 56 faster than band 57.
 FINE_CHANGE_SETTLE = 30e-9
+# A band change of one or two bits is within 160 ppm of its final frequency 1 ns later, while
+# one of three to six bits takes about SETTLE (band 32 read 0.3 % fast after 1 ns at tt).
+SMALL_FLIP   = 2
+SMALL_SETTLE = 1.0e-9
+
+# Frequencies are read on a ring node. Its edges take a few time steps even at 12 steps a cycle,
+# so their crossings interpolate to a small share of a step, where the output's sharp edge does not.
+RING_NODE  = "xdco.n1"
 
 CODE_EDGE  = 100e-12
 CODE_LOAD  = 19e-15      # logic output wire, floor plan
@@ -105,21 +113,33 @@ def deck(where, codes, windows, step):
              ".option method=trap",
              spice.TRAN_OPTIONS,
              f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-             f".meas tran idd_dco avg i(Vdd) from={START:.4e} to={stop:.4e}",
-             f".meas tran idd_bias avg i(Vddb) from={START:.4e} to={stop:.4e}",
+             "",
+             "* Measures stay in the control block, because .meas cards beside it run the transient twice.",
              ".control",
              "set wr_singlescale",
              "run",
-             "wrdata out.txt v(out)",
+             f"meas tran idd_dco avg i(Vdd) from={START:.4e} to={stop:.4e}",
+             f"meas tran idd_bias avg i(Vddb) from={START:.4e} to={stop:.4e}",
+             f"wrdata out.txt v({RING_NODE})",
              ".endc",
              ".end"]
     return "\n".join(text) + "\n"
 
 
 def settles(codes, settle):
-    """Settling time before each window: settle after a band change, FINE_CHANGE_SETTLE after a fine change."""
-    return np.array([settle if index == 0 or codes[index][1] == codes[index - 1][1] else max(settle, FINE_CHANGE_SETTLE)
-                     for index in range(len(codes))])
+    """Settling time before each window: FINE_CHANGE_SETTLE after a fine change, settle after a band
+    change, and at most SMALL_SETTLE after one that flips SMALL_FLIP band bits or fewer."""
+    waits = []
+    for index, (band, fine) in enumerate(codes):
+        if index == 0:
+            waits.append(settle)
+        elif fine != codes[index - 1][1]:
+            waits.append(max(settle, FINE_CHANGE_SETTLE))
+        elif bin(band ^ codes[index - 1][0]).count("1") <= SMALL_FLIP:
+            waits.append(min(settle, SMALL_SETTLE))
+        else:
+            waits.append(settle)
+    return np.array(waits)
 
 
 def run_deck(where, codes, limits, folder, name, periods=PERIODS, settle=SETTLE, steps=STEPS):
@@ -128,8 +148,8 @@ def run_deck(where, codes, limits, folder, name, periods=PERIODS, settle=SETTLE,
     windows = np.array([wait + periods / low for wait, (low, _) in zip(waits, limits)])
     step = 1 / (steps * max(high for _, high in limits))
     log = spice.run(deck(where, codes, windows, step), folder, name)
-    waves = spice.read_wrdata(Path(folder) / "out.txt", ["v(out)"])
-    edges = measure.crossings(waves["time"], waves["v(out)"], where["vdd"] / 2)
+    waves = spice.read_wrdata(Path(folder) / "out.txt", ["ring"])
+    edges = measure.crossings(waves["time"], waves["ring"], where["vdd"] / 2)
     begins = START + np.concatenate(([0.0], np.cumsum(windows)))
     found = []
     for index, ((band, fine), (low, high)) in enumerate(zip(codes, limits)):
@@ -141,8 +161,16 @@ def run_deck(where, codes, limits, folder, name, periods=PERIODS, settle=SETTLE,
             raise MeasureError(f"f({band}, {fine}) = {frequency / 1e6:.1f} MHz is outside the envelope "
                                f"{low / 1e6:.0f}..{high / 1e6:.0f} MHz that sets the time step and window")
         found.append(frequency)
-    currents = spice.measures(log)
-    return found, {key: -currents[key] for key in ("idd_dco", "idd_bias") if key in currents}
+    return found, supply_currents(log)
+
+
+def supply_currents(log):
+    """Mean currents drawn from the dco and bias supplies, from a sweep deck's log."""
+    found = spice.measures(log)
+    missing = [key for key in ("idd_dco", "idd_bias") if key not in found]
+    if missing or re.search(r"(?im)^\s*meas\b.*failed", log):
+        raise MeasureError(f"the sweep deck's supply measures failed ({', '.join(missing) or 'failed line'})")
+    return {key: -found[key] for key in ("idd_dco", "idd_bias")}
 
 
 def probe(where, folder, name="dco", steps=STEPS):
@@ -154,13 +182,14 @@ def probe(where, folder, name="dco", steps=STEPS):
 
 
 def frequencies(where, codes, folder, name="dco", bounds=None, periods=PERIODS, settle=SETTLE, steps=STEPS):
-    """f(band, fine) in Hz for each (band, fine) in codes, the mean supply currents of each deck, and bounds.
+    """f(band, fine) in Hz for each (band, fine) in codes, the mean supply currents, and bounds.
 
     where is a corner as boxtick.spice.corner() gives it; its netlist must hold the bias and dco cells.
-    Codes are run in the order given, one deck for each group of bands, in subfolders of folder.
-    bounds is an envelope() to reuse; without it a probe run makes one. Each window counts at least
-    periods cycles after settle seconds; longer windows give a finer measure. steps sets the time
-    steps a cycle at the top of each deck's envelope.
+    Codes are run in the order given, in one deck in the subfolder NAME_sweep of folder, so that
+    an order with few fine changes saves their long settling. bounds is an envelope() to reuse;
+    without it a probe run makes one. Each window counts at least periods cycles after settle
+    seconds; longer windows give a finer measure. steps sets the time steps a cycle at the top
+    of the envelope of every code in the deck.
     """
     codes = [(int(band), int(fine)) for band, fine in codes]
     if not codes:
@@ -169,18 +198,9 @@ def frequencies(where, codes, folder, name="dco", bounds=None, periods=PERIODS, 
         if not (0 <= band < BANDS and 0 <= fine <= FINE_MAX):
             raise ValueError(f"code ({band}, {fine}) out of range")
     bounds = bounds or envelope(probe(where, folder, name, steps))
-    result, currents = [None] * len(codes), []
-    for low, high in GROUPS:
-        members = [index for index, (band, _) in enumerate(codes) if low <= band < high]
-        if not members:
-            continue
-        found, current = run_deck(where, [codes[index] for index in members],
-                                  [bounds[codes[index][0]] for index in members],
-                                  Path(folder) / f"{name}_bands{low}", f"{name}_bands{low}", periods, settle, steps)
-        for index, frequency in zip(members, found):
-            result[index] = frequency
-        currents.append(current)
-    return np.array(result), currents, bounds
+    found, currents = run_deck(where, codes, [bounds[band] for band, _ in codes],
+                               Path(folder) / f"{name}_sweep", f"{name}_sweep", periods, settle, steps)
+    return np.array(found), [currents], bounds
 
 
 # ---------------------------------------------------------------- band figures

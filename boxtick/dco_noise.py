@@ -204,17 +204,18 @@ def combine(parts, carrier, offsets):
 
 
 # ---------------------------------------------------------------- estimate
-def estimate(where, band, fine10, folder):
+def estimate(where, band, fine10, folder, bounds=PROBE_RANGE):
     """Phase noise of the DCO at (band, fine10), an estimate from simulated sensitivities and the
     kit's device noise (ngspice has no periodic noise analysis). Returns offsets, L by source and
     in total (dBc/Hz), and the carrier. The DCO's output pair is left out: its noise moves single
-    edges and does not accumulate in the phase."""
+    edges and does not accumulate in the phase. bounds (lowest, highest) in Hz set the period
+    probe's window and step, and a band's envelope from dco.envelope() keeps it short."""
     folder = Path(folder)
     if not (0 <= band < dco.BANDS and 0 <= fine10 <= dco.FINE_MAX):
         raise ValueError(f"code ({band}, {fine10}) out of range")
 
     # period, from a short probe
-    found, _ = dco.run_deck(where, [(band, fine10)], [PROBE_RANGE], folder / "noise_period", "period", 4)
+    found, _ = dco.run_deck(where, [(band, fine10)], [bounds], folder / "noise_period", "period", 4)
     period = 1 / found[0]
 
     # kicks and sensitivity windows

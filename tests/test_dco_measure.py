@@ -231,3 +231,46 @@ def test_carry_steps_refuse_garbled_sweeps():
         dco.carry_steps(CODES, np.where(CODES == 300, np.nan, CODES))
     with pytest.raises(MeasureError):
         dco.carry_steps(CODES, CODES[::-1])
+
+
+# ---------------------------------------------------------------- sweep deck
+WHERE = {"vdd": 1.8, "header": "header.spice", "netlist": "cells.spice"}
+
+
+def test_sweep_deck_measures_once_inside_the_control_block():
+    text = dco.deck(WHERE, [(0, 0), (0, 1023)], np.array([5e-9, 35e-9]), 20e-12)
+    lines = [line.strip() for line in text.splitlines()]
+    assert not [line for line in lines if line.lower().startswith(".meas")]
+    control = lines[lines.index(".control"):lines.index(".endc")]
+    assert control.index("run") < control.index(next(line for line in control if line.startswith("meas tran idd_dco")))
+    assert sum(line.startswith("meas tran") for line in control) == 2
+    assert f"wrdata out.txt v({dco.RING_NODE})" in control
+
+
+def test_supply_currents_from_a_log():
+    log = ("idd_dco             =  -2.041848e-03 from=  1.000000e-08 to=  8.750000e-08\n"
+           "idd_bias            =  -6.219536e-05 from=  1.000000e-08 to=  8.750000e-08\n")
+    assert dco.supply_currents(log) == pytest.approx({"idd_dco": 2.041848e-3, "idd_bias": 6.219536e-5})
+    with pytest.raises(MeasureError):
+        dco.supply_currents(log.splitlines()[0])
+    with pytest.raises(MeasureError):
+        dco.supply_currents(log + " meas tran idd_bias avg i(Vddb) from=1e-08 to=8.75e-08 failed!\n")
+
+
+def test_sweep_order_has_every_band_at_both_ends_and_one_fine_change():
+    from benches import dco as bench
+    codes = bench.sweep_codes()
+    assert sorted(codes) == sorted((band, fine) for band in range(dco.BANDS) for fine in (0, dco.FINE_MAX))
+    waits = dco.settles(codes, dco.SETTLE)
+    assert list(waits).count(dco.FINE_CHANGE_SETTLE) == 1
+    assert list(waits).count(dco.SMALL_SETTLE) == 96
+    assert list(waits).count(dco.SETTLE) == 31
+    assert codes[0] == (0, 0) and codes[-1] == (0, dco.FINE_MAX)
+
+
+def test_settles_follow_the_code_change():
+    codes = [(14, 0), (15, 0), (16, 0), (18, 0), (18, 1023), (19, 1023), (12, 1023)]
+    waits = dco.settles(codes, 2.5e-9)
+    assert list(waits) == pytest.approx([2.5e-9, dco.SMALL_SETTLE, 2.5e-9, dco.SMALL_SETTLE,
+                                         dco.FINE_CHANGE_SETTLE, dco.SMALL_SETTLE, 2.5e-9])
+    assert list(dco.settles(codes, 0.5e-9))[:3] == pytest.approx([0.5e-9, 0.5e-9, 0.5e-9])

@@ -12,7 +12,7 @@ VDD       = 1.8
 PERIOD    = 0.85e-9      # input period, near the DCO's fastest code at tt
 SAMPLE    = 5e-12
 RAMP      = 20e-12
-RELEASE   = 12.3e-9
+RELEASE   = 12.6e-9      # rst crosses mid-supply half a period from the input edges
 DIV_DELAY = 145e-12
 LD_DELAY  = 4.3          # input periods
 PH_DELAY  = 120e-12
@@ -222,6 +222,17 @@ def test_input_edges_need_one_release_and_a_running_input():
         divider.input_edges(stopped, VDD)
 
 
+def test_input_edges_refuse_a_release_on_an_input_edge():
+    waves, _ = divider_waves([12] * 8)
+    edges = measure.crossings(waves["time"], waves["in"], VDD / 2)
+    for offset in (-60e-12, 0.0, 60e-12):
+        late = dict(waves, rst_mmd=trace(waves["time"], [(edges[13] + offset - RAMP / 2, 0)], start=1))
+        with pytest.raises(divider.BenchError):
+            divider.input_edges(late, VDD)
+    clear = dict(waves, rst_mmd=trace(waves["time"], [(edges[13] - 150e-12 - RAMP / 2, 0)], start=1))
+    assert divider.input_edges(clear, VDD)[0][0] == pytest.approx(edges[13])
+
+
 # ---------------------------------------------------------------- modulus written at run time
 def step_waves(lengths, write_cycle=3):
     waves, div = divider_waves(lengths)
@@ -248,3 +259,15 @@ def test_applied_cycle_needs_one_write():
     waves, _ = divider_waves([12] * 4 + [19] * 3)
     with pytest.raises(divider.BenchError):
         divider.applied_cycle(waves, VDD)
+
+
+# ---------------------------------------------------------------- probe
+def test_scout_step_agrees_with_the_measured_period():
+    step = 0.775e-9 / divider.STEPS
+    assert divider.scout_step(f"probe_step = {0.99 * step:.6e}\n", 0.775e-9) == pytest.approx(0.99 * step)
+    with pytest.raises(divider.BenchError):
+        divider.scout_step(f"probe_step = {2 * step:.6e}\n", 0.775e-9)
+    with pytest.raises(divider.BenchError):
+        divider.scout_step(f"probe_step = {step / 2:.6e}\n", 0.775e-9)
+    with pytest.raises(divider.BenchError):
+        divider.scout_step("meas tran scout_last when v(in)=0.9 rise=5 failed!\n", 0.775e-9)
