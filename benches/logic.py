@@ -23,12 +23,14 @@ FLAG_CASES = [f"monitor_flag_{channel}_{sign}_{phase}" for channel in MONITOR_CH
               for sign in ("plus", "minus") for phase in ("early", "late")]
 QUIET_CASES = [f"monitor_quiet_{channel}" for channel in MONITOR_CHANNELS]
 CASES = ([f"cold_start_{corner}_{channel}" for corner in CORNERS for channel in CHANNELS]
-         + ["lms_converges", "calibration_fails", "reference_lost", "refused_pairs", "restart_in_fll"]
+         + ["lms_converges", "calibration_fails", "reference_lost", "refused_pairs", "restart_in_fll",
+            "regulator_noise", "regulator_slip"]
          + [f"lock_quiet_{condition}" for condition in QUIET] + FLAG_CASES + QUIET_CASES)
-# Four groups of about equal run time, matched against cocotb's full test names
+# Groups of about equal run time, matched against cocotb's full test names
 GROUPS = {
     "quiet":      r"\.monitor_quiet\b",
     "checks":     r"\.(calibration_fails|lms_converges|reference_lost|refused_pairs|restart_in_fll)\b",
+    "regulator":  r"\.regulator_(noise|slip)\b",
     "locked":     r"\.(lock_quiet|monitor_flag)\b",
     "cold_start": r"\.cold_start\b",
 }

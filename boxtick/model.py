@@ -32,16 +32,20 @@ JOHNSON       = 16
 
 # PI filter: proportional step as a multiple of K_P, and K_I as a share of that step
 GEARS       = ("acq16", "mid4", "track")
-GEAR_STEPS  = {"acq16": (16, 1 / 16), "mid4": (4, 1 / 16), "track": (1, 1 / 128)}
+GEAR_STEPS  = {"acq16": (16, 1 / 16), "mid4": (4, 1 / 16), "track": (1, 1 / 64)}
 GEAR_WINDOW = 32
 DENSITY     = (0.375, 0.625)
 SHIFT_LIMIT = 12          # K_P a shift may move the word against the old gear
 
-# K_P regulation on the lag-2 over lag-1 correlation of the decisions (not in the logic)
-LAG_TARGET    = 0.86
-LAG_WINDOW    = 1024
-KP16_MIN      = 16
-KP16_MAX      = 4095
+# K_P regulation in TRACK: the decisions correlated with the regulator's own probe of the word
+PROBE_SEED     = 0x1B3C5
+PROBE_BITS     = 17
+REG_WINDOW     = 4096
+REG_TARGET     = 184       # probe correlation a window for a loop gain of 0.09 a cycle
+REG_SHIFT      = 5         # K_P moves by K_P / 32 a window
+REG_BALANCE    = (1536, 2560)
+KP_FLOOR_SHIFT = 3         # K_P held within the FLL's start / 8 ...
+KP_CEILING     = 2         # ... and four times that start
 
 # sign-LMS, as synthesised
 LMS_THRESHOLD = 1024
@@ -311,6 +315,12 @@ def lfsr_next(state):
     return ((state << 1) & 0xFFFF) | bit
 
 
+def probe_lfsr_next(state):
+    """The regulator's probe LFSR, x^17 + x^14 + 1, newest bit in bit 0."""
+    bit = ((state >> 16) ^ (state >> 13)) & 1
+    return ((state << 1) & ((1 << PROBE_BITS) - 1)) | bit
+
+
 def modulator(accumulator, nfrac, dither):
     """First-order DSM with one-LSB dither: (carry, accumulator). The residue is accumulator / 2^16."""
     total = accumulator + nfrac + dither
@@ -379,6 +389,13 @@ def line_curves(fits):
     """trim_curve of both lines, each anchored at its calibrated trim and unit delay."""
     return {line: trim_curve(fits["trim_table"], line, (fits[f"trim_{line}"], fits[f"tau_{line}_s"]))
             for line in ("f", "r")}
+
+
+def channel_trims(curves, period_s):
+    """(trim_f, trim_r) nearest tau_f = T_v/16 and tau_f - tau_r = T_v/128 on the lines' trim curves."""
+    trim_f = int(np.argmin(np.abs(curves["f"] - period_s / 16)))
+    trim_r = int(np.argmin(np.abs(curves["r"] - (curves["f"][trim_f] - period_s / 128))))
+    return trim_f, trim_r
 
 
 def unit_delay(table, line, trim):
@@ -451,6 +468,7 @@ class Plant:
         self.fb_d = [-1.0, -1.0]
         self.early = False
         self.cycles = 0
+        self.missed, self.extra = 0, 0
 
         # reference
         self.ref_hz = self.f_ref
@@ -458,6 +476,11 @@ class Plant:
         self.ref_first = 0
         self.ref_next = 0
         self.modulation = None
+
+    @property
+    def slips(self):
+        """Reference edges missed or doubled against divider cycles since the plant started."""
+        return self.missed + self.extra
 
     def normal(self):
         if self.drawn >= len(self.normals):
@@ -586,6 +609,7 @@ class Plant:
         dt = math.nan
         if self.ref_hz is not None:
             ref_line = line_delay(self.taps["r"], self.taps_tau["r"], tau_r, nr)
+            consumed = 0
             while True:
                 ref_d = self.ref_time(self.ref_next) + ref_line
                 if self.line_sigma:
@@ -593,12 +617,18 @@ class Plant:
                 if ref_d >= ld_next:
                     break
                 self.ref_next += 1
+                consumed += 1
                 noise = self.saff_sigma * self.normal() if self.saff_sigma else 0.0
                 dt = fb_d - ref_d
 
                 # early while some fb_d pulse is high at the threshold, that is, began before it
                 self.early = any(edge - ref_d + noise < self.offset <= edge - ref_d + self.width + noise
                                  for edge in self.fb_d)
+
+            # slips both ways: a divider cycle without a reference edge, or with more than one
+            if consumed == 0:
+                self.missed += 1
+            self.extra += max(0, consumed - 1)
         self.ld_next = ld_next
         return {"early": bool(self.early), "dt_s": float(dt), "dco_cycles": modulus, "time_s": float(div),
                 "ld_s": float(ld_next)}
@@ -632,16 +662,12 @@ class DcoNoise:
         return float(self.buffer[self.index - 1])
 
 
-# ---------------------------------------------------------------- loop figures
-# The loop runs live in boxtick.model_figures, which imports this module, so they are imported
-# when called.
-def figures(fits, seed=1):
-    """The model's rows for one corner (boxtick.model_figures)."""
-    from boxtick.model_figures import figures as loop_figures
-    return loop_figures(fits, seed)
-
-
-def step_response(fits, preset_s, cycles, gear, kp_lsb, seed=1):
-    """fb_d - ref_d for each reference cycle from a preset phase error, without noise (boxtick.model_figures)."""
-    from boxtick.model_figures import step_response as response
-    return response(fits, preset_s, cycles, gear, kp_lsb, seed)
+# ---------------------------------------------------------------- loop entry points
+# The loop runs in boxtick.model_figures. Its two entry points are looked up there on first use,
+# so that a bench that imports this module alone still finds them, while this module imports no
+# other model file at load.
+def __getattr__(name):
+    if name in ("figures", "step_response"):
+        import importlib
+        return getattr(importlib.import_module("boxtick.model_figures"), name)
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")

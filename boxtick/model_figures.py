@@ -2,6 +2,7 @@
 # model_figures.py  loop figures and step response from the fits
 # ----------------------------------------------------------------------------
 import math
+import sys
 from functools import lru_cache
 
 import numpy as np
@@ -9,7 +10,7 @@ from scipy import optimize
 
 from boxtick import model as m
 from boxtick import model_noise as noise
-from boxtick.model_logic import Logic, cold_start
+from boxtick.model_logic import KpRegulator, Logic, cold_start
 
 # Proportional step of TRACK in ppm of frequency (beta_P), the same at every corner.
 BETA_P_PPM = 50.0
@@ -30,7 +31,10 @@ RESIDUE_CYCLES  = 1 << 16
 TRANSFER_CYCLES = 1 << 15
 JITTER_CYCLES   = 1 << 17
 TRANSFER_HZ     = np.array([0.35e6, 0.5e6, 0.7e6, 1.0e6])
-TRANSFER_S      = 3e-12         # small beside sigma_t, large beside the in-bin noise
+TRANSFER_SHARE  = 0.5           # modulation over sigma_t: small beside it, large beside the in-bin noise
+CONVERGE_CYCLES = 64 * m.REG_WINDOW
+SIGMA_WINDOWS   = 16            # the regulator's last windows that give sigma_t
+REGULATED       = ((0, 0), (15, 59000), (15, 64), (12, 32768))
 LINE_ELEMENTS   = {"f": m.FB_TAPS - 1, "r": m.REF_TAPS - 1}
 
 
@@ -55,8 +59,7 @@ class Channel:
         if own:
             self.trim_f, self.trim_r = int(fits["trim_f"]), int(fits["trim_r"])
         else:
-            self.trim_f = int(np.argmin(np.abs(curve["f"] - self.period / 16)))
-            self.trim_r = int(np.argmin(np.abs(curve["r"] - (curve["f"][self.trim_f] - self.period / 128))))
+            self.trim_f, self.trim_r = m.channel_trims(curve, self.period)
         self.tau = {"f": curve["f"][self.trim_f], "r": curve["r"][self.trim_r]}
         self.ppm_code = self.tuning.slope_ppm(self.band, int(self.word) >> m.DITHER_BITS)
         self.local_ppm = self.tuning.slope_ppm(self.band, int(self.word) >> m.DITHER_BITS, 8)
@@ -69,12 +72,19 @@ class Channel:
 # ---------------------------------------------------------------- time-domain runs
 def run_loop(fits, channel, cycles, seed=1, noise_on=True, preset_s=0.0, gear="track", kp16=None,
              shifting=False, lms=False, modulation=None, regulate=False):
-    """Closed loop from lock with a preset phase error: dt, codes, words and div times for each cycle."""
+    """Closed loop from lock with a preset phase error: dt, codes, words and div times for each cycle.
+
+    With regulate the K_P regulator runs from kp16 (the channel's FLL K_P by default) within the
+    bounds of the channel's FLL K_P. slips counts the reference edges missed or doubled against
+    divider cycles after the first.
+    """
     plant = m.Plant(fits, seed=seed, noise=noise_on, codes=(channel.band, int(channel.word) >> m.DITHER_BITS))
     word = int(math.floor(channel.word + 0.5))
-    logic = Logic(plant, channel.nint, channel.nfrac, word, channel.kp16 if kp16 is None else kp16,
-                  channel.band, trims=(channel.trim_r, channel.trim_f), gear=gear, shifting=shifting, lms=lms,
-                  regulate=regulate)
+    kp16 = channel.kp16 if kp16 is None else int(kp16)
+    logic = Logic(plant, channel.nint, channel.nfrac, word, kp16, channel.band,
+                  trims=(channel.trim_r, channel.trim_f), gear=gear, shifting=shifting, lms=lms, regulate=regulate)
+    if regulate:
+        logic.regulator = KpRegulator(channel.kp16, kp16)
     # First cycle: the word is held at its preset and the reference is placed against the fb_d
     # edge. The decision before it is taken to have the preset's sign, as in lock before a step.
     logic.early = m.saff(preset_s, plant.offset)
@@ -84,6 +94,7 @@ def run_loop(fits, channel, cycles, seed=1, noise_on=True, preset_s=0.0, gear="t
     logic.hold = False
     logic.early = plant.place_reference(preset_s, logic.selects[1], channel.trim_r)
     plant.modulation = modulation
+    slips = plant.slips
     dt, codes, words, times, counts = [preset_s], [logic.code], [logic.word], [logic.last["time_s"]], [0]
     for _ in range(cycles - 1):
         result = logic.step()
@@ -93,16 +104,36 @@ def run_loop(fits, channel, cycles, seed=1, noise_on=True, preset_s=0.0, gear="t
         times.append(result["time_s"])
         counts.append(result["dco_cycles"])
     return {"dt": np.array(dt), "code": np.array(codes), "word": np.array(words), "time": np.array(times),
-            "edges": np.cumsum(counts), "logic": logic}
+            "edges": np.cumsum(counts), "logic": logic, "slips": plant.slips - slips}
 
 
-def measured_transfer(fits, channel, frequencies, amplitude_s, cycles=TRANSFER_CYCLES, seed=1):
-    """|H| at each frequency from a sinusoidal time modulation of the reference, every noise source on.
+def converge(fits, channel, seed=1, cycles=CONVERGE_CYCLES):
+    """The regulator from the FLL's K_P: its K_P at the end, sigma_t from its last windows, and slips.
+
+    The correlation count of a window is half of K_bb K_P c over REG_WINDOW cycles, with c the
+    feedback edge's move a cycle for one word LSB, so it gives K_bb and sigma_t = sqrt(2/pi)/K_bb.
+    """
+    run = run_loop(fits, channel, cycles, seed, regulate=True)
+    regulator = run["logic"].regulator
+    last = regulator.windows[-SIGMA_WINDOWS:]
+    if len(last) < SIGMA_WINDOWS:
+        raise RuntimeError(f"channel {channel.name}: {len(last)} regulator windows in {cycles} cycles")
+    step_s = channel.local_ppm / (1 << m.DITHER_BITS) * 1e-6 / channel.f_ref
+    gains = [2 * total / m.REG_WINDOW / (kp16 / 16 * step_s) for total, _, kp16 in last]
+    k_bb = float(np.mean(gains))
+    sigma_t = math.sqrt(2 / math.pi) / k_bb if k_bb > 0 else math.inf
+    return {"kp16": regulator.kp16, "sigma_t": sigma_t, "slips": run["slips"],
+            "kp_windows": [kp16 for _, _, kp16 in regulator.windows]}
+
+
+def measured_transfer(fits, channel, frequencies, amplitude_s, cycles=TRANSFER_CYCLES, seed=1, kp16=None):
+    """|H| at each frequency from a sinusoidal time modulation of the reference, every noise source
+    and the regulator on from kp16, and the slips of those runs.
 
     The output's time error is read at each div edge against the ideal edge of the channel, and
     its component at the modulation frequency is taken by correlation over whole periods.
     """
-    gains = []
+    gains, slips = [], 0
     for frequency in frequencies:
         periods = max(1, round(frequency * cycles / channel.f_ref))
         omega = 2 * math.pi * periods / cycles
@@ -110,12 +141,14 @@ def measured_transfer(fits, channel, frequencies, amplitude_s, cycles=TRANSFER_C
         def modulation(index, omega=omega):
             return amplitude_s * math.sin(omega * index)
 
-        run = run_loop(fits, channel, SETTLE_CYCLES + cycles, seed, modulation=modulation)
+        run = run_loop(fits, channel, SETTLE_CYCLES + cycles, seed, modulation=modulation, kp16=kp16,
+                       regulate=True)
+        slips += run["slips"]
         error = run["time"] - run["edges"] / channel.target
         error = error[SETTLE_CYCLES:] - np.mean(error[SETTLE_CYCLES:])
         phase = np.exp(-1j * omega * np.arange(cycles))
         gains.append(2 * abs(np.sum(error * phase)) / cycles / amplitude_s)
-    return np.array(gains)
+    return np.array(gains), slips
 
 
 def step_response(fits, preset_s, cycles, gear, kp_lsb, seed=1):
@@ -163,28 +196,38 @@ def cancellation_error(fits, channel, count=RESIDUE_CYCLES):
 
 # ---------------------------------------------------------------- one channel
 def analyse(fits, channel, seed):
-    """sigma_t from the time-domain loop, then the linearised loop's bandwidth, jitter and spur."""
+    """The regulator's K_P and sigma_t, then the linearised loop's bandwidth, jitter and spur.
+
+    slips counts the reference edges missed or doubled in every run of the channel. A channel
+    that slipped gives no figure, and its other entries are not to be used.
+    """
     f_ref = channel.f_ref
-    run = run_loop(fits, channel, SETTLE_CYCLES + RECORD_CYCLES, seed)
+    regulated = converge(fits, channel, seed)
+    kp16 = regulated["kp16"]
+    slips = regulated["slips"]
+    if slips or not math.isfinite(regulated["sigma_t"]):
+        return {"slips": max(slips, 1), "kp16": kp16, "kp16_start": channel.kp16, "name": channel.name}
+    run = run_loop(fits, channel, SETTLE_CYCLES + RECORD_CYCLES, seed, kp16=kp16, regulate=True)
     dt = run["dt"][SETTLE_CYCLES:]
-    if not np.all(np.isfinite(dt)):
-        missed = int(np.sum(~np.isfinite(dt)))
-        raise RuntimeError(f"channel {channel.name}: the detector missed {missed} reference edges in "
-                           f"{dt.size} cycles of TRACK (the loop slips cycles; rms time error "
-                           f"{np.nanstd(dt) * 1e12:.0f} ps, K_P {channel.kp16}/16 LSB)")
-    sigma_rms = math.sqrt(np.var(dt) + float(fits["saff_sigma_s"]) ** 2)
+    slips += run["slips"]
+    sigma_rms = math.sqrt(np.nanvar(dt) + float(fits["saff_sigma_s"]) ** 2)
 
     # The bang-bang detector is linearised as K_bb = sqrt(2/pi)/sigma_t. K_bb is fitted to the jitter
     # transfer measured in the time domain by sinusoidal modulation of the reference, every noise
     # source on, and sigma_t is read back from it. The rms of the time error is not used, because
-    # slow excursions of the flicker-driven DCO swell it without setting the small-signal gain.
+    # slow excursions of the flicker-driven DCO swell it without setting the small-signal gain. The
+    # modulation is a share of the sigma_t that the regulator measured on the channel.
     share = 1 - (float(fits["div_delay_s"]) + float(fits["ld_delay_s"]) + float(fits["fine_settle_s"])) * f_ref
     multiple, ratio = m.GEAR_STEPS["track"]
-    p_word = multiple * channel.kp16 / 16
+    p_word = multiple * kp16 / 16
     i_word = p_word * ratio
     loop = {"f_ref": f_ref, "k_bb": 0.0, "p_word": p_word, "i_word": i_word,
             "ppm_per_word": channel.local_ppm / (1 << m.DITHER_BITS), "share": share}
-    measured = measured_transfer(fits, channel, TRANSFER_HZ, TRANSFER_S, seed=seed)
+    amplitude = TRANSFER_SHARE * regulated["sigma_t"]
+    measured, transfer_slips = measured_transfer(fits, channel, TRANSFER_HZ, amplitude, seed=seed, kp16=kp16)
+    slips += transfer_slips
+    if slips:
+        return {"slips": slips, "kp16": kp16, "kp16_start": channel.kp16, "name": channel.name}
     loop["k_bb"] = fit_detector_gain(loop, TRANSFER_HZ, measured)
     sigma_t = math.sqrt(2 / math.pi) / loop["k_bb"]
     grid = noise.GRID
@@ -209,7 +252,13 @@ def analyse(fits, channel, seed):
     jitter["dither"] = noise.integrate(grid, noise.on_grid(frequency, density) * rejected)
     jitter["lines"] = math.sqrt(sum(noise.lines_jitter(corner, f_ref, LINE_ELEMENTS[line], float(fits["line_jitter_s"]))
                                     ** 2 for line in ("f", "r")))
-    total = math.sqrt(sum(jitter[key] ** 2 for key in ("dco", "bang_bang", "detector", "residue", "dither", "lines")))
+
+    # the probe, a phase doublet of one proportional step at the DCO
+    step_s = p_word * loop["ppm_per_word"] * 1e-6 / f_ref
+    probe = step_s * math.sqrt(share ** 2 + (1 - share) ** 2)
+    jitter["probe"] = noise.integrate(grid, noise.white_psd(probe, f_ref) * rejected)
+    total = math.sqrt(sum(jitter[key] ** 2
+                          for key in ("dco", "bang_bang", "detector", "residue", "dither", "lines", "probe")))
 
     # largest spectral line of the residue and the fine dither after the loop, 10 kHz up
     worst = -math.inf
@@ -219,19 +268,21 @@ def analyse(fits, channel, seed):
         response, reject = noise.transfers(frequency[inside], **loop)
         gain = np.abs(response if shape == "passed" else reject)
         worst = max(worst, noise.spur_dbc(float(np.max(amplitude[inside] * gain)), channel.target))
-    return {"sigma_t": sigma_t, "sigma_rms": sigma_rms, "bw": corner, "peaking": peaking, "jitter": total,
-            "sources": jitter, "spur": worst, "kp16": channel.kp16, "ppm_code": channel.ppm_code,
-            "measured_db": 20 * np.log10(measured)}
+    return {"sigma_t": sigma_t, "sigma_rms": sigma_rms, "sigma_probe": regulated["sigma_t"], "bw": corner,
+            "peaking": peaking, "jitter": total, "sources": jitter, "spur": worst, "kp16": kp16,
+            "kp16_start": channel.kp16, "kp_windows": regulated["kp_windows"], "ppm_code": channel.ppm_code,
+            "measured_db": 20 * np.log10(measured), "slips": 0, "name": channel.name}
 
 
-def output_jitter(fits, channel, seed, cycles=JITTER_CYCLES):
-    """Jitter of the DCO's edges from 10 kHz to 25 MHz in the time-domain loop, every source on at once."""
-    run = run_loop(fits, channel, SETTLE_CYCLES + cycles, seed)
+def output_jitter(fits, channel, seed, kp16=None, cycles=JITTER_CYCLES):
+    """Jitter of the DCO's edges from 10 kHz to 25 MHz in the time-domain loop, every source and the
+    regulator on at once, and the run's slips."""
+    run = run_loop(fits, channel, SETTLE_CYCLES + cycles, seed, kp16=kp16, regulate=True)
     error = run["time"][SETTLE_CYCLES:] - run["edges"][SETTLE_CYCLES:] / channel.target
     index = np.arange(error.size)
     error = error - np.polyval(np.polyfit(index, error, 1), index)
     frequency, density = noise.series_psd(error, channel.f_ref)
-    return noise.integrate(frequency, density)
+    return noise.integrate(frequency, density), run["slips"]
 
 
 def fit_detector_gain(loop, frequencies, measured):
@@ -280,20 +331,71 @@ def channels(fits, beta_ppm):
 
 
 def figures(fits, seed=1, beta_ppm=BETA_P_PPM):
-    """The model's rows for one corner: bandwidth, peaking, jitter by source, spur and cold start."""
+    """The model's rows for one corner: bandwidth, peaking, jitter by source, spur and cold start.
+
+    Every run counts its slips. A slip voids the rows that the run feeds: the row's figure is left
+    out, which fails it, and the run is named on stderr.
+    """
     m.check_fits(fits)
     integer, fractional = channels(fits, beta_ppm)
     on_integer = analyse(fits, integer, seed)
     results = [analyse(fits, channel, seed) for channel in fractional]
-    worst = worst_channel(results)
-    on_worst = results[worst]
+    every = results + [on_integer]
+    rows, void = {}, {}
+    slipped = [result["name"] for result in every if result["slips"]]
+    if slipped:
+        for name in ("bw_mhz", "peaking_db", "jitter_ps", "jitter_linear_ps", "spur_dbc"):
+            void[name] = slipped
+        clean = [result for result in results if not result["slips"]]
+    else:
+        clean = results
 
     # The linear loop gives the jitter by source. Slow excursions that the bang-bang loop follows
     # only at its slew rate add to it, so the figure itself comes from the time-domain loop.
-    jitter = output_jitter(fits, fractional[worst], seed)
-    jitter_integer = output_jitter(fits, integer, seed)
+    if clean and not on_integer["slips"]:
+        worst = results.index(clean[worst_channel(clean)])
+        on_worst = results[worst]
+        jitter, worst_slips = output_jitter(fits, fractional[worst], seed, on_worst["kp16"])
+        jitter_integer, integer_slips = output_jitter(fits, integer, seed, on_integer["kp16"])
+        if worst_slips:
+            void.setdefault("jitter_ps", []).append(f"{fractional[worst].name} jitter run")
+            slipped.append(f"{fractional[worst].name} jitter run")
+        if integer_slips:
+            void["jitter_integer_ps"] = [f"{integer.name} jitter run"]
+            slipped.append(f"{integer.name} jitter run")
+        rows.update({
+            "bw_mhz":            [on_integer["bw"] / 1e6, on_worst["bw"] / 1e6],
+            "peaking_db":        [on_integer["peaking"], on_worst["peaking"]],
+            "jitter_ps":         jitter * 1e12,
+            "jitter_linear_ps":  on_worst["jitter"] * 1e12,
+            "spur_dbc":          max(result["spur"] for result in every if not result["slips"]),
+            "kp_lsb16":          [on_integer["kp16"], on_worst["kp16"]],
+            "kp_start_lsb16":    [on_integer["kp16_start"], on_worst["kp16_start"]],
+            "sigma_t_ps":        [on_integer["sigma_t"] * 1e12, on_worst["sigma_t"] * 1e12],
+            "sigma_probe_ps":    [on_integer["sigma_probe"] * 1e12, on_worst["sigma_probe"] * 1e12],
+            "sigma_rms_ps":      [on_integer["sigma_rms"] * 1e12, on_worst["sigma_rms"] * 1e12],
+            "worst_nint":        fractional[worst].nint,
+            "worst_nfrac":       fractional[worst].nfrac,
+            "jitter_integer_ps": jitter_integer * 1e12,
+            "bw_sweep_mhz":      [min(r["bw"] for r in every if not r["slips"]) / 1e6,
+                                  max(r["bw"] for r in every if not r["slips"]) / 1e6],
+        })
+        for name, value in on_worst["sources"].items():
+            rows[f"jitter_{name}_ps"] = value * 1e12
+    else:
+        for name in ("bw_mhz", "peaking_db", "jitter_ps", "jitter_linear_ps", "spur_dbc"):
+            void[name] = slipped
 
-    # cold start from reset trims, DAC gain 20 % off both ways
+    # bandwidths of the four channels that the regulator must hold together
+    named = {(integer.nint, 0) if pair == (0, 0) else pair: None for pair in REGULATED}
+    for channel, result in zip(fractional + [integer], every):
+        if (channel.nint, channel.nfrac) in named and not result["slips"]:
+            named[(channel.nint, channel.nfrac)] = result["bw"]
+    if all(value is not None for value in named.values()):
+        rows["bw_regulated_mhz"] = [value / 1e6 for value in named.values()]
+        rows["bw_spread_pct"] = (max(named.values()) / min(named.values()) - 1) * 100
+
+    # cold start with the trims preset by channel, DAC gain 20 % off both ways
     nint, nfrac = int(fits["nint"]), int(fits["nfrac"])
     near = [(min(nint, 17), value) for value in LOCK_FRACTIONS]
     starts, everything = {}, []
@@ -304,17 +406,13 @@ def figures(fits, seed=1, beta_ppm=BETA_P_PPM):
                 start = cold_start(fits, pair[0], pair[1], beta_ppm, seed + run, gain)
                 starts[pair].append(start)
                 everything.append((pair, gain, start))
+    start_slips = [f"cold start {a}+{b} gain {gain}" for (a, b), gain, start in everything if start["slips"]]
+    if start_slips:
+        void["lock_us"] = start_slips
     slowest = worst_start(everything)
     wraps = [start["wrap_ppm"] for pair in near for start in starts[pair]]
     wrap_worst = max(wraps, key=lambda values: max(values, default=-math.inf))
-
-    every = results + [on_integer]
-    rows = {
-        "bw_mhz":               [on_integer["bw"] / 1e6, on_worst["bw"] / 1e6],
-        "peaking_db":           [on_integer["peaking"], on_worst["peaking"]],
-        "jitter_ps":            jitter * 1e12,
-        "jitter_linear_ps":     on_worst["jitter"] * 1e12,
-        "spur_dbc":             max(result["spur"] for result in every),
+    rows.update({
         "lock_us":              slowest[2]["lock_us"],
         "lock_worst_nint":      slowest[0][0],
         "lock_worst_nfrac":     slowest[0][1],
@@ -331,16 +429,11 @@ def figures(fits, seed=1, beta_ppm=BETA_P_PPM):
         "wrap_error_ppm":       wrap_worst if wrap_worst else [math.nan],
         "longest_run_locked":   max(start["longest_run"] for _, _, start in everything),
         "beta_p_ppm":           beta_ppm,
-        "kp_lsb16":             [on_integer["kp16"], on_worst["kp16"]],
-        "sigma_t_ps":           [on_integer["sigma_t"] * 1e12, on_worst["sigma_t"] * 1e12],
-        "sigma_rms_ps":         [on_integer["sigma_rms"] * 1e12, on_worst["sigma_rms"] * 1e12],
-        "worst_nint":           fractional[worst].nint,
-        "worst_nfrac":          fractional[worst].nfrac,
-        "jitter_integer_ps":    jitter_integer * 1e12,
-        "bw_sweep_mhz":         [min(r["bw"] for r in every) / 1e6, max(r["bw"] for r in every) / 1e6],
         "fll_gain_ppm":         [min(start["gain_ppm"] for _, _, start in everything),
                                  max(start["gain_ppm"] for _, _, start in everything)],
-    }
-    for name, value in on_worst["sources"].items():
-        rows[f"jitter_{name}_ps"] = value * 1e12
+        "slip_runs":            len(slipped) + len(start_slips),
+    })
+    for name, runs in void.items():
+        rows.pop(name, None)
+        print(f"model: {name} void, slips in {', '.join(runs)}", file=sys.stderr)
     return rows

@@ -43,8 +43,11 @@ class LoopFilter:
         multiple, ratio = m.GEAR_STEPS[gear]
         return multiple * self.kp, multiple * self.kp * ratio
 
-    def step(self, early):
-        """One ld: the word for this decision, and the integral for the next."""
+    def step(self, early, probe=0):
+        """One ld: the word for this decision, and the integral for the next.
+
+        probe (-1, 0 or +1) moves TRACK's word by twice K_P, as the K_P regulator asks.
+        """
         late = not early
         sign = 1.0 if late else -1.0
         p_step, i_step = self.steps(self.gear)
@@ -69,7 +72,7 @@ class LoopFilter:
             self.clear()
             return self.output()
 
-        self.word = self.integral + sign * p_step
+        self.word = self.integral + sign * p_step + 2 * probe * self.kp
         integral = self.integral
         self.integral = min(max(self.integral + sign * i_step, 0.0), m.WORD_MAX + 0.999)
         if self.gear == "track" or not self.shifting:
@@ -162,38 +165,64 @@ class SignLms:
 
 
 # ---------------------------------------------------------------- K_P regulation
-class LagRegulator:
-    """K_P regulated on the ratio of the decisions' arcsine-corrected correlations at lags 2 and 1.
+class KpRegulator:
+    """K_P regulated in TRACK on the decisions' correlation with a probe of the regulator's own.
 
-    White residue adds to the time error's variance alone, so it scales both correlations alike
-    and leaves the ratio, which falls as the bandwidth rises. K_P moves by a sixteenth of itself
-    after each window whose ratio lies off the target.
+    The probe moves the word by K_P (s_0 - s_1) for LFSR bits s = +-1, a phase doublet of one
+    proportional step, so the feedback edge whose decision sits in the decision register carries
+    share s_3 + (1 - share) s_4 of it. The correlation of that decision with s_3 + s_4 is then
+    K_bb x K_P x the DCO's step, the loop gain of a cycle, whatever sigma_t is. The register
+    counts half of it, +-1 on cycles where s_3 = s_4. After each window of REG_WINDOW cycles
+    whose early count is balanced, K_P moves by K_P/64 (at least one) towards the count
+    REG_TARGET, held between the FLL's start / 8 and four times that start. An unbalanced window (a
+    slip, a long excursion) leaves K_P alone. One call is one ld edge, as the logic registers it.
     """
 
-    def __init__(self, kp16, target=m.LAG_TARGET, window=m.LAG_WINDOW):
-        self.kp16 = int(kp16)
-        self.target = target
-        self.window = window
-        self.signs = [1, 1]
-        self.sums = [0, 0]
+    def __init__(self, kp_start, kp16=None):
+        self.kp_start = int(kp_start)
+        self.kp16 = int(kp_start if kp16 is None else kp16)
+        self.active = False
+        self.lfsr = m.PROBE_SEED
+        self.total = 0
         self.count = 0
+        self.early_count = 0
+        self.windows = []
 
-    def step(self, early):
-        sign = -1 if early else 1
-        self.sums[0] += sign * self.signs[1]
-        self.sums[1] += sign * self.signs[0]
-        self.signs = [self.signs[1], sign]
-        self.count += 1
-        if self.count < self.window:
-            return self.kp16
-        lag1 = math.sin(math.pi / 2 * self.sums[0] / self.window)
-        lag2 = math.sin(math.pi / 2 * self.sums[1] / self.window)
-        if lag2 > self.target * lag1:
-            self.kp16 = min(self.kp16 + (self.kp16 >> 4), m.KP16_MAX)
-        elif lag2 < self.target * lag1:
-            self.kp16 = max(self.kp16 - (self.kp16 >> 4), m.KP16_MIN)
-        self.sums, self.count = [0, 0], 0
-        return self.kp16
+    @property
+    def probe(self):
+        """The word's probe for the registers as they stand: -1, 0 or +1."""
+        if not self.active:
+            return 0
+        return (self.lfsr & 1) - ((self.lfsr >> 1) & 1)
+
+    def bounds(self):
+        return self.kp_start >> m.KP_FLOOR_SHIFT, min(self.kp_start << m.KP_CEILING, m.KP16_LIMIT)
+
+    def step(self, enable, early):
+        """One ld edge with the decision register's early bit before it."""
+        if not enable:
+            self.active = False
+            self.lfsr = m.PROBE_SEED
+            self.total, self.count, self.early_count = 0, 0, 0
+            self.kp16 = self.kp_start
+            return
+        if self.active:
+            old, older = (self.lfsr >> 3) & 1, (self.lfsr >> 4) & 1
+            total = self.total + (0 if old != older else (1 if int(early) == old else -1))
+            early_count = self.early_count + int(early)
+            if self.count == m.REG_WINDOW - 1:
+                self.windows.append((total, early_count, self.kp16))
+                if m.REG_BALANCE[0] <= early_count <= m.REG_BALANCE[1] and total != m.REG_TARGET:
+                    step = max(self.kp16 >> m.REG_SHIFT, 1)
+                    low, high = self.bounds()
+                    moved = self.kp16 - step if total > m.REG_TARGET else self.kp16 + step
+                    self.kp16 = min(max(moved, low), high)
+                self.total, self.early_count, self.count = 0, 0, 0
+            else:
+                self.total, self.early_count = total, early_count
+                self.count += 1
+        self.active = True
+        self.lfsr = m.probe_lfsr_next(self.lfsr)
 
 
 # ---------------------------------------------------------------- datapath on clk_ld
@@ -217,7 +246,11 @@ class Logic:
         self.code = int(word) >> m.DITHER_BITS
         self.lms = {"f": SignLms("f", trims[1]), "r": SignLms("r", trims[0])}
         self.lms_on = lms
-        self.regulator = LagRegulator(kp16) if regulate else None
+        # K_P and the probe reach the filter's steps through its registers: K_P three ld edges
+        # after the regulator sets it, the probe two.
+        self.regulator = KpRegulator(kp16) if regulate else None
+        self.kp_pipe = [int(kp16)] * 3
+        self.probe_pipe = 0
         self.word = int(word)
         self.last = None
 
@@ -235,10 +268,16 @@ class Logic:
         if self.hold:
             self.word = self.crossing[-1]
             self.crossing = [self.forced_word] + self.crossing[:-1]
-        else:
+        elif self.regulator is None:
             self.word = self.filter.step(self.decision)
-            if self.regulator is not None and self.filter.gear == "track":
-                self.filter.kp = self.regulator.step(self.decision) / 16
+        else:
+            regulator = self.regulator
+            tracking = self.filter.gear == "track"
+            self.filter.kp = self.kp_pipe[0] / 16
+            self.word = self.filter.step(self.decision, self.probe_pipe)
+            self.probe_pipe = regulator.probe
+            regulator.step(tracking, self.decision)
+            self.kp_pipe = self.kp_pipe[1:] + [regulator.kp16]
         self.code, self.dither = m.fine_dither(self.word, self.dither)
         selects = m.mapper(self.accumulator)
         self.carry, self.accumulator = m.modulator(self.accumulator, self.nfrac, self.lfsr & 1)
@@ -346,16 +385,20 @@ def startup_cycles():
 
 # ---------------------------------------------------------------- start-up sequence
 def cold_start(fits, nint, nfrac, beta_ppm, seed=1, dac_gain=1.0, noise=True, bias_switch=True, cycles=None,
-               residue_reset=True):
-    """Reset to lock on one channel: BIAS, BAND, FLL, ALIGN, ACQ and TRACK, from reset trims.
+               residue_reset=True, trim_preset=True, regulate=True):
+    """Reset to lock on one channel: BIAS, BAND, FLL, ALIGN, ACQ and TRACK.
+
+    With trim_preset the trims are set for the channel before ALIGN, from the corner's trim curve
+    at the channel's T_v (channel_trims), and otherwise stay at their reset value. With regulate
+    the K_P regulator runs in TRACK from the FLL's K_P.
 
     The steps follow the control logic to the reference cycle (band_schedule and fll_schedule, the
     start and done cycles, the count's sampling lag and the word's crossing into clk_ld), and the
     loop runs cycles divider cycles from ACQ (by default 4,096, or four turns of the residue and
     1,024 more on a near-integer channel). Returns lock_us (lock_time), the lock flag's time, the FLL's
     gain and K_P, the state times, the error after each wrap of the residue once locked, and the
-    longest run of equal decisions after lock. With residue_reset the modulator and the selects
-    restart with the mmd in ALIGN, as the logic does.
+    longest run of equal decisions after lock, and the slips from ACQ on. With residue_reset the
+    modulator and the selects restart with the mmd in ALIGN, as the logic does.
     """
     n_total = nint + nfrac / m.FRACTION
     n_fix = (int(nint) << m.FRACTION_BITS) + int(nfrac)
@@ -367,7 +410,7 @@ def cold_start(fits, nint, nfrac, beta_ppm, seed=1, dac_gain=1.0, noise=True, bi
     middle = 1 << 14
     plant = m.Plant(fits, seed=seed, noise=noise, dac_gain=dac_gain, bias_switch=bias_switch,
                     codes=(32, middle >> m.DITHER_BITS))
-    logic = Logic(plant, nint, nfrac, middle, 16, 32, hold=True)
+    logic = Logic(plant, nint, nfrac, middle, 16, 32, hold=True, regulate=regulate)
     edge = m.RESET_CYCLES + m.BIAS_CYCLES
 
     # BAND: a bit is kept while the DCO counts fast, because a higher band is slower
@@ -406,6 +449,9 @@ def cold_start(fits, nint, nfrac, beta_ppm, seed=1, dac_gain=1.0, noise=True, bi
     logic.set_word(start + done, word)
     edge = start + done + m.DONE_CYCLES
     align_at = plant.ref_time(edge)
+    if trim_preset:
+        trim_f, trim_r = m.channel_trims(m.line_curves(fits), 1 / target)
+        logic.lms = {"f": SignLms("f", trim_f), "r": SignLms("r", trim_r)}
 
     # ALIGN: the mmd is held, then restarts on a reference edge
     logic.advance_to(plant.ref_time(edge + m.ALIGN_HOLD))
@@ -418,7 +464,11 @@ def cold_start(fits, nint, nfrac, beta_ppm, seed=1, dac_gain=1.0, noise=True, bi
     for _ in range(m.RUN_CROSSING):
         logic.step()
     logic.filter = LoopFilter(logic.crossing[-1], kp16 / 16, "acq16")
+    if regulate:
+        logic.regulator = KpRegulator(kp16)
+        logic.kp_pipe = [kp16] * 3
     logic.hold = False
+    slips = plant.slips
 
     # ACQ and TRACK, with the monitor's windows sampled as the logic samples them
     record = {"time": [], "edges": [], "track": [], "early": [], "q": [], "cycle": []}
@@ -454,7 +504,8 @@ def cold_start(fits, nint, nfrac, beta_ppm, seed=1, dac_gain=1.0, noise=True, bi
             "fll_us": fll_at * 1e6, "align_us": align_at * 1e6, "acq_us": acq_at * 1e6,
             "track_us": record["time"][track[0]] * 1e6 if track.size else math.inf,
             "wrap_ppm": wraps, "longest_run": longest_run(record["early"][after]) if after.any() else 0,
-            "trims": logic.trims, "cal_fail": logic.lms["f"].fail or logic.lms["r"].fail}
+            "trims": logic.trims, "cal_fail": logic.lms["f"].fail or logic.lms["r"].fail,
+            "slips": plant.slips - slips, "kp16_end": logic.filter.kp * 16}
 
 
 def window_errors(times, edges, target_hz, window=m.LOCK_WINDOW):

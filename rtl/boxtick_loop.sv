@@ -5,7 +5,8 @@ module boxtick_loop #(
   parameter int unsigned GearWindow         = 32,
   parameter int unsigned LmsThreshold       = 1024,
   parameter int unsigned TrimEndUpdates     = 256,
-  parameter bit          TrimIncreasesDelay = 1'b1
+  parameter bit          TrimIncreasesDelay = 1'b1,
+  parameter bit          RegulateKp         = 1'b0
 ) (
   input  logic        clk_ld_i,
   input  logic        rst_ni,
@@ -29,7 +30,8 @@ module boxtick_loop #(
   output logic [14:0] word_o,
   output logic [1:0]  gear_o,
   output logic        cal_fail_o,
-  output logic        decision_o
+  output logic        decision_o,
+  output logic [11:0] kp_o
 );
 
   logic        decision_q;
@@ -41,6 +43,8 @@ module boxtick_loop #(
   logic [9:0]  code;
   logic [4:0]  dither, dither_next;
   logic        spread_f, spread_r, fail_f, fail_r, calibrate;
+  logic [11:0] kp;
+  logic [1:0]  probe;
 
   // ---------------------------------------------------------------- decision capture
   // Every block acts on the decision one ld later. early_i settles only about 1.4 ns before ld
@@ -78,6 +82,24 @@ module boxtick_loop #(
     .r_o       (r_used)
   );
 
+  // ---------------------------------------------------------------- K_P regulation
+  // TRACK's K_P comes from the regulator, which follows kp_i elsewhere. Without regulation the
+  // filter takes kp_i directly and no probe.
+  if (RegulateKp) begin : gen_regulator
+    kp_regulator u_regulator (
+      .clk_i    (clk_ld_i),
+      .rst_ni   (rst_ni),
+      .enable_i (run_i && gear_o == 2'd3),
+      .early_i  (decision_q),
+      .kp_i     (kp_i),
+      .kp_o     (kp),
+      .probe_o  (probe)
+    );
+  end else begin : gen_fixed_kp
+    assign kp    = kp_i;
+    assign probe = 2'b00;
+  end
+
   // ---------------------------------------------------------------- PI filter and DAC
   loop_filter #(
     .GearWindow (GearWindow)
@@ -88,7 +110,8 @@ module boxtick_loop #(
     .run_i        (run_i),
     .word_i       (word_i),
     .gear_i       (gear_i),
-    .kp_i         (kp_i),
+    .kp_i         (kp),
+    .probe_i      (probe),
     .dither_i     (dither),
     .word_o       (word),
     .code_o       (code),
@@ -153,5 +176,6 @@ module boxtick_loop #(
   assign word_o     = word;
   assign cal_fail_o = fail_f | fail_r;
   assign decision_o = decision_q;
+  assign kp_o       = kp;
 
 endmodule

@@ -75,6 +75,7 @@ module boxtick_top #(
   logic                  lock, lol;
   logic [14:0]           word_ref;
   logic [7:0]            trim_r_ref, trim_f_ref;
+  logic [11:0]           kp_ref;
 
   // ---------------------------------------------------------------- clk_ld signals
   logic                  run_ld, ref_lost_ld, cal_enable_ld, loop_run;
@@ -85,6 +86,7 @@ module boxtick_top #(
   logic [11:0]           kp_ld;
   logic [7:0]            trim_r_ld, trim_f_ld;
   logic                  cal_fail, decision, ready, run_toggle;
+  logic [11:0]           kp_loop;
   logic [EarlyWidth-1:0] early_gray;
 
   // ---------------------------------------------------------------- clk_pre signals
@@ -129,7 +131,7 @@ module boxtick_top #(
     .word_i            (word_ref),
     .trim_r_i          (trim_r_ref),
     .trim_f_i          (trim_f_ref),
-    .kp_i              (kp),
+    .kp_i              (kp_ref),
     .gain_i            (gain)
   );
 
@@ -246,7 +248,8 @@ module boxtick_top #(
     .GearWindow         (GearWindow),
     .LmsThreshold       (LmsThreshold),
     .TrimEndUpdates     (TrimEndUpdates),
-    .TrimIncreasesDelay (TrimIncreasesDelay)
+    .TrimIncreasesDelay (TrimIncreasesDelay),
+    .RegulateKp         (1'b1)
   ) u_loop (
     .clk_ld_i     (clk_ld_i),
     .rst_ni       (rst_ld_n),
@@ -270,7 +273,8 @@ module boxtick_top #(
     .word_o       (loop_word),
     .gear_o       (loop_gear),
     .cal_fail_o   (cal_fail),
-    .decision_o   (decision)
+    .decision_o   (decision),
+    .kp_o         (kp_loop)
   );
 
   decision_stats #(.EarlyWidth(EarlyWidth)) u_stats (
@@ -299,13 +303,13 @@ module boxtick_top #(
   sync_2ff #(.Width(1)) u_sync_lost_ref (
     .clk_i (clk_ref_i), .rst_ni (rst_ref_n), .d_i (ref_lost), .q_o (ref_lost_ref));
 
-  bus_snapshot #(.Width(15 + 16)) u_snapshot (
+  bus_snapshot #(.Width(15 + 16 + 12)) u_snapshot (
     .clk_src_i  (clk_ld_i),
     .rst_src_ni (rst_ld_n),
-    .data_i     ({loop_word, trim_r_o, trim_f_o}),
+    .data_i     ({loop_word, trim_r_o, trim_f_o, kp_loop}),
     .clk_dst_i  (clk_ref_i),
     .rst_dst_ni (rst_ref_n),
-    .data_o     ({word_ref, trim_r_ref, trim_f_ref})
+    .data_o     ({word_ref, trim_r_ref, trim_f_ref, kp_ref})
   );
 
   // ---------------------------------------------------------------- lock

@@ -11,6 +11,7 @@ module loop_filter #(
   input  logic [14:0] word_i,
   input  logic [1:0]  gear_i,
   input  logic [11:0] kp_i,
+  input  logic [1:0]  probe_i,
   input  logic [4:0]  dither_i,
   output logic [14:0] word_o,
   output logic [9:0]  code_o,
@@ -203,15 +204,15 @@ module loop_filter #(
   endfunction
 
   // ---------------------------------------------------------------- gear steps
-  // Both acquisition gears keep K_I at a sixteenth of their proportional step. The factors are in
-  // units of kp_i, which is K_P/128 in integral units.
-  function automatic steps_t gear_steps(multiples_t multiples, gear_e gear);
+  // Both acquisition gears keep K_I at a sixteenth of their proportional step, and TRACK at a
+  // sixty-fourth. The factors are in units of kp_i, which is K_P/128 in integral units.
+  function automatic steps_t gear_steps(multiples_t multiples, gear_e gear, logic [1:0] probe);
     steps_t steps;
     int     p_step, i_step, p_next, i_next, limit, centre, shift;
     unique case (gear)
       GearAcq:   {p_step, i_step, p_next, i_next, limit} = {32'd2048, 32'd128, 32'd512, 32'd32, 32'd256};
       GearMid:   {p_step, i_step, p_next, i_next, limit} = {32'd512,  32'd32,  32'd128, 32'd1,  32'd64};
-      GearTrack: {p_step, i_step, p_next, i_next, limit} = {32'd128,  32'd1,   32'd0,   32'd0,  32'd0};
+      GearTrack: {p_step, i_step, p_next, i_next, limit} = {32'd128,  32'd2,   32'd0,   32'd0,  32'd0};
       default:   {p_step, i_step, p_next, i_next, limit} = '0;
     endcase
     centre = p_step - p_next;
@@ -235,6 +236,21 @@ module loop_filter #(
     steps.margin_low        = SettleWidth'(times_kp(multiples, limit)) * GearWindow
                               - SettleWidth'(GearWindow);
     steps.margin_high       = -SettleWidth'(times_kp(multiples, limit)) * GearWindow;
+
+    // TRACK's probe moves both candidate words by +-2 K_P
+    if (gear == GearTrack) begin
+      unique case (probe)
+        2'b01: begin
+          steps.word_keep_late  = Half + times_kp(multiples, 3 * p_step);
+          steps.word_keep_early = Half + times_kp(multiples, p_step);
+        end
+        2'b11: begin
+          steps.word_keep_late  = Half - times_kp(multiples, p_step);
+          steps.word_keep_early = Half - times_kp(multiples, 3 * p_step);
+        end
+        default: ;
+      endcase
+    end
     return steps;
   endfunction
 
@@ -243,9 +259,9 @@ module loop_filter #(
                         kp_wide * KpWidth'(15), kp_wide * KpWidth'(97), kp_wide * KpWidth'(1151),
                         kp_wide * KpWidth'(1921)};
 
-  assign steps_acq   = gear_steps(multiples_q, GearAcq);
-  assign steps_mid   = gear_steps(multiples_q, GearMid);
-  assign steps_track = gear_steps(multiples_q, GearTrack);
+  assign steps_acq   = gear_steps(multiples_q, GearAcq, 2'b00);
+  assign steps_mid   = gear_steps(multiples_q, GearMid, 2'b00);
+  assign steps_track = gear_steps(multiples_q, GearTrack, probe_i);
 
   assign steps_next  = (gear_q == GearAcq) ? steps_mid : steps_track;
 

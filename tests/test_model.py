@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import copy
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,7 +12,7 @@ from boxtick import model as m
 from boxtick import model_figures as figures
 from boxtick import model_noise as noise
 from boxtick import model_logic as logic
-from boxtick.model_logic import LagRegulator, LoopFilter, SignLms, cold_start
+from boxtick.model_logic import KpRegulator, LoopFilter, SignLms, cold_start
 
 F_REF = 50e6
 NINT, NFRAC = 15, 59000
@@ -274,9 +275,16 @@ def test_loop_filter_track_steps_are_exact():
     kp = 7.5
     loop = LoopFilter(10000, kp, "track")
     assert loop.step(early=False) == round(10000 + kp)
-    assert loop.integral == pytest.approx(10000 + kp / 128)
-    assert loop.step(early=True) == round(10000 + kp / 128 - kp)
+    assert loop.integral == pytest.approx(10000 + kp / 64)
+    assert loop.step(early=True) == round(10000 + kp / 64 - kp)
     assert loop.integral == pytest.approx(10000)
+
+
+@pytest.mark.parametrize("probe", [1, -1])
+def test_loop_filter_probe_moves_the_word_alone(probe):
+    plain, probed = LoopFilter(10000, 7.5, "track"), LoopFilter(10000, 7.5, "track")
+    assert probed.step(early=False, probe=probe) - plain.step(early=False) == round(2 * 7.5 * probe)
+    assert probed.integral == plain.integral
 
 
 def test_loop_filter_acq_steps():
@@ -332,12 +340,111 @@ def test_sign_lms_steps_each_trim_the_right_way(line, late_on_large):
 
 
 # ---------------------------------------------------------------- K_P regulation
-@pytest.mark.parametrize("run, raised", [(16, True), (3, False)])
-def test_lag_regulator_raises_kp_on_slow_decisions(run, raised):
-    regulator = LagRegulator(160)
-    for index in range(m.LAG_WINDOW):
-        kp16 = regulator.step(early=(index // run) % 2 == 1)
-    assert kp16 == (170 if raised else 150)
+def probed_decisions(regulator, windows, sigma, probe_s, share=0.75, sign=1, seed=3):
+    """Drive the regulator with decisions of an edge that carries its probe: x + probe, x Gaussian."""
+    rng = np.random.default_rng(seed)
+    for _ in range(windows * m.REG_WINDOW + 1):
+        old, older = [2 * ((regulator.lfsr >> bit) & 1) - 1 for bit in (3, 4)]
+        moved = probe_s * (share * old + (1 - share) * older)
+        regulator.step(True, bool(sign * (rng.normal(0, sigma) - moved) < 0))
+    return regulator
+
+
+def expected_count(sigma, probe_s):
+    """A window's expected count: half its cycles have s_3 = s_4, and the edge then carries the
+    whole probe, so each counts 2 Phi(probe/sigma) - 1 on average."""
+    return m.REG_WINDOW / 2 * math.erf(probe_s / (sigma * math.sqrt(2)))
+
+
+def test_probe_lfsr_is_maximal_and_unlike_the_modulator():
+    state, period = m.probe_lfsr_next(m.PROBE_SEED), 1
+    while state != m.PROBE_SEED:
+        state = m.probe_lfsr_next(state)
+        period += 1
+    assert period == (1 << 17) - 1
+    probe, dither = m.PROBE_SEED, m.LFSR_SEED
+    products = []
+    for _ in range(1 << 14):
+        products.append((2 * (probe & 1) - 1) * (2 * (dither & 1) - 1))
+        probe, dither = m.probe_lfsr_next(probe), m.lfsr_next(dither)
+    assert abs(np.mean(products)) < 4 / math.sqrt(len(products))
+
+
+def test_regulator_recovers_a_known_detector_gain():
+    sigma, probe = 5e-12, 1e-12
+    regulator = probed_decisions(KpRegulator(160), 96, sigma, probe)
+    totals = [total for total, _, _ in regulator.windows]
+    assert np.mean(totals) == pytest.approx(expected_count(sigma, probe), rel=0.04)
+    k_bb = 2 * np.mean(totals) / m.REG_WINDOW / probe
+    assert k_bb == pytest.approx(math.sqrt(2 / math.pi) / sigma, rel=0.05)
+
+
+@pytest.mark.parametrize("sigma, lowered", [(2e-12, True), (40e-12, False)])
+def test_regulator_lowers_kp_on_high_gain_and_raises_it_on_low(sigma, lowered):
+    regulator = probed_decisions(KpRegulator(160), 8, sigma, 1e-12)
+    moves = np.diff([kp for _, _, kp in regulator.windows] + [regulator.kp16])
+    assert np.all(moves < 0) if lowered else np.all(moves > 0)
+    kp = 160
+    for _ in range(8):
+        kp += -(kp // 32) if lowered else kp // 32
+    assert regulator.kp16 == kp
+
+
+def test_regulator_with_a_swapped_decision_runs_the_wrong_way():
+    regulator = probed_decisions(KpRegulator(160), 8, 2e-12, 1e-12, sign=-1)
+    assert regulator.kp16 > 160 and np.mean([total for total, _, _ in regulator.windows]) < 0
+
+
+def test_regulator_holds_kp_on_unbalanced_windows_and_within_its_bounds():
+    held = KpRegulator(160)
+    for _ in range(4 * m.REG_WINDOW + 1):
+        held.step(True, True)
+    assert held.kp16 == 160 and len(held.windows) == 4
+    low = probed_decisions(KpRegulator(160), 80, 1e-12, 1e-12)
+    high = probed_decisions(KpRegulator(160), 40, 1e-9, 1e-12)
+    assert low.kp16 == 160 >> m.KP_FLOOR_SHIFT and high.kp16 == 160 << m.KP_CEILING
+
+
+def test_regulator_probe_and_restart():
+    regulator = KpRegulator(160, 100)
+    assert regulator.probe == 0 and regulator.kp16 == 100
+    regulator.step(True, False)
+    bits = regulator.lfsr & 3
+    assert regulator.probe == {0: 0, 3: 0, 1: 1, 2: -1}[bits]
+    regulator.step(False, False)
+    assert regulator.probe == 0 and regulator.kp16 == 160 and regulator.lfsr == m.PROBE_SEED
+
+
+def test_regulated_loop_holds_the_gain_of_a_known_loop(fits):
+    """On white FM the regulator's sigma_t and the jitter transfer's agree, at the target's bandwidth."""
+    channel = figures.Channel(fits, NINT, NFRAC, 50.0)
+    regulated = figures.converge(fits, channel, seed=1, cycles=40 * m.REG_WINDOW)
+    assert regulated["slips"] == 0 and regulated["kp16"] != channel.kp16
+    step_s = channel.local_ppm / 32 * 1e-6 / F_REF
+    gain = math.sqrt(2 / math.pi) / regulated["sigma_t"] * regulated["kp16"] / 16 * step_s
+    assert gain == pytest.approx(2 * m.REG_TARGET / m.REG_WINDOW, rel=0.15)
+
+
+def test_slips_are_counted_both_ways(fits):
+    plant = m.Plant(fits, noise=False)
+    code = int(round(plant.tuning.word(fits["band"], TARGET) / 32))
+    for _ in range(20):
+        plant.cycle(fits["band"], code, 3, 0, 0, CALIBRATED, CALIBRATED)
+    settled = plant.slips
+    fast = [plant.cycle(fits["band"], min(code + 400, 1023), 3, 0, 0, CALIBRATED, CALIBRATED) for _ in range(60)]
+    assert plant.missed > 0 and plant.slips > settled
+    slow = m.Plant(fits, noise=False)
+    for _ in range(60):
+        slow.cycle(fits["band"], max(code - 400, 0), 4, 0, 0, CALIBRATED, CALIBRATED)
+    assert slow.extra > 0
+
+
+def test_model_imports_no_loop_module():
+    import subprocess
+    import sys
+    probe = ("import sys, boxtick.model; "
+             "assert not {'boxtick.model_logic', 'boxtick.model_figures'} & set(sys.modules)")
+    subprocess.run([sys.executable, "-c", probe], check=True, cwd=Path(__file__).resolve().parents[1])
 
 
 # ---------------------------------------------------------------- linearised loop

@@ -12,7 +12,8 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parents[1]
-DATAPATH = ["boxtick_loop", "loop_filter", "fine_dither", "frac_modulator", "line_select", "sign_lms"]
+DATAPATH = ["boxtick_loop", "loop_filter", "fine_dither", "frac_modulator", "line_select", "sign_lms",
+            "kp_regulator"]
 RTL = [ROOT / "rtl" / f"{name}.sv" for name in DATAPATH]
 COSIM = ROOT / "benches" / "loop_cosim.sv"
 SETTLE = ROOT / "benches" / "loop_settle.sv"
@@ -25,7 +26,7 @@ WINDOW = 32
 
 # proportional and integral steps of each gear, in integral units per unit of kp_i
 P_STEP = {GEAR_ACQ: 16 << 7, GEAR_MID: 4 << 7, GEAR_TRACK: 1 << 7}
-I_STEP = {GEAR_ACQ: 1 << 7, GEAR_MID: 1 << 5, GEAR_TRACK: 1}
+I_STEP = {GEAR_ACQ: 1 << 7, GEAR_MID: 1 << 5, GEAR_TRACK: 2}
 
 DEFAULTS = {"nint": 15, "nfrac": 59000, "word": 14389, "gear": GEAR_ACQ, "kp": 160,
             "trim_r": 0x8F, "trim_f": 0x91, "cal": 1, "hold": 4}
@@ -482,6 +483,60 @@ async def lms_integer_freeze(dut):
     assert value(dut.u_lms_f.spread_o) == 0 and value(dut.u_lms_r.spread_o) == 0
 
 
+# ---------------------------------------------------------------- K_P regulator against the model
+@cocotb.test()
+async def regulator_matches_model(dut):
+    """K_P, the probe and the word in TRACK, ld by ld, against the model's regulator and filter.
+
+    The decisions follow the probe for two windows (K_P falls), are random for two (K_P rises)
+    and all early for one (K_P holds).
+    """
+    import sys
+
+    sys.path.insert(0, str(ROOT))
+    from boxtick import model as m
+    from boxtick.model_logic import KpRegulator, LoopFilter
+
+    setup = settings()
+    await start(dut, setup)
+    kp = setup["kp"]
+    regulator = KpRegulator(kp)
+    loop = LoopFilter(setup["word"], kp / 16, "track", shifting=False)
+    pipe, probe = [kp] * 3, 0
+
+    def model_edge(early):
+        nonlocal pipe, probe
+        loop.kp = pipe[0] / 16
+        word = loop.step(early, probe)
+        probe = regulator.probe
+        regulator.step(True, early)
+        pipe = pipe[1:] + [regulator.kp16]
+        return word
+
+    # the first running edge steps the integral with the decision held in reset
+    model_edge(False)
+    rng = random.Random(23)
+    kps = []
+    for cycle in range(5 * m.REG_WINDOW + 8):
+        phase = cycle // m.REG_WINDOW
+        old, older = (regulator.lfsr >> 3) & 1, (regulator.lfsr >> 4) & 1
+        if phase < 2:
+            early = bool(old) if old == older else rng.random() < 0.5
+        elif phase < 4:
+            early = rng.random() < 0.5
+        else:
+            early = True
+        await step(dut, early)
+        assert value(dut.kp_o) == regulator.kp16, f"K_P at ld {cycle}"
+        rtl_probe = value(dut.gen_regulator.u_regulator.probe_o)
+        assert {0: 0, 1: 1, 3: -1}[rtl_probe] == regulator.probe, f"probe at ld {cycle}"
+        assert value(dut.word_o) == model_edge(early), f"word at ld {cycle}"
+        kps.append(regulator.kp16)
+
+    moves = [b - a for a, b in zip(kps, kps[1:]) if b != a]
+    assert len(moves) == 4 and moves[0] < 0 and moves[1] < 0 and moves[2] > 0 and moves[3] > 0, moves
+
+
 # ---------------------------------------------------------------- co-simulation wrapper
 COSIM_FIELDS = [("band", 40, 6), ("fine", 30, 10), ("mod", 27, 3), ("nr", 24, 3), ("nf", 19, 5),
                 ("trim_r", 11, 8), ("trim_f", 3, 8), ("gear", 1, 2), ("dco_fast", 0, 1)]
@@ -574,11 +629,11 @@ def test_gear_steps(tmp_path, gear, kp):
     run(tmp_path, "gear_steps", gear=gear, kp=kp, word=14389)
 
 
-TRACK_ROW = "GearTrack: {p_step, i_step, p_next, i_next, limit} = {32'd128,  32'd1,   "
+TRACK_ROW = "GearTrack: {p_step, i_step, p_next, i_next, limit} = {32'd128,  32'd2,   "
 TRACK_MUTANTS = {
-    "both steps": (TRACK_ROW, TRACK_ROW.replace("32'd128,  32'd1,", "32'd256,  32'd2,")),
+    "both steps": (TRACK_ROW, TRACK_ROW.replace("32'd128,  32'd2,", "32'd256,  32'd4,")),
     "proportional": (TRACK_ROW, TRACK_ROW.replace("32'd128,", "32'd256,")),
-    "integral": (TRACK_ROW, TRACK_ROW.replace("32'd1,", "32'd2,")),
+    "integral": (TRACK_ROW, TRACK_ROW.replace("32'd2,", "32'd4,")),
 }
 
 
@@ -641,6 +696,10 @@ def test_lms_held(tmp_path):
 def test_lms_integer_freeze(tmp_path):
     run(tmp_path, "lms_integer_freeze", parameters={"LmsThreshold": 16}, nint=16, nfrac=0,
         gear=GEAR_TRACK)
+
+
+def test_regulator_matches_model(tmp_path):
+    run(tmp_path, "regulator_matches_model", parameters={"RegulateKp": 1}, gear=GEAR_TRACK, kp=160)
 
 
 @pytest.mark.parametrize("frozen, shift", [(0, 0), (1, 0), (0, 6)])

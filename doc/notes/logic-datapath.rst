@@ -23,11 +23,12 @@ nfrac_i        16    fraction of the ratio
 run_i          1     low: filter and LMS hold, high: the loop runs
 word_i         15    fine word held while run_i is low
 gear_i         2     gear entered when run_i rises (1 ACQ, 2 MID, 3 TRACK)
-kp_i           12    beta_P in 1/16 LSB of the fine word
+kp_i           12    the FLL's K_P in 1/16 LSB of the fine word, TRACK's start and bounds
 trim_r_i/f_i   8     trims held while run_i is low
 cal_enable_i   1     the LMS may run
 word_o, gear_o       filter state, for read-back and lock detection
 decision_o     1     the captured decision
+kp_o           12    the K_P that the filter uses, for read-back
 ============== ===== =========================================================================
 
 2. Gears
@@ -41,7 +42,7 @@ gear  proportional     integral       settled when the integral's mean moved
 ===== ================ ============== =====================================
 ACQ   16 K_P           K_P            less than 2 K_P
 MID   4 K_P            K_P/4          less than K_P/2
-TRACK K_P              K_P/128        (no further shift)
+TRACK K_P              K_P/64         (no further shift)
 ===== ================ ============== =====================================
 
 A window is GearWindow = 32 ld cycles. It is settled when its integral mean has moved less than the
@@ -51,7 +52,36 @@ window loads the integral with the mean of the whole fine word over the window, 
 that pushes towards that mean, or after one more window. The loaded value is clamped so that the word
 moves by at most 12 K_P against the word the old gear would have given.
 
-3. Co-simulation wrappers
+3. K_P regulation
+=================
+
+With RegulateKp set (boxtick_top sets it, the wrappers and unit benches leave it clear) kp_regulator
+sets TRACK's K_P. Out of TRACK it follows kp_i. In TRACK a 17-bit LFSR (x^17 + x^14 + 1, its own,
+unlike the modulator's 16-bit one) moves the candidate words by 2 K_P (b_0 - b_1), a phase doublet
+of one proportional step. The feedback edge whose decision is in the decision register then carries
+that probe through LFSR bits 3 and 4, so on each cycle where those bits agree the decision counts
++1 when it agrees with them and -1 when not. Half the window's correlation with s_3 + s_4 is then
+counted, and its mean is REG_WINDOW/2 times K_bb K_P c, the loop gain of one cycle, whatever sigma_t
+is. K_P changes two ld edges after the regulator sets it into the filter's multiples and steps, and
+the probe one.
+
+The regulator's parameters are listed below.
+
+============= ======== ===================================================================
+parameter     value    use
+============= ======== ===================================================================
+Window        4096     ld cycles a window
+Target        184      count of a window for a loop gain of 0.09 a cycle
+StepShift     5        K_P moves by K_P/32 (at least 1) after a window
+BalanceLow    1536     fewest early decisions of a window that may move K_P
+BalanceHigh   2560     most early decisions of a window that may move K_P
+FloorShift    3        K_P at least kp_i/8
+CeilingShift  2        K_P at most 4 kp_i (and 4095)
+============= ======== ===================================================================
+
+A window outside the balance limits (a slip, or a long excursion) leaves K_P where it is.
+
+4. Co-simulation wrappers
 =========================
 
 Both wrappers use a 1 fs time unit and drive the preset levels from time 0 until the first ld after

@@ -51,6 +51,16 @@ CAL_FAIL_CYCLES = 150000
 HOLD_CYCLES     = 5000
 RESTART_AFTER_S = 3e-6
 
+# K_P regulator cases: windows run in TRACK, the noise raised to twice its rms, and a held DCO
+REG_WINDOWS      = int(os.environ.get("LOGIC_REG_WINDOWS", "24"))
+REG_NOISE_DB     = 20 * math.log10(2)
+REG_GAIN_SPREAD  = 0.25
+REG_KP_RISE      = 1.3
+SLIP_HOLD_PPM    = 20000
+SLIP_WINDOWS     = 2
+SLIP_SETTLE      = 3
+SLIP_KP_LIMIT    = 0.1
+
 # monitor cases: the step comes a share of a window after a window end
 MONITOR_CHANNELS = ("n12", "n16_3", "n18")
 STEP_SIGNS       = {"plus": 1, "minus": -1}
@@ -70,9 +80,17 @@ def record(name, passed, **figures):
 
 
 async def bring_up(dut, corner, nint, nfrac, trim_f=plant_fits.TRIM_RESET, trim_r=plant_fits.TRIM_RESET,
-                   trim_set=None):
-    """Reset, program the channel (and trim presets), restart; return the harness and the fits' source."""
+                   trim_set=None, noise_db=0.0):
+    """Reset, program the channel (and trim presets), restart; return the harness and the fits' source.
+
+    noise_db raises every source of the plant's DCO noise by that much.
+    """
     fits, source = plant_fits.for_case(corner, nint, nfrac, trim_f, trim_r)
+    if noise_db:
+        noise = fits["dco_noise"]
+        noise["sources"] = {name: [level + noise_db for level in levels] for name, levels in noise["sources"].items()}
+        noise["total"] = [level + noise_db for level in noise["total"]]
+        source += f" with the DCO noise {noise_db:+.1f} dB"
     plant = model.Plant(fits, seed=SEED, codes=(32, 512))
     bench = hw.Harness(dut, plant)
     await bench.start()
@@ -448,3 +466,93 @@ async def monitor_quiet(dut, channel):
     record(name, passed, flags=windows.flags, windows=windows.count, error_max_counts=windows.error_max,
            threshold_counts=threshold, corner=corner, wander_ps=wander * 1e12, lock_us=lock_us,
            skew_ns=bench.pre_skew * 1e9, fits=source)
+
+
+# ================================================================ K_P regulation
+class Regulated:
+    """Per-ld record in TRACK: the regulator's K_P, the time difference and the DCO code."""
+
+    def __init__(self):
+        self.kp = []
+        self.dt = []
+        self.codes = []
+
+    def __call__(self, bench, kind):
+        if kind == "ld" and bench.state() == "track":
+            self.kp.append(int(bench.dut.u_loop.kp_o.value))
+            self.dt.append(bench.last["dt_s"])
+            self.codes.append(bench.last_codes[1])
+
+    def windows(self):
+        return [self.kp[index] for index in range(0, len(self.kp), model.REG_WINDOW)]
+
+
+async def regulated_run(dut, corner, channel, windows, noise_db=0.0):
+    """Cold start to TRACK and the given regulator windows in it: the record, band and fits' source."""
+    nint, nfrac = CHANNELS[channel]
+    bench, source = await bring_up(dut, corner, nint, nfrac, noise_db=noise_db)
+    trace = Regulated()
+    bench.watch.append(trace)
+    reached = await bench.run(until=lambda: bench.state() == "track", limit_s=TIME_LIMIT_S)
+    if reached:
+        await bench.run(until=lambda: len(trace.kp) >= windows * model.REG_WINDOW + 2,
+                        cycles=(windows + 1) * model.REG_WINDOW)
+    return bench, trace, reached, source
+
+
+def loop_gain(bench, trace, cycles):
+    """K_bb x K_P x the DCO's move a cycle for one word LSB, K_bb from the rms time difference."""
+    dt = [value for value in trace.dt[-cycles:] if not math.isnan(value)]
+    sigma = math.sqrt(sum(value * value for value in dt) / len(dt) - (sum(dt) / len(dt)) ** 2)
+    band = int(bench.dut.band_o.value)
+    code = round(sum(trace.codes[-cycles:]) / cycles)
+    step_s = bench.plant.tuning.slope_ppm(band, code, 8) / 32 * 1e-6 / F_REF
+    return math.sqrt(2 / math.pi) / sigma * trace.kp[-1] / 16 * step_s, sigma
+
+
+@cocotb.test()
+async def regulator_noise(dut):
+    """Twice the DCO noise's rms: the regulator must raise K_P and hold the loop gain."""
+    runs = {}
+    for name, noise_db in (("nominal", 0.0), ("doubled", REG_NOISE_DB)):
+        bench, trace, reached, source = await regulated_run(dut, "tt", "n16_3", REG_WINDOWS, noise_db)
+        if not reached or len(trace.kp) < REG_WINDOWS * model.REG_WINDOW:
+            record("regulator_noise", False, reason=f"{name}: no TRACK or too few cycles", fits=source)
+            return
+        gain, sigma = loop_gain(bench, trace, 2 * model.REG_WINDOW)
+        runs[name] = {"kp_start": trace.kp[0], "kp_end": trace.kp[-1], "gain": gain, "sigma_ps": sigma * 1e12,
+                      "windows": trace.windows(), "slips": bench.plant.slips, "source": source}
+        print(f"{name}: K_P by window {runs[name]['windows']}, loop gain {gain:.4f}, sigma {sigma * 1e12:.2f} ps")
+    nominal, doubled = runs["nominal"], runs["doubled"]
+    ratio = doubled["gain"] / nominal["gain"]
+    passed = (doubled["kp_end"] >= REG_KP_RISE * nominal["kp_end"] and abs(ratio - 1) <= REG_GAIN_SPREAD
+              and doubled["kp_end"] < doubled["kp_start"] << model.KP_CEILING)
+    record("regulator_noise", passed, kp_start=nominal["kp_start"], kp_nominal=nominal["kp_end"],
+           kp_doubled=doubled["kp_end"], gain_nominal=nominal["gain"], gain_doubled=doubled["gain"],
+           gain_ratio=ratio, sigma_nominal_ps=nominal["sigma_ps"], sigma_doubled_ps=doubled["sigma_ps"],
+           windows=REG_WINDOWS, fits=nominal["source"])
+
+
+@cocotb.test()
+async def regulator_slip(dut):
+    """The DCO is held off its channel in TRACK until the loop slips: K_P must not move, and after
+    the release it must stay near its value before."""
+    nint, nfrac = CHANNELS["n16_3"]
+    bench, trace, reached, source = await regulated_run(dut, "tt", "n16_3", 2)
+    if not reached:
+        record("regulator_slip", False, reason="no TRACK", fits=source)
+        return
+    before, slips = trace.kp[-1], bench.plant.slips
+    tuning = bench.plant.tuning
+    bench.hold_dco((nint + nfrac / model.FRACTION) * F_REF * (1 + SLIP_HOLD_PPM * 1e-6))
+    start = len(trace.kp)
+    await bench.run(cycles=SLIP_WINDOWS * model.REG_WINDOW)
+    held = trace.kp[start:]
+    slipped = bench.plant.slips - slips
+    bench.plant.tuning = tuning
+    await bench.run(cycles=SLIP_SETTLE * model.REG_WINDOW)
+    after = trace.kp[-1]
+    passed = (slipped > 0 and set(held) == {before} and abs(after / before - 1) <= SLIP_KP_LIMIT
+              and bench.state() == "track")
+    record("regulator_slip", passed, kp_before=before, kp_held_min=min(held), kp_held_max=max(held),
+           kp_after=after, slips=slipped, fits=source)
