@@ -24,12 +24,12 @@ FLAG_CASES = [f"monitor_flag_{channel}_{sign}_{phase}" for channel in MONITOR_CH
 QUIET_CASES = [f"monitor_quiet_{channel}" for channel in MONITOR_CHANNELS]
 CASES = ([f"cold_start_{corner}_{channel}" for corner in CORNERS for channel in CHANNELS]
          + ["lms_converges", "calibration_fails", "reference_lost", "refused_pairs", "restart_in_fll",
-            "regulator_noise", "regulator_slip"]
+            "regulator_noise", "regulator_slip", "trim_curve"]
          + [f"lock_quiet_{condition}" for condition in QUIET] + FLAG_CASES + QUIET_CASES)
 # Groups of about equal run time, matched against cocotb's full test names
 GROUPS = {
     "quiet":      r"\.monitor_quiet\b",
-    "checks":     r"\.(calibration_fails|lms_converges|reference_lost|refused_pairs|restart_in_fll)\b",
+    "checks":     r"\.(calibration_fails|lms_converges|reference_lost|refused_pairs|restart_in_fll|trim_curve)\b",
     "regulator":  r"\.regulator_(noise|slip)\b",
     "locked":     r"\.(lock_quiet|monitor_flag)\b",
     "cold_start": r"\.cold_start\b",

@@ -110,8 +110,9 @@ def run_loop(fits, channel, cycles, seed=1, noise_on=True, preset_s=0.0, gear="t
 def converge(fits, channel, seed=1, cycles=CONVERGE_CYCLES):
     """The regulator from the FLL's K_P: its K_P at the end, sigma_t from its last windows, and slips.
 
-    The correlation count of a window is half of K_bb K_P c over REG_WINDOW cycles, with c the
-    feedback edge's move a cycle for one word LSB, so it gives K_bb and sigma_t = sqrt(2/pi)/K_bb.
+    A window's count has the mean REG_WINDOW/2 x K_bb K_P c, with c the feedback edge's move in a
+    cycle for one word LSB, so it gives K_bb and sigma_t = sqrt(2/pi)/K_bb. A count that is not
+    positive leaves sigma_t infinite, and the channel gives no figure.
     """
     run = run_loop(fits, channel, cycles, seed, regulate=True)
     regulator = run["logic"].regulator
@@ -205,8 +206,10 @@ def analyse(fits, channel, seed):
     regulated = converge(fits, channel, seed)
     kp16 = regulated["kp16"]
     slips = regulated["slips"]
-    if slips or not math.isfinite(regulated["sigma_t"]):
-        return {"slips": max(slips, 1), "kp16": kp16, "kp16_start": channel.kp16, "name": channel.name}
+    if slips:
+        return {"slips": slips, "kp16": kp16, "kp16_start": channel.kp16, "name": channel.name}
+    if not math.isfinite(regulated["sigma_t"]):
+        raise RuntimeError(f"channel {channel.name}: the decisions do not follow the regulator's probe")
     run = run_loop(fits, channel, SETTLE_CYCLES + RECORD_CYCLES, seed, kp16=kp16, regulate=True)
     dt = run["dt"][SETTLE_CYCLES:]
     slips += run["slips"]

@@ -49,7 +49,7 @@ module loop_filter #(
 
   // The step factors below are kept as the odd multiples of kp_i, registered, times a power of two.
   typedef struct packed {
-    logic [KpWidth-1:0] x1, x3, x7, x9, x15, x97, x1151, x1921;
+    logic [KpWidth-1:0] x1, x3, x7, x9, x15, x97, x575, x961;
   } multiples_t;
 
   // Each sum that a decision selects is a register plus one of these constants, so that a single
@@ -195,8 +195,8 @@ module loop_filter #(
       9:       odd = multiples.x9;
       15:      odd = multiples.x15;
       97:      odd = multiples.x97;
-      1151:    odd = multiples.x1151;
-      1921:    odd = multiples.x1921;
+      575:     odd = multiples.x575;
+      961:     odd = multiples.x961;
       default: odd = '0;
     endcase
     product = Width'(odd) << shift;
@@ -211,7 +211,7 @@ module loop_filter #(
     int     p_step, i_step, p_next, i_next, limit, centre, shift;
     unique case (gear)
       GearAcq:   {p_step, i_step, p_next, i_next, limit} = {32'd2048, 32'd128, 32'd512, 32'd32, 32'd256};
-      GearMid:   {p_step, i_step, p_next, i_next, limit} = {32'd512,  32'd32,  32'd128, 32'd1,  32'd64};
+      GearMid:   {p_step, i_step, p_next, i_next, limit} = {32'd512,  32'd32,  32'd128, 32'd2,  32'd64};
       GearTrack: {p_step, i_step, p_next, i_next, limit} = {32'd128,  32'd2,   32'd0,   32'd0,  32'd0};
       default:   {p_step, i_step, p_next, i_next, limit} = '0;
     endcase
@@ -256,8 +256,8 @@ module loop_filter #(
 
   assign kp_wide     = KpWidth'(kp_i);
   assign multiples_d = {kp_wide, kp_wide * KpWidth'(3), kp_wide * KpWidth'(7), kp_wide * KpWidth'(9),
-                        kp_wide * KpWidth'(15), kp_wide * KpWidth'(97), kp_wide * KpWidth'(1151),
-                        kp_wide * KpWidth'(1921)};
+                        kp_wide * KpWidth'(15), kp_wide * KpWidth'(97), kp_wide * KpWidth'(575),
+                        kp_wide * KpWidth'(961)};
 
   assign steps_acq   = gear_steps(multiples_q, GearAcq, 2'b00);
   assign steps_mid   = gear_steps(multiples_q, GearMid, 2'b00);

@@ -63,6 +63,9 @@ module registers (
   localparam logic [7:0] AddrKp         = 8'h30;
   localparam logic [7:0] AddrTrimSet    = 8'h34;
   localparam logic [7:0] AddrGain       = 8'h38;
+  localparam logic [7:0] AddrCurve      = 8'h40;    // 0x40 + 4 (NINT - 12), NINT 12 to 18
+
+  localparam int unsigned CurvePoints = 7;
 
   // ---------------------------------------------------------------- reset values
   localparam logic [4:0]  NintReset      = 5'd16;
@@ -72,13 +75,16 @@ module registers (
   localparam logic [11:0] ThresholdReset = 12'd82;
   localparam logic [7:0]  TrimReset      = 8'h90;
 
-  logic        enable_q, cal_enable_q, restart_q, refused_q;
+  logic        enable_q, cal_enable_q, restart_q, refused_q, lock_q;
   logic [4:0]  nint_q, nint_shadow_q;
   logic [15:0] nfrac_q, nfrac_shadow_q;
   logic [1:0]  gear_q;
-  logic [7:0]  beta_q, trim_r_q, trim_f_q;
+  logic [7:0]  beta_q;
+  logic [7:0]  curve_r_q [CurvePoints];
+  logic [7:0]  curve_f_q [CurvePoints];
   logic [11:0] threshold_q;
-  logic        write, read, legal, known;
+  logic        write, read, legal, known, curve_access, learn;
+  logic [2:0]  curve_point, channel_point;
   logic [31:0] rdata;
 
   assign write = psel_i && penable_i && pwrite_i;
@@ -87,6 +93,40 @@ module registers (
   // NINT 12 to 18, and N_total no higher than 18.0
   assign legal = (nint_shadow_q >= 5'd12) && (nint_shadow_q <= 5'd18) &&
                  !((nint_shadow_q == 5'd18) && (nfrac_shadow_q != 16'd0));
+
+  // ---------------------------------------------------------------- trim curve
+  // The trims preset before ALIGN come from a curve of one point for each NINT. TRIM_SET writes
+  // every point, a CURVE register one, and each rise of lock without cal_fail takes the loop's
+  // calibrated trims into the point of the channel in use, so the curve follows the corner.
+  assign curve_point   = 3'(paddr_i[4:2]);
+  assign curve_access  = (paddr_i[7:5] == AddrCurve[7:5]) && (paddr_i[1:0] == 2'b00)
+                         && (curve_point < 3'(CurvePoints));
+  assign channel_point = 3'(nint_q - 5'd12);
+  assign learn         = lock_i && !lock_q && !cal_fail_i;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      lock_q <= 1'b0;
+      for (int point = 0; point < CurvePoints; point++) begin
+        curve_r_q[point] <= TrimReset;
+        curve_f_q[point] <= TrimReset;
+      end
+    end else begin
+      lock_q <= lock_i;
+      if (write && paddr_i == AddrTrimSet) begin
+        for (int point = 0; point < CurvePoints; point++) begin
+          curve_r_q[point] <= pwdata_i[7:0];
+          curve_f_q[point] <= pwdata_i[15:8];
+        end
+      end else if (write && curve_access) begin
+        curve_r_q[curve_point] <= pwdata_i[7:0];
+        curve_f_q[curve_point] <= pwdata_i[15:8];
+      end else if (learn) begin
+        curve_r_q[channel_point] <= trim_r_i;
+        curve_f_q[channel_point] <= trim_f_i;
+      end
+    end
+  end
 
   // ---------------------------------------------------------------- writes
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -102,8 +142,6 @@ module registers (
       gear_q         <= GearReset;
       beta_q         <= BetaReset;
       threshold_q    <= ThresholdReset;
-      trim_r_q       <= TrimReset;
-      trim_f_q       <= TrimReset;
     end else begin
       restart_q <= 1'b0;
       if (write) begin
@@ -118,10 +156,6 @@ module registers (
           AddrGearAcq: gear_q         <= pwdata_i[1:0];
           AddrGearTrk: beta_q         <= pwdata_i[7:0];
           AddrMonThr:  threshold_q    <= pwdata_i[11:0];
-          AddrTrimSet: begin
-            trim_r_q <= pwdata_i[7:0];
-            trim_f_q <= pwdata_i[15:8];
-          end
           default: ;
         endcase
       end
@@ -158,9 +192,12 @@ module registers (
       AddrFine:       rdata = {17'd0, word_i};
       AddrTrim:       rdata = {16'd0, trim_f_i, trim_r_i};
       AddrKp:         rdata = {20'd0, kp_i};
-      AddrTrimSet:    rdata = {16'd0, trim_f_q, trim_r_q};
+      AddrTrimSet:    rdata = {16'd0, trim_f_o, trim_r_o};
       AddrGain:       rdata = {16'd0, gain_i};
-      default:        known = 1'b0;
+      default: begin
+        known = curve_access;
+        rdata = curve_access ? {16'd0, curve_f_q[curve_point], curve_r_q[curve_point]} : '0;
+      end
     endcase
   end
 
@@ -177,7 +214,7 @@ module registers (
   assign gear_o       = gear_q;
   assign beta_o       = beta_q;
   assign threshold_o  = threshold_q;
-  assign trim_r_o     = trim_r_q;
-  assign trim_f_o     = trim_f_q;
+  assign trim_r_o     = curve_r_q[channel_point];
+  assign trim_f_o     = curve_f_q[channel_point];
 
 endmodule

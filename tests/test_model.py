@@ -401,7 +401,7 @@ def test_regulator_holds_kp_on_unbalanced_windows_and_within_its_bounds():
         held.step(True, True)
     assert held.kp16 == 160 and len(held.windows) == 4
     low = probed_decisions(KpRegulator(160), 80, 1e-12, 1e-12)
-    high = probed_decisions(KpRegulator(160), 40, 1e-9, 1e-12)
+    high = probed_decisions(KpRegulator(160), 60, 1e-9, 1e-12)
     assert low.kp16 == 160 >> m.KP_FLOOR_SHIFT and high.kp16 == 160 << m.KP_CEILING
 
 

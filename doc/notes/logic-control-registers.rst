@@ -66,11 +66,19 @@ offset   name         type   reset      fields
 0x24     BAND         ro     32         [5:0] capacitor bank code
 0x28     FINE         ro     0          [14:0] fine word, copied every 16 ld cycles
 0x2C     TRIM         ro     0          [7:0] trim_r, [15:8] trim_f, copied with FINE
-0x30     KP           ro     0          [11:0] K_P from the FLL
-0x34     TRIM_SET     rw     0x9090     [7:0] trim_r, [15:8] trim_f held before the loop runs
+0x30     KP           ro     0          [11:0] K_P in use (the FLL's, regulated in TRACK),
+                                        copied with FINE
+0x34     TRIM_SET     rw     0x9090     [7:0] trim_r, [15:8] trim_f; a write sets every
+                                        CURVE point, a read gives the channel's preset
 0x38     GAIN         ro     0          [15:0] gain step D in 1/256 counts; ppm a code is
                                         D x 2 x 10^6 / (256 x N_total x 2^16)
+0x40     CURVE        rw     0x9090     seven registers, 0x40 + 4 (NINT - 12): [7:0]
+                                        trim_r, [15:8] trim_f preset for that NINT
 =======  ===========  =====  =========  ===================================================
+
+The trims preset before ALIGN are the CURVE point of the applied NINT. Each rise of lock without
+cal_fail copies the loop's calibrated trims into that point, so a later restart on a channel of the
+same NINT starts from them, and software may write the points of a corner's trim curve.
 
 The STATUS bits are listed below.
 

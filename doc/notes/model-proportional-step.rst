@@ -45,5 +45,6 @@ fitted tt DAC is far more curved than the development one (247 ppm a code at the
 top), which would move the bandwidth by up to a factor of 1.5 with the lock word. The first fitted
 noise estimate (tt, L(1 MHz) = -88.9 dBc/Hz) is far from both, and there the loop slips at 50 ppm
 (model: the fitted DCO noise makes the loop slip cycles), so beta_P must be derived again once the
-DCO meets its noise target. The lag-2 over lag-1 regulation of K_P stays in the model as an option
-(``LagRegulator``) and is not in the logic.
+DCO meets its noise target. The lag-2 over lag-1 regulation of K_P that stood in the model as an
+option has since been replaced by the probe regulator in the model and the logic alike
+(model-kp-regulation.rst).

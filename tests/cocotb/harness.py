@@ -11,6 +11,7 @@ from boxtick import model
 CTRL, NINT, NFRAC, GEAR_ACQ, GEAR_TRK, MON_THR = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
 STATUS, MON_COUNT, MON_DENSITY, BAND, FINE, TRIM = 0x18, 0x1C, 0x20, 0x24, 0x28, 0x2C
 KP, TRIM_SET, GAIN = 0x30, 0x34, 0x38
+CURVE = 0x40                      # one point for each NINT, 0x40 + 4 (NINT - 12)
 
 STATE_NAMES = ("off", "bias", "band", "fll", "align", "acq", "track")
 STATE = {name: index for index, name in enumerate(STATE_NAMES)}

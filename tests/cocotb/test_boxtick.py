@@ -52,7 +52,8 @@ HOLD_CYCLES     = 5000
 RESTART_AFTER_S = 3e-6
 
 # K_P regulator cases: windows run in TRACK, the noise raised to twice its rms, and a held DCO
-REG_WINDOWS      = int(os.environ.get("LOGIC_REG_WINDOWS", "24"))
+REG_WINDOWS      = {"nominal": 6, "doubled": 18}
+REG_MEASURED     = 5          # last windows whose probe correlation gives the loop gain
 REG_NOISE_DB     = 20 * math.log10(2)
 REG_GAIN_SPREAD  = 0.25
 REG_KP_RISE      = 1.3
@@ -470,18 +471,24 @@ async def monitor_quiet(dut, channel):
 
 # ================================================================ K_P regulation
 class Regulated:
-    """Per-ld record in TRACK: the regulator's K_P, the time difference and the DCO code."""
+    """Per-ld record in TRACK: the regulator's K_P, the time difference, the DCO code, and the
+    decision register's product with the probe bits 3 and 4 (+-1 where they agree, else 0)."""
 
     def __init__(self):
         self.kp = []
         self.dt = []
         self.codes = []
+        self.products = []
 
     def __call__(self, bench, kind):
         if kind == "ld" and bench.state() == "track":
-            self.kp.append(int(bench.dut.u_loop.kp_o.value))
+            loop = bench.dut.u_loop
+            self.kp.append(int(loop.kp_o.value))
             self.dt.append(bench.last["dt_s"])
             self.codes.append(bench.last_codes[1])
+            bits = int(loop.gen_regulator.u_regulator.lfsr_q.value)
+            old, older, early = (bits >> 3) & 1, (bits >> 4) & 1, int(loop.decision_o.value)
+            self.products.append(0 if old != older else (1 if early == old else -1))
 
     def windows(self):
         return [self.kp[index] for index in range(0, len(self.kp), model.REG_WINDOW)]
@@ -501,36 +508,40 @@ async def regulated_run(dut, corner, channel, windows, noise_db=0.0):
 
 
 def loop_gain(bench, trace, cycles):
-    """K_bb x K_P x the DCO's move a cycle for one word LSB, K_bb from the rms time difference."""
+    """The loop gain of a cycle from the decisions' correlation with the probe, and the rms time
+    difference with the gain that it would give a Gaussian time error (for the record only)."""
+    gain = 2 * sum(trace.products[-cycles:]) / cycles
     dt = [value for value in trace.dt[-cycles:] if not math.isnan(value)]
     sigma = math.sqrt(sum(value * value for value in dt) / len(dt) - (sum(dt) / len(dt)) ** 2)
     band = int(bench.dut.band_o.value)
     code = round(sum(trace.codes[-cycles:]) / cycles)
     step_s = bench.plant.tuning.slope_ppm(band, code, 8) / 32 * 1e-6 / F_REF
-    return math.sqrt(2 / math.pi) / sigma * trace.kp[-1] / 16 * step_s, sigma
+    return gain, sigma, math.sqrt(2 / math.pi) / sigma * trace.kp[-1] / 16 * step_s
 
 
 @cocotb.test()
 async def regulator_noise(dut):
-    """Twice the DCO noise's rms: the regulator must raise K_P and hold the loop gain."""
-    runs = {}
+    """Twice the DCO noise's rms: the regulator must raise K_P and hold the loop gain at its target."""
+    runs, target = {}, 2 * model.REG_TARGET / model.REG_WINDOW
     for name, noise_db in (("nominal", 0.0), ("doubled", REG_NOISE_DB)):
-        bench, trace, reached, source = await regulated_run(dut, "tt", "n16_3", REG_WINDOWS, noise_db)
-        if not reached or len(trace.kp) < REG_WINDOWS * model.REG_WINDOW:
+        windows = REG_WINDOWS[name]
+        bench, trace, reached, source = await regulated_run(dut, "tt", "n16_3", windows, noise_db)
+        if not reached or len(trace.kp) < windows * model.REG_WINDOW:
             record("regulator_noise", False, reason=f"{name}: no TRACK or too few cycles", fits=source)
             return
-        gain, sigma = loop_gain(bench, trace, 2 * model.REG_WINDOW)
+        gain, sigma, gaussian = loop_gain(bench, trace, REG_MEASURED * model.REG_WINDOW)
         runs[name] = {"kp_start": trace.kp[0], "kp_end": trace.kp[-1], "gain": gain, "sigma_ps": sigma * 1e12,
-                      "windows": trace.windows(), "slips": bench.plant.slips, "source": source}
-        print(f"{name}: K_P by window {runs[name]['windows']}, loop gain {gain:.4f}, sigma {sigma * 1e12:.2f} ps")
+                      "gaussian": gaussian, "windows": trace.windows(), "source": source}
+        print(f"{name}: K_P by window {runs[name]['windows']}, loop gain {gain:.4f} (rms {sigma * 1e12:.2f} ps "
+              f"would give {gaussian:.4f})")
     nominal, doubled = runs["nominal"], runs["doubled"]
-    ratio = doubled["gain"] / nominal["gain"]
-    passed = (doubled["kp_end"] >= REG_KP_RISE * nominal["kp_end"] and abs(ratio - 1) <= REG_GAIN_SPREAD
+    passed = (doubled["kp_end"] >= REG_KP_RISE * nominal["kp_end"]
+              and all(abs(run["gain"] / target - 1) <= REG_GAIN_SPREAD for run in runs.values())
               and doubled["kp_end"] < doubled["kp_start"] << model.KP_CEILING)
     record("regulator_noise", passed, kp_start=nominal["kp_start"], kp_nominal=nominal["kp_end"],
-           kp_doubled=doubled["kp_end"], gain_nominal=nominal["gain"], gain_doubled=doubled["gain"],
-           gain_ratio=ratio, sigma_nominal_ps=nominal["sigma_ps"], sigma_doubled_ps=doubled["sigma_ps"],
-           windows=REG_WINDOWS, fits=nominal["source"])
+           kp_doubled=doubled["kp_end"], gain_target=target, gain_nominal=nominal["gain"],
+           gain_doubled=doubled["gain"], gaussian_nominal=nominal["gaussian"], gaussian_doubled=doubled["gaussian"],
+           sigma_nominal_ps=nominal["sigma_ps"], sigma_doubled_ps=doubled["sigma_ps"], fits=nominal["source"])
 
 
 @cocotb.test()
@@ -556,3 +567,49 @@ async def regulator_slip(dut):
               and bench.state() == "track")
     record("regulator_slip", passed, kp_before=before, kp_held_min=min(held), kp_held_max=max(held),
            kp_after=after, slips=slipped, fits=source)
+
+
+# ================================================================ trim curve
+CURVE_POINTS = {16: (0x8A, 0x95), 15: (0x70, 0x60)}     # NINT: (trim_f, trim_r)
+
+
+def loop_trims(dut):
+    return int(dut.u_loop.trim_f_o.value), int(dut.u_loop.trim_r_o.value)
+
+
+@cocotb.test()
+async def trim_curve(dut):
+    """The trims preset before ALIGN come from the applied NINT's curve point, and lock copies the
+    calibrated trims into that point alone."""
+    nint, nfrac = CHANNELS["n16_3"]
+    bench, source = await bring_up(dut, "tt", nint, nfrac)
+    for point, (trim_f, trim_r) in CURVE_POINTS.items():
+        await bench.write(hw.CURVE + 4 * (point - 12), (trim_f << 8) | trim_r)
+    await bench.write(hw.CTRL, 0b111)
+    await bench.run(until=lambda: bench.state() == "fll", limit_s=TIME_LIMIT_S)
+    preset_16 = loop_trims(dut)
+    seen = set()
+
+    def follow(bench, kind):
+        if kind == "ref":
+            seen.add((int(bench.dut.u_registers.trim_f_i.value), int(bench.dut.u_registers.trim_r_i.value)))
+
+    bench.watch.append(follow)
+    lock_us = await locked(bench)
+    await bench.run(limit_s=1e-6)
+    learned = await bench.read(hw.CURVE + 4 * (16 - 12))
+    kept = await bench.read(hw.CURVE + 4 * (15 - 12))
+    learned = (learned >> 8, learned & 0xFF)
+    kept = (kept >> 8, kept & 0xFF)
+
+    # a restart on a channel of NINT 15 takes that point
+    await bench.write(hw.NINT, 15)
+    await bench.write(hw.NFRAC, 32768)
+    await bench.write(hw.CTRL, 0b111)
+    await bench.run(until=lambda: bench.state() == "fll", limit_s=TIME_LIMIT_S)
+    preset_15 = loop_trims(dut)
+    passed = (preset_16 == CURVE_POINTS[16] and preset_15 == CURVE_POINTS[15] and lock_us is not None
+              and learned in seen and kept == CURVE_POINTS[15])
+    record("trim_curve", passed, preset_16=f"{preset_16[0]:#x}/{preset_16[1]:#x}",
+           preset_15=f"{preset_15[0]:#x}/{preset_15[1]:#x}", learned=f"{learned[0]:#x}/{learned[1]:#x}",
+           kept_15=f"{kept[0]:#x}/{kept[1]:#x}", lock_us=lock_us if lock_us is not None else -1.0, fits=source)
