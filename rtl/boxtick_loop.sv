@@ -84,7 +84,8 @@ module boxtick_loop #(
 
   // ---------------------------------------------------------------- K_P regulation
   // TRACK's K_P comes from the regulator, which follows kp_i elsewhere. Without regulation the
-  // filter takes kp_i directly and no probe.
+  // filter takes kp_i directly and no probe. The regulator registers kp_i, so with it kp_i must
+  // hold for three ld before run_i rises.
   if (RegulateKp) begin : gen_regulator
     kp_regulator u_regulator (
       .clk_i    (clk_ld_i),

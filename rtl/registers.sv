@@ -80,8 +80,10 @@ module registers (
   logic [15:0] nfrac_q, nfrac_shadow_q;
   logic [1:0]  gear_q;
   logic [7:0]  beta_q;
-  logic [7:0]  curve_r_q [CurvePoints];
-  logic [7:0]  curve_f_q [CurvePoints];
+  logic [15:0] curve_q [CurvePoints];
+  logic [15:0] curve_data;
+  logic [CurvePoints-1:0] curve_load;
+  logic        set_all, set_one;
   logic [11:0] threshold_q;
   logic        write, read, legal, known, curve_access, learn;
   logic [2:0]  curve_point, channel_point;
@@ -97,33 +99,38 @@ module registers (
   // ---------------------------------------------------------------- trim curve
   // The trims preset before ALIGN come from a curve of one point for each NINT. TRIM_SET writes
   // every point, a CURVE register one, and each rise of lock without cal_fail takes the loop's
-  // calibrated trims into the point of the channel in use, so the curve follows the corner.
+  // calibrated trims into the point of the channel in use, so the curve follows the corner. The
+  // three share one data path, an APB write taking precedence.
   assign curve_point   = 3'(paddr_i[4:2]);
   assign curve_access  = (paddr_i[7:5] == AddrCurve[7:5]) && (paddr_i[1:0] == 2'b00)
                          && (curve_point < 3'(CurvePoints));
   assign channel_point = 3'(nint_q - 5'd12);
   assign learn         = lock_i && !lock_q && !cal_fail_i;
+  assign set_all       = write && (paddr_i == AddrTrimSet);
+  assign set_one       = write && curve_access;
+  assign curve_data    = (set_all || set_one) ? pwdata_i[15:0] : {trim_f_i, trim_r_i};
+
+  always_comb begin
+    for (int point = 0; point < CurvePoints; point++) begin
+      curve_load[point] = set_all || (set_one && curve_point == 3'(point))
+                          || (!write && learn && channel_point == 3'(point));
+    end
+  end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       lock_q <= 1'b0;
-      for (int point = 0; point < CurvePoints; point++) begin
-        curve_r_q[point] <= TrimReset;
-        curve_f_q[point] <= TrimReset;
-      end
     end else begin
       lock_q <= lock_i;
-      if (write && paddr_i == AddrTrimSet) begin
-        for (int point = 0; point < CurvePoints; point++) begin
-          curve_r_q[point] <= pwdata_i[7:0];
-          curve_f_q[point] <= pwdata_i[15:8];
-        end
-      end else if (write && curve_access) begin
-        curve_r_q[curve_point] <= pwdata_i[7:0];
-        curve_f_q[curve_point] <= pwdata_i[15:8];
-      end else if (learn) begin
-        curve_r_q[channel_point] <= trim_r_i;
-        curve_f_q[channel_point] <= trim_f_i;
+    end
+  end
+
+  for (genvar point = 0; point < CurvePoints; point++) begin : gen_curve
+    always_ff @(posedge clk_i or negedge rst_ni) begin
+      if (!rst_ni) begin
+        curve_q[point] <= {TrimReset, TrimReset};
+      end else if (curve_load[point]) begin
+        curve_q[point] <= curve_data;
       end
     end
   end
@@ -196,7 +203,7 @@ module registers (
       AddrGain:       rdata = {16'd0, gain_i};
       default: begin
         known = curve_access;
-        rdata = curve_access ? {16'd0, curve_f_q[curve_point], curve_r_q[curve_point]} : '0;
+        rdata = curve_access ? {16'd0, curve_q[curve_point]} : '0;
       end
     endcase
   end
@@ -214,7 +221,7 @@ module registers (
   assign gear_o       = gear_q;
   assign beta_o       = beta_q;
   assign threshold_o  = threshold_q;
-  assign trim_r_o     = curve_r_q[channel_point];
-  assign trim_f_o     = curve_f_q[channel_point];
+  assign trim_r_o     = curve_q[channel_point][7:0];
+  assign trim_f_o     = curve_q[channel_point][15:8];
 
 endmodule
