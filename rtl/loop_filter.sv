@@ -11,6 +11,7 @@ module loop_filter #(
   input  logic [14:0] word_i,
   input  logic [1:0]  gear_i,
   input  logic [11:0] kp_i,
+  input  logic [1:0]  probe_i,
   input  logic [4:0]  dither_i,
   output logic [14:0] word_o,
   output logic [9:0]  code_o,
@@ -48,7 +49,7 @@ module loop_filter #(
 
   // The step factors below are kept as the odd multiples of kp_i, registered, times a power of two.
   typedef struct packed {
-    logic [KpWidth-1:0] x1, x3, x7, x9, x15, x97, x1151, x1921;
+    logic [KpWidth-1:0] x1, x3, x7, x9, x15, x97, x575, x961;
   } multiples_t;
 
   // Each sum that a decision selects is a register plus one of these constants, so that a single
@@ -194,8 +195,8 @@ module loop_filter #(
       9:       odd = multiples.x9;
       15:      odd = multiples.x15;
       97:      odd = multiples.x97;
-      1151:    odd = multiples.x1151;
-      1921:    odd = multiples.x1921;
+      575:     odd = multiples.x575;
+      961:     odd = multiples.x961;
       default: odd = '0;
     endcase
     product = Width'(odd) << shift;
@@ -203,15 +204,15 @@ module loop_filter #(
   endfunction
 
   // ---------------------------------------------------------------- gear steps
-  // Both acquisition gears keep K_I at a sixteenth of their proportional step. The factors are in
-  // units of kp_i, which is K_P/128 in integral units.
-  function automatic steps_t gear_steps(multiples_t multiples, gear_e gear);
+  // Both acquisition gears keep K_I at a sixteenth of their proportional step, and TRACK at a
+  // sixty-fourth. The factors are in units of kp_i, which is K_P/128 in integral units.
+  function automatic steps_t gear_steps(multiples_t multiples, gear_e gear, logic [1:0] probe);
     steps_t steps;
     int     p_step, i_step, p_next, i_next, limit, centre, shift;
     unique case (gear)
       GearAcq:   {p_step, i_step, p_next, i_next, limit} = {32'd2048, 32'd128, 32'd512, 32'd32, 32'd256};
-      GearMid:   {p_step, i_step, p_next, i_next, limit} = {32'd512,  32'd32,  32'd128, 32'd1,  32'd64};
-      GearTrack: {p_step, i_step, p_next, i_next, limit} = {32'd128,  32'd1,   32'd0,   32'd0,  32'd0};
+      GearMid:   {p_step, i_step, p_next, i_next, limit} = {32'd512,  32'd32,  32'd128, 32'd2,  32'd64};
+      GearTrack: {p_step, i_step, p_next, i_next, limit} = {32'd128,  32'd2,   32'd0,   32'd0,  32'd0};
       default:   {p_step, i_step, p_next, i_next, limit} = '0;
     endcase
     centre = p_step - p_next;
@@ -235,17 +236,32 @@ module loop_filter #(
     steps.margin_low        = SettleWidth'(times_kp(multiples, limit)) * GearWindow
                               - SettleWidth'(GearWindow);
     steps.margin_high       = -SettleWidth'(times_kp(multiples, limit)) * GearWindow;
+
+    // TRACK's probe moves both candidate words by +-2 K_P
+    if (gear == GearTrack) begin
+      unique case (probe)
+        2'b01: begin
+          steps.word_keep_late  = Half + times_kp(multiples, 3 * p_step);
+          steps.word_keep_early = Half + times_kp(multiples, p_step);
+        end
+        2'b11: begin
+          steps.word_keep_late  = Half - times_kp(multiples, p_step);
+          steps.word_keep_early = Half - times_kp(multiples, 3 * p_step);
+        end
+        default: ;
+      endcase
+    end
     return steps;
   endfunction
 
   assign kp_wide     = KpWidth'(kp_i);
   assign multiples_d = {kp_wide, kp_wide * KpWidth'(3), kp_wide * KpWidth'(7), kp_wide * KpWidth'(9),
-                        kp_wide * KpWidth'(15), kp_wide * KpWidth'(97), kp_wide * KpWidth'(1151),
-                        kp_wide * KpWidth'(1921)};
+                        kp_wide * KpWidth'(15), kp_wide * KpWidth'(97), kp_wide * KpWidth'(575),
+                        kp_wide * KpWidth'(961)};
 
-  assign steps_acq   = gear_steps(multiples_q, GearAcq);
-  assign steps_mid   = gear_steps(multiples_q, GearMid);
-  assign steps_track = gear_steps(multiples_q, GearTrack);
+  assign steps_acq   = gear_steps(multiples_q, GearAcq, 2'b00);
+  assign steps_mid   = gear_steps(multiples_q, GearMid, 2'b00);
+  assign steps_track = gear_steps(multiples_q, GearTrack, probe_i);
 
   assign steps_next  = (gear_q == GearAcq) ? steps_mid : steps_track;
 
