@@ -46,7 +46,9 @@ def one(job):
         result = figures.analyse(fits, channel, SEED)
         line.update(bw_mhz=result["bw"] / 1e6, peaking_db=result["peaking"], linear_ps=result["jitter"] * 1e12,
                     spur_dbc=result["spur"])
-    line["jitter_ps"] = figures.output_jitter(fits, channel, SEED) * 1e12
+    jitter, slips = figures.output_jitter(fits, channel, SEED)
+    line["jitter_ps"] = jitter * 1e12 if slips == 0 else float("nan")
+    line["jitter_slips"] = int(slips)
     return line
 
 
