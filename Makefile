@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 SHELL        := /bin/bash
 .SHELLFLAGS  := -o pipefail -c
 
-.PHONY: all install loop rtl test pytest signoff fits flow clean
+.PHONY: all install loop rtl layout layout-check test pytest signoff fits flow clean
 
 # ---------------------------------------------------------------- main job
 all: loop doc/figures/lock_transient.png
@@ -48,9 +48,26 @@ $(BUILD)/rtl/loop_settle.vvp: $(RTL) benches/loop_settle.sv benches/loop_preset.
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s loop_settle benches/loop_settle.sv benches/loop_preset.sv $(RTL)
 
+# ---------------------------------------------------------------- layout from source
+# The cancellation path drawn, and its LVS schematic: the circuit without its estimated wire loads.
+layout: $(BUILD)/gds/cancel.gds $(BUILD)/gds/cancel.spice
+
+$(BUILD)/gds/cancel.gds doc/figures/cancel_layout.png &: layout/cancel.py
+	mkdir -p $(BUILD)/gds doc/figures
+	$(PYTHON) layout/cancel.py $(BUILD)/gds/cancel.gds doc/figures/cancel_layout.png
+
+$(BUILD)/gds/cancel.spice: circuits/cancel.spice
+	mkdir -p $(@D)
+	sed '/^Cw/d' $< > $@
+
+# DRC, LVS and extraction of the drawn block. Its configuration joins signoff/ once the extracted
+# delay-line bench fits inside CI's time (doc/notes/cancel-extracted-dline.rst).
+layout-check: layout
+	signoff run layout/cancel.toml --only drc,lvs,pex
+
 # ---------------------------------------------------------------- tests and sign-off
 # pytest takes one core for about 4 minutes, beside sign-off's first benches
-test: install rtl
+test: install rtl layout
 	$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
 
 pytest:
