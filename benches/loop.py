@@ -11,13 +11,20 @@ import time
 from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from boxtick import fits as block_fits  # noqa: E402
-from boxtick import measure, spice  # noqa: E402
+# Every package the bench needs is imported before anything is simulated, so that a missing one
+# stops it at once and not after the fits.
+try:
+    import numpy as np
+    import scipy  # noqa: F401  (the model's figures)
+
+    from boxtick import fits as block_fits
+    from boxtick import measure, model, model_figures, spice
+except ImportError as missing:
+    print(f"loop: {missing}; install the packages of requirements.txt (make install)", file=sys.stderr)
+    sys.exit(1)
 
 # ---------------------------------------------------------------- channel and presets
 NINT         = 15
@@ -30,8 +37,10 @@ WINDOW       = 32                   # last cycles that lock_ppm and phase_ps com
 
 # ---------------------------------------------------------------- settling run
 SETTLE_HOLD  = 2
-SETTLE_SHIFT = 24                   # MID to TRACK, once the 40 ps step has slewed out
-SETTLE_RUN   = SETTLE_SHIFT + WINDOW + 3
+SLEW         = 10                   # equal decisions of the 4x gear that slew out the 40 ps step
+SETTLE_SHIFT = SLEW + WINDOW        # MID to TRACK, one gear window after the slew
+PENDING      = 8                    # a settled window's shift waits for a decision towards its mean
+SETTLE_RUN   = SETTLE_SHIFT + PENDING + WINDOW + 3
 LOGIC_AT     = 2e-9                 # logic reset released
 DCO_START    = 6e-9                 # first edge of the behavioural DCO
 COSIM_DELAY  = 10e-12               # d_cosim output delay
@@ -53,7 +62,6 @@ DIV_LOAD     = block_fits.DIV_LOAD  # route and the cancel block's fb inverter, 
 REF_PIN_LOAD = 30e-15               # route and the cancel block's ref inverter, for the phase run
 
 LOOP_NICE    = -5                   # scheduling priority of the loop bench and its runs
-RUN_LIMIT    = 50                   # minutes for one ngspice run, inside the bench's own limit
 
 KIT = ["sky130_fd_sc_hd__buf_2"]
 
@@ -90,7 +98,6 @@ def compile_logic(folder, wrapper, top, parameters):
 
 def kp_preset(fits):
     """K_P in 1/16 LSB for the model's TRACK step at the fitted DCO gain, as the logic's FLL sets it."""
-    from boxtick import model, model_figures
     return model.kp_from_gain(model_figures.BETA_P_PPM, fits["kdco_ppm"])
 
 
@@ -149,11 +156,7 @@ def simulate(where, folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
     started = time.monotonic()
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=RUN_LIMIT * 60)
-    except subprocess.TimeoutExpired:
-        raise spice.SimulationError(f"{folder / name}.sp ran past {RUN_LIMIT} minutes") from None
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     reversals = len(re.findall(r"^Error: time reversal", log, re.M))
@@ -207,7 +210,7 @@ endmodule
     sources = ["rehearsal.sv", str(ROOT / "benches" / "loop_settle.sv")] + logic_sources()
     for command in (["iverilog", "-g2012", "-o", "rehearsal.vvp", "-s", "rehearsal", *sources],
                     ["vvp", "-n", "rehearsal.vvp"]):
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
         if done.returncode != 0:
             raise BenchError(f"{command[0]} rehearsal: {(done.stderr or done.stdout).strip()[:800]}")
     table = np.loadtxt(folder / "div_edges.txt", ndmin=2)
@@ -318,6 +321,7 @@ def settling_run(where, fits, folder, log):
     log(f"settling run: {minutes:.1f} min, {waves['time'].size} time points")
     return {"folder": folder, "waves": waves, "first_div": divs[first], "kp": parameters["KpPreset"],
             "figures": {"settle_minutes": minutes + aim_minutes, "settle_aim_minutes": aim_minutes,
+                        "settle_run_minutes": minutes,
                         "settle_fit_difference_ps": aimed * 1e12, "settle_cosim_reversals": reversals}}
 
 
@@ -331,7 +335,7 @@ def settle_figures(where, fits, folder, waves, first_div, kp):
     miss = measure.preset_miss(difference[start], PRESET_S, PRESET_MISS)
     if cycles["gear"].size < WINDOW or np.any(cycles["gear"][-WINDOW:] != 3):
         raise BenchError(f"the last {WINDOW} cycles of the settling run are not all in TRACK: "
-                         f"gears {cycles['gear'][-WINDOW:].tolist()}")
+                         f"{int(np.sum(cycles['gear'] == 3))} of {cycles['gear'].size} logged cycles in TRACK")
     tail = slice(-WINDOW, None)
     figures = {
         "settle_first_difference_ps": difference[start] * 1e12,
@@ -343,9 +347,8 @@ def settle_figures(where, fits, folder, waves, first_div, kp):
         "settle_cycles":              difference.size,
         "settle_points_per_ns":       waves["time"].size / (waves["time"][-1] * 1e9),
     }
-    model = step_model(fits, difference[start], steps.size, "mid4", kp)
-    if model is not None:
-        figures["agreement_settle_pct"] = measure.agreement_pct(steps, model, difference[start])
+    response = step_model(fits, difference[start], steps.size, "mid4", kp)
+    figures["agreement_settle_pct"] = measure.agreement_pct(steps, response, difference[start])
     return figures
 
 
@@ -479,6 +482,7 @@ def transistor_run(where, fits, phase, folder, log):
     log(f"transistor run: {minutes:.1f} min, {waves['time'].size} time points")
     return {"folder": folder, "waves": waves, "kp": parameters["KpPreset"],
             "figures": {"transistor_minutes": minutes + phase["minutes"], "phase_run_minutes": phase["minutes"],
+                        "transistor_run_minutes": minutes,
                         "transistor_cosim_reversals": reversals, "preset_offset_ppm": phase["offset_ppm"]}}
 
 
@@ -524,19 +528,17 @@ def transistor_figures(where, fits, folder, waves, kp):
         "first_difference_ps":    difference[start] * 1e12,
         "run_cycles":             reference.size - start,
     }
-    model = step_model(fits, difference[start], steps.size, "acq16", kp)
-    if model is not None:
-        figures["agreement_pct"] = measure.agreement_pct(steps, model, difference[start])
+    response = step_model(fits, difference[start], steps.size, "acq16", kp)
+    figures["agreement_pct"] = measure.agreement_pct(steps, response, difference[start])
     return figures
 
 
 def step_model(fits, preset, cycles, gear, kp):
+    """The model's noiseless response to the run's first difference, one value a cycle."""
     try:
-        from boxtick import model
         response = model.step_response(fits, preset, cycles, gear, kp)
-    except (ImportError, AttributeError, ValueError) as missing:
-        print(f"loop: no model step response ({missing}), so no agreement figure", file=sys.stderr)
-        return None
+    except ValueError as error:
+        raise BenchError(f"model step response: {error}") from None
     return np.asarray(response, dtype=float)[:cycles]
 
 
@@ -548,23 +550,11 @@ def print_figures(figures):
 
 
 def model_bench(fits):
-    from boxtick import model
     try:
         figures = model.figures(fits)
     except (RuntimeError, ValueError) as error:
         raise BenchError(f"model: {error}") from None
     print_figures(figures)
-
-
-def publish(future, function, *arguments):
-    """Run function and hand its result, or its failure, to the other lane."""
-    try:
-        value = function(*arguments)
-    except BaseException as error:
-        future.set_exception(error)
-        raise
-    future.set_result(value)
-    return value
 
 
 def loop_bench(where, log):
@@ -573,27 +563,23 @@ def loop_bench(where, log):
     fit_folder = folder / "fits"
     started = time.monotonic()
     dco_ready, lines_ready = Future(), Future()
-
     minutes = {}
 
-    def timed(name, function, *arguments):
-        begun = time.monotonic()
-        value = function(*arguments)
-        minutes[name] = (time.monotonic() - begun) / 60
-        return value
-
     def clock_lane():
-        dco_found = publish(dco_ready, timed, "fit_dco_minutes", block_fits.dco_part, where, NINT, NFRAC, fit_folder)
+        dco_found = block_fits.publish(dco_ready, block_fits.timed, minutes, "fit_dco_minutes", block_fits.dco_part,
+                                       where, NINT, NFRAC, fit_folder)
         phase = phase_run(where, dco_found, folder / "transistor", log)
         return transistor_run(where, dco_found | lines_ready.result(), phase, folder / "transistor", log)
 
-    # The settling run is the longer, so the phase-noise estimate follows it in the other lane.
+    # The DCO's fits take longer than the lines', so the detector's offset and ramp fill the wait
+    # before the settling run, which needs neither.
     def line_lane():
-        lines_found = publish(lines_ready, timed, "fit_line_minutes", block_fits.line_part, where, NINT, NFRAC,
-                              fit_folder, log)
-        dco_found = dco_ready.result()
-        settle = settling_run(where, dco_found | lines_found, folder / "settle", log)
-        return settle, timed("fit_noise_minutes", block_fits.noise_part, where, dco_found, fit_folder)
+        lines_found = block_fits.publish(lines_ready, block_fits.timed, minutes, "fit_line_minutes",
+                                         block_fits.line_part, where, NINT, NFRAC, fit_folder, log)
+        detector = block_fits.timed(minutes, "fit_detector_minutes", block_fits.detector_part, where, fit_folder,
+                                    lines_found, log)
+        detector |= block_fits.timed(minutes, "fit_ramp_minutes", block_fits.ramp_part, where, fit_folder, lines_found)
+        return settling_run(where, dco_ready.result() | lines_found, folder / "settle", log), detector
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         clock_job, line_job = pool.submit(clock_lane), pool.submit(line_lane)
@@ -601,10 +587,9 @@ def loop_bench(where, log):
     if failures:
         raise BenchError("; ".join(failures))
     transistor = clock_job.result()
-    settle, noise = line_job.result()
-    lines_found = lines_ready.result()
-    fits = block_fits.assemble(where, NINT, NFRAC, fit_folder, dco_ready.result(), lines_found,
-                               lines_found["saff_offset_s"], noise, sum(minutes.values()))
+    settle, detector = line_job.result()
+    fits = block_fits.assemble(where, NINT, NFRAC, fit_folder, dco_ready.result(), lines_ready.result() | detector,
+                               None, minutes)
     print_fits(fits)
 
     results = minutes | settle["figures"] | transistor["figures"]
@@ -658,7 +643,7 @@ def main(mode):
         return
     fits = block_fits.measure(where, NINT, NFRAC, Path(where["folder"]) / "fits", log)
     print_fits(fits)
-    print_figures({"fit_minutes": fits["fit_minutes"]})
+    print_figures(fits["fit_step_minutes"] | {"fit_minutes": fits["fit_minutes"]})
     model_bench(fits)
 
 

@@ -6,12 +6,12 @@ import json
 import math
 import re
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from boxtick import dco, dline, spice
+from boxtick import dco, dco_noise, dline, spice
 from boxtick import measure as timing
 from boxtick.measure import MeasureError
 
@@ -32,6 +32,8 @@ CODE_RAMP     = 100e-12          # code source edges
 SPREAD        = (0, 128, 256, 384, 512, 640, 768, 896, 1023)
 SPREAD_CYCLES = 10
 DENSE         = (-24, 0, 24)
+NEIGHBOURS    = 2                # bands either side of the envelope's choice measured before the choice
+BAND_MOVES    = 2                # neighbours tried where the chosen band's spread misses the channel
 MMD_RELEASE   = 8e-9
 CODE_LOAD     = dco.CODE_LOAD
 CLOCK_WIRE    = 14e-15           # dco output route to mmd, prescaler and outbuf
@@ -44,6 +46,8 @@ KICK          = "v(xdco.n1)=0"
 # ---------------------------------------------------------------- delay lines
 TRIM_SAMPLES  = (0, 64, 128, 192, 255)
 LINE_FINALS   = 1                # probes spent on the rest point; the loop's LMS does the rest
+DETECTOR_SPAN = 8e-12            # the detector's bisection, as the line calibration runs it
+DETECTOR_RESOLUTION = 2e-12
 
 
 class FitError(RuntimeError):
@@ -169,13 +173,44 @@ def window_frequencies(edges, begins, ends, settle, fewest):
     return np.array([timing.window_frequency(edges, begin + settle, end, fewest) for begin, end in zip(begins, ends)])
 
 
-def tuning_map(where, folder):
+def probe_bands(where, folder):
+    """The probe's envelope, and f(band, 0) and f(band, 1023) of every band read from it.
+
+    The envelope is 1/f linear in band between the four probed codes, widened by dco.MARGIN on
+    each side; the band ends are that line without the margin.
+    """
+    bounds = dco.envelope(dco.probe(where, folder, "probe"))
+    low = np.array([bounds[band][0] for band in range(dco.BANDS)]) / (1 - dco.MARGIN)
+    high = np.array([bounds[band][1] for band in range(dco.BANDS)]) / (1 + dco.MARGIN)
+    return bounds, low, high
+
+
+def measured_band(where, folder, bounds, low, high, target):
+    """The band that holds target nearest its middle code, from the measured ends of the envelope's
+    choice and NEIGHBOURS bands either side of it, and those ends as {band: (f0, f1023)}.
+
+    The envelope alone misses the band that a map would choose by one band or more, which puts the
+    channel low or high in the fine DAC.
+    """
+    guess = dco.choose_band(target, low, high)
+    bands = [band for band in range(guess - NEIGHBOURS, guess + NEIGHBOURS + 1) if 0 <= band < dco.BANDS]
+    codes = [(band, 0) for band in bands] + [(band, dco.FINE_MAX) for band in reversed(bands)]
+    found, _ = dco.run_deck(where, codes, [bounds[band] for band, _ in codes], folder, "bands")
+    ends = {band: (float(found[codes.index((band, 0))]), float(found[codes.index((band, dco.FINE_MAX))]))
+            for band in bands}
+    inside = [band for band in bands if ends[band][0] <= target <= ends[band][1]]
+    if not inside:
+        raise FitError(f"{target / 1e6:.3f} MHz lies in none of bands {bands[0]} to {bands[-1]}")
+    band = min(inside, key=lambda band: abs(dco.fine_code(target, *ends[band]) - dco.FINE_MAX / 2))
+    return band, ends
+
+
+def tuning_map(where, folder, bounds):
     """f(band, fine 0) and f(band, fine 1023) for every band, one short window each.
 
-    A probe of the four corner codes sets each window to MAP_PERIODS cycles of its band's slowest
-    code, and the step to MAP_STEPS a cycle of the fastest.
+    The probe's envelope sets each window to MAP_PERIODS cycles of its band's slowest code, and
+    the step to MAP_STEPS a cycle of the fastest.
     """
-    bounds = dco.envelope(dco.probe(where, folder, "map"))
     codes = [(band, 1023) for band in range(dco.BANDS)] + [(band, 0) for band in reversed(range(dco.BANDS))]
     settles = np.full(len(codes), MAP_SETTLE)
     settles[dco.BANDS] += MAP_JUMP
@@ -233,16 +268,32 @@ def fine_settling(edges, begins, ends):
     return max(0.0, float(np.mean(delays)))
 
 
+def spread_band(where, folder, band, target):
+    """Band, codes and frequencies of the spread run in the band that holds the target.
+
+    The band comes from the probe's envelope, which is only a line between four codes, so a band
+    whose spread misses the target gives way to its neighbour on the target's side.
+    """
+    spread = np.array(SPREAD)
+    tried = []
+    for attempt in range(BAND_MOVES + 1):
+        name = "spread" if attempt == 0 else f"spread_band{band}"
+        found = code_windows(where, folder, name, band, spread, SPREAD_CYCLES, target)[0]
+        tried.append(f"band {band} {found[0] / 1e6:.1f} to {found[-1] / 1e6:.1f} MHz")
+        if found[0] <= target <= found[-1]:
+            return band, spread, found
+        band += 1 if target < found[0] else -1
+        if not 0 <= band < dco.BANDS:
+            break
+    raise FitError(f"{target / 1e6:.3f} MHz lies in none of the bands run: {', '.join(tried)}")
+
+
 def fine_sweep(where, folder, band, modulus, target):
-    """Frequency at fine codes spread over the DAC, then close around the channel with the mmd's edges.
+    """Band, frequency at fine codes spread over the DAC and close around the channel, and the mmd's edges.
 
     The DAC is far from log-linear in code, so the spread run places the dense one.
     """
-    spread = np.array(SPREAD)
-    found = code_windows(where, folder, "spread", band, spread, SPREAD_CYCLES, target)[0]
-    if not found[0] <= target <= found[-1]:
-        raise FitError(f"{target / 1e6:.3f} MHz lies outside band {band}: {found[0] / 1e6:.1f} to "
-                       f"{found[-1] / 1e6:.1f} MHz")
+    band, spread, found = spread_band(where, folder, band, target)
     estimate = channel_word(spread, found, target)[0] / 32
     dense = sorted({int(np.clip(round(estimate + offset), 0, 1023)) for offset in DENSE})
     near, waves, edges, begins, ends = code_windows(where, folder, "dense", band, dense, FINE_CYCLES, target, True,
@@ -252,7 +303,9 @@ def fine_sweep(where, folder, band, modulus, target):
     fines = np.concatenate([spread[keep], dense])
     hz = np.concatenate([found[keep], near])
     order = np.argsort(fines)
-    return fines[order], hz[order], divider_timing(waves, edges, where["vdd"]) | {"fine_settle_s": float(settle)}
+    band_ends = (float(found[0]), float(found[-1]))
+    return (band, fines[order], hz[order], band_ends,
+            divider_timing(waves, edges, where["vdd"]) | {"fine_settle_s": float(settle)})
 
 
 def divider_timing(waves, edges, vdd):
@@ -312,9 +365,9 @@ def call_with(function, **offered):
     return function(**{key: value for key, value in offered.items() if key in accepted})
 
 
-def lines(where, folder, period, log, offset=True):
+def lines(where, folder, period, log):
     result = call_with(dline.calibrate, where=where, period=period, period_s=period, folder=Path(folder) / "lines",
-                       log=log, finals=LINE_FINALS, detector=offset)
+                       log=log, finals=LINE_FINALS, detector=False)
     found = {"trim_f": int(result["trim_f"]), "trim_r": int(result["trim_r"]),
              "tap_f_s": [float(value) for value in result["tap_f_s"]],
              "tap_r_s": [float(value) for value in result["tap_r_s"]]}
@@ -333,9 +386,8 @@ def lines(where, folder, period, log, offset=True):
     found["ref_path_s"] = float(measured["ref"][0])
     found["pin_skew_s"] = float(measured["skew"]) + dline.KIT_DELAY
     found["lead_s"] = -(float(measured["skew"]) + found["fb_path_s"] - found["ref_path_s"])
-    for key in ("trim_table", "saff_offset_s"):
-        if key in result:
-            found[key] = result[key]
+    if "trim_table" in result:
+        found["trim_table"] = result["trim_table"]
     return found
 
 
@@ -365,7 +417,7 @@ def trim_table(where, folder):
 def detector(where, folder, found, log):
     """Detector offset by bisection through the block, both lines on tap 0."""
     result = dline.detector(where, found["trim_r"], found["trim_f"], Path(folder) / "detector", found["lead_s"],
-                            span=8e-12, resolution=1e-12, log=log)
+                            span=DETECTOR_SPAN, resolution=DETECTOR_RESOLUTION, log=log)
     return float(result["offset"])
 
 
@@ -399,43 +451,77 @@ def channel_hz(nint, nfrac):
     return (nint + nfrac / 65536) * F_REF
 
 
-def dco_part(where, nint, nfrac, folder):
-    """Tuning map, the channel's band and fine table, the mmd's timing."""
+def publish(future, function, *arguments):
+    """Run function and hand its result, or its failure, to a lane that waits on future."""
+    try:
+        value = function(*arguments)
+    except BaseException as error:
+        future.set_exception(error)
+        raise
+    future.set_result(value)
+    return value
+
+
+def dco_part(where, nint, nfrac, folder, bands=None):
+    """The channel's band and fine table and the mmd's timing, the band chosen near the probe's.
+
+    bands is probe_bands()'s result, run here when it is not given. bands_hz holds the probe's
+    estimate of every band, with the bands measured for the choice and the channel's band (from its
+    own spread run) replaced by their measured ends.
+    """
     folder = Path(folder)
     target = channel_hz(nint, nfrac)
-    low, high = tuning_map(where, folder / "map")
-    band = dco.choose_band(target, low, high)
-    fines, found, divider = fine_sweep(where, folder / "fine", band, nint + (1 if nfrac else 0), target)
+    bounds, low, high = bands if bands is not None else probe_bands(where, folder / "probe")
+    chosen, measured = measured_band(where, folder / "bands", bounds, low, high, target)
+    band, fines, found, ends, divider = fine_sweep(where, folder / "fine", chosen, nint + (1 if nfrac else 0),
+                                                   target)
     word, kdco = channel_word(fines, found, target)
+    low, high = np.array(low, float), np.array(high, float)
+    for near, (slow, fast) in measured.items():
+        low[near], high[near] = slow, fast
+    low[band], high[band] = ends
+    notes = [f"band: nearest its middle code among bands {min(measured)} to {max(measured)} around the probe "
+             f"envelope's choice, measured at fine 0 and 1023 (band {chosen}), "
+             f"{'kept' if band == chosen else 'moved'} after its spread run",
+             f"bands_hz: estimate, 1/f linear in band between the probe's four corner codes, except bands "
+             f"{min(measured)} to {max(measured)}, measured at fine 0 and 1023, and the channel's band, whose ends "
+             "come from its spread run"]
     return {"band": int(band), "fine_codes": [int(code) for code in fines], "fine_hz": [float(f) for f in found],
             "kdco_ppm": float(kdco), "preset_fine15": int(word),
-            "bands_hz": [[float(a), float(b)] for a, b in zip(low, high)], **divider}
+            "bands_hz": [[float(a), float(b)] for a, b in zip(low, high)], "notes": notes, **divider}
 
 
-def line_part(where, nint, nfrac, folder, log=print, offset=True):
-    """Calibrated trims, taps and pin skew of both lines, the detector's ramp and, with offset, its offset."""
+def line_part(where, nint, nfrac, folder, log=print):
+    """Calibrated trims, taps and pin skew of both lines."""
     folder = Path(folder)
-    found = lines(where, folder, 1 / channel_hz(nint, nfrac), log, offset)
+    found = lines(where, folder, 1 / channel_hz(nint, nfrac), log)
     if "trim_table" not in found:
         found["trim_table"] = trim_table(where, folder)
         found["notes"] = ["trim_table: unit delays read at the taps inside the block, both trims set to each code"]
-    found["saff_slope"] = saff_ramp(where, folder, found)
-    if offset and "saff_offset_s" not in found:
-        found["saff_offset_s"] = detector(where, folder, found, log)
     return found
 
 
-def noise_part(where, dco_found, folder):
-    """DCO phase noise at the channel's codes, or None where the estimate does not exist yet."""
-    try:
-        from boxtick import dco_noise as noise_module
-    except ImportError:
-        return None
-    return noise_module.estimate(where, dco_found["band"], dco_found["preset_fine15"] >> 5, Path(folder) / "dco_noise")
+def detector_part(where, folder, lines_found, log=print):
+    """The detector's offset at the calibrated trims."""
+    return {"saff_offset_s": detector(where, folder, lines_found, log)}
 
 
-def assemble(where, nint, nfrac, folder, dco_found, lines_found, offset, noise, minutes):
-    """The fits dictionary from its parts, written as fits.json in folder."""
+def ramp_part(where, folder, lines_found):
+    """The slope of the detector's data ramp at the calibrated trims."""
+    return {"saff_slope": saff_ramp(where, folder, lines_found)}
+
+
+def noise_part(where, dco_found, folder, bounds):
+    """DCO phase noise at the channel's codes; bounds is the probe's envelope of the channel's band."""
+    return call_with(dco_noise.estimate, where=where, band=dco_found["band"], fine10=dco_found["preset_fine15"] >> 5,
+                     folder=Path(folder) / "dco_noise", bounds=bounds)
+
+
+def assemble(where, nint, nfrac, folder, dco_found, lines_found, noise, minutes):
+    """The fits dictionary from its parts, written as fits.json in folder.
+
+    noise is None where the bench fits no DCO noise. minutes: {step: minutes} of the fits.
+    """
     netlist = where["netlist"]
     temperature = where["temp"]
     vdd = where["vdd"]
@@ -448,7 +534,7 @@ def assemble(where, nint, nfrac, folder, dco_found, lines_found, offset, noise, 
         "f_ref_hz":      F_REF,
         "nint":          int(nint),
         "nfrac":         int(nfrac),
-        **dco_found,
+        **{key: value for key, value in dco_found.items() if key != "notes"},
         "trim_f":        int(lines_found["trim_f"]),
         "trim_r":        int(lines_found["trim_r"]),
         "tau_f_s":       lines_found["tau_f_s"],
@@ -459,11 +545,11 @@ def assemble(where, nint, nfrac, folder, dco_found, lines_found, offset, noise, 
         "pin_skew_s":    lines_found["pin_skew_s"],
         "fb_path_s":     lines_found["fb_path_s"],
         "ref_path_s":    lines_found["ref_path_s"],
-        "saff_offset_s": float(offset),
+        "saff_offset_s": float(lines_found["saff_offset_s"]),
         "saff_sigma_s":  math.sqrt(2) * thermal_jitter(saff_node, lines_found["saff_slope"], temperature),
         "line_jitter_s": thermal_jitter(element_node, vdd / (2 * lines_found["tau_f_s"]), temperature),
     }
-    notes = list(lines_found.get("notes", [])) + [
+    notes = list(lines_found.get("notes", [])) + list(dco_found.get("notes", [])) + [
         "saff_sigma_s: estimate, kT/C of the drawn wire on each detector input ramp, both inputs, over "
         "the simulated slope of that ramp at mid-rail; the latch's own device noise is not included",
         "line_jitter_s: estimate, kT/C of the drawn wire on a delay element's output over a ramp of vdd/2 "
@@ -473,36 +559,61 @@ def assemble(where, nint, nfrac, folder, dco_found, lines_found, offset, noise, 
         f"{FINE_STEP * 1e12:.0f} ps step limit as in the transistor run",
         "fine_settle_s: delay of a step that loses the phase the DAC's settling loses, mean of both code steps "
         "around the channel, none where the DAC overshoots",
-        f"bands_hz: one window of {MAP_PERIODS} cycles a code, {MAP_STEPS} steps a cycle at the fastest code",
         "div_delay_s: from the last DCO edge before div rises (launching edge), mmd at a fixed modulus",
     ]
     if noise is None:
-        notes.append("dco_noise: left out, because boxtick.dco_noise.estimate does not exist yet")
+        notes.append("dco_noise: not fitted, because no figure of this bench reads it")
     else:
         fits["dco_noise"] = noise
     fits["notes"] = notes
-    fits["fit_minutes"] = minutes
+    fits["fit_minutes"] = float(sum(minutes.values()))
+    fits["fit_step_minutes"] = {name: float(value) for name, value in minutes.items()}
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / "fits.json").write_text(json.dumps(fits, indent=1) + "\n")
     return fits
 
 
-def measure(where, nint, nfrac, folder, log=print):
-    """The corner's fits for the loop model and the loop bench, also written as fits.json in folder.
+def timed(minutes, name, function, *arguments):
+    """function(*arguments), its minutes kept in minutes[name]."""
+    begun = time.monotonic()
+    value = function(*arguments)
+    minutes[name] = (time.monotonic() - begun) / 60
+    return value
 
-    Two lanes run side by side: the DCO, mmd and phase noise, and the delay lines with the detector.
+
+def measure(where, nint, nfrac, folder, log=print):
+    """The corner's fits for the loop model, also written as fits.json in folder.
+
+    Two lanes run side by side: the probe, the channel's fine table, the mmd, the phase noise and the
+    detector's ramp; the delay lines, the detector's offset, then the tuning map from the probe's
+    envelope.
     """
     folder = Path(folder)
-    started = time.monotonic()
+    minutes = {}
+    bands_ready, lines_ready = Future(), Future()
 
     def dco_lane():
-        found = dco_part(where, nint, nfrac, folder)
-        return found, noise_part(where, found, folder)
+        bands = publish(bands_ready, timed, minutes, "fit_probe_minutes", probe_bands, where, folder / "probe")
+        found = timed(minutes, "fit_dco_minutes", dco_part, where, nint, nfrac, folder, bands)
+        noise = timed(minutes, "fit_noise_minutes", noise_part, where, found, folder, bands[0][found["band"]])
+        ramp = timed(minutes, "fit_ramp_minutes", ramp_part, where, folder, lines_ready.result())
+        return found, noise, ramp
+
+    def line_lane():
+        found = publish(lines_ready, timed, minutes, "fit_line_minutes", line_part, where, nint, nfrac, folder, log)
+        found = found | timed(minutes, "fit_detector_minutes", detector_part, where, folder, found, log)
+        bounds = bands_ready.result()[0]
+        return found, timed(minutes, "fit_map_minutes", tuning_map, where, folder / "map", bounds)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        dco_job = pool.submit(dco_lane)
-        line_job = pool.submit(line_part, where, nint, nfrac, folder, log)
-        dco_found, noise = dco_job.result()
-        lines_found = line_job.result()
-    return assemble(where, nint, nfrac, folder, dco_found, lines_found, lines_found["saff_offset_s"], noise,
-                    (time.monotonic() - started) / 60)
+        dco_job, line_job = pool.submit(dco_lane), pool.submit(line_lane)
+        failures = [str(job.exception()) for job in (dco_job, line_job) if job.exception() is not None]
+    if failures:
+        raise FitError("; ".join(failures))
+    dco_found, noise, ramp = dco_job.result()
+    lines_found, (low, high) = line_job.result()
+    lines_found = lines_found | ramp
+    dco_found["bands_hz"] = [[float(a), float(b)] for a, b in zip(low, high)]
+    dco_found["notes"] = [note for note in dco_found["notes"] if not note.startswith("bands_hz:")] + [
+        f"bands_hz: one window of {MAP_PERIODS} cycles a code, {MAP_STEPS} steps a cycle at the fastest code"]
+    return assemble(where, nint, nfrac, folder, dco_found, lines_found, noise, minutes)

@@ -18,16 +18,21 @@ and each run starts as soon as the fits that it needs are in.
    * - lane
      - steps in order
    * - clock
-     - DCO tuning map, fine table and mmd timing; phase run of the clock path through the held
-       cycles; transistor run
+     - DCO probe, the ends of five bands around the probe's band, spread and dense runs with the
+       mmd; phase run of the clock path through the held cycles; transistor run
    * - lines
-     - line calibration and detector offset; settling run; DCO phase-noise estimate
+     - line calibration; detector offset and ramp, while the DCO's fits finish; aim run; settling
+       run (85 cycles after the held ones)
+
+The fits leave out the tuning map and the phase-noise estimate, which no loop figure reads (see the
+note on the band estimate). The model bench fits both, in its own run.
 
 2. Measured at tt
 =================
 
-The loop bench at tt (``signoff sim`` with the bench's limit raised to 45 minutes, on a machine
-shared with other runs at a load of 6 to 8 on 8 cores) took 34.0 minutes, spent as follows.
+The bench was run through ``signoff sim signoff/boxtick.toml loop --corner tt`` on a machine shared
+with three other benches (load 8 to 10 on 8 cores). The earlier record (fits with the map and the
+phase noise, 59 cycles in the settling run, a quieter machine) took 34.0 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -37,41 +42,45 @@ shared with other runs at a load of 6 to 8 on 8 cores) took 34.0 minutes, spent 
      - simulated
      - minutes
    * - clock
-     - DCO map and its probe, fine table, mmd timing
-     - 128 windows, 12 codes
-     - 7.96
+     - DCO probe, spread run, dense run with the mmd
+     - 4 + 9 + 3 codes
+     - 5.53
    * - clock
      - phase run
      - 76 ns
-     - 2.55
+     - 2.44
    * - clock
      - transistor run
      - 260 ns
-     - 21.9
+     - 29.73
    * - lines
-     - line calibration and detector offset
-     - 5 probes, tap 0 through the multiplexers, 5 decisions
-     - 6.10
+     - line calibration, probes in one ngspice session
+     - 3 probes, lead run
+     - 2.06
+   * - lines
+     - detector offset and ramp
+     - 5 decisions, 1 ramp
+     - 3.52
+   * - lines
+     - aim run
+     - 48 ns
+     - 1.18
    * - lines
      - settling run
-     - 61 cycles, 1.23 us
-     - 23.7
-   * - lines
-     - DCO phase-noise estimate
-     - kick and noise runs
-     - 2.26
+     - 87 cycles, 1.78 us
+     - 39.73
 
-The transistor run took 5.0 s a simulated nanosecond, about twice the figure measured on the
-first cut, with the DCO's starve mirrors now at 1 um and the machine loaded. The settling run took
-1.16 s a nanosecond (see the note on its time step). The settling lane waited 2 minutes for the DCO
-fits.
+The bench took 46.5 minutes and 74.6 CPU minutes. The settling run took 29.5 points and 1.34 s a
+simulated nanosecond, the transistor run 7.6 s. The lines lane waited 0.3 minutes for the DCO's fits.
 
-3. Against the 30-minute limit
-==============================
+3. Against the budget
+=====================
 
-Each lane needs 32 to 34 minutes at tt: the settling run (61 cycles) follows the line calibration
-and the DCO fits, and the transistor run follows the DCO fits and the phase run. The bench therefore
-times out at the configuration's 30 minutes, and the loop rows stand open for time. The parts that
-could move are the DCO map (4.2 minutes with its probe, for a figure that only the model's band
-search uses), the phase run, and the settling run's length, which is set by the gear shift (24
-cycles in MID, then the 32 cycles in TRACK that lock_ppm and phase_ps are taken from).
+The budget gives the bench 37 core-minutes a corner: fits 5, the settling run 22 beside the
+transistor run 10. The run at tt spent 84 in its two lanes: fits 11.1, the aim and settling runs
+40.9, and the phase and transistor runs 32.2. The settling deck's points are set by the two line transits each cycle
+(see the note on its time step), and every point costs about 4 Newton iterations of a 4,294-equation
+matrix, so its time follows its length: 85 cycles at 1.3 to 1.6 s a nanosecond. The largest parts of
+the fits are the five detector decisions, each a separate ngspice run of 25 ns that pays about 20 s
+of deck reading and device expansion, and the dense run with the mmd (3 minutes for 223 ns, most of
+it the DAC's 30 ns settling after each code change).

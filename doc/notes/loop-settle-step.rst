@@ -65,3 +65,76 @@ which would swamp the 40 ps step. The remaining offset of about +5 ps against th
 In the loop bench at tt the deck took 24.9 points a nanosecond and 1.16 s a simulated nanosecond on
 the shared machine (61 cycles in 23.7 minutes), so 70 cycles would take about 27 minutes. The run
 length used at each corner and its time are in the loop bench's run records.
+
+4. Where the points go
+======================
+
+The settling deck was run again at tt for 6 cycles after the held ones on the model bench's tt fits
+(scratch copies of the deck through ``signoff sim``, ``rusage all`` after the run, one ngspice thread,
+the machine at a load of 8 to 9 on 8 cores). It took 29.6 points a nanosecond and 1.28 s a simulated
+nanosecond. Counted by their place in the reference cycle, the points fall as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - from the reference's rising edge
+     - activity
+     - points a cycle
+   * - -1 to +1.5 ns
+     - fb and ref fill both lines, the detector decides
+     - about 225
+   * - +3.5 to +7 ns
+     - the selects move at ld through their kit buffers
+     - about 60
+   * - +10 to +14.5 ns
+     - ref falls and both lines empty through every element and tap buffer
+     - about 225
+   * - the rest, about 8 ns
+     - nothing switches, 200 ps steps
+     - about 45
+
+Each attempted point took 3.7 Newton iterations, a quarter of the attempted points were rejected, and
+61 % of the time went into loading the 4,294 equations of about 720 MOSFETs. The points are therefore
+set by the truncation error of the two line transits each cycle, which the design makes, and not by
+the step limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - run
+     - points a ns
+     - iterations a ns
+     - largest move of fb_d - ref_d (ps)
+   * - trap, 200 ps step limit (kept)
+     - 6 cycles
+     - 29.6
+     - not read
+     - 0
+   * - trap, 200 ps step limit (kept)
+     - 1 cycle
+     - 29.9
+     - 149
+     - not read
+   * - trap, 1 ns step limit
+     - 6 cycles
+     - 27.7
+     - 143
+     - 1.8
+   * - trap, 200 ps step limit (kept)
+     - held cycles
+     - 31.9
+     - 159
+     - 0
+   * - gear, 200 ps step limit
+     - held cycles
+     - 48.6
+     - 237
+     - not read
+
+A 1 ns step limit saves about 4 % of the iterations and moves the differences by up to 1.8 ps, which is the
+size of the deck's own numerical spread, so the limit stays at 200 ps. Gear integration takes 49 %
+more iterations than trap on the held cycles and was stopped there. In the loop bench at tt the
+settling run of 85 cycles after the held ones took 39.7 minutes (29.5 points and 1.34 s a simulated
+nanosecond, load 8 to 10 on 8 cores), against the 22 core-minutes of the budget.
+
