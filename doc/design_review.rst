@@ -292,3 +292,112 @@ The revised plan was read once more by arithmetic alone.
      - The shift loads the window mean of the whole fine word. The settling run starts in the 4x gear near its shift.
      - loop.phase_ps, logic bench's largest excursion
      - Built. The shift loads the window mean of the whole fine word, and the settling run starts in the 4x gear near its shift.
+
+5. Findings on the loop at every corner
+=======================================
+
+The third reading took the netlists, benches, model and logic as they had landed and showed each case
+below by a run. The table gives the state of the project against each case. A case marked open is
+listed in signoff/pending with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 18 36
+
+   * - case
+     - failing case
+     - covered by
+     - status
+   * - R15
+     - One fine code across a bit-5 carry moves the DCO 11 times its settled step for several ns.
+     - dco bench carry_phase_ps, fine_settle_ns
+     - Open. A second cut with the DAC's units switched into the tail nodes reads 0.72 to 1.37 ps of
+       extra phase and 0.8 to 1.1 ns of settling at tt and ss in development runs; it is not in the
+       design yet.
+   * - R16
+     - sign_errors passes a DCO that does not respond.
+     - loop.sign_errors
+     - Open. Each code change is not yet judged by size.
+   * - R17
+     - agreement_pct compares two bang-bang sequences in the band plates' start-up drift.
+     - loop.agreement_pct
+     - Open (listed as agreement).
+   * - R18
+     - The settling run's DCO has no noise and its gear shift is forced.
+     - loop.lock_ppm, loop.phase_ps
+     - Open. The shift fires by the logic's own rule from a window preset one ld before its close
+       (doc/notes/loop-settle-shift.rst); a shift from a state preset at the start is not reached in
+       75 cycles, and the DCO still carries no noise.
+   * - R19
+     - Starve mirrors of unequal L; 446 ppm a code at ff.
+     - dco bench gain at the channel words
+     - Open. The second cut's mirrors are all at L = 1 um (89 to 180 ppm a code over ss and ff in
+       development runs, 89 below the FLL's clamp at ss); not in the design yet.
+   * - R20
+     - The ISF's constant part comes from the floating plates' drift.
+     - dco bench noise figures
+     - Open. The twin-run ISF and its DC-injection guard are built on the second cut's branch; the guard
+       fails with 12 kicks.
+   * - R21, R22
+     - The bias core's flicker reaches the ring below 100 kHz; the vp branch buys nothing.
+     - dco bench noise figures, model rows
+     - Open (dco_phase_noise and the model rows).
+   * - R23
+     - The band bank's off plates float.
+     - dco bench band_settle_ppm
+     - Open. Keepers through kit resistors read 4.4 ppm 200 ns after a band change at tt in development
+       runs; not in the design yet.
+   * - R24, Q1
+     - A fixed beta_P cannot hold the bandwidth; lag statistics move with the channel.
+     - model.bw_mhz on four channels, logic bench regulator cases
+     - Built in the model and the logic (rtl/kp_regulator.sv): K_P follows the decisions' correlation
+       with the regulator's own probe. The model rows stay open on the fitted DCO noise.
+   * - R25
+     - The DAC's slope at the lock word may be twice that at mid-scale.
+     - dco bench slope figure
+     - Open; the regulator sets K_P in TRACK.
+   * - R26
+     - The model's slip check missed edges consumed against divider cycles.
+     - model bench slip_runs
+     - Built. Slips are counted both ways in every run and void that run's rows.
+   * - R27
+     - The jitter transfer used a typed-in modulation.
+     - model.bw_mhz
+     - Built. The modulation is scaled to the run's own sigma_t.
+   * - R28
+     - ALIGN hands over with reset trims on near-integer channels.
+     - model.lock_us
+     - Built in the model (trims from the corner's trim curve) and the logic (a trim curve by NINT that
+       lock keeps calibrated); on a first power-up the logic's curve starts from its reset values.
+   * - R29
+     - One CI run took about 830 core-minutes.
+     - CI record in doc/runs/ci_time.txt
+     - Built: measures inside the control block, one band-sweep deck, the divider probe from the DCO's
+       period, a bracketed trim search, mismatch samples from the nominal trim curve, lean fits, one
+       time limit a bench. Benches still over their budget are listed as bench_run_time.
+   * - R30, R31
+     - clk_ld constrained at 13.333 ns; the filter and the flow grew.
+     - flow bench
+     - Open (setup, hold, routed).
+   * - R32
+     - make stopped after 9 minutes on a fresh machine.
+     - make on a fresh clone
+     - Built. make install is the one install step of make and .ci/run, and every bench imports what it
+       needs before it simulates.
+   * - Q2
+     - A 50-cycle settling run reads its lock rows before TRACK.
+     - loop.lock_ppm, loop.phase_ps
+     - Built. The settling run holds 85 cycles after the held ones.
+   * - Q3
+     - A gain step about the corrected word costs the cold start; lock judged on the flag.
+     - model.lock_us, lock_flag_us
+     - Built. lock_us stays the end of the first 32-cycle window within 100 ppm that holds for 512
+       cycles, and the flag's time is printed apart.
+   * - Q4
+     - A held bias freezes the ring's temperature response.
+     - dco bench drift figure
+     - Open (review_S2).
+   * - Q5
+     - The locked power row holds the transistor blocks only.
+     - flow.power_mw, loop.power_mw
+     - Open. The two project rows come with the flow bench.
