@@ -312,8 +312,8 @@ listed in signoff/pending with its best figure.
      - One fine code across a bit-5 carry moves the DCO 11 times its settled step for several ns.
      - dco bench carry_phase_ps, fine_settle_ns
      - Open. A second cut with the DAC's units switched into the tail nodes reads 0.72 to 1.37 ps of
-       extra phase and 0.8 to 1.1 ns of settling at tt and ss in development runs; it is not in the
-       design yet.
+       extra phase and 0.8 to 1.1 ns of settling at tt and ss in development runs of a first trial that
+       is not in the design yet.
    * - R16
      - sign_errors passes a DCO that does not respond.
      - loop.sign_errors
@@ -336,8 +336,8 @@ listed in signoff/pending with its best figure.
    * - R20
      - The ISF's constant part comes from the floating plates' drift.
      - dco bench noise figures
-     - Open. The twin-run ISF and its DC-injection guard are built on the second cut's branch; the guard
-       fails with 12 kicks.
+     - Open. In the second cut's first trial the twin-run ISF and its DC-injection guard were built; the
+       guard failed with 12 kicks.
    * - R21, R22
      - The bias core's flicker reaches the ring below 100 kHz; the vp branch buys nothing.
      - dco bench noise figures, model rows
