@@ -201,8 +201,11 @@ probe them. They need no connection outside the IP.
 The registers sit on the APB port and are clocked by clk_ref. NINT and NFRAC are written to shadow
 registers and read back as the pair in use. A restart takes the shadow pair whole when NINT lies in
 12 to 18 and the ratio is at most 18.0. Otherwise it keeps the old pair and sets STATUS.refused.
-GEAR_ACQ, GEAR_TRK and TRIM_SET are read when the loop next starts, and MON_THR applies at the next
-monitor window.
+GEAR_ACQ, GEAR_TRK and the trim curve are read when the loop next starts, and MON_THR applies at the
+next monitor window. In TRACK the proportional step K_P is regulated: a pseudo-random probe of the
+regulator's own moves the fine word, and K_P steps by K_P/32 every 4,096 cycles so that the decisions'
+correlation with the probe stays at its target, bounded to 1/8 to 4 times the FLL's value. TRACK's
+integral step is K_P/64.
 
 The register map is given below.
 
@@ -279,17 +282,23 @@ The register map is given below.
      - KP
      - ro
      - 0
-     - [11:0] K_P from the FLL, in 1/16 of a fine-word LSB
+     - [11:0] K_P in 1/16 of a fine-word LSB: the FLL's value until TRACK, then the regulated one
    * - 0x34
      - TRIM_SET
      - rw
      - 0x9090
-     - [7:0] trim_r, [15:8] trim_f loaded before the loop runs
+     - [7:0] trim_r, [15:8] trim_f, written into every point of the trim curve
    * - 0x38
      - GAIN
      - ro
      - 0
      - [15:0] FLL gain step D in 1/256 counts, D x 2 x 10^6 / (256 x N_total x 2^16) ppm a code
+   * - 0x40 + 4 (NINT - 12)
+     - CURVE
+     - rw
+     - 0x9090
+     - [7:0] trim_r, [15:8] trim_f preset before ALIGN on channels of that NINT; each rise of lock
+       without cal_fail writes the calibrated trims into the point in use
 
 The STATUS bits are listed below.
 
