@@ -10,7 +10,7 @@ from pathlib import Path
 LANES = {
     "loop":  2,    # settling run beside the phase and transistor runs
     "model": 2,    # DCO and line fits in two lanes, then the model on one
-    "logic": 4,    # cocotb groups
+    "logic": 5,    # cocotb groups
     "flow":  3,    # the stock flow's cores
 }
 
