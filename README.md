@@ -132,6 +132,25 @@ values file equals that of the run at 94b7843, the loop rows included, so the ta
 The loop bench took 38, 36 and 44 minutes at tt, ss and ff, and the model bench 23, 23 and 37 minutes
 against its 40-minute limit.
 
+Since those runs the benches were cut to a smaller budget (doc/runs/ci_time.txt). The dco bench
+measures inside its control block and sweeps every band in one deck, the divider steps from the DCO's
+own period, the dline bench finds its trims by a bracketed search and starts each mismatch sample
+from the nominal trim curve, and the loop bench's fits leave out the noise estimate and the tuning map.
+Each bench keeps one time limit, its minutes in `signoff/boxtick.toml`. The loop's tracking gain K_P is
+now regulated in TRACK, in the model and the logic alike, and the model counts slips both ways. On a
+machine loaded with other work, the dco bench took 5.6 minutes a run, the dline bench 11 to 14 a
+corner and the loop bench at tt 46.5 minutes on two lanes (lock 11.1 ppm, phase 4.12 ps, count 0,
+sign 0, glitch 46.6 %, power 9.01 mW, agreement 21.2 %, schematic, `signoff sim signoff/boxtick.toml
+loop --corner tt`). A CI rehearsal at bcbf369 spent about 490 core-minutes in its first 48 minutes,
+still above the 400 that a run may take, so `bench_run_time` stays listed.
+
+The cancellation path is drawn as one klayout.db script (`layout/cancel.py`, `make layout`). It
+covers 28,104 um2 and extracts 2,250 fF of wiring, it is DRC clean in the kit's KLayout deck and in
+Magic's full rules, and LVS matches its 602 devices and 34 ports (`make layout-check`). Every figure
+above still comes from the schematic, because the drawn block is not yet back in the loop.
+
+![Cancellation path layout](doc/figures/cancel_layout.png)
+
 ## 3. Use
 
 Two commands on a fresh machine with the tools below:
