@@ -141,7 +141,7 @@ now regulated in TRACK, in the model and the logic alike, and the model counts s
 machine loaded with other work, the dco bench took 5.6 minutes a run, the dline bench 11 to 14 a
 corner and the loop bench at tt 46.5 minutes on two lanes (lock 11.1 ppm, phase 4.12 ps, count 0,
 sign 0, glitch 46.6 %, power 9.01 mW, agreement 21.2 %, schematic, `signoff sim signoff/boxtick.toml
-loop --corner tt`). A CI rehearsal at bcbf369 spent about 490 core-minutes in its first 48 minutes,
+loop --corner tt`, on the logic before the regulated K_P). A CI rehearsal at bcbf369 spent about 490 core-minutes in its first 48 minutes,
 still above the 400 that a run may take, so `bench_run_time` stays listed.
 
 The cancellation path is drawn as one klayout.db script (`layout/cancel.py`, `make layout`). It
