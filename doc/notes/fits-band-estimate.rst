@@ -5,7 +5,7 @@ fits: the channel's band from the probe, the tuning map for the model
 1. What was seen
 ================
 
-The loop bench fitted a 128-window tuning map at every corner (about 4 minutes with its probe, R29)
+The loop bench fitted a 128-window tuning map at every corner (about 4 minutes with its probe; design review, third round, R29)
 only to choose the channel's band, and its fits ran the DCO's phase-noise estimate, which no loop
 figure reads. The model bench ran the same map in series with the channel's fine table, so its DCO
 lane took 15.0 of the fits' 15.0 minutes at tt (loaded machine, model bench at 9e871f3).
@@ -27,11 +27,11 @@ lane took 15.0 of the fits' 15.0 minutes at tt (loaded machine, model bench at 9
 =======================================
 
 The probe measures the four corner codes, and the envelope takes 1/f as linear in band between them.
-Against the map of the same tt run, the band ends it gives are up to 2.9 % off (1.7 % rms), with steps
-at bits 4 and 5, so the bank is not 1/f linear in band. A fit of 1/f as linear in the six bits plus an
-offset does no better: 3.3 % off on all 64 bands and 3.6 % when fitted on 8 of them. On those fits the
-map chooses band 19 for 15 + 59000/65536 and the envelope band 18, and both hold the channel with room
-on either side (fine range at least 16.4 %).
+Built from the four corner codes of the tt run's map, its band ends are up to 2.9 % off that map
+(1.7 % rms), with steps at bits 4 and 5, so the bank is not 1/f linear in band. A fit of 1/f as
+linear in the six bits plus an offset does no better: 3.3 % off on all 64 bands and 3.6 % when
+fitted on 8 of them. On those fits the map chooses band 19 for 15 + 59000/65536 and the envelope
+band 18, and both hold the channel (fine range at least 16.4 %).
 
 3. The envelope's band alone
 ============================
@@ -41,7 +41,7 @@ channel. It chose band 18 at tt and band 9 at ss, one band faster than the map's
 the channel at fine code 155 and 76 instead of 220 and 202. At code 76 at ss a 4-code step of the
 transistor run moved the DCO's period four times as far as the fitted gain and then relaxed back
 through the next change, so one period moved against its code change and lock_sign read 1 (loop
-bench at ss, run folder ``build/sim/h-loop-ss-first``); agreement_pct read 192.9 %.
+bench at ss); agreement_pct read 192.9 %.
 
 4. Fix
 ======
