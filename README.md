@@ -160,7 +160,9 @@ Two commands on a fresh machine with the tools below:
 | `make` | the main job: installs the Python packages (`make install`), runs the loop bench at tt through `signoff sim` (fits, settling run and ten-cycle transistor run), writes its figures to `doc/runs/loop_tt_make.txt` and draws `doc/figures/lock_transient.png` |
 | `make test` | what CI runs: builds the logic from source (Yosys synthesis of `boxtick_top`, Icarus builds of the co-simulation wrappers), runs pytest, then `signoff run` whole on each configuration in `signoff/` |
 
-`make fits` keeps each corner's fits from the model bench as `tests/cases/fits_<corner>.json` for the
+`make layout` draws the cancellation path (`build/gds/cancel.gds`, never committed) and its PNG, and `make
+layout-check` runs DRC, LVS and extraction on it through `layout/cancel.toml`. `tools/run_times.py` reads
+a sign-off run's folder and prints each bench run's minutes and core-minutes. `make fits` keeps each corner's fits from the model bench as `tests/cases/fits_<corner>.json` for the
 logic bench's plant. `tools/model_sweep.py` runs the loop model over beta_P and TRACK's K_I share on
 fits kept in `tests/cases/sweep/` (`doc/runs/model_sweep.txt`), and with `--cold` the cold starts
 without the DCO noise (`doc/runs/model_cold_start.txt`). `make flow` takes the logic through the stock OpenROAD flow on sky130hd at its slow
@@ -188,5 +190,6 @@ The folders hold the following.
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, the model and the logic, the cocotb logic bench, and the planted faults |
 | `flow/` | the stock OpenROAD flow's configuration and constraints for the logic, and its run script |
-| `tools/` | the lock-transient plot, the fits' copier, the model sweep and the generator of the datasheet's performance tables |
+| `tools/` | the lock-transient plot, the fits' copier, the model sweep, the run-time record and the generator of the datasheet's performance tables |
+| `layout/` | the klayout.db script of the drawn cancellation path and its analog configuration |
 | `doc/` | datasheet, floor plan sketch, design review table, run records and design notes |
