@@ -30,9 +30,10 @@ note on the band estimate). The model bench fits both, in its own run.
 2. Measured at tt
 =================
 
-The bench was run through ``signoff sim signoff/boxtick.toml loop --corner tt`` on a machine shared
-with three other benches (load 8 to 10 on 8 cores). The earlier record (fits with the map and the
-phase noise, 59 cycles in the settling run, a quieter machine) took 34.0 minutes.
+The bench was run through ``signoff sim signoff/boxtick.toml loop --corner tt``, on a machine whose
+load fell from about 13 on 8 cores (a whole sign-off run beside it) to under 1 by the end. The
+earlier record (fits with the map and the phase noise, 59 cycles in the settling run, a quieter
+machine) took 34.0 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -42,45 +43,48 @@ phase noise, 59 cycles in the settling run, a quieter machine) took 34.0 minutes
      - simulated
      - minutes
    * - clock
-     - DCO probe, spread run, dense run with the mmd
-     - 4 + 9 + 3 codes
-     - 5.53
+     - DCO probe, ends of five bands, spread run, dense run with the mmd
+     - 4 + 10 + 9 + 3 codes
+     - 6.28
    * - clock
      - phase run
      - 76 ns
-     - 2.44
+     - 2.65
    * - clock
      - transistor run
      - 260 ns
-     - 29.73
+     - 23.09
    * - lines
      - line calibration, probes in one ngspice session
      - 3 probes, lead run
-     - 2.06
+     - 1.67
    * - lines
      - detector offset and ramp
      - 5 decisions, 1 ramp
-     - 3.52
+     - 2.34
    * - lines
      - aim run
      - 48 ns
-     - 1.18
+     - 1.26
    * - lines
      - settling run
      - 87 cycles, 1.78 us
-     - 39.73
+     - 30.43
 
-The bench took 46.5 minutes and 74.6 CPU minutes. The settling run took 29.5 points and 1.34 s a
-simulated nanosecond, the transistor run 7.6 s. The lines lane waited 0.3 minutes for the DCO's fits.
+The bench took 38.0 minutes and 64.3 CPU minutes. The settling run took 29.4 points and 1.03 s a
+simulated nanosecond, the transistor run 5.3 s. The lines lane waited 2.3 minutes for the DCO's fits.
+An earlier run of the same bench with the band taken from the envelope alone, on a machine at a
+load of 8 to 10 throughout, took 46.5 minutes (settling run 39.7, transistor run 29.7).
 
 3. Against the budget
 =====================
 
 The budget gives the bench 37 core-minutes a corner: fits 5, the settling run 22 beside the
-transistor run 10. The run at tt spent 84 in its two lanes: fits 11.1, the aim and settling runs
-40.9, and the phase and transistor runs 32.2. The settling deck's points are set by the two line transits each cycle
-(see the note on its time step), and every point costs about 4 Newton iterations of a 4,294-equation
-matrix, so its time follows its length: 85 cycles at 1.3 to 1.6 s a nanosecond. The largest parts of
-the fits are the five detector decisions, each a separate ngspice run of 25 ns that pays about 20 s
-of deck reading and device expansion, and the dense run with the mmd (3 minutes for 223 ns, most of
-it the DAC's 30 ns settling after each code change).
+transistor run 10. The run at tt spent 68 in its two lanes: fits 10.3, the aim and settling runs
+31.7, and the phase and transistor runs 25.7. The settling deck's points are set by the two line
+transits each cycle (see the note on its time step), and every point costs about 4 Newton iterations
+of a 4,294-equation matrix, so its time follows its length: 85 cycles at 1.0 to 1.6 s a nanosecond,
+by the machine's load. The largest parts of the fits are the dense run with the mmd (about 3 minutes
+for 223 ns, most of it the DAC's 30 ns settling after each code change) and the five detector
+decisions, each a separate ngspice run of 25 ns that pays about 20 s of deck reading and device
+expansion.

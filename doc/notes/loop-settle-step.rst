@@ -135,6 +135,7 @@ the step limit.
 A 1 ns step limit saves about 4 % of the iterations and moves the differences by up to 1.8 ps, which is the
 size of the deck's own numerical spread, so the limit stays at 200 ps. Gear integration takes 49 %
 more iterations than trap on the held cycles and was stopped there. In the loop bench at tt the
-settling run of 85 cycles after the held ones took 39.7 minutes (29.5 points and 1.34 s a simulated
-nanosecond, load 8 to 10 on 8 cores), against the 22 core-minutes of the budget.
+settling run of 85 cycles after the held ones took 30.4 minutes (29.4 points and 1.03 s a simulated
+nanosecond, the machine's load falling from 13 to under 1) and 39.7 minutes in an earlier run at a
+load of 8 to 10, against the 22 core-minutes of the budget.
 
