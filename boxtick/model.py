@@ -442,6 +442,7 @@ class Plant:
         self.taps = {"f": [float(x) for x in fits["tap_f_s"]], "r": [float(x) for x in fits["tap_r_s"]]}
         self.curve = {line: curve.tolist() for line, curve in line_curves(fits).items()}
         self.taps_tau = {"f": self.curve["f"][int(fits["trim_f"])], "r": self.curve["r"][int(fits["trim_r"])]}
+        self.lines = {}
         self.f_ref = float(fits["f_ref_hz"])
         self.div_delay = float(fits["div_delay_s"])
         self.ld_delay = float(fits["ld_delay_s"])
@@ -511,12 +512,22 @@ class Plant:
         return max(0.1, 1.0 - rest)
 
     def _segment(self, time, rate):
+        """Start a segment at a time with a new rate, and return the phase there."""
         phase = self.phases[-1] + (time - self.starts[-1]) * self.rates[-1]
         self.starts.append(time)
         self.phases.append(phase)
         self.rates.append(rate)
         if len(self.starts) > 8192:
             del self.starts[:4096], self.phases[:4096], self.rates[:4096]
+        return phase
+
+    def line(self, name, trim):
+        """Delay of line "f" or "r" through each count of elements at a trim."""
+        key = (name, trim)
+        if key not in self.lines:
+            taps, tau = self.taps[name], self.curve[name][trim]
+            self.lines[key] = [line_delay(taps, self.taps_tau[name], tau, count) for count in range(len(taps))]
+        return self.lines[key]
 
     def phase(self, time):
         index = max(0, bisect.bisect_right(self.starts, time) - 1)
@@ -585,8 +596,8 @@ class Plant:
         ld = self.edge_time + self.delay
         rate = self.tuning.hz(int(band), int(fine10)) * self.bias(ld)
         moved = ld + self.settle
-        self._segment(moved, rate)
-        remaining = self.edge_count + modulus - self.phase(moved)
+        phase = self._segment(moved, rate)
+        remaining = self.edge_count + modulus - phase
         duration = remaining / rate
         if self.dco_noise is not None:
             duration += self.dco_noise.step()
@@ -597,33 +608,38 @@ class Plant:
 
         # lines
         div = self.edge_time + self.div_delay
-        tau_f = self.curve["f"][trim_f]
-        tau_r = self.curve["r"][trim_r]
-        fb_d = div + line_delay(self.taps["f"], self.taps_tau["f"], tau_f, nf)
-        if self.line_sigma:
-            fb_d += self.line_sigma * math.sqrt(nf) * self.normal()
-        self.fb_d = [self.fb_d[1], fb_d]
+        line_sigma, normal = self.line_sigma, self.normal
+        fb_d = div + self.line("f", trim_f)[nf]
+        if line_sigma:
+            fb_d += line_sigma * math.sqrt(nf) * normal()
+        old = self.fb_d[1]
+        self.fb_d = [old, fb_d]
         ld_next = div + self.ld_delay
 
         # detector, clocked by each ref_d edge before the next ld
         dt = math.nan
         if self.ref_hz is not None:
-            ref_line = line_delay(self.taps["r"], self.taps_tau["r"], tau_r, nr)
+            ref_line = self.line("r", trim_r)[nr]
+            ref_start, ref_first, ref_hz, modulation = self.ref_start, self.ref_first, self.ref_hz, self.modulation
+            offset, width, saff_sigma = self.offset, self.width, self.saff_sigma
             consumed = 0
             while True:
-                ref_d = self.ref_time(self.ref_next) + ref_line
-                if self.line_sigma:
-                    ref_d += self.line_sigma * math.sqrt(nr) * self.normal()
+                ref_d = reference_time(self.ref_next - ref_first, ref_hz, ref_start)
+                if modulation is not None:
+                    ref_d += modulation(self.ref_next)
+                ref_d += ref_line
+                if line_sigma:
+                    ref_d += line_sigma * math.sqrt(nr) * normal()
                 if ref_d >= ld_next:
                     break
                 self.ref_next += 1
                 consumed += 1
-                noise = self.saff_sigma * self.normal() if self.saff_sigma else 0.0
+                noise = saff_sigma * normal() if saff_sigma else 0.0
                 dt = fb_d - ref_d
 
                 # early while some fb_d pulse is high at the threshold, that is, began before it
-                self.early = any(edge - ref_d + noise < self.offset <= edge - ref_d + self.width + noise
-                                 for edge in self.fb_d)
+                self.early = (old - ref_d + noise < offset <= old - ref_d + width + noise
+                              or fb_d - ref_d + noise < offset <= fb_d - ref_d + width + noise)
 
             # slips both ways: a divider cycle without a reference edge, or with more than one
             if consumed == 0:

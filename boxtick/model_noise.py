@@ -35,6 +35,23 @@ def time_psd(fits, source=None):
     return psd
 
 
+def wander_ppm(fits, low=BAND_LOW, high=1e6):
+    """rms frequency wander of the DCO in ppm from low to high, from its fitted L(f)."""
+    grid = np.logspace(math.log10(low), math.log10(high), 2001)
+    return math.sqrt(float(np.trapezoid((2 * math.pi * grid) ** 2 * time_psd(fits)(grid), grid))) * 1e6
+
+
+def lowered(fits, l_1m_dbc, wander):
+    """A copy of fits with every DCO noise source lowered by one cut in dB, the least that puts L(1 MHz)
+    at or under l_1m_dbc and the wander (wander_ppm) at or under wander ppm, and the cut."""
+    noise = fits["dco_noise"]
+    level = float(np.interp(6.0, np.log10(noise["offsets_hz"]), noise["total"]))
+    cut = max(20 * math.log10(wander_ppm(fits) / wander), level - l_1m_dbc, 0.0)
+    sources = {name: [value - cut for value in values] for name, values in noise["sources"].items()}
+    quiet = noise | {"sources": sources, "total": [value - cut for value in noise["total"]]}
+    return fits | {"dco_noise": quiet}, cut
+
+
 def synthesise_increments(psd, f_s, count, rng):
     """Per-cycle increments of a time error whose one-sided PSD is psd, sampled at f_s.
 

@@ -425,6 +425,101 @@ def test_regulated_loop_holds_the_gain_of_a_known_loop(fits):
     assert gain == pytest.approx(2 * m.REG_TARGET / m.REG_WINDOW, rel=0.15)
 
 
+# ---------------------------------------------------------------- TRACK runs
+def noisy(fits):
+    """The known fits with detector and line noise, so that every draw of the plant is taken."""
+    return dict(fits, saff_sigma_s=0.3e-12, line_jitter_s=0.2e-12)
+
+
+def test_track_run_repeats_the_reference_loop_exactly(fits):
+    fits = noisy(fits)
+    for nint, nfrac in ((NINT, NFRAC), (16, 0)):
+        channel = figures.Channel(fits, nint, nfrac, 50.0)
+        cycles = 3 * m.REG_WINDOW + 100
+        reference = figures.run_loop(fits, channel, cycles, seed=5, regulate=True)
+        run = figures.TrackRun(fits, channel, seed=5)
+        run.advance(cycles - 1)
+        fast = run.arrays()
+        for key in ("dt", "code", "word", "time", "edges"):
+            assert np.array_equal(fast[key], reference[key]), key
+        regulator = reference["logic"].regulator
+        assert run.windows == regulator.windows and len(run.windows) == 3
+        assert run.kp16 == regulator.kp16 != channel.kp16
+        assert run.slips == 0 == reference["slips"]
+
+
+def test_track_run_continues_as_one_run(fits):
+    fits = noisy(fits)
+    channel = figures.Channel(fits, NINT, NFRAC, 50.0)
+    whole = figures.TrackRun(fits, channel, seed=2)
+    whole.advance(3000)
+    pieces = figures.TrackRun(fits, channel, seed=2)
+    pieces.advance(1000, record=False)
+    pieces.clear()
+    pieces.advance(1200)
+    pieces.advance(800)
+    assert np.array_equal(pieces.arrays()["time"], whole.arrays()["time"][1001:])
+    assert np.array_equal(pieces.arrays()["edges"], whole.arrays()["edges"][1001:])
+
+
+def test_track_run_stops_at_its_first_slip(fits):
+    channel = figures.Channel(fits, NINT, NFRAC, 50.0)
+    channel.word += 20 * 32          # 3,000 ppm fast, beyond what K_P = 1/16 LSB can pull in
+    run = figures.TrackRun(fits, channel, seed=1, kp16=1)
+    run.advance(5000)
+    first = run.slipped_at
+    assert first is not None and 20 < first < 5000 and run.cycles == first + 1
+    assert len(run.record["time"]) == first + 1
+    assert figures.run_loop(fits, channel, first, kp16=1, regulate=True)["slips"] == 0
+    assert figures.run_loop(fits, channel, first + 1, kp16=1, regulate=True)["slips"] == 1
+    run.advance(100)
+    assert run.cycles == first + 1
+    assert f"cycle {first}" in run.stopped("regulated run")
+
+
+def test_transfer_tones_pass_the_loops_band(fits):
+    channel = figures.Channel(fits, NINT, NFRAC, 50.0)
+    kp16 = figures.converge(fits, channel, seed=1, cycles=(figures.SIGMA_WINDOWS + 1) * m.REG_WINDOW)["kp16"]
+    gains, slipped = figures.measured_transfer(fits, channel, [50e3, 10e6], 3e-12, cycles=8192, kp16=kp16)
+    assert slipped is None and gains[0] > 0.8 and gains[1] < 0.2
+
+
+class ToneRun:
+    """A stand-in for a regulated run whose edges carry a known sinusoidal time error."""
+
+    def __init__(self, fits, amplitude_s, frequency_hz):
+        self.channel = figures.Channel(fits, NINT, NFRAC, 50.0)
+        self.amplitude, self.frequency = amplitude_s, frequency_hz
+        self.record, self.slips = {"time": []}, 0
+
+    def advance(self, cycles):
+        self.cycles = cycles
+
+    def arrays(self):
+        edges = np.cumsum(np.full(self.cycles, 16))
+        index = np.arange(self.cycles)
+        time = edges / self.channel.target + self.amplitude * np.sin(2 * math.pi * self.frequency / F_REF * index)
+        return {"time": time, "edges": edges}
+
+
+def test_output_jitter_of_a_known_tone(fits):
+    jitter, slips = figures.output_jitter(ToneRun(fits, 10e-12, 1e6), cycles=1 << 15)
+    assert slips == 0 and jitter == pytest.approx(10e-12 / math.sqrt(2), rel=0.03)
+    outside, _ = figures.output_jitter(ToneRun(fits, 10e-12, 3e3), cycles=1 << 15)
+    assert outside < 2e-12
+
+
+def test_analyse_voids_a_slipping_channel_at_once(fits):
+    loud = garble(fits, lambda f: f["dco_noise"].update(
+        sources={"white": [x + 40 for x in f["dco_noise"]["total"]]},
+        total=[x + 40 for x in f["dco_noise"]["total"]]))
+    channel = figures.Channel(loud, NINT, NFRAC, 50.0)
+    result = figures.analyse(loud, channel, 1)
+    assert result["slips"] == 1 and "bw" not in result
+    assert "converging run (stopped at its first slip, cycle" in result["slipped"]
+    assert int(result["slipped"].rstrip(")").split("cycle ")[1]) < m.REG_WINDOW
+
+
 def test_slips_are_counted_both_ways(fits):
     plant = m.Plant(fits, noise=False)
     code = int(round(plant.tuning.word(fits["band"], TARGET) / 32))
@@ -471,6 +566,22 @@ def test_time_psd_and_synthesised_increments(fits):
     frequency = np.linspace(1, F_REF / 2, 200001)
     expected = np.trapezoid(4 * np.sin(math.pi * frequency / F_REF) ** 2 * psd(frequency), frequency)
     assert np.var(increments) == pytest.approx(expected, rel=0.05)
+
+
+def test_wander_and_noise_lowered_to_an_aim(fits):
+    # white FM at -100 dBc/Hz at 1 MHz: 2 L(f) f^2 = 200 Hz^2/Hz from 10 kHz to 1 MHz
+    expected = math.sqrt(200 * 990e3) / TARGET * 1e6
+    assert noise.wander_ppm(fits) == pytest.approx(expected, rel=1e-3)
+    assert noise.lowered(fits, -99.0, 30.0)[1] == 0.0
+    quiet, cut = noise.lowered(fits, -103.0, 30.0)
+    assert cut == pytest.approx(3.0, abs=1e-6)
+    assert quiet["dco_noise"]["sources"]["white"][0] == pytest.approx(fits["dco_noise"]["total"][0] - 3.0)
+    quiet, cut = noise.lowered(fits, -99.0, expected / 2)
+    assert cut == pytest.approx(6.02, abs=0.01)
+    assert noise.wander_ppm(quiet) == pytest.approx(expected / 2, rel=1e-3)
+    assert fits["dco_noise"]["total"][0] == quiet["dco_noise"]["total"][0] + cut
+    with pytest.raises(KeyError):
+        noise.lowered({key: value for key, value in fits.items() if key != "dco_noise"}, -99.0, 30.0)
 
 
 def test_integrated_white_noise():
@@ -643,6 +754,12 @@ def test_longest_run_of_equal_decisions():
     assert logic.longest_run([True, True, False, False, False, True]) == 3
     assert logic.longest_run([False] * 5 + [True]) == 5
     assert logic.longest_run([]) == 0
+
+
+def test_lock_percentile_reads_inf_where_starts_did_not_lock():
+    assert figures.percentile(np.arange(1.0, 11.0), 90) == pytest.approx(9.1)
+    assert figures.percentile([20.0] * 8 + [math.inf] * 2, 90) == math.inf
+    assert figures.percentile([20.0] * 8 + [math.inf] * 2, 50) == 20.0
 
 
 def test_worst_start_in_both_orders():

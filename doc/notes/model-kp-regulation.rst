@@ -85,7 +85,8 @@ dither on every channel, or where the DCO wanders less than the proportional ste
 1.0 MHz loop (about 20 to 35 ppm here) can follow. Two remedies remain for the design: a
 pseudo-random dither of the line selects (a mapper LSB, T_v/128) on channels whose residue does
 not spread, or a DCO whose wander from 10 kHz to 1 MHz is well under 30 ppm rms. Each must be shown
-by the model at every corner.
+by the model at every corner. On the model bench's own fits the excursions were traced to slewing
+that the regulator itself drives, and a rule against it was tried (model-kp-slewing.rst).
 
 The runs were made with the following script in the repository's root, the DCO noise cut as in
 the table (tests/cases/sweep/ holds the fits)::

@@ -53,3 +53,7 @@ cold_start need a DCO whose frequency noise below 1 MHz lies well below the loop
 about 15 dB less flicker from the bias core, the starve mirrors and the ring together. This is the
 third recorded attempt on these rows, after the wider ring (dco-phase-noise.rst) and the beta_P
 sweep (model-dco-noise-slips.rst).
+
+The sweep's script has since changed: each setting now runs ``analyse`` with the K_P regulator
+on, from beta_P as its start, and a run stops at its first slip, so its lines no longer hold the
+missed-edge count of doc/runs/model_sweep.txt.
