@@ -41,7 +41,19 @@ KIT_DELAY = 60e-12
 # KLU takes a quarter off these decks with the same time points and tap delays to 1e-16 s, and
 # finds the operating point at tt, ss and ff. It stalled only on the loop's transistor deck.
 TRAN = ".tran 5p {stop:.6g} 0 200p"
-OPTIONS = "method=trap trtol=1 klu"
+TRTOL = 1
+OPTIONS = f"method=trap trtol={TRTOL} klu"
+
+# A periodic run goes back to the default truncation tolerance from just before ref falls until
+# just before its next rise. The reset edges then take 140 time points a period instead of 340,
+# and the next period's tap delays move by under 0.01 ps. Device bypass was tried and moved them
+# by up to 1.8 ps, and trtol=20 by 0.12 ps.
+LOOSE_TRTOL = 7
+LOOSE_AFTER = REF_HIGH - 0.5e-9
+LOOSE_UNTIL = PERIOD - 1e-9
+
+# A probe stops once the last tap of both lines has passed this share of the supply.
+PROBE_DONE = 0.75
 
 # Detector time error in lock (integer channel). It smooths the sign of each decision the way
 # the loop's own noise does, so the correlations below are the ones that the LMS averages.
@@ -119,14 +131,16 @@ def pwl(points):
 
 
 # ---------------------------------------------------------------- bench deck
-def deck(where, trim_r, trim_f, cycles, folder, bias="block", probes=(), stop=None, dco_period=None, control=True):
+def deck(where, trim_r, trim_f, cycles, folder, bias="block", probes=(), stop=None, dco_period=None, control=True,
+         loose=()):
     """The cancel block driven as in the loop.
 
     cycles: (nr, nf, skew) for each reference period, where skew delays the fb edge. The first
     period is a warm-up and is not measured. With dco_period set, fb is as wide as div and the
     selects move at ld of the period before; without it fb is FB_HIGH wide and the selects move
     at the same time after a DCO period of 600 MHz. With control off the deck ends after its
-    .tran card, for a Session to run.
+    .tran card, for a Session to run. loose: (start, end) stretches run at LOOSE_TRTOL, the last
+    end None for the rest of the run.
     """
     vdd = where["vdd"]
     stop = stop or START + PERIOD * len(cycles)
@@ -197,12 +211,39 @@ def deck(where, trim_r, trim_f, cycles, folder, bias="block", probes=(), stop=No
     if control:
         lines += [".control",
                   f"save {saved}",
-                  "run",
+                  *tolerance_steps(loose, stop),
                   "set wr_singlescale",
                   "wrdata waves.txt " + saved,
                   ".endc"]
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def tolerance_steps(loose, stop):
+    """Control lines that run the transient, at LOOSE_TRTOL inside each loose stretch.
+
+    Each switch stops the run at its time, changes trtol and resumes. "delete all" also drops the
+    save list, which the running analysis has already taken.
+    """
+    switches = []
+    for start, end in loose:
+        switches.append((start, LOOSE_TRTOL))
+        if end is not None:
+            switches.append((end, TRTOL))
+    times = [0.0] + [time for time, _ in switches] + [stop]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])) or \
+            any(end is None for _, end in loose[:-1]):
+        raise ValueError("loose stretches must follow each other inside the run")
+    steps = []
+    for index, (time, trtol) in enumerate(switches):
+        steps += [f"stop when time > {time:.6g}", "resume" if index else "run", "delete all", f"option trtol={trtol:g}"]
+    return steps + ["resume" if switches else "run"]
+
+
+def reset_stretches(count):
+    """Loose stretches of a run of count periods: each reset, and the last period's to the end."""
+    return [(START + k * PERIOD + LOOSE_AFTER, START + k * PERIOD + LOOSE_UNTIL if k < count - 1 else None)
+            for k in range(count)]
 
 
 def trim_levels(vdd, trim_r, trim_f):
@@ -321,7 +362,11 @@ def measure(where, trim_r, trim_f, folder, name, ref_taps=None, fb_taps=None, bi
     count = max(len(ref_taps), len(fb_taps))
     pairs = [(ref_taps[k % len(ref_taps)], fb_taps[k % len(fb_taps)], 0.0) for k in range(count)]
     cycles = [pairs[-1]] + pairs
-    waves = simulate(where, trim_r, trim_f, cycles, folder, name, bias, dco_period=dco_period)
+    dco = dco_period or DCO_PERIOD
+    if LD_DELAY * dco >= LOOSE_AFTER or DIV_WIDTH * dco + EDGE >= LOOSE_AFTER:
+        raise ValueError(f"ld of a {dco * 1e9:.3g} ns DCO period falls in the loose stretch")
+    waves = simulate(where, trim_r, trim_f, cycles, folder, name, bias, dco_period=dco_period,
+                     loose=reset_stretches(len(cycles)))
     vdd = where["vdd"]
     ref_pin = edges(waves, vdd, len(cycles), "ref")[1:]
     fb_pin = edges(waves, vdd, len(cycles), "fb")[1:]
@@ -378,7 +423,7 @@ class Session:
         (self.folder / "session.sp").write_text(text)
         self.process = subprocess.Popen(["ngspice", "-p", "session.sp"], cwd=self.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.command("set noaskquit", "set wr_singlescale", f"save {vectors(NODES)}", name="session")
+        self.command("set noaskquit", "set wr_singlescale", name="session")
 
     def __enter__(self):
         return self
@@ -420,15 +465,34 @@ class Session:
         return log
 
     def probe(self, trim_r, trim_f, name):
-        """As probe(): every tap of both lines from one edge, at these trims."""
+        """As probe(): every tap of both lines from one edge, at these trims.
+
+        The run stops once the fb line's last tap has risen, and goes on until the ref line's
+        last tap has risen too where that one is later (a slow ref code beside a fast fb code).
+        A run that reaches its end first leaves the missing edge for internal() to refuse.
+        """
         self.count += 1
         name = f"{self.count:02d}_{name}"
         table = self.folder / f"{name}.txt"
         table.unlink(missing_ok=True)
-        levels = trim_levels(self.where["vdd"], trim_r, trim_f)
+        vdd = self.where["vdd"]
+        done = PROBE_DONE * vdd
+        last = {"ref": f"v(xdut.rn{REF_TAPS - 1})", "fb": f"v(xdut.fn{FB_TAPS - 1})"}
+        levels = trim_levels(vdd, trim_r, trim_f)
         alters = [f"alter v{pin} dc = {level:g}" for pin, level in levels.items()]
-        self.command(*alters, "run", f"wrdata {table.name} {vectors(NODES)}", "destroy all", name=name)
-        return internal(load(table, NODES), self.where["vdd"], 0, name)
+        log = self.command(*alters, f"save {vectors(NODES)}", f"stop when {last['fb']} > {done:g}", "run",
+                           "delete all", *(f"print {node}[length(time)-1]" for node in last.values()),
+                           name=name)
+        reached = {}
+        for line, node in last.items():
+            found = re.search(rf"^{re.escape(node)}\[length\(time\)-1\]\s*=\s*(\S+)", log, re.M | re.I)
+            if not found:
+                raise spice.SimulationError(f"{self.folder / name}: ngspice gave no last value of {node}")
+            reached[line] = float(found.group(1)) > done
+        if reached["fb"] and not reached["ref"]:
+            self.command(f"stop when {last['ref']} > {done:g}", "resume", "delete all", name=f"{name}_ref")
+        self.command(f"wrdata {table.name} {vectors(NODES)}", "destroy all", name=f"{name}_table")
+        return internal(load(table, NODES), vdd, 0, name)
 
 
 def full(measured):

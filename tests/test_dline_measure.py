@@ -773,11 +773,14 @@ def test_search_keeps_the_best_probe_when_its_runs_are_spent():
 FAKE_NGSPICE = """#!{python}
 import os, shutil, sys
 mode = os.environ["FAKE_MODE"]
-with open("alters.txt", "a") as alters:
+last = dict(zip(("ref", "fb"), os.environ.get("FAKE_LAST", "1.8 1.8").split()))
+with open("alters.txt", "a") as alters, open("commands.txt", "a") as commands:
     for line in sys.stdin:
         words = line.split()
         if not words:
             continue
+        commands.write(line)
+        commands.flush()
         if words[0] == "quit":
             break
         if words[0] == "echo":
@@ -785,6 +788,8 @@ with open("alters.txt", "a") as alters:
         elif words[0] == "alter":
             alters.write(line)
             alters.flush()
+        elif words[0] == "print" and mode != "mute":
+            print(words[1] + " = " + last["ref" if "rn" in words[1] else "fb"], flush=True)
         elif words[0] == "run":
             print("Initial Transient Solution", flush=True)
             if mode == "error":
@@ -834,7 +839,36 @@ def test_session_probes_every_tap_and_sets_each_trim_bit(fake_ngspice, monkeypat
     assert "Vtrim_r7 strim_r7 0" in (folder / "session.sp").read_text()
 
 
-@pytest.mark.parametrize("mode", ["error", "dies", "silent"])
+def session_commands(folder):
+    return [line.strip() for line in (folder / "commands.txt").read_text().splitlines()]
+
+
+def test_session_probe_stops_on_the_last_fb_tap(fake_ngspice, monkeypatch):
+    where, folder = fake_ngspice
+    monkeypatch.setenv("FAKE_MODE", "good")
+    monkeypatch.setenv("FAKE_LAST", "1.8 1.8")
+    with dline.Session(where, folder) as session:
+        session.probe(0, 0, "probe")
+    commands = session_commands(folder)
+    assert "stop when v(xdut.fn22) > 1.35" in commands
+    assert commands.index("stop when v(xdut.fn22) > 1.35") < commands.index("run")
+    assert "resume" not in commands
+    assert commands.index("run") < commands.index(next(line for line in commands if line.startswith("wrdata")))
+
+
+@pytest.mark.parametrize("ref, fb, resumed", [("0.2", "1.8", True), ("1.8", "0.9", False), ("0.2", "0.9", False)])
+def test_session_probe_waits_for_a_later_ref_line(fake_ngspice, monkeypatch, ref, fb, resumed):
+    where, folder = fake_ngspice
+    monkeypatch.setenv("FAKE_MODE", "good")
+    monkeypatch.setenv("FAKE_LAST", f"{ref} {fb}")
+    with dline.Session(where, folder) as session:
+        session.probe(255, 0, "probe")
+    commands = session_commands(folder)
+    assert ("stop when v(xdut.rn7) > 1.35" in commands) == resumed
+    assert ("resume" in commands) == resumed
+
+
+@pytest.mark.parametrize("mode", ["error", "dies", "silent", "mute"])
 def test_session_fails_on_an_error_a_lost_process_or_a_missing_table(fake_ngspice, monkeypatch, mode):
     where, folder = fake_ngspice
     monkeypatch.setenv("FAKE_MODE", mode)
@@ -888,6 +922,57 @@ def test_calibrate_spends_idle_slots_on_spare_codes(monkeypatch, tmp_path):
     assert spent
     for trim_r, trim_f in spent:
         assert trim_r in dline.coarse_codes(result["trim_r"]) or trim_f in dline.coarse_codes(result["trim_f"])
+
+
+def test_tolerance_steps_switch_trtol_at_each_stretch():
+    steps = dline.tolerance_steps([(11e-9, 21e-9), (31e-9, None)], 42e-9)
+    assert steps == ["stop when time > 1.1e-08", "run", "delete all", "option trtol=7",
+                     "stop when time > 2.1e-08", "resume", "delete all", "option trtol=1",
+                     "stop when time > 3.1e-08", "resume", "delete all", "option trtol=7",
+                     "resume"]
+    assert dline.tolerance_steps([], 42e-9) == ["run"]
+
+
+@pytest.mark.parametrize("loose", [[(21e-9, 11e-9)], [(11e-9, 21e-9), (15e-9, None)], [(11e-9, None), (31e-9, 35e-9)],
+                                   [(11e-9, 50e-9)], [(-1e-9, 5e-9)]])
+def test_tolerance_steps_refuse_stretches_out_of_order_or_outside_the_run(loose):
+    with pytest.raises(ValueError):
+        dline.tolerance_steps(loose, 42e-9)
+
+
+def test_reset_stretches_leave_every_edge_and_ld_at_the_tight_tolerance():
+    stretches = dline.reset_stretches(3)
+    assert len(stretches) == 3 and stretches[-1][1] is None
+    for k, (start, end) in enumerate(stretches):
+        rise = dline.START + k * dline.PERIOD
+        assert rise + dline.LD_DELAY / 600e6 < start < rise + dline.REF_HIGH
+        if end is not None:
+            assert rise + dline.REF_HIGH < end < rise + dline.PERIOD
+
+
+def test_measure_runs_the_resets_loose(monkeypatch, tmp_path):
+    seen = {}
+    simulate = stand_in()
+
+    def spy(*args, **options):
+        seen.update(options)
+        return simulate(*args, **options)
+    monkeypatch.setattr(dline, "simulate", spy)
+    dline.measure(WHERE, 0, 0, tmp_path, "taps", ref_taps=[0, 3], fb_taps=[0, 5, 22], dco_period=1 / 900e6)
+    assert seen["loose"] == dline.reset_stretches(4)
+    monkeypatch.setattr(dline, "kit_cells", lambda folder: tmp_path / "kit_cells.spice")
+    text = dline.deck(dict(WHERE, header=tmp_path / "h", netlist=tmp_path / "n"), 0, 0, [(0, 0, 0.0)] * 4, tmp_path,
+                      loose=seen["loose"])
+    control = text.split(".control")[1]
+    assert control.count("option trtol=7") == 4 and control.count("option trtol=1") == 3
+    assert control.index("save") < control.index("run") < control.index("wrdata")
+
+
+def test_measure_refuses_an_ld_inside_the_loose_stretch(monkeypatch, tmp_path):
+    monkeypatch.setattr(dline, "simulate", stand_in())
+    dline.measure(WHERE, 0, 0, tmp_path, "taps", ref_taps=[0], fb_taps=[0], dco_period=1 / 600e6)
+    with pytest.raises(ValueError):
+        dline.measure(WHERE, 0, 0, tmp_path, "taps", ref_taps=[0], fb_taps=[0], dco_period=1 / 400e6)
 
 
 def test_probe_stops_before_ref_falls():

@@ -130,7 +130,9 @@ element_sigma_pct      1.650       1.645
 - The run through the multiplexers is 24 reference periods of the whole block with both lines'
   set and reset edges in each, about 19,300 time points, and alone it exceeds a mismatch sample's
   6 minutes at a load of 9. The bench stays over its budget at every corner until that run costs
-  less or the budget is set from it.
+  less or the budget is set from it. Its resets now run at the default truncation tolerance, and
+  its probes stop after the last tap (note "dline: resets at the tight tolerance, probes too
+  long").
 - residual_bound misses at ff: 2.486 ps of residual against a bound of 2.42 ps from the mean step
   of 0.382 ps over coarse 5 of the fb line. Before the fix the same row read 0.896 with 2.700 ps,
   because its step came from fb codes 5/13 and 5/17, 0.475 ps apart, across the carry into fine
