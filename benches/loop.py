@@ -63,6 +63,10 @@ REF_PIN_LOAD = 30e-15               # route and the cancel block's ref inverter,
 
 LOOP_NICE    = -5                   # scheduling priority of the loop bench and its runs
 
+# KLU takes a quarter to a third off these decks' transient, and moves fb_d - ref_d no more than a
+# 1 ps change of the step limit does. Their operating points converge under it at tt, ss and ff.
+DECK_OPTIONS = ".option method=trap chgtol=1e-15 klu"
+
 KIT = ["sky130_fd_sc_hd__buf_2"]
 
 
@@ -139,6 +143,7 @@ def control(name, saved, step, stop):
             "set xtrtol=7",
             f"save {' '.join(saved)}",
             "run",
+            "rusage all",
             f"write {name}.raw {' '.join(saved)}",
             ".endc",
             ".end"]
@@ -163,7 +168,13 @@ def simulate(where, folder, name, text):
     bad = [match.group(0) for match in spice.ERROR.finditer(REVERSAL.sub("", log))]
     if done.returncode != 0 or bad:
         raise spice.SimulationError(f"{folder / name}.sp: ngspice exit {done.returncode}; {bad[:2]}")
-    return spice.read_raw(folder / f"{name}.raw"), (time.monotonic() - started) / 60, reversals
+    return spice.read_raw(folder / f"{name}.raw"), (time.monotonic() - started) / 60, reversals, spice.statistics(log)
+
+
+def cost_figures(run, cost, stop):
+    """CPU minutes and CPU seconds a simulated ns of one run, as ngspice counts its transient."""
+    return {f"{run}_cpu_minutes": cost["cpu_s"] / 60, f"{run}_cpu_s_per_ns": cost["cpu_s"] / (stop * 1e9),
+            f"{run}_iterations_per_ns": cost["iterations"] / (stop * 1e9)}
 
 
 def rises(waves, node, vdd, after=0.0):
@@ -227,7 +238,7 @@ def settle_deck(where, fits, vvp, ref_delay, stop, marks=(), name="settle"):
     lines = ["* loop settling run: cancellation path and bias on transistors, behavioural DCO and mmd",
              spice.preamble(where).rstrip(),
              spice.kit_cells(KIT).rstrip(),
-             ".option method=trap chgtol=1e-15",
+             DECK_OPTIONS,
              spice.TRAN_OPTIONS,
              "",
              "*------------------------------------------------------------------ supplies and inputs",
@@ -308,7 +319,8 @@ def settling_run(where, fits, folder, log):
     (folder / "dco_table.txt").write_text((folder / "rehearsal" / "dco_table.txt").read_text())
     vvp = compile_logic(folder, "loop_settle.sv", "loop_settle", parameters)
     aim_stop = divs[first] + AIM_AFTER
-    waves, aim_minutes, _ = simulate(where, folder, "aim", settle_deck(where, fits, vvp, ref_delay, aim_stop, marks, "aim"))
+    waves, aim_minutes, _, aim_cost = simulate(where, folder, "aim",
+                                               settle_deck(where, fits, vvp, ref_delay, aim_stop, marks, "aim"))
     aimed = first_difference(where, waves, divs[first])
     ref_delay = float(np.mod(ref_delay + aimed - PRESET_S, REF_PERIOD))
     log(f"aim run: {aim_minutes:.1f} min, first difference {aimed * 1e12:.2f} ps from the fits, "
@@ -316,12 +328,13 @@ def settling_run(where, fits, folder, log):
 
     # run
     stop = DCO_START + (SETTLE_HOLD + SETTLE_RUN + 1.5) * REF_PERIOD
-    waves, minutes, reversals = simulate(where, folder, "settle",
-                                         settle_deck(where, fits, vvp, ref_delay, stop, marks))
+    waves, minutes, reversals, cost = simulate(where, folder, "settle",
+                                               settle_deck(where, fits, vvp, ref_delay, stop, marks))
     log(f"settling run: {minutes:.1f} min, {waves['time'].size} time points")
     return {"folder": folder, "waves": waves, "first_div": divs[first], "kp": parameters["KpPreset"],
             "figures": {"settle_minutes": minutes + aim_minutes, "settle_aim_minutes": aim_minutes,
-                        "settle_run_minutes": minutes,
+                        "settle_run_minutes": minutes, **cost_figures("settle_aim", aim_cost, aim_stop),
+                        **cost_figures("settle_run", cost, stop),
                         "settle_fit_difference_ps": aimed * 1e12, "settle_cosim_reversals": reversals}}
 
 
@@ -361,7 +374,7 @@ def phase_deck(where, vvp, stop):
              spice.preamble(where).rstrip(),
              f'.include "{ROOT}/circuits/boxtick_analog.spice"',
              spice.kit_cells(KIT).rstrip(),
-             ".option method=trap chgtol=1e-15",
+             DECK_OPTIONS,
              spice.TRAN_OPTIONS,
              "",
              f"Vdd    vdd     0  {vdd}",
@@ -406,7 +419,7 @@ def transistor_deck(where, vvp, ref_delay, stop):
              spice.preamble(where).rstrip(),
              f'.include "{ROOT}/circuits/boxtick_analog.spice"',
              spice.kit_cells(KIT).rstrip(),
-             ".option method=trap chgtol=1e-15",
+             DECK_OPTIONS,
              spice.TRAN_OPTIONS,
              "",
              "*------------------------------------------------------------------ supplies and inputs",
@@ -441,8 +454,9 @@ def phase_run(where, fits, folder, log):
     parameters = transistor_parameters(fits)
     vvp = compile_logic(folder, "loop_cosim.sv", "loop_cosim", parameters)
     first = RUN_HOLD
-    stop = RESET_AT + (first + 1.3) * REF_PERIOD
-    waves, minutes, _ = simulate(where, folder, "phase", phase_deck(where, vvp, stop))
+    # The last held ld edge comes 45.5 to 45.7 ns after the release at tt, ss and ff.
+    stop = RESET_AT + (first + 0.6) * REF_PERIOD
+    waves, minutes, _, cost = simulate(where, folder, "phase", phase_deck(where, vvp, stop))
     log(f"phase run: {minutes:.1f} min")
     divs = rises(waves, "v(div)", vdd, RESET_AT)
     if divs.size < first + 1:
@@ -456,7 +470,7 @@ def phase_run(where, fits, folder, log):
     codes = codes_at(waves, bus("fine", 10), loads[:-1] + 1e-9, vdd)
     table = block_fits.dco_table(fits)
     selects = divs[first] + 0.2e-9
-    return {"div": float(divs[first]), "minutes": minutes,
+    return {"div": float(divs[first]), "minutes": minutes, "cost": cost_figures("phase_run", cost, stop),
             "offset_ppm": float(np.mean(1 / (held * table[codes]) - 1) * 1e6),
             "ref_pin_delay": float(np.min(np.mod(rises(waves, "v(ref)", vdd), REF_PERIOD))),
             "nf": int(codes_at(waves, ["l_" + name for name in bus("nf", 5)], [selects], vdd)[0]),
@@ -477,13 +491,15 @@ def transistor_run(where, fits, phase, folder, log):
     ref_ramp = (phase["div"] + block_fits.tap_delay(fits, "fb", phase["nf"])
                 - block_fits.tap_delay(fits, "ref", phase["nr"]) - PRESET_S - phase["ref_pin_delay"])
     stop = RESET_AT + (RUN_HOLD + RUN_CYCLES + 0.5) * REF_PERIOD
-    waves, minutes, reversals = simulate(where, folder, "run",
-                                         transistor_deck(where, vvp, float(np.mod(ref_ramp, REF_PERIOD)), stop))
+    waves, minutes, reversals, cost = simulate(where, folder, "run",
+                                               transistor_deck(where, vvp, float(np.mod(ref_ramp, REF_PERIOD)), stop))
     log(f"transistor run: {minutes:.1f} min, {waves['time'].size} time points")
     return {"folder": folder, "waves": waves, "kp": parameters["KpPreset"],
             "figures": {"transistor_minutes": minutes + phase["minutes"], "phase_run_minutes": phase["minutes"],
                         "transistor_run_minutes": minutes,
-                        "transistor_cosim_reversals": reversals, "preset_offset_ppm": phase["offset_ppm"]}}
+                        "transistor_cosim_reversals": reversals, "preset_offset_ppm": phase["offset_ppm"],
+                        "transistor_points_per_ns": waves["time"].size / (stop * 1e9),
+                        **phase["cost"], **cost_figures("transistor_run", cost, stop)}}
 
 
 def transistor_figures(where, fits, folder, waves, kp):

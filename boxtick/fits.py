@@ -414,11 +414,41 @@ def trim_table(where, folder):
     return {"trim": list(TRIM_SAMPLES), "tau_f_s": taus_f, "tau_r_s": taus_r}
 
 
-def detector(where, folder, found, log):
-    """Detector offset by bisection through the block, both lines on tap 0."""
-    result = dline.detector(where, found["trim_r"], found["trim_f"], Path(folder) / "detector", found["lead_s"],
-                            span=DETECTOR_SPAN, resolution=DETECTOR_RESOLUTION, log=log)
-    return float(result["offset"])
+def detector(where, folder, found, log, decide=dline.decide):
+    """Detector offset by bisection through the block, both lines on tap 0.
+
+    The bisection starts at zero and runs an end of the span only when the bracket reaches it, so
+    an offset inside the span costs three decisions where a check of both ends first costs five.
+    The bracket and the offset are those of the bisection that checks the ends first.
+    """
+    folder = Path(folder) / "detector"
+    runs = []
+
+    def decision(asked):
+        result = decide(where, found["trim_r"], found["trim_f"], folder, f"detector_{len(runs)}", found["lead_s"],
+                        asked)
+        runs.append(result)
+        log(f"  detector: fb_d {result['delta'] * 1e12:+.2f} ps after ref_d, {'early' if result['early'] else 'late'}")
+        return result
+
+    low, high = None, None
+    low_asked, high_asked = -DETECTOR_SPAN, DETECTOR_SPAN
+    while high_asked - low_asked > DETECTOR_RESOLUTION:
+        asked = (low_asked + high_asked) / 2
+        result = decision(asked)
+        if result["early"]:
+            low, low_asked = result, asked
+        else:
+            high, high_asked = result, asked
+
+    # ends of the span, where the bracket reached them
+    if low is None:
+        low = decision(-DETECTOR_SPAN)
+    if high is None:
+        high = decision(DETECTOR_SPAN)
+    if not low["early"] or high["early"]:
+        raise FitError(f"the decision does not turn within +-{DETECTOR_SPAN * 1e12:.0f} ps")
+    return float((low["delta"] + high["delta"]) / 2)
 
 
 def saff_ramp(where, folder, found):

@@ -44,8 +44,8 @@ def preamble(where):
 # Options of every transient deck (doc/notes/bench-run-time.rst). At ff the bias cell's operating
 # point defeats plain Newton and both gmin stepping methods, and source stepping finds it:
 # gminsteps=0 goes there at once (45 s in place of 150 s on the loop's deck). Where plain Newton
-# converges (tt, ss) nothing changes. KLU was tried and left out: 23 % faster at tt, but it stalled
-# for over 10 minutes in the operating point at ff.
+# converges (tt, ss) nothing changes. KLU is left to the decks that choose it, because it breaks
+# .noise.
 TRAN_OPTIONS = ".option gminsteps=0"
 
 
@@ -68,6 +68,23 @@ def run(deck, folder, name, raw=False):
     if done.returncode != 0 or bad:
         raise SimulationError(f"{path}: ngspice exit {done.returncode}; {bad[:2]}")
     return log
+
+
+STATISTICS = (("cpu_s",      "Transient analysis time"),
+              ("accepted",   "Accepted timepoints"),
+              ("rejected",   "Rejected timepoints"),
+              ("iterations", "Transient iterations"))
+
+
+def statistics(log):
+    """{name: value} of the transient's time and counts, from the lines of 'rusage all' after a run."""
+    found = {}
+    for name, label in STATISTICS:
+        match = re.search(rf"(?m)^{label} = ([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)\s*$", log)
+        if not match:
+            raise SimulationError(f"the log has no line '{label} = ...': 'rusage all' did not run")
+        found[name] = float(match[1])
+    return found
 
 
 def measures(log):

@@ -123,6 +123,43 @@ def test_tap_delay_adds_the_tap_to_the_path_of_tap_zero():
         fits.tap_delay(found, "fb", -1)
 
 
+# ---------------------------------------------------------------- detector offset
+def saff(offset, skew=0.3e-12, swapped=False):
+    """A decide() stand-in whose fb_d lands skew after the asked time, early below the offset."""
+    asked_times = []
+
+    def decide(where, trim_r, trim_f, folder, name, lead, asked):
+        asked_times.append(asked)
+        delta = asked + skew
+        return {"delta": delta, "early": int((delta > offset) if swapped else (delta < offset))}
+    return decide, asked_times
+
+
+FOUND = {"trim_r": 42, "trim_f": 58, "lead_s": 1e-11}
+
+
+def test_detector_offset_inside_the_span_takes_three_decisions(tmp_path):
+    decide, asked = saff(-2.7e-12)
+    offset = fits.detector({}, tmp_path, FOUND, lambda text: None, decide)
+    assert offset == pytest.approx(-2.7e-12, abs=1e-15)
+    assert asked == pytest.approx([0.0, -4e-12, -2e-12])
+
+
+def test_detector_offset_near_an_end_runs_that_end(tmp_path):
+    decide, asked = saff(-7.2e-12)
+    assert fits.detector({}, tmp_path, FOUND, lambda text: None, decide) == pytest.approx(-6.7e-12, abs=1e-15)
+    assert asked[-1] == pytest.approx(-8e-12)
+
+
+def test_detector_offset_refuses_a_swapped_or_stuck_decision(tmp_path):
+    with pytest.raises(fits.FitError):
+        fits.detector({}, tmp_path, FOUND, lambda text: None, saff(-2.7e-12, swapped=True)[0])
+    with pytest.raises(fits.FitError):
+        fits.detector({}, tmp_path, FOUND, lambda text: None, saff(20e-12)[0])
+    with pytest.raises(KeyError):
+        fits.detector({}, tmp_path, {"trim_r": 42}, lambda text: None, saff(-2.7e-12)[0])
+
+
 def dense_edges(response, rates=(790e6, 795e6, 799e6)):
     """Edges of a DCO whose rate follows response(t) after each code change of the dense run."""
     begins = np.array([fits.FINE_START - fits.FINE_SETTLE, 81e-9, 122e-9])

@@ -234,3 +234,32 @@ def test_bus_values_read_msb_first():
         measure.bus_values(time, [], [0.5e-9], 0.9)
     with pytest.raises(MeasureError):
         measure.bus_values(time, [high[:2]], [0.5e-9], 0.9)
+
+
+# ---------------------------------------------------------------- run cost
+def loop_bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "benches" / "loop.py"
+    spec = importlib.util.spec_from_file_location("loop_bench_cost", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_cost_figures_of_a_known_run():
+    bench = loop_bench()
+    cost = {"cpu_s": 1541.1, "accepted": 52309, "rejected": 17275, "iterations": 264275}
+    figures = bench.cost_figures("settle_run", cost, 1.776e-6)
+    assert figures["settle_run_cpu_minutes"] == pytest.approx(25.685)
+    assert figures["settle_run_cpu_s_per_ns"] == pytest.approx(0.86774, rel=1e-4)
+    assert figures["settle_run_iterations_per_ns"] == pytest.approx(148.80, rel=1e-4)
+    with pytest.raises(KeyError):
+        bench.cost_figures("settle_run", {"cpu_s": 1541.1}, 1.776e-6)
+
+
+def test_every_loop_deck_reports_its_cost_and_uses_klu():
+    bench = loop_bench()
+    lines = bench.control("run", ["v(ref_d)"], "25p", 2.6e-7)
+    assert lines.index("run") < lines.index("rusage all") < lines.index("write run.raw v(ref_d)")
+    assert bench.DECK_OPTIONS.split()[-1] == "klu"

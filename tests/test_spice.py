@@ -70,3 +70,15 @@ def test_error_pattern_takes_a_dropped_device_line_as_an_error():
     clean = "Warning: Eta0 = -0.0261666 is negative.\nNote: Simulation executed from .control section\n"
     assert spice.ERROR.search(dropped)
     assert not spice.ERROR.search(clean)
+
+
+def test_statistics_reads_the_rusage_lines_and_refuses_a_log_without_them():
+    log = ("Total iterations = 60157\nTransient iterations = 60074\nAccepted timepoints = 11901\n"
+           "Rejected timepoints = 3938\nTransient analysis time = 331.857\n"
+           "Transient iterations for the last time point = 0\n")
+    found = spice.statistics(log)
+    assert found == {"cpu_s": pytest.approx(331.857), "accepted": 11901, "rejected": 3938, "iterations": 60074}
+    with pytest.raises(spice.SimulationError):
+        spice.statistics(log.replace("Accepted timepoints = 11901\n", ""))
+    with pytest.raises(spice.SimulationError):
+        spice.statistics(log.replace("331.857", "n/a"))

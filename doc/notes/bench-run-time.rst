@@ -41,7 +41,9 @@ Parsing the deck and expanding the kit's device subcircuits costs 92 s a run on 
   ff had run 7 minutes unfinished, against 2 to 4 minutes before.
 - KLU was tried as well. It cut the transient at tt by a quarter (0.3 ps on the DCO's 40th edge)
   but stalled for over ten minutes in the operating point at ff, with or without gmin stepping,
-  so it is left out.
+  so it was left out. With ``gminsteps=0`` in place, the loop's settling, phase and transistor
+  decks later found their operating points under KLU at tt, ss and ff within a minute, and those
+  decks now use it (see the note on the loop bench's run time).
 - The loop bench's limit is 70 minutes and one ngspice run's 50, the model bench's 40, so that a
   stalled run ends the bench inside CI's two hours. The loop bench at ff then took 51.1 minutes
   through ``signoff sim`` on a machine at a load of 5 (fits 12.2, settling run 34.8, transistor run

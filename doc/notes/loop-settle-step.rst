@@ -137,5 +137,7 @@ size of the deck's own numerical spread, so the limit stays at 200 ps. Gear inte
 more iterations than trap on the held cycles and was stopped there. In the loop bench at tt the
 settling run of 85 cycles after the held ones took 30.4 minutes (29.4 points and 1.03 s a simulated
 nanosecond, the machine's load falling from 13 to under 1) and 39.7 minutes in an earlier run at a
-load of 8 to 10, against the 22 core-minutes of the budget.
+load of 8 to 10, against the 22 core-minutes of the budget. With the KLU solver the same run took
+29.5 points and 0.87 CPU s a simulated nanosecond, 25.7 minutes at a load of 9 to 10 (see the note
+on the loop bench's run time).
 
