@@ -13,35 +13,75 @@ BAND_SETTLE       = 6           # a bank change to the first sample of its count
 WORD_SETTLE       = 8           # a fine word change to the first sample of its count
 RECIPROCAL_CYCLES = 18          # the gain's 17-bit reciprocal, from the last gain count's apply
 CORRECTION_COUNTS = (64, 128)   # counts after the first correction, which uses the gain counts
+PRODUCT_CYCLES    = 14          # the serial product of the count's error and the gain's reciprocal
 
 
 # ---------------------------------------------------------------- PI filter
+FRAC      = 11                          # fraction bits of the integral
+INTEG_MAX = (1 << (15 + FRAC)) - 1
+KP_DELAY  = 1                           # ld edges from the regulator's K_P to the filter's word
+
+# Shift bounds on the loaded mean against the integral, in K_P, by gear and decision (late, early).
+# They hold the load within 12 K_P of a centre P_old - P_new beyond the integral.
+SHIFT_BOUNDS = {"acq16": ((0, 24), (-24, 0)), "mid4": ((-9, 15), (-15, 9))}
+
+
 class LoopFilter:
-    """Gear-shifting PI filter in units of the 15-bit fine word, with K_P in word LSBs."""
+    """Gear-shifting PI filter as the logic computes it: the integral in 2^-11 LSB of the 15-bit
+    fine word, K_P in 1/16 LSB, and a shift that loads the integral at one ld and steps in the new
+    gear from the next."""
 
     def __init__(self, word, kp, gear="acq16", shifting=True):
         if gear not in m.GEARS:
             raise ValueError(f"gear is one of {m.GEARS}, not {gear!r}")
-        self.integral = float(word)
-        self.kp = float(kp)
+        if not 0 <= int(word) <= m.WORD_MAX or int(word) != word:
+            raise ValueError(f"word {word!r} is not a 15-bit fine word")
+        self.integ = int(word) << FRAC
+        self.kp = kp
         self.gear = gear
         self.shifting = shifting
-        self.reference = float(word)
+        self.reference_bits = self.integ
         self.pending = False
         self.first = True
-        self.load = 0.0
-        self.word = float(word)
+        self.load_bits = 0
+        self.word = int(word)
         self.clear()
+
+    # K_P is held as kp16, so that every step is an exact shift of it
+    @property
+    def kp(self):
+        return self.kp16 / 16
+
+    @kp.setter
+    def kp(self, value):
+        kp16 = round(value * 16)
+        if abs(kp16 - value * 16) > 1e-9 or not 0 <= kp16 <= m.KP16_LIMIT:
+            raise ValueError(f"K_P {value!r} is not a 12-bit count of 1/16 LSB")
+        self.kp16 = kp16
+
+    @property
+    def integral(self):
+        return self.integ / (1 << FRAC)
+
+    @property
+    def reference(self):
+        return self.reference_bits / (1 << FRAC)
+
+    @property
+    def load(self):
+        return self.load_bits / (1 << FRAC)
 
     def clear(self):
         self.count = 0
-        self.integral_sum = 0.0
-        self.word_sum = 0.0
+        self.integral_sum = 0
+        self.word_sum = 0
         self.early_count = 0
 
     def steps(self, gear):
+        """(P, I) of a gear in integral units."""
+        unit = self.kp16 << 7
         multiple, ratio = m.GEAR_STEPS[gear]
-        return multiple * self.kp, multiple * self.kp * ratio
+        return unit * multiple, int(unit * multiple * ratio)
 
     def step(self, early, probe=0):
         """One ld: the word for this decision, and the integral for the next.
@@ -49,61 +89,55 @@ class LoopFilter:
         probe (-1, 0 or +1) moves TRACK's word by twice K_P, as the K_P regulator asks.
         """
         late = not early
-        sign = 1.0 if late else -1.0
+        sign = 1 if late else -1
+        unit = self.kp16 << 7
         p_step, i_step = self.steps(self.gear)
-        apply = False
-        if self.pending:
-            toward = self.load >= self.integral if late else self.load <= self.integral
-            apply = toward or self.count == m.GEAR_WINDOW - 1
+        value = self.integ + sign * p_step + (2 * probe * unit if self.gear == "track" else 0)
+        self.word = min(max((value + (1 << (FRAC - 1))) >> FRAC, 0), m.WORD_MAX)
+        integ = self.integ
+        stepped = min(max(integ + sign * i_step, 0), INTEG_MAX)
+        if self.gear == "track" or not self.shifting:
+            self.integ = stepped
+            return self.word
 
-        # shift: load the window's mean of the whole word, clamped near the old gear's word
-        if apply:
-            following = m.GEARS[m.GEARS.index(self.gear) + 1]
-            p_next, i_next = self.steps(following)
-            centre = self.integral + sign * (p_step - p_next)
-            limit = m.SHIFT_LIMIT * self.kp
-            base = min(max(self.load, centre - limit), centre + limit)
-            self.word = base + sign * p_next
-            self.integral = base + sign * i_next
-            self.gear = following
+        # shift: the integral takes the clamped mean now, the new gear steps from the next ld
+        distance = self.load_bits - integ
+        if self.pending and ((distance >= 0 if late else distance <= 0) or self.count == m.GEAR_WINDOW - 1):
+            low, high = SHIFT_BOUNDS[self.gear][0 if late else 1]
+            self.integ = min(max(integ + min(max(distance, low * unit), high * unit), 0), INTEG_MAX)
+            self.gear = m.GEARS[m.GEARS.index(self.gear) + 1]
             self.pending = False
             self.first = True
-            self.reference = base
             self.clear()
-            return self.output()
-
-        self.word = self.integral + sign * p_step + 2 * probe * self.kp
-        integral = self.integral
-        self.integral = min(max(self.integral + sign * i_step, 0.0), m.WORD_MAX + 0.999)
-        if self.gear == "track" or not self.shifting:
-            return self.output()
+            return self.word
+        self.integ = stepped
 
         # settle test over the gear's window
         if self.pending:
             self.count += 1
-            return self.output()
-        self.integral_sum += integral
-        self.word_sum += min(max(self.word, 0.0), m.WORD_MAX + 0.999)
-        self.early_count += early
+            return self.word
+        integral_sum = self.integral_sum + integ
+        word_sum = self.word_sum + min(max(value, 0), INTEG_MAX)
+        early_count = self.early_count + int(bool(early))
         if self.count < m.GEAR_WINDOW - 1:
+            self.integral_sum, self.word_sum, self.early_count = integral_sum, word_sum, early_count
             self.count += 1
-            return self.output()
-        mean = self.integral_sum / m.GEAR_WINDOW
-        density = self.early_count / m.GEAR_WINDOW
+            return self.word
         following = m.GEARS[m.GEARS.index(self.gear) + 1]
-        limit = self.steps(following)[0] / 2
+        limit = self.steps(following)[0] // 2 * m.GEAR_WINDOW
+        error = integral_sum - self.reference_bits * m.GEAR_WINDOW
+        low, high = (round(bound * m.GEAR_WINDOW) for bound in m.DENSITY)
+
         # A gear's first window only sets the reference, as in the logic.
-        if (abs(mean - self.reference) < limit and m.DENSITY[0] <= density <= m.DENSITY[1]
-                and not self.first):
-            self.pending = True
-            self.load = self.word_sum / m.GEAR_WINDOW
-        self.reference = mean
+        self.pending = -limit < error < limit and low <= early_count <= high and not self.first
+        self.reference_bits = integral_sum // m.GEAR_WINDOW
+        self.load_bits = word_sum // m.GEAR_WINDOW
         self.first = False
         self.clear()
-        return self.output()
+        return self.word
 
     def output(self):
-        return int(min(max(math.floor(self.word + 0.5), 0), m.WORD_MAX))
+        return self.word
 
 
 # ---------------------------------------------------------------- sign-LMS
@@ -246,10 +280,10 @@ class Logic:
         self.code = int(word) >> m.DITHER_BITS
         self.lms = {"f": SignLms("f", trims[1]), "r": SignLms("r", trims[0])}
         self.lms_on = lms
-        # K_P and the probe reach the filter's steps through its registers: K_P three ld edges
-        # after the regulator sets it, the probe two.
+        # K_P reaches the filter's word on the ld after the regulator sets it, the probe through
+        # one more register.
         self.regulator = KpRegulator(kp16) if regulate else None
-        self.kp_pipe = [int(kp16)] * 3
+        self.kp_pipe = [int(kp16)] * KP_DELAY
         self.probe_pipe = 0
         self.word = int(word)
         self.last = None
@@ -369,10 +403,10 @@ def fll_schedule():
         if index == 2:
             edge += RECIPROCAL_CYCLES
         if index >= 2:
-            edge += m.PRODUCT_CYCLES
+            edge += PRODUCT_CYCLES
         steps.append((edge, edge + WORD_SETTLE, cycles))
         edge += WORD_SETTLE + cycles + m.APPLY_CYCLES
-    return steps, edge + m.PRODUCT_CYCLES
+    return steps, edge + PRODUCT_CYCLES
 
 
 def startup_cycles():
@@ -466,7 +500,7 @@ def cold_start(fits, nint, nfrac, beta_ppm, seed=1, dac_gain=1.0, noise=True, bi
     logic.filter = LoopFilter(logic.crossing[-1], kp16 / 16, "acq16")
     if regulate:
         logic.regulator = KpRegulator(kp16)
-        logic.kp_pipe = [kp16] * 3
+        logic.kp_pipe = [kp16] * KP_DELAY
     logic.hold = False
     slips = plant.slips
 

@@ -39,6 +39,8 @@ module fll #(
   localparam int unsigned InverseBits  = 17;
   localparam int unsigned InverseSteps = 5;
   localparam int unsigned Digits       = (ErrorBits - 1) / 2;
+  localparam int unsigned ProductSteps = Digits + 1;
+  localparam int unsigned LowKept      = ErrorBits - 1 - DroppedBits;
   localparam int unsigned ScaleBits    = 14;
   localparam int unsigned BoundSteps   = 2 * ScaleBits;
   localparam int unsigned BetaSteps    = 8;
@@ -71,6 +73,11 @@ module fll #(
   logic                        product_valid_q;
   logic signed [ErrorBits-1:0] error_q;
   logic signed [KeptBits-1:0]  product_q;
+  logic [3:0]                  product_step_q;
+  logic [ErrorBits-2:0]        digits_q;
+  logic                        negative_q;
+  logic [InverseBits+2:0]      high_q;
+  logic [ErrorBits-2:0]        low_q;
   logic [4:0]                  bound_step_q;
   logic [34:0]                 shift_sum_q;
   logic [16:0]                 low_bound_q, high_bound_q;
@@ -97,8 +104,9 @@ module fll #(
   logic [14:0]                 base;
   logic [22:0]                 expected;
   logic signed [31:0]          error, error_clamped;
-  logic signed [Product-1:0]   correction_full, sign_row;
-  logic [InverseBits+1:0]      multiple [Digits];
+  logic [InverseBits+1:0]      multiple;
+  logic [InverseBits+2:0]      partial;
+  logic signed [InverseBits+3:0] partial_signed;
   logic signed [KeptBits-1:0]  correction, correction_limited;
   logic signed [17:0]          word_next;
   logic [14:0]                 corrected;
@@ -296,27 +304,23 @@ module fll #(
                          (error < -32'sd8388608) ? -32'sd8388608 : error;
 
   // product
-  // The product is summed in base 4 from the multiples 0, 1, 2 and 3 of the inverse, with 3 x
-  // inverse formed beside the reciprocal (triple_q), so half the rows of a plain multiplier are
-  // needed. Only the bits from 2^17 up are kept. The rounding adds at least 2^17 before a shift of
-  // 18 or more, so the bits below cannot carry into the result.
-  assign sign_row = error_q[ErrorBits-1] ? -(Product'(inverse_q) << (ErrorBits - 1)) : '0;
-
+  // The product is summed in base 4, one digit of the error a cycle from its LSB, from the
+  // multiples 0, 1, 2 and 3 of the inverse, with 3 x inverse formed beside the reciprocal
+  // (triple_q). The sum shifts right two bits a step into low_q, and the error's sign bit
+  // subtracts the inverse in a last step. A corrected word therefore follows its count by
+  // ProductSteps + 1 cycles. Only the bits from 2^17 up are kept. The rounding adds at least 2^17
+  // before a shift of 18 or more, so the bits below cannot carry into the result.
   always_comb begin
-    for (int digit = 0; digit < Digits; digit++) begin
-      unique case (error_q[2*digit +: 2])
-        2'd0:    multiple[digit] = '0;
-        2'd1:    multiple[digit] = (InverseBits+2)'(inverse_q);
-        2'd2:    multiple[digit] = {1'b0, inverse_q, 1'b0};
-        default: multiple[digit] = triple_q;
-      endcase
-    end
-
-    correction_full = sign_row;
-    for (int digit = 0; digit < Digits; digit++) begin
-      correction_full = correction_full + (Product'(multiple[digit]) << (2 * digit));
-    end
+    unique case (digits_q[1:0])
+      2'd0:    multiple = '0;
+      2'd1:    multiple = (InverseBits+2)'(inverse_q);
+      2'd2:    multiple = {1'b0, inverse_q, 1'b0};
+      default: multiple = triple_q;
+    endcase
   end
+
+  assign partial        = high_q + (InverseBits+3)'(multiple);
+  assign partial_signed = $signed({1'b0, high_q}) - (negative_q ? $signed((InverseBits+4)'(inverse_q)) : '0);
 
   // rounding and word
   always_comb begin
@@ -334,15 +338,36 @@ module fll #(
                               (word_next > 18'sd32767) ? 15'h7fff : word_next[14:0];
 
   // correction registers
+  // A clear or a start abandons a product in progress.
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       product_valid_q <= 1'b0;
       error_q         <= '0;
       product_q       <= '0;
+      product_step_q  <= '0;
+      digits_q        <= '0;
+      negative_q      <= 1'b0;
+      high_q          <= '0;
+      low_q           <= '0;
     end else begin
-      product_valid_q <= product_start && !clear_i && !start_i;
+      product_valid_q <= (product_step_q == 4'd1) && !clear_i && !start_i;
       error_q         <= error_clamped[ErrorBits-1:0];
-      if (product_start) product_q <= correction_full[Product-1:DroppedBits];
+      if (clear_i || start_i) begin
+        product_step_q <= '0;
+      end else if (product_start) begin
+        product_step_q <= 4'(ProductSteps);
+        digits_q       <= error_q[ErrorBits-2:0];
+        negative_q     <= error_q[ErrorBits-1];
+        high_q         <= '0;
+      end else if (product_step_q > 4'd1) begin
+        product_step_q <= product_step_q - 1'b1;
+        digits_q       <= digits_q >> 2;
+        high_q         <= partial >> 2;
+        low_q          <= {partial[1:0], low_q[ErrorBits-2:2]};
+      end else if (product_step_q == 4'd1) begin
+        product_step_q <= '0;
+        product_q      <= {partial_signed[KeptBits-LowKept-1:0], low_q[ErrorBits-2:DroppedBits]};
+      end
     end
   end
 

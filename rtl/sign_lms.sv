@@ -29,7 +29,8 @@ module sign_lms #(
   localparam int unsigned CorrFrac   = MeanFrac - MeanShift;
   localparam int unsigned MeanWidth  = CodeWidth + MeanFrac;
   localparam int unsigned DevWidth   = MeanWidth + 2;
-  localparam int unsigned CorrWidth  = $clog2(Threshold + 1) + CodeWidth + CorrFrac + 3;
+  localparam int unsigned LimitBits  = ($clog2(Threshold) > CodeWidth) ? $clog2(Threshold) : CodeWidth;
+  localparam int unsigned CorrWidth  = LimitBits + CorrFrac + 2;
   localparam int unsigned SpreadBits = $clog2(SpreadWindow);
   localparam int unsigned EndBits    = (EndUpdates > 1) ? $clog2(EndUpdates) : 1;
 
@@ -38,13 +39,11 @@ module sign_lms #(
   localparam logic signed [DevWidth-1:0] OffsetReset = -DevWidth'(MeanPreset);
 
   localparam logic signed [CorrWidth-1:0] Limit = CorrWidth'(Threshold) <<< CorrFrac;
-  localparam logic signed [CorrWidth-1:0] Below = Limit - CorrWidth'(1);
 
   logic [CodeWidth-1:0]       code_used_q, code_last_q;
   logic [MeanWidth-1:0]       mean_q, mean_d;
   logic signed [DevWidth-1:0] deviation, offset_q;
-  logic signed [CorrWidth-1:0] above_q, above_d, below_q, below_d;
-  logic signed [CorrWidth-1:0] above_early, above_late, below_early, below_late;
+  logic signed [CorrWidth-1:0] corr_q, corr_d, total;
   logic [SpreadBits-1:0]      spread_cycle_q;
   logic [SpreadBits:0]        spread_count_q, spread_count_d;
   logic                       spread_q, spread_d;
@@ -67,16 +66,11 @@ module sign_lms #(
   assign spread_d       = (spread_count_d >= (SpreadBits + 1)'(SpreadMin));
 
   // ---------------------------------------------------------------- correlation
-  // The correlation is kept as its distances to both thresholds (above = corr - Limit,
-  // below = corr + Limit - 1), so that each test is the sign of one sum. Both decisions are
-  // summed, and the decision only picks the results.
-  assign above_early = above_q - CorrWidth'(offset_q);
-  assign above_late  = above_q + CorrWidth'(offset_q);
-  assign below_early = below_q - CorrWidth'(offset_q);
-  assign below_late  = below_q + CorrWidth'(offset_q);
-
-  assign up       = early_i ? ~above_early[CorrWidth-1] : ~above_late[CorrWidth-1];
-  assign down     = early_i ? below_early[CorrWidth-1] : below_late[CorrWidth-1];
+  // One register holds the correlation. It stays within twice the threshold, because it clears
+  // as soon as it passes either one.
+  assign total    = early_i ? corr_q - CorrWidth'(offset_q) : corr_q + CorrWidth'(offset_q);
+  assign up       = (total >= Limit);
+  assign down     = (total <= -Limit);
   assign request  = enable_i & ~load_i & spread_q & ~fail_q & (up | down);
   assign code_up  = up ? RaiseOnLate : ~RaiseOnLate;
 
@@ -95,27 +89,19 @@ module sign_lms #(
   assign coarse_lowered = coarse_q - 3'd1;
 
   always_comb begin
-    above_d     = above_q;
-    below_d     = below_q;
+    corr_d      = corr_q;
     coarse_d    = coarse_q;
     fine_d      = fine_q;
     end_count_d = end_count_q;
     fail_d      = fail_q;
 
     if (enable_i && spread_q && !fail_q) begin
-      if (up || down) begin
-        above_d = -Limit;
-        below_d = Below;
-      end else begin
-        above_d = early_i ? above_early : above_late;
-        below_d = early_i ? below_early : below_late;
-      end
+      corr_d = (up || down) ? '0 : total;
     end
 
     // A restart reloads the trims and clears the failure, so that the trims never move while held.
     if (load_i) begin
-      above_d     = -Limit;
-      below_d     = Below;
+      corr_d      = '0;
       coarse_d    = coarse_load;
       fine_d      = fine_load;
       end_count_d = '0;
@@ -144,8 +130,7 @@ module sign_lms #(
       code_last_q    <= '0;
       mean_q         <= MeanWidth'(MeanPreset) << MeanShift;
       offset_q       <= OffsetReset;
-      above_q        <= -Limit;
-      below_q        <= Below;
+      corr_q         <= '0;
       spread_cycle_q <= '0;
       spread_count_q <= '0;
       spread_q       <= 1'b0;
@@ -158,8 +143,7 @@ module sign_lms #(
       code_last_q    <= code_used_q;
       mean_q         <= mean_d;
       offset_q       <= deviation >>> MeanShift;
-      above_q        <= above_d;
-      below_q        <= below_d;
+      corr_q         <= corr_d;
       spread_cycle_q <= spread_cycle_q + 1'b1;
       if (spread_cycle_q == SpreadBits'(SpreadWindow - 1)) begin
         spread_count_q <= '0;

@@ -277,14 +277,14 @@ def kept_word(dut):
 def shift_steps(dut, before):
     """Word step at an applied shift, in K_P, against the word of the old gear.
 
-    The shifted word is found from the integral one ld after the shift, which differs from it by
-    the new gear's proportional step less its integral step.
+    The shift loads the integral and the new gear's first word follows on the next ld, which for
+    the same decision is the loaded integral plus the new proportional step.
     """
     integral, late, old_gear = before
     kp = value(dut.u_filter.kp_i)
     sign = 1 if late else -1
     kept = integral + sign * P_STEP[old_gear] * kp
-    shifted = value(dut.u_filter.integ_q) + sign * (P_STEP[old_gear + 1] - I_STEP[old_gear + 1]) * kp
+    shifted = value(dut.u_filter.integ_q) + sign * P_STEP[old_gear + 1] * kp
     return abs(shifted - kept) / (kp << 7)
 
 
@@ -495,14 +495,14 @@ async def regulator_matches_model(dut):
 
     sys.path.insert(0, str(ROOT))
     from boxtick import model as m
-    from boxtick.model_logic import KpRegulator, LoopFilter
+    from boxtick.model_logic import KP_DELAY, KpRegulator, LoopFilter
 
     setup = settings()
     await start(dut, setup)
     kp = setup["kp"]
     regulator = KpRegulator(kp)
     loop = LoopFilter(setup["word"], kp / 16, "track", shifting=False)
-    pipe, probe = [kp] * 3, 0
+    pipe, probe = [kp] * KP_DELAY, 0
 
     def model_edge(early):
         nonlocal pipe, probe
@@ -629,11 +629,11 @@ def test_gear_steps(tmp_path, gear, kp):
     run(tmp_path, "gear_steps", gear=gear, kp=kp, word=14389)
 
 
-TRACK_ROW = "GearTrack: {p_step, i_step, p_next, i_next, limit} = {32'd128,  32'd2,   "
+TRACK_ROW = "GearTrack: {p_step, i_step} = {kp, kp >>> 6};"
 TRACK_MUTANTS = {
-    "both steps": (TRACK_ROW, TRACK_ROW.replace("32'd128,  32'd2,", "32'd256,  32'd4,")),
-    "proportional": (TRACK_ROW, TRACK_ROW.replace("32'd128,", "32'd256,")),
-    "integral": (TRACK_ROW, TRACK_ROW.replace("32'd2,", "32'd4,")),
+    "both steps": (TRACK_ROW, TRACK_ROW.replace("{kp, kp >>> 6}", "{kp <<< 1, kp >>> 5}")),
+    "proportional": (TRACK_ROW, TRACK_ROW.replace("{kp, kp >>> 6}", "{kp <<< 1, kp >>> 6}")),
+    "integral": (TRACK_ROW, TRACK_ROW.replace("{kp, kp >>> 6}", "{kp, kp >>> 5}")),
 }
 
 

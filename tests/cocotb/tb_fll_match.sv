@@ -4,7 +4,7 @@
 // ----------------------------------------------------------------------------
 module tb_fll_match;
 
-  localparam int  FullCycles = 520;
+  localparam int  FullCycles = 560;
   localparam real NominalPpm = 176.0;
 
   logic        clk = 1'b0, rst_n = 1'b0, clear = 1'b0, start = 1'b0;
@@ -192,7 +192,8 @@ module tb_fll_match;
 endmodule
 
 // ---------------------------------------------------------------- reference FLL
-// fll.sv at 1cda525, with its products in parallel, renamed to fll_parallel
+// fll.sv at 1cda525, with its products in parallel, renamed to fll_parallel. Its corrected word
+// waits ProductDelay more cycles, as long as the serial product of fll.sv takes.
 module fll_parallel #(
   parameter int unsigned CountWidth   = 20,
   parameter int unsigned SettleCycles = 8,
@@ -416,13 +417,18 @@ module fll_parallel #(
                               (word_next > 18'sd32767) ? 15'h7fff : word_next[14:0];
 
   // correction registers
+  localparam int unsigned ProductDelay = 13;
+  logic [ProductDelay-1:0] product_delay_q;
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
+      product_delay_q <= '0;
       product_valid_q <= 1'b0;
       error_q         <= '0;
       product_q       <= '0;
     end else begin
-      product_valid_q <= product_start && !clear_i && !start_i;
+      product_delay_q <= (clear_i || start_i) ? '0 : {product_delay_q[ProductDelay-2:0], product_start};
+      product_valid_q <= product_delay_q[ProductDelay-1] && !clear_i && !start_i;
       error_q         <= error_clamped[ErrorBits-1:0];
       if (product_start) product_q <= correction_full[Product-1:DroppedBits];
     end
