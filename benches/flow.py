@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # flow.py  logic through the stock OpenROAD flow
 # ----------------------------------------------------------------------------
+import json
 import os
 import re
 import shutil
@@ -12,8 +13,19 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
+COCOTB = ROOT / "tests" / "cocotb"
 DESIGN = Path("sky130hd") / "boxtick" / "base"
 CORNERS = ("slow", "fast")
+FLOW_CORES = 3
+
+# Activity for the logic's power: a locked run of the logic testbench at tt on 16 + 19661/65536
+# (815 MHz), dumped from 2 us after lock for 10 us, against the kit's typical Liberty.
+TYPICAL_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" \
+              / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+POWER_SETTLE_PS = 2_000_000
+POWER_WINDOW_PS = 10_000_000
+CLOCK_PORTS = ("clk_ref_i", "clk_ld_i", "clk_pre_i")
+ANNOTATED_LEAST = 0.95
 
 
 class FlowError(RuntimeError):
@@ -145,6 +157,217 @@ def cell_count(log_text):
     return rows["Total"] - sum(rows.get(kind, 0) for kind in PHYSICAL)
 
 
+# ---------------------------------------------------------------- activity
+VCD_SCOPE = re.compile(r"\$scope\s+\S+\s+(\S+)\s+\$end")
+VCD_VAR = re.compile(r"\$var\s+\S+\s+(\d+)\s+(\S+)\s+(\S+)(?:\s+\[(\d+)(?::(\d+))?\])?\s+\$end")
+
+
+def toggle_rates(vcd_path, start_ps, window_ps):
+    """{(path, bit): (toggles, high share)} of every dumped bit over [start, start + window).
+
+    path is the dotted name below the dumped top (u_loop.u_filter.integ_q), bit None for a scalar.
+    """
+    if not vcd_path.is_file():
+        raise FlowError(f"the activity run wrote no {vcd_path.name}")
+    end_ps = start_ps + window_ps
+    codes, scopes, state = {}, [], {}
+    now, header = None, True
+    with vcd_path.open() as handle:
+        for line in handle:
+            line = line.strip()
+            if header:
+                if line.startswith("$scope"):
+                    match = VCD_SCOPE.match(line)
+                    if not match:
+                        raise FlowError(f"{vcd_path.name}: unreadable scope {line!r}")
+                    scopes.append(match.group(1))
+                elif line.startswith("$upscope"):
+                    scopes.pop()
+                elif line.startswith("$var"):
+                    match = VCD_VAR.match(line)
+                    if not match:
+                        raise FlowError(f"{vcd_path.name}: unreadable variable {line!r}")
+                    width, code, name = int(match.group(1)), match.group(2), match.group(3)
+                    path = ".".join(scopes[1:] + [name])
+                    if width == 1 and match.group(4) is None:
+                        bits = [(path, None)]
+                    else:
+                        high = int(match.group(4)) if match.group(4) else width - 1
+                        low = int(match.group(5)) if match.group(5) else high - width + 1
+                        step = -1 if high >= low else 1
+                        bits = [(path, bit) for bit in range(high, low + step, step)]
+                    codes.setdefault(code, []).extend([bits])
+                elif line.startswith("$enddefinitions"):
+                    header = False
+                continue
+            if not line or line.startswith("$"):
+                continue
+            if line[0] == "#":
+                now = int(line[1:])
+                if now >= end_ps:
+                    break
+                continue
+            if now is None:
+                raise FlowError(f"{vcd_path.name}: a value comes before any time")
+            if line[0] in "bB":
+                value, code = line[1:].split()
+            else:
+                value, code = line[0], line[1:]
+            for bits in codes.get(code, []):
+                digits = value.rjust(len(bits), "0" if value[0] in "01" else value[0])[-len(bits):]
+                for key, digit in zip(bits, digits):
+                    level = 1 if digit == "1" else 0
+                    toggles, high, last, since = state.get(key, (0, 0, None, max(now, start_ps)))
+                    at = max(now, start_ps)
+                    if last == 1:
+                        high += at - since
+                    if last is not None and level != last and now >= start_ps:
+                        toggles += 1
+                    state[key] = (toggles, high, level, at)
+    if now is None or now < end_ps - 1:
+        raise FlowError(f"{vcd_path.name} ends at {now} ps, before the window's end at {end_ps} ps")
+    rates = {}
+    for key, (toggles, high, last, since) in state.items():
+        if last == 1:
+            high += end_ps - since
+        rates[key] = (toggles, high / window_ps)
+    if not rates:
+        raise FlowError(f"{vcd_path.name} holds no value change")
+    return rates
+
+
+FLOP = re.compile(r"^\s*(sky130_fd_sc_hd__(?:df|edf|sdf|dl)\w*)\s+(\\\S+|\w+)\s*\(", re.M)
+REGISTER_BIT = re.compile(r"^(?P<path>[^\[$]+)(?:\[(?P<bit>\d+)\])?\$")
+
+
+def flop_names(netlist_text):
+    """{instance: (path, bit)} of the netlist's flip-flops that keep their register's name."""
+    flops = {}
+    for match in FLOP.finditer(netlist_text):
+        name = match.group(2).lstrip("\\")
+        found = REGISTER_BIT.match(name)
+        flops[name] = (found.group("path"), int(found.group("bit"))) if found and found.group("bit") else \
+                      ((found.group("path"), None) if found else None)
+    if not flops:
+        raise FlowError("the final netlist holds no flip-flop")
+    return flops
+
+
+def tcl_name(name):
+    return "{" + name + "}"
+
+
+def power_script(folder, rates, flops, window_ps):
+    """The OpenSTA script for the routed design's power with the run's clocks and toggle rates."""
+    results = folder / "results" / DESIGN
+    spef = results / "6_final.spef"
+    for path in (results / "6_final.odb", spef, TYPICAL_LIB):
+        if not path.is_file():
+            raise FlowError(f"the power estimate needs {path}, which does not exist")
+    ref_period = None
+    lines = [f"read_db {results / '6_final.odb'}", f"read_liberty {TYPICAL_LIB}", f"read_spef {spef}"]
+    for port in CLOCK_PORTS:
+        edges = rates.get((port, None), (0, 0))[0] // 2
+        if edges < 10:
+            raise FlowError(f"{port} has {edges} rising edges in the window, too few for a period")
+        period_ns = window_ps / edges / 1000
+        lines.append(f"create_clock -name {port} -period {period_ns:.4f} [get_ports {port}]")
+        if port == "clk_ref_i":
+            ref_period = period_ns
+    cycles = window_ps / 1000 / ref_period
+
+    # every input port but the clocks, and every flip-flop that keeps its register's name
+    lines += ["set annotated 0", "set missing 0",
+              "proc annotate {pin activity duty} {",
+              "  set pins [get_pins -quiet $pin]",
+              "  if {[llength $pins] == 0} { set pins [get_pins -quiet [string map {\\[ \\\\\\[ \\] \\\\\\]} $pin]] }",
+              "  if {[llength $pins] == 0} { incr ::missing; return }",
+              "  set_power_activity -pins $pins -activity $activity -duty $duty -clock clk_ref_i",
+              "  incr ::annotated",
+              "}"]
+    inputs = 0
+    for (path, bit), (toggles, duty) in sorted(rates.items(), key=lambda item: (item[0][0], item[0][1] or 0)):
+        if "." in path or path in CLOCK_PORTS or not path.endswith("_i") and path != "rst_ni":
+            continue
+        port = path if bit is None else f"{path}[{bit}]"
+        lines.append(f"set_power_activity -input_ports [get_ports {tcl_name(port)}] "
+                     f"-activity {toggles / cycles:.6f} -duty {duty:.6f} -clock clk_ref_i")
+        inputs += 1
+    unmatched = 0
+    for name, key in sorted(flops.items()):
+        if key is None or key not in rates:
+            unmatched += 1
+            continue
+        toggles, duty = rates[key]
+        lines.append(f"annotate {tcl_name(name + '/Q')} {toggles / cycles:.6f} {duty:.6f}")
+    lines += ['puts "flops_annotated = $annotated"', 'puts "flops_missing = $missing"',
+              "report_power", "exit"]
+    if inputs == 0:
+        raise FlowError("the activity run gave no input port's toggle rate")
+    return "\n".join(lines) + "\n", unmatched
+
+
+def logic_power(folder):
+    """Total power in mW of the routed netlist at tt, with the activity of a locked logic run."""
+    from cocotb_tools.runner import get_runner
+
+    activity = folder / "activity"
+    activity.mkdir(parents=True, exist_ok=True)
+    vcd = activity / "power.vcd"
+    vcd.unlink(missing_ok=True)
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [COCOTB / "power_dump.sv"]
+    runner = get_runner("icarus")
+    runner.build(sources=sources, hdl_toplevel="boxtick_top", build_dir=activity / "build",
+                 build_args=["-g2012", "-s", "power_dump"], timescale=("1ps", "1ps"), always=True,
+                 log_file=activity / "build.log")
+    environment = {"LOGIC_RESULTS": str(activity / "results.jsonl"),
+                   "PYTHONPATH": os.pathsep.join([str(COCOTB), str(ROOT), os.environ.get("PYTHONPATH", "")])}
+    runner.test(test_module="test_boxtick", hdl_toplevel="boxtick_top", build_dir=activity / "build",
+                test_dir=activity, results_xml=str(activity / "results.xml"), extra_env=environment,
+                test_filter=r"\.power_window\b", log_file=activity / "test.log", timescale=("1ps", "1ps"),
+                plusargs=["+power_window", f"+power_settle_ps={POWER_SETTLE_PS}",
+                          f"+power_window_ps={POWER_WINDOW_PS}", f"+power_vcd={vcd}"])
+    results = activity / "results.jsonl"
+    records = [json.loads(line) for line in results.read_text().splitlines()] if results.is_file() else []
+    if len(records) != 1 or not records[0].get("passed"):
+        raise FlowError(f"the locked activity run failed: {records}")
+
+    start = vcd_start(vcd)
+    rates = toggle_rates(vcd, start, POWER_WINDOW_PS)
+    flops = flop_names(read(folder / "results" / DESIGN / "6_final.v"))
+    script, unmatched = power_script(folder, rates, flops, POWER_WINDOW_PS)
+    (activity / "power.tcl").write_text(script)
+    run = subprocess.run(["openroad", "-no_splash", "-exit", str(activity / "power.tcl")],
+                         capture_output=True, text=True, cwd=activity)
+    (activity / "power.log").write_text(run.stdout + run.stderr)
+    if run.returncode:
+        raise FlowError(f"the power script stopped with exit code {run.returncode}")
+    annotated = last_count(re.compile(r"flops_annotated = (\d+)"), run.stdout, "the power script gave no count")
+    share = annotated / len(flops)
+    if share < ANNOTATED_LEAST:
+        raise FlowError(f"toggle rates reached {annotated} of {len(flops)} flip-flops "
+                        f"({unmatched} without a register's name)")
+    totals = POWER_TOTAL.findall(run.stdout)
+    if len(totals) != 1:
+        raise FlowError("report_power gave no single total")
+    try:
+        power_mw = float(totals[0][3]) * 1e3
+    except ValueError:
+        raise FlowError(f"report_power total {totals[0][3]!r} is not a number") from None
+    return power_mw, annotated, len(flops)
+
+
+def vcd_start(vcd_path):
+    """Time in ps of the dump's first value, where the window opens."""
+    if not vcd_path.is_file():
+        raise FlowError(f"the activity run wrote no {vcd_path.name}")
+    with vcd_path.open() as handle:
+        for line in handle:
+            if line.startswith("#"):
+                return int(line[1:])
+    raise FlowError(f"{vcd_path.name} holds no time")
+
+
 # ---------------------------------------------------------------- run
 def read(path):
     if not path.is_file():
@@ -158,8 +381,9 @@ def run_flow(folder):
     folder.mkdir(parents=True)
     log_path = folder / "flow.log"
     start = time.monotonic()
+    environment = dict(os.environ, NUM_CORES=str(FLOW_CORES))
     with log_path.open("w") as log:
-        run = subprocess.run([str(RUN_SCRIPT), str(folder)], stdout=log, stderr=subprocess.STDOUT)
+        run = subprocess.run([str(RUN_SCRIPT), str(folder)], stdout=log, stderr=subprocess.STDOUT, env=environment)
     minutes = (time.monotonic() - start) / 60
     if run.returncode:
         tail = "".join(log_path.read_text(errors="replace").splitlines(keepends=True)[-30:])
@@ -188,7 +412,7 @@ def figures(folder):
         "cells":          cell_count(read(logs / "6_report.log")),
         "power_slow_mw":  power["slow"],
         "power_fast_mw":  power["fast"],
-        "power_mw":       max(power.values()),
+        "power_default_mw": max(power.values()),
     }
 
 
@@ -201,17 +425,18 @@ def report(folder, minutes=None):
         print(f"{name} = {result[name]:.4f}")
     for name in ("violations", "route_drc", "antenna_nets", "unrouted_nets", "cells"):
         print(f"{name} = {result[name]}")
-    print(f"power_mw = {result['power_mw']:.4f}")
     if minutes is not None:
         print(f"run_minutes = {minutes:.2f}")
 
 
 def main(arguments):
-    # make flow: the figures of a run already made in the given folder
+    # make flow: the figures of a run already made in the given folder, and its power
     if arguments[:1] == ["--read"]:
         if len(arguments) != 2:
             raise FlowError("usage: flow.py --read FOLDER")
-        report(Path(arguments[1]).resolve())
+        folder = Path(arguments[1]).resolve()
+        report(folder)
+        report_power(folder)
         return
 
     for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
@@ -228,6 +453,15 @@ def main(arguments):
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve() / "flow"
     minutes = run_flow(folder)
     report(folder, minutes)
+    report_power(folder)
+
+
+def report_power(folder):
+    start = time.monotonic()
+    power_mw, annotated, flops = logic_power(folder)
+    print(f"# routed netlist at tt with the toggle rates of a locked logic run: {annotated} of {flops} "
+          f"flip-flops annotated, {(time.monotonic() - start) / 60:.2f} minutes")
+    print(f"power_mw = {power_mw:.4f}")
 
 
 if __name__ == "__main__":

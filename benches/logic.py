@@ -204,6 +204,14 @@ def main():
         outcome[case] = passed
         streams.append(stream)
 
+    # the filter against the model, ld by ld, over every case that reached ACQ
+    filter_cycles = sum(count_figure(record, "filter_cycles", 0) for record in records if "filter_cycles" in record)
+    filter_mismatches = sum(count_figure(record, "filter_mismatches", 0) for record in records
+                            if "filter_mismatches" in record)
+    if filter_cycles == 0:
+        print("# filter_check: FAIL no ld cycle of the filter was checked against the model")
+        outcome["filter_check"] = False
+
     excursions = [record["excursion_ps"] for record in records if "excursion_ps" in record]
     windows, false_flags, unflagged = monitor_figures(records)
     for case in unflagged:
@@ -211,6 +219,8 @@ def main():
     print(f"cases = {len(outcome)}")
     print(f"failures = {sum(1 for passed in outcome.values() if not passed)}")
     print(f"reset_unknowns = {unknowns}")
+    print(f"filter_cycles = {filter_cycles}")
+    print(f"filter_mismatches = {filter_mismatches}")
     print(f"monitor_windows = {windows}")
     print(f"monitor_false_flags = {false_flags}")
     if excursions:

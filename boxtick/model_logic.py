@@ -22,8 +22,8 @@ INTEG_MAX = (1 << (15 + FRAC)) - 1
 KP_DELAY  = 1                           # ld edges from the regulator's K_P to the filter's word
 
 # Shift bounds on the loaded mean against the integral, in K_P, by gear and decision (late, early).
-# They hold the load within 12 K_P of a centre P_old - P_new beyond the integral.
-SHIFT_BOUNDS = {"acq16": ((0, 24), (-24, 0)), "mid4": ((-9, 15), (-15, 9))}
+# Either keeps the word's move at a shift within 12 K_P.
+SHIFT_BOUNDS = {"acq16": ((0, 16), (-16, 0)), "mid4": ((-8, 8), (-8, 8))}
 
 
 class LoopFilter:

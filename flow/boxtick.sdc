@@ -4,8 +4,12 @@
 current_design boxtick_top
 
 # ---------------------------------------------------------------- clocks
+# clk_ld is timed at its running bound. While the loop runs, ld comes every N_k DCO periods, at
+# least 12/13 of a reference cycle (18.46 ns), less the FLL's exit error of 0.1 %. Before ALIGN
+# the filter, the LMS and the regulator reload on every ld and the modulator restarts with the
+# mmd, so the faster ld of BAND and the FLL needs nothing from their long paths.
 set ref_period 20.000
-set ld_period  13.333
+set ld_period  18.440
 set pre_period  7.692
 
 create_clock -name clk_ref -period $ref_period [get_ports clk_ref_i]

@@ -23,9 +23,15 @@ export CORNERS                 = slow fast
 export SLOW_LIB_FILES          = $(BOXTICK_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES          = $(BOXTICK_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# ---------------------------------------------------------------- floorplan and repair
-export CORE_UTILIZATION        = 40
-export PLACE_DENSITY           = 0.60
+# ---------------------------------------------------------------- floorplan and routing
+# A sparse core and padded cells leave the detailed router room for pin access on met1.
+export CORE_UTILIZATION        = 30
+export PLACE_DENSITY           = 0.50
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export FASTROUTE_TCL           = $(BOXTICK_FLOW)/fastroute.tcl
+
+# ---------------------------------------------------------------- repair
 export SETUP_SLACK_MARGIN      = 0.05
 export HOLD_SLACK_MARGIN       = 0.10
 # Repair only the worst 5 % of failing endpoints after the tree. The whole population took minutes

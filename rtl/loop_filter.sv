@@ -165,9 +165,9 @@ module loop_filter #(
 
   // ---------------------------------------------------------------- shift
   // A pending shift waits for a decision that pushes towards the loaded mean, for at most one
-  // window. It loads the integral with that mean held within 12 K_P of the shift centre, which
-  // lies P_old - P_new beyond the integral in the decision's direction, and the new gear's steps
-  // begin on the next ld. From the centre the bounds are ACQ 0 and 24 K_P, MID -9 and 15 K_P.
+  // window. It loads the integral with that mean, held within 0 to 16 K_P of the integral in the
+  // decision's direction in ACQ and within 8 K_P in MID, and the new gear's steps begin on the
+  // next ld. The bounds are shifts of K_P, and either keeps the word's move within 12 K_P.
   assign distance    = load - integ;
   assign window_done = (window_count_q == WindowBits'(GearWindow - 1));
   assign toward      = late ? ~distance[Width-1] : (distance[Width-1] || distance == '0);
@@ -176,11 +176,11 @@ module loop_filter #(
 
   always_comb begin
     if (gear_q == GearAcq) begin
-      low  = late ? '0 : -((kp <<< 4) + (kp <<< 3));
-      high = late ? (kp <<< 4) + (kp <<< 3) : '0;
+      low  = late ? '0 : -(kp <<< 4);
+      high = late ? (kp <<< 4) : '0;
     end else begin
-      low  = late ? -((kp <<< 3) + kp) : -((kp <<< 4) - kp);
-      high = late ? (kp <<< 4) - kp : (kp <<< 3) + kp;
+      low  = -(kp <<< 3);
+      high = kp <<< 3;
     end
   end
 

@@ -56,6 +56,8 @@ module sign_lms #(
   logic                       up, down, request, code_up, fine_free, coarse_free;
 
   // ---------------------------------------------------------------- code statistics
+  // The mean restarts from its preset while the loop is held, so that ld's faster rate before
+  // ALIGN leaves nothing behind in it.
   // The copy is taken at the same ld edge as the decision, so both belong to one feedback edge.
   // The code's offset from its mean is registered with the code, from the incoming code and the
   // next mean, so that the correlation starts from a register.
@@ -143,6 +145,10 @@ module sign_lms #(
       code_last_q    <= code_used_q;
       mean_q         <= mean_d;
       offset_q       <= deviation >>> MeanShift;
+      if (load_i) begin
+        mean_q   <= MeanWidth'(MeanPreset) << MeanShift;
+        offset_q <= DevWidth'({code_i, {CorrFrac{1'b0}}}) - DevWidth'(MeanPreset);
+      end
       corr_q         <= corr_d;
       spread_cycle_q <= spread_cycle_q + 1'b1;
       if (spread_cycle_q == SpreadBits'(SpreadWindow - 1)) begin

@@ -147,7 +147,7 @@ def test_figures_from_a_run_folder(tmp_path):
     assert result["setup_slack_ns"] == pytest.approx(-1.50)
     assert result["hold_slack_ns"] == pytest.approx(0.07)
     assert result["violations"] == 3
-    assert result["power_mw"] == pytest.approx(2.50)
+    assert result["power_default_mw"] == pytest.approx(2.50)
     assert result["cells"] == 13113
 
     (reports / "5_route_drc.rpt").unlink()

@@ -369,7 +369,8 @@ async def gear_rule(dut):
 
 @cocotb.test()
 async def gear_shift_clamp(dut):
-    """A loaded mean far above the integral moves the word by 12 K_P exactly."""
+    """A loaded mean far above the integral is held at its bound: the word moves by 4 K_P from
+    ACQ (16 K_P bound, 16 to 4 K_P step) and 5 K_P from MID (8 K_P bound, 4 to 1 K_P step)."""
     setup = settings()
     kp = setup["kp"] << 7
     await start(dut, setup)
@@ -382,7 +383,7 @@ async def gear_shift_clamp(dut):
     old_gear = value(dut.gear_o)
     before = filter_state(dut)
     await step(dut, 0)
-    assert shift_steps(dut, before) == 12.0
+    assert shift_steps(dut, before) == {GEAR_ACQ: 4.0, GEAR_MID: 5.0}[old_gear]
     assert value(dut.gear_o) == old_gear + 1
 
 

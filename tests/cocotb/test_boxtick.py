@@ -70,8 +70,73 @@ FLAG_WINDOWS     = 4
 QUIET_WINDOWS    = 32
 
 
+# ================================================================ filter against the model
+GEAR_NAMES = {1: "acq16", 2: "mid4", 3: "track"}
+PROBES     = {0: 0, 1: 1, 3: -1}
+
+
+class FilterCheck:
+    """The loop filter ld by ld against the model's LoopFilter, from the state run_i loads.
+
+    At each ld's falling edge the filter's registers hold the last edge's result and word_o shows
+    the word of the next edge, from the captured decision, the probe register and kp_i. The model
+    takes the same decision, probe and K_P; its gear and integral must equal the registers before
+    the step, and its word must equal word_o after it. A mismatch restarts the model from the
+    registers, so that one fault is counted once.
+    """
+
+    def __init__(self):
+        self.model = None
+        self.cycles = 0
+        self.mismatches = 0
+        self.first = None
+
+    def __call__(self, bench, kind):
+        if kind != "ld":
+            return
+        loop = bench.dut.u_loop
+        unit = loop.u_filter
+        gear = int(unit.gear_q.value)
+        if not int(unit.run_i.value) or gear not in GEAR_NAMES:
+            self.model = None
+            return
+        integral = int(unit.integ_q.value)
+        kp16 = int(unit.kp_i.value)
+        if self.model is None:
+            if integral & ((1 << model_logic.FRAC) - 1):
+                self.miss(bench, f"run begins with integral {integral} off the word grid")
+                return
+            self.model = model_logic.LoopFilter(integral >> model_logic.FRAC, kp16 / 16, GEAR_NAMES[gear])
+        elif self.model.gear != GEAR_NAMES[gear] or self.model.integ != integral:
+            self.miss(bench, f"gear {gear} integral {integral} against {self.model.gear} {self.model.integ}")
+            return
+        self.model.kp = kp16 / 16
+        early = int(loop.decision_o.value)
+        word = self.model.step(bool(early), PROBES[int(unit.probe_q.value)])
+        self.cycles += 1
+        if word != int(unit.word_o.value):
+            self.miss(bench, f"word {int(unit.word_o.value)} against {word}")
+
+    def miss(self, bench, text):
+        self.mismatches += 1
+        if self.first is None:
+            self.first = f"ld {bench.ld_cycles}: {text}"
+        self.model = None
+
+
+CHECKS = []
+
+
 def record(name, passed, **figures):
-    """Print a case's result and keep it for the bench script."""
+    """Print a case's result and keep it for the bench script, with the filter check of its runs."""
+    if CHECKS:
+        figures["filter_cycles"] = sum(check.cycles for check in CHECKS)
+        figures["filter_mismatches"] = sum(check.mismatches for check in CHECKS)
+        first = next((check.first for check in CHECKS if check.first), None)
+        if first:
+            figures["filter_first_miss"] = first
+        passed = passed and figures["filter_mismatches"] == 0
+        CHECKS.clear()
     text = " ".join(f"{key}={value:.4g}" if isinstance(value, float) else f"{key}={value}"
                     for key, value in figures.items())
     print(f"case {name}: {'pass' if passed else 'FAIL'} {text}", flush=True)
@@ -94,6 +159,9 @@ async def bring_up(dut, corner, nint, nfrac, trim_f=plant_fits.TRIM_RESET, trim_
         source += f" with the DCO noise {noise_db:+.1f} dB"
     plant = model.Plant(fits, seed=SEED, codes=(32, 512))
     bench = hw.Harness(dut, plant)
+    check = FilterCheck()
+    CHECKS.append(check)
+    bench.watch.append(check)
     await bench.start()
     await bench.write(hw.NINT, nint)
     await bench.write(hw.NFRAC, nfrac)
@@ -613,3 +681,27 @@ async def trim_curve(dut):
     record("trim_curve", passed, preset_16=f"{preset_16[0]:#x}/{preset_16[1]:#x}",
            preset_15=f"{preset_15[0]:#x}/{preset_15[1]:#x}", learned=f"{learned[0]:#x}/{learned[1]:#x}",
            kept_15=f"{kept[0]:#x}/{kept[1]:#x}", lock_us=lock_us if lock_us is not None else -1.0, fits=source)
+
+
+# ================================================================ activity for the flow's power
+@cocotb.test()
+async def power_window(dut):
+    """Locked on 16 + 19661/65536 at tt through the value dump's window of power_dump.sv, which
+    the flow bench builds beside boxtick_top. The logic bench does not run this case."""
+    nint, nfrac = CHANNELS["n16_3"]
+    settle_ps = int(cocotb.plusargs.get("power_settle_ps", 0))
+    window_ps = int(cocotb.plusargs.get("power_window_ps", 0))
+    bench, source = await bring_up(dut, "tt", nint, nfrac)
+    lock_us = await locked(bench)
+    losses = []
+
+    def follow(bench, kind):
+        if int(bench.dut.lol_o.value) or not int(bench.dut.lock_o.value):
+            losses.append(bench.now)
+
+    bench.watch.append(follow)
+    if lock_us is not None:
+        await bench.run(limit_s=(settle_ps + window_ps) * 1e-12 + 0.2e-6)
+    passed = lock_us is not None and window_ps > 0 and not losses
+    record("power_window", passed, lock_us=lock_us if lock_us is not None else -1.0, settle_ps=settle_ps,
+           window_ps=window_ps, losses=len(losses), fits=source)
