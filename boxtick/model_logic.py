@@ -45,6 +45,7 @@ class LoopFilter:
         self.first = True
         self.load_bits = 0
         self.word = int(word)
+        self.last_word = self.integ
         self.clear()
 
     # K_P is held as kp16, so that every step is an exact shift of it
@@ -94,6 +95,9 @@ class LoopFilter:
         p_step, i_step = self.steps(self.gear)
         value = self.integ + sign * p_step + (2 * probe * unit if self.gear == "track" else 0)
         self.word = min(max((value + (1 << (FRAC - 1))) >> FRAC, 0), m.WORD_MAX)
+
+        # The word enters the window's sum one ld late, as in the logic.
+        last_word, self.last_word = self.last_word, min(max(value, 0), INTEG_MAX)
         integ = self.integ
         stepped = min(max(integ + sign * i_step, 0), INTEG_MAX)
         if self.gear == "track" or not self.shifting:
@@ -117,7 +121,7 @@ class LoopFilter:
             self.count += 1
             return self.word
         integral_sum = self.integral_sum + integ
-        word_sum = self.word_sum + min(max(value, 0), INTEG_MAX)
+        word_sum = self.word_sum + last_word
         early_count = self.early_count + int(bool(early))
         if self.count < m.GEAR_WINDOW - 1:
             self.integral_sum, self.word_sum, self.early_count = integral_sum, word_sum, early_count

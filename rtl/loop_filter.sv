@@ -60,6 +60,7 @@ module loop_filter #(
   logic                   first_q, first_d;
   logic [IntegWidth-1:0]  load_q, load_d;
   logic [1:0]             probe_q;
+  logic [IntegWidth-1:0]  word_sat_q;
 
   logic signed [Width-1:0]       kp, p_step, i_step, p_late, p_early, i_add, low, high;
   logic signed [Width-1:0]       integ, load, value_late, value_early, value, distance, base;
@@ -192,12 +193,14 @@ module loop_filter #(
 
   // ---------------------------------------------------------------- window means
   // The settle test watches the integral, and the shift loads the mean of the whole word, which
-  // holds the proportional path's share of the frequency when the decisions are unbalanced.
+  // holds the proportional path's share of the frequency when the decisions are unbalanced. The
+  // word enters its sum one ld late, through a register, to keep the candidate's adder and the
+  // sum's adder apart.
   // A gear's first window only sets the reference, because its integral starts at the loaded
   // value and cannot move far enough in one balanced window to show an error of a few K_P.
   assign word_sat     = saturate(value);
   assign window_total = window_sum_q + WindowWidth'(integ_q);
-  assign word_total   = word_sum_q + WindowWidth'(word_sat);
+  assign word_total   = word_sum_q + WindowWidth'(word_sat_q);
 
   // Settled when the mean moved less than half the next gear's proportional step: 2 K_P in ACQ
   // and K_P/2 in MID, compared as window sums.
@@ -288,6 +291,7 @@ module loop_filter #(
       first_q        <= 1'b1;
       load_q         <= '0;
       probe_q        <= 2'b00;
+      word_sat_q     <= '0;
     end else begin
       gear_q         <= gear_d;
       integ_q        <= integ_d;
@@ -300,6 +304,7 @@ module loop_filter #(
       first_q        <= first_d;
       load_q         <= load_d;
       probe_q        <= probe_i;
+      word_sat_q     <= word_sat;
     end
   end
 

@@ -153,3 +153,67 @@ def test_figures_from_a_run_folder(tmp_path):
     (reports / "5_route_drc.rpt").unlink()
     with pytest.raises(flow.FlowError):
         flow.figures(tmp_path)
+
+
+# ---------------------------------------------------------------- activity
+# A clock of 10 ns period (toggles every 5 ns), a 4-bit count that steps every 20 ns, and a flag
+# high for the last quarter of a 100 ns window that opens at 1,000 ns.
+def activity_dump(tmp_path, end_ps=101_000_000 // 1000 * 1000, garble=False):
+    lines = ["$timescale 1ps $end", "$scope module boxtick_top $end", "$var wire 1 ! clk_ld_i $end",
+             "$scope module u_loop $end", "$var reg 4 \" count_q [3:0] $end",
+             "$var reg 1 # flag_q $end" if not garble else "$var reg flag_q $end",
+             "$upscope $end", "$upscope $end", "$enddefinitions $end"]
+    start = 1_000_000
+    lines += [f"#{start}", "$dumpvars", "0!", "b0 \"", "0#", "$end"]
+    time, clock, count = start, 0, 0
+    while time + 5_000 <= end_ps:
+        time += 5_000
+        clock ^= 1
+        lines += [f"#{time}", f"{clock}!"]
+        if (time - start) % 20_000 == 0:
+            count = (count + 1) % 16
+            lines.append(f"b{count:b} \"")
+        if time == start + 75_000:
+            lines.append("1#")
+    path = tmp_path / "power.vcd"
+    path.write_text("\n".join(lines) + "\n")
+    return path, start
+
+
+def test_toggle_rates_count_each_bit(tmp_path):
+    path, start = activity_dump(tmp_path, end_ps=1_110_000)
+    rates = flow.toggle_rates(path, start, 100_000)
+    assert rates[("clk_ld_i", None)][0] == 19
+    assert rates[("clk_ld_i", None)][1] == pytest.approx(0.5, abs=0.05)
+    # the count steps 4 times in 100 ns (at 20, 40, 60 and 80 ns): bit 0 toggles at each step
+    assert [rates[("u_loop.count_q", bit)][0] for bit in range(4)] == [4, 2, 1, 0]
+    assert rates[("u_loop.flag_q", None)] == (1, pytest.approx(0.25))
+
+
+def test_toggle_rates_fail_on_a_short_dump(tmp_path):
+    path, start = activity_dump(tmp_path, end_ps=1_050_000)
+    with pytest.raises(flow.FlowError):
+        flow.toggle_rates(path, start, 100_000)
+
+
+def test_toggle_rates_fail_on_a_garbled_dump(tmp_path):
+    path, start = activity_dump(tmp_path, end_ps=1_110_000, garble=True)
+    with pytest.raises(flow.FlowError):
+        flow.toggle_rates(path, start, 100_000)
+
+
+def test_toggle_rates_fail_without_a_dump(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.toggle_rates(tmp_path / "power.vcd", 0, 100_000)
+
+
+def test_flop_names_keep_the_register_bit():
+    netlist = ("  sky130_fd_sc_hd__dfrtp_1 \\u_band.band_o[3]$_DFFE_PN0P_  (\n"
+               "  sky130_fd_sc_hd__dfxtp_2 \\u_lock.lock_q$_DFF_P_  (\n"
+               "  sky130_fd_sc_hd__nand2_1 _123_ (\n"
+               "  sky130_fd_sc_hd__dfxtp_1 _456_ (\n")
+    flops = flow.flop_names(netlist)
+    assert flops == {"u_band.band_o[3]$_DFFE_PN0P_": ("u_band.band_o", 3),
+                     "u_lock.lock_q$_DFF_P_": ("u_lock.lock_q", None), "_456_": None}
+    with pytest.raises(flow.FlowError):
+        flow.flop_names("  sky130_fd_sc_hd__nand2_1 _123_ (\n")

@@ -292,7 +292,7 @@ async def run_gears(dut, setup, pattern, limit):
     """Feed decisions until TRACK; return the first cycle of each gear, shift steps and loads."""
     await start(dut, setup)
     first, steps, loads = {}, [], []
-    words = []
+    words, last = [], None
     for cycle in range(limit):
         gear = value(dut.gear_o)
         first.setdefault(gear, cycle)
@@ -300,15 +300,19 @@ async def run_gears(dut, setup, pattern, limit):
             break
         shifting = value(dut.u_filter.apply)
         before = filter_state(dut)
+        word = min(max(kept_word(dut), 0), (1 << 26) - 1)
+
+        # each word enters the window's sum one ld late
         if not value(dut.u_filter.pending_q):
-            words.append(min(max(kept_word(dut), 0), (1 << 26) - 1))
+            words.append(last)
             if value(dut.u_filter.window_done):
                 closing = words[-WINDOW:]
-                words = []
+                words, last = [], word
                 await step(dut, pattern(cycle))
                 if value(dut.u_filter.pending_q):
                     loads.append((value(dut.u_filter.load_q), sum(closing) // WINDOW))
                 continue
+        last = word
         await step(dut, pattern(cycle))
         if shifting:
             steps.append(shift_steps(dut, before))

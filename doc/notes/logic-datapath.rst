@@ -49,8 +49,16 @@ A window is GearWindow = 32 ld cycles. It is settled when its integral mean has 
 table's limit since the previous window of the same gear and its early density lies within
 50 +- 12.5 % (12 to 20 early decisions). A gear's first window only sets the reference. A settled
 window loads the integral with the mean of the whole fine word over the window, on the first decision
-that pushes towards that mean, or after one more window. The loaded value is clamped so that the word
+that pushes towards that mean, or after one more window. That ld still gives the old gear's word,
+and the new gear's steps begin on the next ld. The loaded value is held within 0 to 16 K_P of the
+integral in the decision's direction from ACQ, and within 8 K_P of it from MID, so that the word
 moves by at most 12 K_P against the word the old gear would have given.
+
+Every step and bound is kp_i shifted, and the filter forms one candidate word for each decision
+(integral plus or minus the proportional step, with TRACK's probe), each with its DAC code and next
+dither accumulator. The integral's step and the shift's load share one adder. The means, the settle
+test and the load are exact in the integral's units, and LoopFilter in boxtick/model_logic.py
+computes them the same way, so the logic bench compares the two ld by ld.
 
 3. K_P regulation
 =================
@@ -62,8 +70,8 @@ of one proportional step. The feedback edge whose decision is in the decision re
 that probe through LFSR bits 3 and 4, so on each cycle where those bits agree the decision counts
 +1 when it agrees with them and -1 when not. Half the window's correlation with s_3 + s_4 is then
 counted, and its mean is REG_WINDOW/2 times K_bb K_P c, the loop gain of one cycle, whatever sigma_t
-is. K_P changes two ld edges after the regulator sets it into the filter's multiples and steps, and
-the probe one.
+is. The filter's word takes K_P on the ld after the regulator sets it, and the probe through one
+register more.
 
 The regulator's parameters are listed below.
 
