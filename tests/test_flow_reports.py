@@ -217,3 +217,9 @@ def test_flop_names_keep_the_register_bit():
                      "u_lock.lock_q$_DFF_P_": ("u_lock.lock_q", None), "_456_": None}
     with pytest.raises(flow.FlowError):
         flow.flop_names("  sky130_fd_sc_hd__nand2_1 _123_ (\n")
+
+
+def test_power_script_needs_the_routed_design(tmp_path):
+    rates = {("clk_ref_i", None): (1000, 0.5)}
+    with pytest.raises(flow.FlowError):
+        flow.power_script(tmp_path, rates, {"u_lock.lock_q$_DFF_P_": ("u_lock.lock_q", None)}, 10_000_000)

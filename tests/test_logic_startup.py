@@ -24,8 +24,8 @@ def fits():
 
 def test_start_up_cycles_known_answer():
     # BAND: six bits of 6 + 32 cycles; FLL: two gain counts, the reciprocal, counts of 64 and 128,
-    # each corrected word a cycle behind its product
-    assert logic.startup_cycles() == {"bias": 75, "band": 230, "fll": 507, "align": 8}
+    # each corrected word 14 cycles behind its count for the serial product
+    assert logic.startup_cycles() == {"bias": 75, "band": 230, "fll": 546, "align": 8}
 
 
 def test_cold_start_keeps_the_logic_timing(fits):

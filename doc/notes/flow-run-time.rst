@@ -32,3 +32,11 @@ hours, so the flow stays outside CI as ``make flow``.
 A run near 10 minutes needs a filter that takes a shift one ld later, so that only the two
 decisions' candidates are formed, and the same sparing structure in the LMS. That changes the
 loop's cycle behaviour, so the model's LoopFilter must change with it.
+
+The lean logic
+==============
+
+With clk_ld at its running bound and the lean filter, LMS and FLL (logic-lean-filter.rst), the
+logic synthesises to 12,769 cells, and the flow became the CI bench ``flow`` (benches/flow.py). Its
+run routed clean and met timing in 33.25 minutes on three cores (flow-lean-routing.rst), against
+the budget's 20.

@@ -58,7 +58,9 @@ Every step and bound is kp_i shifted, and the filter forms one candidate word fo
 (integral plus or minus the proportional step, with TRACK's probe), each with its DAC code and next
 dither accumulator. The integral's step and the shift's load share one adder. The means, the settle
 test and the load are exact in the integral's units, and LoopFilter in boxtick/model_logic.py
-computes them the same way, so the logic bench compares the two ld by ld.
+computes them the same way, so the logic bench compares the two ld by ld. Each word enters the
+window's sum one ld late, through a register, which keeps the candidate's adder and the sum's adder
+in separate cycles.
 
 3. K_P regulation
 =================

@@ -1,6 +1,6 @@
-==============================================
+=========================================================
 logic: a filter of 10,400 cells kept the flow out of CI
-==============================================
+=========================================================
 
 1. What was seen
 ================
@@ -29,8 +29,9 @@ the reason beside it. The datapath was rebuilt for that period, as listed below.
 block               change
 ==================  ==========================================================================
 loop_filter         every step and bound is kp_i shifted, one candidate word for each decision,
-                    the integral's step and the shift's load share one adder, and a shift loads
-                    the integral at one ld while the new gear steps from the next
+                    the integral's step and the shift's load share one adder, a shift loads the
+                    integral at one ld while the new gear steps from the next, and each word
+                    enters the window's sum one ld late through a register
 sign_lms            one correlation register, compared with both thresholds as constants, and
                     the code's mean restarts from its preset while run_i is low
 fll                 the product of the count's error and the gain's reciprocal is summed one
