@@ -45,14 +45,40 @@ shift's move of the word within 12 K_P. LoopFilter in boxtick/model_logic.py com
 integral's units (2^-11 LSB), as the logic does, and PRODUCT_CYCLES in the same file sets the FLL's
 schedule.
 
-The following table gives the generic cells by block from
+The flow's synthesis makes 12,769 kit cells of the logic against 20,804 before, still above the
+8,000 that the flow's budget assumes. The FLL, the registers (1,132 generic cells) and the
+regulator (601) were not reduced further. The following table gives the generic cells by block
+from
 ``yosys -p "read_slang --keep-hierarchy rtl/*.sv --top boxtick_top; synth -top boxtick_top; stat"``.
 
 ==================  ==========  =========
 block               before      after
 ==================  ==========  =========
-loop_filter         10,415      2,748
+loop_filter         10,415      2,762
 sign_lms (both)     2,243       1,486
 fll                 5,105       3,240
-whole logic         21,763      11,471
+whole logic         21,763      11,485
 ==================  ==========  =========
+
+4. Checks
+=========
+
+The logic bench now steps LoopFilter beside the filter at every ld of every case from the state
+that run_i loads, with the filter's own decision, probe register and kp_i, and compares the gear
+and integral before each step and the word after it. ``signoff sim signoff/boxtick.toml logic
+--out build/sim/s7-lean-logic`` on two cores (3 min 46 s) compared 408,150 ld cycles with no
+mismatch, TRACK's probe and K_P included. reset_unknowns was 0, monitor_windows 2,
+monitor_false_flags 0, and the 2,000,000 resampled locked cycles gave no loss of lock.
+
+One case failed. In regulator_noise, with the DCO noise 6 dB up, K_P rose from 145 to 214 over
+18 windows, but twice stepped back one step (171 to 166 and 202 to 196), and the probe's loop gain
+over the last five windows was 0.0622 against at least 0.0674 (25 % under the target of 0.0898).
+The same case on the logic before this change (commit b17617b, same seed) rose without a step back
+to 214 and 220 and read 0.0747. In TRACK the two filters take the same steps for the same decision,
+probe and K_P, so the difference lies in the state and time at which TRACK begins: the FLL is 39
+reference cycles longer and a shift takes effect one ld later, which moves the seeded DCO noise
+against the loop. Whether the regulator's 18 windows are too few on twice the noise, whatever the
+entry, was not run. The case stays in the bench as a failure.
+
+The planted fault tests/faults/logic_pair_check.patch, applied to a copy, must still fail the
+logic bench through refused_pairs.
