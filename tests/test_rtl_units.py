@@ -277,14 +277,14 @@ def kept_word(dut):
 def shift_steps(dut, before):
     """Word step at an applied shift, in K_P, against the word of the old gear.
 
-    The shifted word is found from the integral one ld after the shift, which differs from it by
-    the new gear's proportional step less its integral step.
+    The shift loads the integral and the new gear's first word follows on the next ld, which for
+    the same decision is the loaded integral plus the new proportional step.
     """
     integral, late, old_gear = before
     kp = value(dut.u_filter.kp_i)
     sign = 1 if late else -1
     kept = integral + sign * P_STEP[old_gear] * kp
-    shifted = value(dut.u_filter.integ_q) + sign * (P_STEP[old_gear + 1] - I_STEP[old_gear + 1]) * kp
+    shifted = value(dut.u_filter.integ_q) + sign * P_STEP[old_gear + 1] * kp
     return abs(shifted - kept) / (kp << 7)
 
 
@@ -292,7 +292,7 @@ async def run_gears(dut, setup, pattern, limit):
     """Feed decisions until TRACK; return the first cycle of each gear, shift steps and loads."""
     await start(dut, setup)
     first, steps, loads = {}, [], []
-    words = []
+    words, last = [], None
     for cycle in range(limit):
         gear = value(dut.gear_o)
         first.setdefault(gear, cycle)
@@ -300,15 +300,19 @@ async def run_gears(dut, setup, pattern, limit):
             break
         shifting = value(dut.u_filter.apply)
         before = filter_state(dut)
+        word = min(max(kept_word(dut), 0), (1 << 26) - 1)
+
+        # each word enters the window's sum one ld late
         if not value(dut.u_filter.pending_q):
-            words.append(min(max(kept_word(dut), 0), (1 << 26) - 1))
+            words.append(last)
             if value(dut.u_filter.window_done):
                 closing = words[-WINDOW:]
-                words = []
+                words, last = [], word
                 await step(dut, pattern(cycle))
                 if value(dut.u_filter.pending_q):
                     loads.append((value(dut.u_filter.load_q), sum(closing) // WINDOW))
                 continue
+        last = word
         await step(dut, pattern(cycle))
         if shifting:
             steps.append(shift_steps(dut, before))
@@ -369,7 +373,8 @@ async def gear_rule(dut):
 
 @cocotb.test()
 async def gear_shift_clamp(dut):
-    """A loaded mean far above the integral moves the word by 12 K_P exactly."""
+    """A loaded mean far above the integral is held at its bound: the word moves by 4 K_P from
+    ACQ (16 K_P bound, 16 to 4 K_P step) and 5 K_P from MID (8 K_P bound, 4 to 1 K_P step)."""
     setup = settings()
     kp = setup["kp"] << 7
     await start(dut, setup)
@@ -382,7 +387,7 @@ async def gear_shift_clamp(dut):
     old_gear = value(dut.gear_o)
     before = filter_state(dut)
     await step(dut, 0)
-    assert shift_steps(dut, before) == 12.0
+    assert shift_steps(dut, before) == {GEAR_ACQ: 4.0, GEAR_MID: 5.0}[old_gear]
     assert value(dut.gear_o) == old_gear + 1
 
 
@@ -495,14 +500,14 @@ async def regulator_matches_model(dut):
 
     sys.path.insert(0, str(ROOT))
     from boxtick import model as m
-    from boxtick.model_logic import KpRegulator, LoopFilter
+    from boxtick.model_logic import KP_DELAY, KpRegulator, LoopFilter
 
     setup = settings()
     await start(dut, setup)
     kp = setup["kp"]
     regulator = KpRegulator(kp)
     loop = LoopFilter(setup["word"], kp / 16, "track", shifting=False)
-    pipe, probe = [kp] * 3, 0
+    pipe, probe = [kp] * KP_DELAY, 0
 
     def model_edge(early):
         nonlocal pipe, probe
@@ -629,11 +634,11 @@ def test_gear_steps(tmp_path, gear, kp):
     run(tmp_path, "gear_steps", gear=gear, kp=kp, word=14389)
 
 
-TRACK_ROW = "GearTrack: {p_step, i_step, p_next, i_next, limit} = {32'd128,  32'd2,   "
+TRACK_ROW = "GearTrack: {p_step, i_step} = {kp, kp >>> 6};"
 TRACK_MUTANTS = {
-    "both steps": (TRACK_ROW, TRACK_ROW.replace("32'd128,  32'd2,", "32'd256,  32'd4,")),
-    "proportional": (TRACK_ROW, TRACK_ROW.replace("32'd128,", "32'd256,")),
-    "integral": (TRACK_ROW, TRACK_ROW.replace("32'd2,", "32'd4,")),
+    "both steps": (TRACK_ROW, TRACK_ROW.replace("{kp, kp >>> 6}", "{kp <<< 1, kp >>> 5}")),
+    "proportional": (TRACK_ROW, TRACK_ROW.replace("{kp, kp >>> 6}", "{kp <<< 1, kp >>> 6}")),
+    "integral": (TRACK_ROW, TRACK_ROW.replace("{kp, kp >>> 6}", "{kp, kp >>> 5}")),
 }
 
 
