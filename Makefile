@@ -81,8 +81,9 @@ signoff:
 	done
 
 # ---------------------------------------------------------------- recorded runs
-# The logic through the stock OpenROAD flow (45 minutes or more on 3 cores), its figures kept.
-flow:
+# The logic through the stock OpenROAD flow (about 34 minutes on 3 cores), its figures kept; the flow
+# bench runs the same in CI.
+flow: install
 	mkdir -p doc/runs
 	flow/run.sh $(BUILD)/flow
 	$(PYTHON) benches/flow.py --read $(BUILD)/flow | tee doc/runs/flow.txt
