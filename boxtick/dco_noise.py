@@ -11,8 +11,10 @@ from boxtick.measure import MeasureError
 # ---------------------------------------------------------------- plan
 STEPS_PER_CYCLE = 50          # time steps a ring period in the kick run
 SETTLE_CYCLES   = 40          # before the first kick: about 5 keeper time constants of the band plates
-KICKS_PER_NODE  = 12          # 36 kicks over the three ring nodes
-KICK_SPACING    = 5.382       # cycles between kicks; the fraction spreads their phases
+KICKS_PER_NODE  = 24          # 72 kicks over the three ring nodes
+# A node's kicks lie three spacings apart, so each lands 1/KICKS_PER_NODE of a cycle later than
+# the one before and the kicks on a node cover the cycle evenly.
+KICK_SPACING    = 5 + 1 / (3 * KICKS_PER_NODE)
 KICK_CHARGE     = 1.0e-15     # about 2 % of a ring node's swing charge
 KICK_WIDTH      = 20e-12      # triangle base
 BEFORE_EDGES    = 4           # edges fitted before a kick
@@ -99,11 +101,14 @@ def kick_deck(where, band, fine10, period, kicked=True):
     peak = 2 * KICK_CHARGE / KICK_WIDTH
     text = (["* dco impulse sensitivity" if kicked else "* dco impulse sensitivity, unkicked twin"]
             + dco.bench_lines(where, fast=False) + [""] + code_lines(band, fine10) + ["", "*---- kicks"])
+    # The twin keeps every breakpoint of the kicks at zero height, so that both runs take the
+    # same time points up to each kick and the edges' interpolation cancels in their difference.
     for node in NODES:
         points = ["0 0"]
         for time, target in kicks:
-            if target == node and kicked:
-                points += [f"{time:.6e} 0", f"{time + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{time + KICK_WIDTH:.6e} 0"]
+            if target == node:
+                height = peak if kicked else 0.0
+                points += [f"{time:.6e} 0", f"{time + KICK_WIDTH / 2:.6e} {height:.6e}", f"{time + KICK_WIDTH:.6e} 0"]
         text.append(f"Ik{node}   0  xdco.{node}  pwl(" + " ".join(points + [f"{stop:.6e} 0"]) + ")")
 
     # DC current into each ring node, then a charge onto each filtered gate, which stays for

@@ -67,6 +67,30 @@ def test_kick_shifts_refuse_a_kick_at_the_end_and_runs_apart():
         dco_noise.kick_shifts(edges[:5], edges[:5], [(2.5 * PERIOD, "n1")], PERIOD)
 
 
+def test_kick_plan_covers_each_node_evenly():
+    kicks, windows, stop = dco_noise.kick_plan(PERIOD)
+    assert len(kicks) == 3 * dco_noise.KICKS_PER_NODE
+    for node in dco_noise.NODES:
+        times = np.array([time for time, target in kicks if target == node])
+        phases = np.sort(((times - times[0]) / PERIOD) % 1)
+        assert np.diff(phases) == pytest.approx(np.full(phases.size - 1, 1 / dco_noise.KICKS_PER_NODE))
+    assert windows[0][1] > kicks[-1][0] and stop == windows[-1][3]
+
+
+def test_twin_deck_keeps_the_kick_breakpoints_at_zero_height():
+    where = {"vdd": 1.8, "header": "header.spice", "netlist": "cells.spice"}
+    kicked, kicks, _ = dco_noise.kick_deck(where, 16, 512, PERIOD, kicked=True)
+    twin, _, _ = dco_noise.kick_deck(where, 16, 512, PERIOD, kicked=False)
+    source = {name: next(line for line in deck.splitlines() if line.startswith("Ikn1"))
+              for name, deck in (("kicked", kicked), ("twin", twin))}
+    points = {name: np.array(line[line.index("pwl(") + 4:-1].split(), float).reshape(-1, 2)
+              for name, line in source.items()}
+    assert points["kicked"][:, 0] == pytest.approx(points["twin"][:, 0])
+    assert np.all(points["twin"][:, 1] == 0)
+    peak = 2 * dco_noise.KICK_CHARGE / dco_noise.KICK_WIDTH
+    assert np.count_nonzero(np.isclose(points["kicked"][:, 1], peak)) == dco_noise.KICKS_PER_NODE
+
+
 # ---------------------------------------------------------------- guard and wander
 def test_dc_guard_compares_the_mean_with_the_injection():
     misses = dco_noise.dc_guard({"n1": 2e3, "n2": -1e3}, {"n1": -2.2e3, "n2": 0.5e3})

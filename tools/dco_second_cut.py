@@ -34,6 +34,10 @@ CARRY_FIT     = 10e-9        # the settled line is fitted over the slot's last 1
 PHASE_SETTLED = 0.2e-12      # settled once the extra phase stays within this of its final value
 
 SLOPE_CODES   = tuple(range(0, 1024, 64)) + (1023,)
+PROBE_STEPS   = 10           # as the dco bench's probe
+# Band search counts 32 reference cycles at the middle code, 0.3 % a count, and keeps the slowest
+# band that still runs fast, so a channel lands between the middle code and one band step below it.
+COUNT_RESOLUTION = 0.003
 DRIFT_TEMPS   = (-40.0, 125.0)   # the specification's temperature range
 
 
@@ -84,26 +88,14 @@ def rising(where, waves):
 
 
 # ---------------------------------------------------------------- probe
-def probe(where):
-    """f at the four corner codes and the chain's operating levels."""
-    codes = [(0, 0), (0, 1023), (63, 0), (63, 1023), (BAND_LOW, BAND_FINE)]
-    slot = 30e-9
-    steps = [(dco.START + index * slot if index else 0.0, code) for index, code in enumerate(codes)]
-    stop = dco.START + len(codes) * slot
-    probes = ("v(out)", "v(xdco.vnq)", "v(xdco.vpq)", "v(xdco.t1)", "v(xdco.k52)")
-    waves, meas = run(where, "probe", transient(where, "dco probe", [(t, b) for t, (b, _) in steps],
-                                                [(t, f) for t, (_, f) in steps], stop, 2.0e9, probes=probes),
-                      probes)
-    edges = rising(where, waves)
-    figures = {}
-    for index, (band, fine) in enumerate(codes):
-        begin = dco.START + index * slot
-        figures[f"f_{band}_{fine}_mhz"] = measure.window_frequency(edges, begin + 10e-9, begin + slot, 4) / 1e6
-        inside = (waves["time"] > begin + 10e-9) & (waves["time"] < begin + slot)
-        for node in probes[1:]:
-            figures[f"{node[7:-1]}_{band}_{fine}_v"] = float(waves[node][inside].mean())
-    figures["dco_current_ua"] = -meas["idd_dco"] * 1e6
-    return figures
+def probe(where, name="probe"):
+    """f at fine 0 and fine max in the probed bands, and every band's (f0, f1023) read from them."""
+    found = dco.probe(where, where["folder"], name, PROBE_STEPS, dco.BAND_PROBE)
+    bounds = dco.envelope(found, dco.BAND_PROBE)
+    lows = np.array([bounds[band][0] / (1 - dco.MARGIN) for band in range(dco.BANDS)])
+    highs = np.array([bounds[band][1] / (1 + dco.MARGIN) for band in range(dco.BANDS)])
+    figures = {f"f_{band}_{fine}_mhz": value / 1e6 for (band, fine), value in zip(dco.probe_codes(dco.BAND_PROBE), found)}
+    return figures, lows, highs
 
 
 # ---------------------------------------------------------------- band change
@@ -197,18 +189,25 @@ def slope(where, band, frequency):
 
 
 def slope_figures(found, codes, gains, band_step_pct):
-    """Gain and slope figures over the codes that a channel can lock at: band search ends with
-    the channel within one band step of the middle code's frequency, so the middle code plus or
-    minus one band step over the slope."""
+    """Gain and slope figures over the codes that a channel can lock at, from band search's rule:
+    the middle code down to one band step below it, widened by a count's resolution either side.
+    The figures over the middle code plus or minus one band step are printed beside them."""
     middle = (dco.FINE_MAX + 1) // 2
-    reach = dco.FINE_MAX * np.log(1 + band_step_pct / 100) / np.log(found[-1] / found[0])
+    span = np.log(found[-1] / found[0])
+    reach = dco.FINE_MAX * np.log(1 + band_step_pct / 100) / span
+    spare = dco.FINE_MAX * np.log(1 + COUNT_RESOLUTION) / span
     centres = (codes[1:] + codes[:-1]) / 2
-    used = (centres >= middle - reach - 32) & (centres <= middle + reach + 32)
-    return {"fine_range_band_pct": (found[-1] / found[0] - 1) * 100,
-            "gain_min_ppm": float(gains[used].min()), "gain_max_ppm": float(gains[used].max()),
-            "gain_mid_ppm": float(np.interp(middle, centres, gains)),
-            "slope_ratio": float(gains[used].max() / gains[used].min()),
-            "used_low_code": float(max(0, middle - reach)), "used_high_code": float(min(dco.FINE_MAX, middle + reach))}
+    figures = {"fine_range_band_pct": (found[-1] / found[0] - 1) * 100,
+               "gain_mid_ppm": float(np.interp(middle, centres, gains)),
+               "used_low_code": float(max(0, middle - reach - spare)),
+               "used_high_code": float(min(dco.FINE_MAX, middle + spare))}
+    for tag, low, high in (("", middle - reach - spare, middle + spare), ("_symmetric", middle - reach, middle + reach)):
+        # a segment counts where any of it lies inside the codes
+        used = (codes[1:] > low) & (codes[:-1] < high)
+        figures[f"gain_min{tag}_ppm"] = float(gains[used].min())
+        figures[f"gain_max{tag}_ppm"] = float(gains[used].max())
+        figures[f"slope_ratio{tag}"] = float(gains[used].max() / gains[used].min())
+    return figures
 
 
 # ---------------------------------------------------------------- drift with the band held
@@ -241,10 +240,7 @@ def drift(where):
     ends = {temperature: with_temperature(where, temperature) for temperature in DRIFT_TEMPS}
     bands = {}
     for temperature, corner in ends.items():
-        found = codes_deck(corner, list(dco.PROBE), f"drift_probe_{temperature:g}")
-        bounds = dco.envelope(found)
-        lows = np.array([bounds[band][0] / (1 - dco.MARGIN) for band in range(dco.BANDS)])
-        highs = np.array([bounds[band][1] / (1 + dco.MARGIN) for band in range(dco.BANDS)])
+        _, lows, highs = probe(corner, f"drift_probe_{temperature:g}")
         bands[temperature] = dco.choose_band(TARGET, lows, highs)
     ends_found = {}
     for temperature, corner in ends.items():
@@ -299,12 +295,9 @@ def main():
     unknown = set(wanted) - set(PARTS)
     if unknown:
         raise measure.MeasureError(f"no part {sorted(unknown)}; the parts are {PARTS}")
-    figures = probe(where)
+    figures, lows, highs = probe(where)
 
     # the band that holds the channel nearest mid code, from the probe's envelope
-    bounds = dco.envelope([figures[f"f_{band}_{fine}_mhz"] * 1e6 for band, fine in dco.PROBE])
-    lows = np.array([bounds[band][0] / (1 - dco.MARGIN) for band in range(dco.BANDS)])
-    highs = np.array([bounds[band][1] / (1 + dco.MARGIN) for band in range(dco.BANDS)])
     band = dco.choose_band(TARGET, lows, highs)
     fine = int(round(dco.fine_code(TARGET, lows[band], highs[band])))
     figures.update({"channel_band": band, "channel_fine": fine})
