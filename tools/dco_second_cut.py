@@ -38,6 +38,7 @@ PROBE_STEPS   = 10           # as the dco bench's probe
 # Band search counts 32 reference cycles at the middle code, 0.3 % a count, and keeps the slowest
 # band that still runs fast, so a channel lands between the middle code and one band step below it.
 COUNT_RESOLUTION = 0.003
+NEAR_BANDS    = 3            # bands either side of the envelope's guess that the channel search reads
 DRIFT_TEMPS   = (-40.0, 125.0)   # the specification's temperature range
 
 
@@ -96,6 +97,32 @@ def probe(where, name="probe"):
     highs = np.array([bounds[band][1] / (1 + dco.MARGIN) for band in range(dco.BANDS)])
     figures = {f"f_{band}_{fine}_mhz": value / 1e6 for (band, fine), value in zip(dco.probe_codes(dco.BAND_PROBE), found)}
     return figures, lows, highs
+
+
+def channel(where, lows, highs, target=TARGET):
+    """(band, fine, band step in %) of the channel as the logic finds it, from measured frequencies.
+
+    Band search keeps the slowest band that still runs faster than target at the middle code, and
+    the fine code is log-linear between the band's measured ends. The band step is the ratio of
+    that band's middle code to the next one's. The probe's envelope only guesses the band, because
+    it misses a band's frequency by up to 6 %.
+    """
+    middle = (dco.FINE_MAX + 1) // 2
+    guess = dco.choose_band(target, lows, highs)
+    bands = list(range(max(0, guess - NEAR_BANDS), min(dco.BANDS, guess + NEAR_BANDS + 2)))
+    found = np.array(codes_deck(where, [(band, middle) for band in bands], "channel_bands", frequency=1.2 * target))
+    if np.any(np.diff(found) >= 0):
+        raise measure.MeasureError(f"bands {bands[0]} to {bands[-1]} do not slow down at the middle code")
+    fast = np.nonzero(found > target)[0]
+    if fast.size == 0 and bands[0] > 0 or fast.size and fast[-1] == len(bands) - 1 and bands[-1] < dco.BANDS - 1:
+        raise measure.MeasureError(f"bands {bands[0]} to {bands[-1]} at the middle code do not bracket "
+                                   f"{target / 1e6:.0f} MHz: {np.round(found / 1e6, 1)} MHz")
+    index = int(fast[-1]) if fast.size else 0
+    step = (found[index] / found[index + 1] - 1) * 100 if index + 1 < len(bands) else (found[index - 1] / found[index] - 1) * 100
+    low, high = codes_deck(where, [(bands[index], 0), (bands[index], dco.FINE_MAX)], "channel_ends",
+                           frequency=1.4 * target)
+    fine = int(np.clip(round(dco.fine_code(target, low, high)), 0, dco.FINE_MAX))
+    return bands[index], fine, float(step)
 
 
 # ---------------------------------------------------------------- band change
@@ -192,6 +219,10 @@ def slope_figures(found, codes, gains, band_step_pct):
     """Gain and slope figures over the codes that a channel can lock at, from band search's rule:
     the middle code down to one band step below it, widened by a count's resolution either side.
     The figures over the middle code plus or minus one band step are printed beside them."""
+    found, codes, gains = (np.asarray(values, float) for values in (found, codes, gains))
+    if (found.shape != codes.shape or gains.shape != (codes.size - 1,) or not np.all(np.isfinite(found))
+            or not np.all(np.isfinite(gains)) or found[-1] <= found[0] or not band_step_pct > 0):
+        raise measure.MeasureError("the slope run's frequencies, codes and gains do not match")
     middle = (dco.FINE_MAX + 1) // 2
     span = np.log(found[-1] / found[0])
     reach = dco.FINE_MAX * np.log(1 + band_step_pct / 100) / span
@@ -211,12 +242,12 @@ def slope_figures(found, codes, gains, band_step_pct):
 
 
 # ---------------------------------------------------------------- drift with the band held
-def codes_deck(where, codes, name, slot=30e-9):
-    """f at each (band, fine) in one deck, the bias tracking."""
+def codes_deck(where, codes, name, slot=30e-9, frequency=2.0e9):
+    """f at each (band, fine) in one deck, the bias tracking, STEPS time steps a cycle at frequency."""
     steps = [(dco.START + index * slot if index else 0.0, code) for index, code in enumerate(codes)]
     stop = dco.START + len(codes) * slot
     waves, _ = run(where, name, transient(where, f"dco codes {name}", [(time, band) for time, (band, _) in steps],
-                                          [(time, fine) for time, (_, fine) in steps], stop, 2.0e9))
+                                          [(time, fine) for time, (_, fine) in steps], stop, frequency))
     edges = rising(where, waves)
     return [measure.window_frequency(edges, dco.START + index * slot + 12e-9, dco.START + (index + 1) * slot, 8)
             for index in range(len(codes))]
@@ -241,7 +272,7 @@ def drift(where):
     bands = {}
     for temperature, corner in ends.items():
         _, lows, highs = probe(corner, f"drift_probe_{temperature:g}")
-        bands[temperature] = dco.choose_band(TARGET, lows, highs)
+        bands[temperature] = channel(corner, lows, highs)[0]
     ends_found = {}
     for temperature, corner in ends.items():
         codes = [(band, fine) for band in sorted(set(bands.values())) for fine in (0, dco.FINE_MAX)]
@@ -297,10 +328,8 @@ def main():
         raise measure.MeasureError(f"no part {sorted(unknown)}; the parts are {PARTS}")
     figures, lows, highs = probe(where)
 
-    # the band that holds the channel nearest mid code, from the probe's envelope
-    band = dco.choose_band(TARGET, lows, highs)
-    fine = int(round(dco.fine_code(TARGET, lows[band], highs[band])))
-    figures.update({"channel_band": band, "channel_fine": fine})
+    band, fine, band_step = channel(where, lows, highs)
+    figures.update({"channel_band": band, "channel_fine": fine, "channel_band_step_pct": band_step})
 
     if "band" in wanted:
         figures.update(band_settle(where))
@@ -308,9 +337,7 @@ def main():
         figures.update(carries(where, band, TARGET))
     if "slope" in wanted:
         found, codes, gains = slope(where, band, TARGET)
-        step = max(lows[band] / lows[band + 1], highs[band] / highs[band + 1]) * 100 - 100
-        figures.update(slope_figures(found, codes, gains, step))
-        figures["band_step_estimate_pct"] = step
+        figures.update(slope_figures(found, codes, gains, band_step))
     if "noise" in wanted:
         figures.update(noise(where, band, fine))
     if "drift" in wanted:
