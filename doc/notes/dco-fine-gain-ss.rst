@@ -4,13 +4,16 @@ dco: fine gain below 100 ppm at ss, upper codes
 
 The second-cut DAC adds conductance to the tail nodes. The frequency then rises less with each
 code as the code rises: the rising edges do not depend on the tails at all, and the falling edge
-is shared between the tail and the ring nfet, so f saturates as the tail conductance grows. The
-slope runs of tools/dco_second_cut.py (fine code in steps of 64 in the band that holds 800 MHz,
-run folders build/sim/d2-slope-C and build/sim/d2-v3slope-C) gave the gains below. The used
-codes are the middle code plus or minus one band step over the slope, where band search leaves
-a channel.
+is shared between the tail and the ring nfet, so f saturates as the tail conductance grows. At ss
+(band 6, run folder build/sim/d2-v3slope-ss) the period follows 1013.6 ps + 156.0 ns / (code +
+569) within 0.02 ps, so the tails set only 21 % of the period at fine 0 and the DAC multiplies
+their conductance by 2.8 over the codes.
 
-The gains of the two sizings are listed in the following table (ppm a code).
+The slope runs of tools/dco_second_cut.py (fine code in steps of 64 in the band that holds 800
+MHz, run folders build/sim/d2-slope-C and build/sim/d2-v3slope-C) gave the gains below. The used
+codes were taken as the middle code plus or minus one band step over the slope.
+
+The gains of the first trial's sizings are listed in the following table (ppm a code).
 
 =====================================  ======  ===========  ===========  ========  ===========
 sizing                                 corner  fine range   used codes   gain      gain, codes
@@ -22,9 +25,34 @@ fingers 0.5 x 1 um, tail 90 um         ss      15.84 (6)    322..702     89..155
 fingers 0.5 x 1 um, tail 90 um         ff      27.60 (31)   455..569     157..180  708..75
 =====================================  ======  ===========  ===========  ========  ===========
 
-The slope stays within a factor of 2 over the used codes (1.93 and 1.75 at ss), and the mid-code
-gain spans only 101 to 148 ppm (first sizing) over ss and ff where the first cut spanned 70 to
-446. The upper used codes at ss still fall below the FLL's 100 ppm clamp. Tails of 2 um with
-2 um fingers (build/sim/d2-v2slope-ss) raised the range to 15.6 % but not the shape (331 down to
-58 ppm over the codes). A flatter slope needs the rising edge in the DAC's reach as well, for
-example pfet fingers on the head nodes driven from the same thermometer lines.
+Two changes followed.
+
+The tails, every DAC finger and the vn diode now have L 1.25 um, the diode 20 um wide so that vn
+holds. The tails' share of the fall grows, and at ss the fine range in band 6 rose from 15.8 to
+17.9 % and the middle gain from 116 to 127 ppm, with the slope's shape nearly unchanged (fit
+1013.4 ps + 158.6 ns / (code + 524)). The range at ss and -40 C stays above 930 MHz (944.0 MHz in
+the dco bench).
+
+The used codes now follow band search as the logic runs it (band_search.sv): the search counts at
+the middle code and keeps the slowest band that still runs fast, so the channel lands between the
+middle code and one band step below it. A count's resolution (0.3 %) widens that on both sides.
+The codes above the middle, where the slope is least, are reached only by drift after lock. The
+tool prints the symmetric window's figures beside the new ones, and it now picks the channel's
+band by the same rule from measured frequencies, with the band step measured at the middle code.
+
+The gains of the second cut are listed in the following table (ppm a code).
+
+======  ===========  ============  ===========  =====  ================  =====  =========
+corner  fine range   used codes    gain (used)  ratio  gain, symmetric   ratio  run
+        (band, %)
+======  ===========  ============  ===========  =====  ================  =====  =========
+ss      17.94 (6)    338..531      120..173     1.45   97..173           1.79   slope-ss
+======  ===========  ============  ===========  =====  ================  =====  =========
+
+The run folders are build/sim/s7-slope-C. The ss run took its band and band step (2.53 %) from the
+probe's envelope, before the tool measured them.
+
+A slope flatter than this needs the rising edge in the DAC's reach as well (pfet fingers on the
+head nodes from the same thermometer lines). That adds about 120 devices to the 410 of the DCO,
+and with them about a quarter to every DCO deck's time, which the dco bench's budget does not
+hold, so it was not tried.
