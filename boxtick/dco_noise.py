@@ -22,6 +22,7 @@ AFTER_SKIP      = 2           # edges left out after a kick while the amplitude 
 AFTER_EDGES     = 3           # edges fitted after that
 INJECT          = 1.0e-6      # DC current into each ring node, both signs, for the guard
 GATE_CHARGE     = 50e-15      # charge put on a filtered gate for its sensitivity, about 1 mV
+PERIOD_CYCLES   = 24          # counted in the period run, after SETTLE_CYCLES
 WINDOW_SETTLE   = 3e-9
 WINDOW_CYCLES   = 12
 GUARD           = 0.2         # the ISF's mean must predict the DC injection within this share
@@ -136,6 +137,18 @@ def kick_deck(where, band, fine10, period, kicked=True):
              ".endc",
              ".end"]
     return "\n".join(text) + "\n", kicks, windows
+
+
+def period_deck(where, band, fine10, period):
+    """The kick deck's start alone, without kicks or injections, for the period that places the kicks."""
+    stop = dco.START + (SETTLE_CYCLES + PERIOD_CYCLES) * period
+    step = period / STEPS_PER_CYCLE
+    text = (["* dco period before the kicks"] + dco.bench_lines(where, fast=False) + [""]
+            + code_lines(band, fine10)
+            + ["", ".ic v(xdco.n1)=0", ".option method=trap", spice.TRAN_OPTIONS,
+               f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+               ".control", "set wr_singlescale", "run", "wrdata period.txt v(xdco.n1)", ".endc", ".end"])
+    return "\n".join(text) + "\n", stop
 
 
 def noise_deck(where, band, fine10, states):
@@ -262,9 +275,15 @@ def estimate(where, band, fine10, folder):
     if not (0 <= band < dco.BANDS and 0 <= fine10 <= dco.FINE_MAX):
         raise ValueError(f"code ({band}, {fine10}) out of range")
 
-    # period, from a short probe
+    # period, from a short probe and then from the kick deck's own start, because the kicks on a
+    # node step through the cycle by a fraction of it and a period 0.07 % off left a quarter of
+    # the cycle without a kick at ss
     found, _ = dco.run_deck(where, [(band, fine10)], [PROBE_RANGE], folder / "noise_period", "period", 4)
-    period = 1 / found[0]
+    deck, stop = period_deck(where, band, fine10, 1 / found[0])
+    spice.run(deck, folder / "noise_start", "start")
+    start = spice.read_wrdata(folder / "noise_start" / "period.txt", ["v(xdco.n1)"])
+    edges = measure.crossings(start["time"], start["v(xdco.n1)"], where["vdd"] / 2, "rise")
+    period = 1 / measure.window_frequency(edges, stop - PERIOD_CYCLES / found[0], stop, PERIOD_CYCLES // 2)
 
     # kick run and its unkicked twin
     names = [f"v(xdco.{node})" for node in NODES + ENTRIES]

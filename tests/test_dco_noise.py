@@ -91,6 +91,18 @@ def test_twin_deck_keeps_the_kick_breakpoints_at_zero_height():
     assert np.count_nonzero(np.isclose(points["kicked"][:, 1], peak)) == dco_noise.KICKS_PER_NODE
 
 
+def test_period_deck_is_the_kick_deck_start_without_kicks():
+    where = {"vdd": 1.8, "header": "header.spice", "netlist": "cells.spice"}
+    deck, stop = dco_noise.period_deck(where, 16, 512, PERIOD)
+    kicks, _, _ = dco_noise.kick_plan(PERIOD)
+    assert stop == pytest.approx(kicks[0][0] + dco_noise.PERIOD_CYCLES * PERIOD)
+    assert not [line for line in deck.splitlines() if line.startswith(("Ik", "Is"))]
+    assert "Rfast  0    fast   1k" in deck
+    kick, _, _ = dco_noise.kick_deck(where, 16, 512, PERIOD)
+    assert [line for line in deck.splitlines() if line.startswith("Rb")] == \
+        [line for line in kick.splitlines() if line.startswith("Rb")]
+
+
 # ---------------------------------------------------------------- guard and wander
 def test_dc_guard_compares_the_mean_with_the_injection():
     misses = dco_noise.dc_guard({"n1": 2e3, "n2": -1e3}, {"n1": -2.2e3, "n2": 0.5e3})
