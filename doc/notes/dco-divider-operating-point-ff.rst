@@ -15,3 +15,16 @@ true gmin stepping, which converged, and the whole probe deck finished in about 
 
 The divider bench now keeps the simulator's own operating-point search. The DCO's own benches
 keep gminsteps=0, with which the dco bench at ff found its operating point in about a minute.
+
+The bench then met divide_top at every corner, as listed in the following table. Each run took
+9 to 12 minutes on a machine shared with other runs at a load of 10 to 11 on 8 cores, against a
+budget of 5 core-minutes.
+
+======  ==========  ==========  ==========  ==========  ==========
+corner  DCO (MHz)   margin      miscounts   ld delay    div delay
+                    (MHz)                   (periods)   (ps)
+======  ==========  ==========  ==========  ==========  ==========
+tt      1239.0      1362.9      0           4.308       147.2
+ss      1019.8      1121.8      0           4.341       193.6
+ff      1552.9      1708.1      0           4.303       111.9
+======  ==========  ==========  ==========  ==========  ==========
