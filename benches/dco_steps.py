@@ -20,8 +20,8 @@ TAILS = ("t1", "t2", "t3")
 # that the held tails sink is the fixed tail's and the DAC's alone.
 TAIL_LEVEL = 0.04
 
-# One lsb is about 1 uA of some 2 mA, so the Newton tolerances must sit well below that.
-OPTIONS = ".option reltol=1e-7 vntol=1e-9 abstol=1e-13"
+# One lsb is about 1.3 uA of some 2 mA, so the Newton tolerances must sit well below that.
+OPTIONS = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15"
 
 
 def deck(where):
