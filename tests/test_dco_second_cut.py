@@ -60,3 +60,30 @@ def test_slope_figures_refuse_garbled_runs():
         cut.slope_figures(found[::-1], CODES, gains, 3.0)
     with pytest.raises(MeasureError):
         cut.slope_figures(found, CODES, gains, 0.0)
+
+
+def bank(band, fine):
+    """A bank whose bands slow by 2 % and whose fine range is 20 %, concave in code."""
+    return 1200e6 / 1.02 ** band * (1 + 0.2 * np.sqrt(fine / 1023))
+
+
+def test_channel_takes_band_search_rule_and_moves_its_window(monkeypatch):
+    monkeypatch.setattr(cut, "codes_deck", lambda where, codes, name, slot=30e-9, frequency=2e9:
+                        [bank(band, fine) for band, fine in codes])
+    lows = np.array([bank(band, 0) for band in range(64)])
+    # an envelope that puts every band 15 bands too fast, so the first bands read miss 800 MHz
+    band, fine, step = cut.channel({}, lows * 1.02 ** 15, lows * 1.2 * 1.02 ** 15, 800e6)
+    middle = np.array([bank(b, 512) for b in range(64)])
+    assert band == max(b for b in range(64) if middle[b] > 800e6)
+    assert middle[band + 1] < 800e6
+    assert step == pytest.approx(2.0)
+    assert fine < 512
+    assert bank(band, fine) == pytest.approx(800e6, rel=0.005)
+
+
+def test_channel_refuses_a_bank_that_does_not_slow(monkeypatch):
+    monkeypatch.setattr(cut, "codes_deck", lambda where, codes, name, slot=30e-9, frequency=2e9:
+                        [bank(-band, fine) for band, fine in codes])
+    lows = np.array([bank(band, 0) for band in range(64)])
+    with pytest.raises(MeasureError):
+        cut.channel({}, lows, lows * 1.2, 800e6)

@@ -102,26 +102,41 @@ def probe(where, name="probe"):
 def channel(where, lows, highs, target=TARGET):
     """(band, fine, band step in %) of the channel as the logic finds it, from measured frequencies.
 
-    Band search keeps the slowest band that still runs faster than target at the middle code, and
-    the fine code is log-linear between the band's measured ends. The band step is the ratio of
-    that band's middle code to the next one's. The probe's envelope only guesses the band, because
-    it misses a band's frequency by up to 6 %.
+    Band search keeps the slowest band that still runs faster than target at the middle code. The
+    fine code is log-linear in the measured f at codes 0, 512 and 1023, on the side of 512 that
+    holds target. The band step is the ratio of that band's middle code to the next one's. The
+    probe's envelope only guesses the band, because it misses a band's frequency by up to 6 %,
+    so the bands read move on until they bracket target.
     """
     middle = (dco.FINE_MAX + 1) // 2
-    guess = dco.choose_band(target, lows, highs)
-    bands = list(range(max(0, guess - NEAR_BANDS), min(dco.BANDS, guess + NEAR_BANDS + 2)))
-    found = np.array(codes_deck(where, [(band, middle) for band in bands], "channel_bands", frequency=1.2 * target))
-    if np.any(np.diff(found) >= 0):
-        raise measure.MeasureError(f"bands {bands[0]} to {bands[-1]} do not slow down at the middle code")
-    fast = np.nonzero(found > target)[0]
-    if fast.size == 0 and bands[0] > 0 or fast.size and fast[-1] == len(bands) - 1 and bands[-1] < dco.BANDS - 1:
-        raise measure.MeasureError(f"bands {bands[0]} to {bands[-1]} at the middle code do not bracket "
-                                   f"{target / 1e6:.0f} MHz: {np.round(found / 1e6, 1)} MHz")
+    first = max(0, dco.choose_band(target, lows, highs) - NEAR_BANDS)
+    for attempt in range(4):
+        bands = list(range(first, min(dco.BANDS, first + 2 * NEAR_BANDS + 2)))
+        found = np.array(codes_deck(where, [(band, middle) for band in bands], f"channel_bands{attempt}",
+                                    frequency=1.2 * target))
+        if np.any(np.diff(found) >= 0):
+            raise measure.MeasureError(f"bands {bands[0]} to {bands[-1]} do not slow down at the middle code")
+        fast = np.nonzero(found > target)[0]
+        if fast.size == 0 and bands[0] > 0:
+            first = max(0, bands[0] - len(bands) + 1)
+        elif fast.size == len(bands) and bands[-1] < dco.BANDS - 1:
+            first = bands[-1]
+        else:
+            break
+    else:
+        raise measure.MeasureError(f"no band near {bands[0]} to {bands[-1]} brackets {target / 1e6:.0f} MHz "
+                                   f"at the middle code")
     index = int(fast[-1]) if fast.size else 0
-    step = (found[index] / found[index + 1] - 1) * 100 if index + 1 < len(bands) else (found[index - 1] / found[index] - 1) * 100
+    if index + 1 < len(bands):
+        step = (found[index] / found[index + 1] - 1) * 100
+    else:
+        step = (found[index - 1] / found[index] - 1) * 100
     low, high = codes_deck(where, [(bands[index], 0), (bands[index], dco.FINE_MAX)], "channel_ends",
                            frequency=1.4 * target)
-    fine = int(np.clip(round(dco.fine_code(target, low, high)), 0, dco.FINE_MAX))
+    if not low < found[index] < high:
+        raise measure.MeasureError(f"band {bands[index]}: f at codes 0, {middle} and {dco.FINE_MAX} does not rise")
+    points = np.array([0, middle, dco.FINE_MAX]), np.log([low, found[index], high])
+    fine = int(np.clip(round(np.interp(np.log(target), points[1], points[0])), 0, dco.FINE_MAX))
     return bands[index], fine, float(step)
 
 
