@@ -29,6 +29,23 @@ n2     90.2         76.2          18.3 %
 n3     99.8         95.7          4.3 %
 =====  ===========  ============  ======
 
-The kicks read the mean high at every node, and n1 sits just inside the 20 % guard, so a finer
-grid near the edges may still be needed at other corners. The kick run and the twin took about
-6 minutes each at tt.
+The kicks read the mean high at every node, and n1 sat just inside the 20 % guard. At ss the
+same plan missed by 79 % at n1 (21.4 against 104.2 ppm a uA, run folder build/sim/s7-noise-ss
+before the rerun): the period that placed the kicks came from a short probe with the filter
+shorted, 0.07 % off the kick deck's own, so each node's kicks stepped by 0.031 of a cycle where
+0.042 was planned, and the phases from 0.69 to 0.96 of the cycle held no kick. The kicks are now
+placed from the period of the kick deck's own start (the same deck without kicks, run for
+SETTLE_CYCLES and 24 more cycles). At ss (band 9, 822 MHz, `signoff sim build/d2/trial.toml
+c_noise --corner ss -j 1 --out build/sim/s7-noise-ss`) the guard then held well, as listed in the
+following table (ppm of frequency a uA).
+
+=====  ===========  ============  ======
+node   ISF mean     DC injection  miss
+=====  ===========  ============  ======
+n1     99.7         104.7         4.7 %
+n2     75.7         72.4          4.6 %
+n3     66.7         68.2          2.2 %
+=====  ===========  ============  ======
+
+The kick run and the twin took about 6 minutes each at tt, and the whole estimate 14.5 minutes
+at ss. The run at tt above was made before the kicks were placed from the deck's own period.

@@ -1,0 +1,36 @@
+================================================
+dco: phase noise of the second cut
+================================================
+
+The second cut holds the starve bias behind an RC of about 2 kHz (vnq and vpq), switches the fine
+DAC into the tail nodes and ties every off band plate to its ring node through a keeper. Its phase
+noise near 800 MHz is an estimate from simulated sensitivities and the kit's device noise, because
+ngspice has no periodic noise analysis: 72 charge kicks of 1 fC, each against an unkicked twin,
+give each ring node's impulse sensitivity, `.noise` with the ring frozen at 12 points of its cycle
+gives the noise currents of the devices local to each stage, and `.noise` of vnq and vpq, scaled
+by the measured sensitivity of f to each, gives the share of the chain, its filter and the bias
+core. The ISF's mean is checked against a DC current of 1 uA into each node
+(doc/notes/dco-isf-guard-tt.rst).
+
+The runs are `signoff sim build/d2/trial.toml c_noise --corner C -j 1 --out build/sim/s7-noise-C`
+(tools/dco_second_cut.py, part noise). The channel's band follows band search's rule from measured
+frequencies at ss and ff; the run at tt took its band from the probe's envelope and ran at 866 MHz.
+The estimate by source (dBc/Hz) is given in the following table, with the wander from 10 kHz to
+1 MHz.
+
+======  =======  =======  ======  =====  =============  ======  =====  ======  ========
+corner  carrier  offset   total   ring   starve mirror  dac     bias   filter  wander
+        (MHz)                                                   core           (ppm)
+======  =======  =======  ======  =====  =============  ======  =====  ======  ========
+tt      866.4    100 kHz  -78.0   -78.5  -90.6          -96.6   -93.2  -98.9   16.3
+tt               1 MHz    -104.3  -105.3 -111.9         -119.0  -140.1 -138.9
+ss      822.4    100 kHz  -77.1   -77.3  -92.4          -98.4   -96.5  -100.8  18.2
+ss               1 MHz    -103.2  -103.8 -113.1         -119.5  -142.7 -140.8
+======  =======  =======  ======  =====  =============  ======  =====  ======  ========
+
+Both corners meet the architecture's targets of -72 dBc/Hz at 100 kHz, -99 dBc/Hz at 1 MHz and
+30 ppm rms of wander. Referred to 800 MHz (20 log of the carrier ratio) the tt figures are -78.7
+and -105.0 dBc/Hz. The ring's own devices now set the noise at both offsets. The held bias keeps
+the bias core 15 dB or more below them at 100 kHz and out of the picture at 1 MHz.
+
+The estimate took 14.5 minutes at ss, too long for the dco bench (doc/notes/dco-bench-noise-step.rst).
