@@ -24,8 +24,8 @@ ss      1.60, 1.81      1.97, 2.62      3.29, 4.10      0.97, 0.98       0.6, 0.
 ff      1.43, 1.69      1.69, 2.49      3.59, 4.60      1.70, 1.72       3.8, 3.4
 ======  ==============  ==============  ==============  ===============  ==============
 
-The run at tt used reltol 1e-7 and abstol 1e-13, and a first run at ff with those ran one sample
-for over 10 minutes before it was stopped. The bench went back to reltol 1e-6 and abstol 1e-15,
-with which the runs at ss and ff above were made. At ff plain Newton still fails at every code
+The runs at tt and ss used reltol 1e-7 and abstol 1e-13, and a first run at ff with those ran one
+sample for over 10 minutes before it was stopped. The bench went back to reltol 1e-6 and abstol
+1e-15 (2 nA on 2 mA, under 0.2 % of an lsb), with which the run at ff above was made. At ff plain Newton still fails at every code
 and each falls back to gmin stepping (doc/notes/dco-steps-run-time.rst), so a sample takes about
 five times the bench's budget of 0.7 core-minutes.
