@@ -29,6 +29,6 @@ ss, -40 C   212.8       944.0       77.1         27.6        5.60        188.1  
 ff          457.1       1546.8      85.2         28.6        4.14        197.3       4.11
 ==========  ==========  ==========  ===========  ==========  ==========  ==========  ==========
 
-A run took 5.0 core-minutes at ss, 5.6 at tt and -40 C and 8.1 at ff (4.6 of them in the band
-sweep, whose operating point is slow at ff), on a machine shared with other runs at a load of 5 to
-7 on 8 cores.
+A run took 6.8 core-minutes at tt, 5.6 at tt and -40 C, 5.0 at ss, 6.5 at ss and -40 C and 8.1
+at ff (4.6 of them in the band sweep, whose operating point is slow at ff), against a budget of
+6, on a machine shared with other runs at a load of 5 to 11 on 8 cores.

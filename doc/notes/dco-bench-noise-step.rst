@@ -9,6 +9,7 @@ the kick run and its unkicked twin took about 4 minutes each at tt (run folder
 build/sim/d2-noise-tt), before the frozen-state noise runs.
 
 The dco bench now stops after the band sweep, the fine step and the settling deck, and prints the
-DCO's power beside its current. A run took 5.0 core-minutes at ss and 5.6 at tt and -40 C. The
+DCO's power beside its current. A run took 5.0 to 8.1 core-minutes
+(doc/notes/dco-bench-envelope-second-cut.rst). The
 phase-noise figures (wander_ppm, l_100k_dbc, l_1m_dbc) come from tools/dco_second_cut.py (part
 noise), as do band_settle_ppm, the carry figures and the slope figures, each a recorded run.
