@@ -23,6 +23,10 @@ AFTER_EDGES     = 3           # edges fitted after that
 INJECT          = 1.0e-6      # DC current into each ring node, both signs, for the guard
 GATE_CHARGE     = 50e-15      # charge put on a filtered gate for its sensitivity, about 1 mV
 PERIOD_CYCLES   = 24          # counted in the period run, after SETTLE_CYCLES
+# The kick run, its twin and the period run take every step at the deck's largest, so that a
+# step cut by the truncation error after a kick cannot part the runs' time points. With the
+# default the delays at ff scattered by 0.2 to 0.3 ps from one kick phase to the next.
+FIXED_STEP      = ".option trtol=1000"
 WINDOW_SETTLE   = 3e-9
 WINDOW_CYCLES   = 12
 GUARD           = 0.2         # the ISF's mean must predict the DC injection within this share
@@ -128,6 +132,7 @@ def kick_deck(where, band, fine10, period, kicked=True):
     text += ["",
              ".ic v(xdco.n1)=0",
              ".option method=trap",
+             FIXED_STEP,
              spice.TRAN_OPTIONS,
              f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
              ".control",
@@ -145,7 +150,7 @@ def period_deck(where, band, fine10, period):
     step = period / STEPS_PER_CYCLE
     text = (["* dco period before the kicks"] + dco.bench_lines(where, fast=False) + [""]
             + code_lines(band, fine10)
-            + ["", ".ic v(xdco.n1)=0", ".option method=trap", spice.TRAN_OPTIONS,
+            + ["", ".ic v(xdco.n1)=0", ".option method=trap", FIXED_STEP, spice.TRAN_OPTIONS,
                f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
                ".control", "set wr_singlescale", "run", "wrdata period.txt v(xdco.n1)", ".endc", ".end"])
     return "\n".join(text) + "\n", stop

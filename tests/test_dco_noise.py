@@ -89,6 +89,8 @@ def test_twin_deck_keeps_the_kick_breakpoints_at_zero_height():
     assert np.all(points["twin"][:, 1] == 0)
     peak = 2 * dco_noise.KICK_CHARGE / dco_noise.KICK_WIDTH
     assert np.count_nonzero(np.isclose(points["kicked"][:, 1], peak)) == dco_noise.KICKS_PER_NODE
+    for deck in (kicked, twin, dco_noise.period_deck(where, 16, 512, PERIOD)[0]):
+        assert dco_noise.FIXED_STEP in deck.splitlines()
 
 
 def test_period_deck_is_the_kick_deck_start_without_kicks():
