@@ -33,4 +33,11 @@ Both corners meet the architecture's targets of -72 dBc/Hz at 100 kHz, -99 dBc/H
 and -105.0 dBc/Hz. The ring's own devices now set the noise at both offsets. The held bias keeps
 the bias core 15 dB or more below them at 100 kHz and out of the picture at 1 MHz.
 
+At ff (`--out build/sim/s7-noise-ff`, the first run) the guard stopped the estimate: the ISF's mean at
+n1 predicted 33.0 ppm a uA against 25.3 from the injection, a miss of 30 %. The mean at ff is the
+smallest of the three corners, and the kicks' delays scattered by 0.2 to 0.3 ps from one phase to
+the next, where tt and ss gave smooth curves. The kick run, its twin and the period run now take
+every step at the deck's largest (trtol 1000), so that a step cut after a kick cannot part the
+runs' time points. The runs at tt and ss above were made before that change.
+
 The estimate took 14.5 minutes at ss, too long for the dco bench (doc/notes/dco-bench-noise-step.rst).
