@@ -48,11 +48,13 @@ corner  fine range   used codes    gain (used)  ratio  gain, symmetric   ratio  
 ======  ===========  ============  ===========  =====  ================  =====  =========
 tt      25.53 (18)   435..525      158..203     1.29   158..179          1.13   slope-tt
 ss      17.94 (6)    338..531      120..173     1.45   97..173           1.79   slope-ss
+ss      18.77 (9)    353..530      125..181     1.44   101..181          1.78   slope-ss2
 ff      35.30 (36)   469..522      187..215     1.15   187..215          1.15   slope-ff
 ======  ===========  ============  ===========  =====  ================  =====  =========
 
-The run folders are build/sim/s7-slope-C. The ss run took its band and band step (2.53 %) from the
-probe's envelope, before the tool measured them. The measured band steps at the middle code were
+The run folders are build/sim/s7-slope-C. The first ss run took its band and band step (2.53 %) from
+the probe's envelope, before the tool measured them. The second (slope-ss2) found band 9 by band
+search's rule, with a measured step of 2.40 %. The measured band steps at the middle code were
 1.41 % at tt (band 18) and 0.98 % at ff (band 36). The middle gain of the dco bench (codes 448 and
 576 in the band of the loop's preset) was 166.5 ppm at tt, 129.5 at ss, 197.3 at ff, 197.0 at tt
 and -40 C and 188.1 at ss and -40 C, all inside the FLL's clamp of 100 to 280.

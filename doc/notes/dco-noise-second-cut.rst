@@ -33,11 +33,18 @@ Both corners meet the architecture's targets of -72 dBc/Hz at 100 kHz, -99 dBc/H
 and -105.0 dBc/Hz. The ring's own devices now set the noise at both offsets. The held bias keeps
 the bias core 15 dB or more below them at 100 kHz and out of the picture at 1 MHz.
 
-At ff (`--out build/sim/s7-noise-ff`, the first run) the guard stopped the estimate: the ISF's mean at
-n1 predicted 33.0 ppm a uA against 25.3 from the injection, a miss of 30 %. The mean at ff is the
-smallest of the three corners, and the kicks' delays scattered by 0.2 to 0.3 ps from one phase to
-the next, where tt and ss gave smooth curves. The kick run, its twin and the period run now take
-every step at the deck's largest (trtol 1000), so that a step cut after a kick cannot part the
-runs' time points. The runs at tt and ss above were made before that change.
+At ff (`--out build/sim/s7-noise-ff`) the guard stopped the estimate. In the first run the ISF's
+mean at n1 predicted 33.0 ppm a uA against 25.3 from the injection, a miss of 30 %, and the
+kicks' delays scattered by 0.2 to 0.3 ps from one phase to the next, where tt and ss gave smooth
+curves. The kick run, its twin and the period run now take every step at the deck's largest
+(trtol 1000), so that a step cut after a kick cannot part the runs' time points, and both runs
+then held the same 28,136 time points. The rerun still missed by 48 % at n1 (44.9 against 30.2).
+Read again from the saved waves with before and after windows of 1 to 4 edges and a skip of 2 or
+3, the kicks gave 45 to 49, 60 to 62 and 91 to 93 ppm a uA at n1, n2 and n3 against 30.2, 47.4
+and 65.5 from the injection, while the same reading at ss stayed within 7 % at every node. The
+excess at ff is therefore the same at every node and does not come from the windows. Its cause
+is not found. One candidate, not tested, is the band keepers: a DC current moves a ring node's
+mean, and the off plates follow it through their 2 ns keepers, which the kicks never do. No noise
+figure is given at ff, and the runs at tt and ss above were made before the fixed step.
 
 The estimate took 14.5 minutes at ss, too long for the dco bench (doc/notes/dco-bench-noise-step.rst).
