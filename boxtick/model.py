@@ -66,7 +66,6 @@ COUNT_LAG       = 3       # a count sample reads the DCO this many cycles before
 START_CYCLES    = 1       # a start pulse, registered, before the first settle
 DONE_CYCLES     = 1       # a done pulse, registered, before the next state
 APPLY_CYCLES    = 1       # the FLL's correction after each count
-PRODUCT_CYCLES  = 1       # the product registered before each corrected FLL word
 WORD_CROSSING   = 2       # clk_ld flops between a word from clk_ref and the fine dither
 ALIGN_HOLD      = 4       # mmd held in reset, then restarted on a reference edge
 ALIGN_WAIT      = 4

@@ -11,7 +11,7 @@ from scipy import optimize
 
 from boxtick import model as m
 from boxtick import model_noise as noise
-from boxtick.model_logic import KpRegulator, Logic, cold_start
+from boxtick.model_logic import FRAC, INTEG_MAX, KpRegulator, Logic, cold_start
 
 # Proportional step of TRACK in ppm of frequency (beta_P), the same at every corner.
 BETA_P_PPM = 50.0
@@ -165,7 +165,7 @@ class TrackRun:
 
         # the filter's and regulator's registers
         regulator = logic.regulator
-        self.integral = logic.filter.integral
+        self.integ = logic.filter.integ
         self.kp16, self.kp_pipe, self.probe_pipe = regulator.kp16, list(logic.kp_pipe), logic.probe_pipe
         self.low, self.high = regulator.bounds()
         self.reg_calls = 0
@@ -216,7 +216,7 @@ class TrackRun:
         probes, bits3, bits4 = probe_sequence()
         period = len(probes)
         multiple, ratio = m.GEAR_STEPS["track"]
-        top = m.WORD_MAX + 0.999
+        half, word_max = 1 << (FRAC - 1), m.WORD_MAX
         window_end, target, shift = m.REG_WINDOW - 1, m.REG_TARGET, m.REG_SHIFT
         balance_low, balance_high = m.REG_BALANCE
         rates, line_f, line_r = self.rates, self.line_f, self.line_r
@@ -228,7 +228,7 @@ class TrackRun:
         noise, noise_index, noise_size = self.noise, self.noise_index, len(self.noise)
         normal = plant.normal
         sqrt = math.sqrt
-        integral, kp16, kp_pipe, probe_pipe = self.integral, self.kp16, self.kp_pipe, self.probe_pipe
+        integ, kp16, kp_pipe, probe_pipe = self.integ, self.kp16, self.kp_pipe, self.probe_pipe
         calls, total, early_count, count = self.reg_calls, self.reg_total, self.reg_early, self.reg_count
         windows = self.windows
         decision, early, dither = self.decision, self.early, self.dither
@@ -239,17 +239,17 @@ class TrackRun:
         edge_base = self.edge_base
         done = 0
         for index in range(cycles):
-            # filter, with K_P and the probe through their registers
-            kp = kp_pipe[0] / 16
-            p_step = multiple * kp
-            i_step = multiple * kp * ratio
+            # filter in integral units, with K_P and the probe through their registers
+            unit = kp_pipe[0] << 7
+            p_step = unit * multiple
+            i_step = int(p_step * ratio)
             if decision:
-                word = integral - p_step + 2 * probe_pipe * kp
-                integral = max(integral - i_step, 0.0)
+                value = integ - p_step + 2 * probe_pipe * unit
+                integ = max(integ - i_step, 0)
             else:
-                word = integral + p_step + 2 * probe_pipe * kp
-                integral = min(integral + i_step, top)
-            word = int(min(max(math.floor(word + 0.5), 0), m.WORD_MAX))
+                value = integ + p_step + 2 * probe_pipe * unit
+                integ = min(integ + i_step, INTEG_MAX)
+            word = min(max((value + half) >> FRAC, 0), word_max)
 
             # regulator
             if calls:
@@ -269,7 +269,7 @@ class TrackRun:
             else:
                 probe_pipe = 0
             calls += 1
-            kp_pipe = [kp_pipe[1], kp_pipe[2], kp16]
+            kp_pipe = kp_pipe[1:] + [kp16]
 
             # fine dither, then the plant's cycle
             summed = dither + (word & 31)
@@ -327,7 +327,7 @@ class TrackRun:
                 self.slipped_at = self.cycles + index
                 break
         self.cycles += done
-        self.integral, self.kp16, self.kp_pipe, self.probe_pipe = integral, kp16, kp_pipe, probe_pipe
+        self.integ, self.kp16, self.kp_pipe, self.probe_pipe = integ, kp16, kp_pipe, probe_pipe
         self.reg_calls, self.reg_total, self.reg_early, self.reg_count = calls, total, early_count, count
         self.decision, self.early, self.dither = decision, early, dither
         self.state = [start, phase_start, rate_last, edge_time, edge_count, latched, fb_old, fb_d, ref_next]

@@ -306,8 +306,13 @@ def test_loop_filter_shifts_on_a_settled_balanced_window():
     # the shift waits for a decision that pushes towards the loaded mean
     loop.step(early=True)
     assert loop.gear == "acq16" and loop.pending
-    loop.step(early=False)
+    # the shift ld's word still comes from ACQ, and the integral takes the mean alone
+    assert loop.step(early=False) == 10000 - 4 + 64
     assert loop.gear == "mid4" and not loop.pending and loop.first
+    assert loop.integral == pytest.approx(np.mean(words))
+
+    # MID's steps (4 K_P and K_P/4) begin on the next ld
+    assert loop.step(early=False) == round(np.mean(words) + 16)
     assert loop.integral == pytest.approx(np.mean(words) + 1.0)
 
 

@@ -83,10 +83,6 @@ def test_bench_figures_table(tmp_path):
 
 
 # ---------------------------------------------------------------- lock at three DCO gains
-# tests/rtl/tb_loop_behavioural.sv measures a shift's step as if the new gear's integral step came
-# with the load. The filter now loads the integral alone, so a step within 12 K_P can read up to
-# 12 K_P plus that integral step there (12.06 K_P on seeds 1, 10 and 11).
-@pytest.mark.xfail(strict=True, reason="the behavioural bench's shift step adds the new integral step")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_lock_at_corner_gain(long_runs, corner):
     runs = long_runs[corner]

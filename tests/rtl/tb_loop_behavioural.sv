@@ -232,7 +232,7 @@ module tb_loop_behavioural;
   logic [15:0] trims_last;
 
   // fine-word step at each shift, against the word the old gear would have given, found from the
-  // integral one ld later
+  // integral one ld later, which holds the loaded mean alone
   real  shift_kept = 0.0, shift_offset = 0.0, shift_kp = 1.0;
   logic shift_seen = 1'b0;
 
@@ -245,14 +245,13 @@ module tb_loop_behavioural;
     end
     shift_seen = 1'b0;
     if (rst_n && u_preset.u_loop.u_filter.apply) begin : shift_start
-      real k_p, p_old, p_new, i_new, sign;
+      real k_p, p_old, p_new, sign;
       k_p          = u_preset.u_loop.u_filter.kp_i / 16.0;
       sign         = u_preset.u_loop.u_filter.early_i ? -1.0 : 1.0;
       p_old        = (u_preset.u_loop.u_filter.gear_q == 2'd1) ? 16.0 * k_p : 4.0 * k_p;
       p_new        = (u_preset.u_loop.u_filter.gear_q == 2'd1) ? 4.0 * k_p : k_p;
-      i_new        = (u_preset.u_loop.u_filter.gear_q == 2'd1) ? k_p / 4.0 : k_p / 128.0;
       shift_kept   = u_preset.u_loop.u_filter.integ_q / 2048.0 + sign * p_old;
-      shift_offset = sign * (p_new - i_new);
+      shift_offset = sign * p_new;
       shift_kp     = k_p;
       shift_seen   = 1'b1;
       shifts++;
