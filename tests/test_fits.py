@@ -196,8 +196,13 @@ def bank(band, fine):
     return low * (high / low) ** (fine / 1023)
 
 
+def probed(where, folder, name, bands):
+    """The bank at fine 0 and fine max in each probed band, as dco.probe returns it."""
+    return np.array([bank(band, fine) for band in bands for fine in (0, 1023)])
+
+
 def test_probe_bands_take_the_margin_off_the_envelope(monkeypatch, tmp_path):
-    monkeypatch.setattr(fits.dco, "probe", lambda where, folder, name: np.array(PROBED))
+    monkeypatch.setattr(fits.dco, "probe", probed)
     bounds, low, high = fits.probe_bands({}, tmp_path)
     assert low[0] == pytest.approx(PROBED[0], rel=1e-12)
     assert high[63] == pytest.approx(PROBED[3], rel=1e-12)
@@ -275,7 +280,7 @@ def middle_band(shift):
 
 @pytest.mark.parametrize("shift", [0, 1, -1, 2])
 def test_measured_band_is_the_one_a_full_map_would_choose(monkeypatch, tmp_path, shift):
-    monkeypatch.setattr(fits.dco, "probe", lambda where, folder, name: np.array(PROBED))
+    monkeypatch.setattr(fits.dco, "probe", probed)
     deck, runs = fake_deck(shift)
     monkeypatch.setattr(fits.dco, "run_deck", deck)
     bounds, low, high = fits.probe_bands({}, tmp_path)
@@ -293,7 +298,7 @@ def test_measured_band_is_the_one_a_full_map_would_choose(monkeypatch, tmp_path,
 
 
 def test_measured_band_fails_when_no_band_near_the_guess_holds_the_channel(monkeypatch, tmp_path):
-    monkeypatch.setattr(fits.dco, "probe", lambda where, folder, name: np.array(PROBED))
+    monkeypatch.setattr(fits.dco, "probe", probed)
     bounds, low, high = fits.probe_bands({}, tmp_path)
     monkeypatch.setattr(fits.dco, "run_deck", lambda where, codes, limits, folder, name: (
         [bank(band, fine) * 1.2 for band, fine in codes], {}))
@@ -302,7 +307,7 @@ def test_measured_band_fails_when_no_band_near_the_guess_holds_the_channel(monke
 
 
 def test_dco_part_keeps_the_estimate_and_the_measured_bands(monkeypatch, tmp_path):
-    monkeypatch.setattr(fits.dco, "probe", lambda where, folder, name: np.array(PROBED))
+    monkeypatch.setattr(fits.dco, "probe", probed)
     deck, _ = fake_deck(1)
     monkeypatch.setattr(fits.dco, "run_deck", deck)
     codes = np.array([0, 480, 500, 520, 1023])
