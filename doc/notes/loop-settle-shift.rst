@@ -54,3 +54,29 @@ wait and holds 85 cycles after the held ones.
 The preset fills the window with the integral's value at that ld, so the shift loads about that value
 rather than a mean over the cycles after the slew. A shift by the logic's own rule from a state preset
 at the start (design review, third round, R18) is not reached in 75 cycles and stays open.
+
+4. Lean filter
+==============
+
+The preset still names registers of the lean filter (``window_count_q``, ``window_sum_q``,
+``word_sum_q``, ``early_count_q``, ``reference_q``, ``pending_q``, ``first_q``), and the settle rule
+fires on it by the filter's own test. A shift now loads the integral at one ld and MID's steps give
+way to TRACK's on the next. ``signoff sim signoff/boxtick.toml loop --corner tt`` on the lean logic
+(the cells of commit 849f334) entered TRACK on line 51 of the settling run's 89 logged cycles, so
+the last 39 were in TRACK. The figures against the run before the lean filter are given below.
+
+==================  ==============  ==========
+figure              before          lean
+==================  ==============  ==========
+lock_ppm            10.66           10.66
+phase_ps            5.38            5.53
+count_errors        0               0
+sign_errors         0               0
+pulse_min_pct       46.48           46.48
+power_mw            9.09            9.09
+agreement_pct       135.5           135.5
+==================  ==============  ==========
+
+The run took 28.8 minutes (settling run 23.9, transistor run 12.7). agreement_pct comes from the
+transistor run's ACQ steps, which the lean filter left unchanged, and it still misses its row
+(loop-agreement-tt.rst).
