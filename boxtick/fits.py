@@ -151,7 +151,9 @@ def dco_deck(where, title, codes, begins, stop, step, with_mmd, modulus=None):
               "* The ring starts from its balanced operating point unless one node is held.",
               f".ic {KICK}",
               ".option method=trap chgtol=1e-15",
-              spice.TRAN_OPTIONS,
+              # With the mmd at ff, source stepping fails and the pseudo-transient search after it
+              # ran for over 15 minutes; the simulator's own gmin stepping converges in a minute.
+              "" if with_mmd else spice.TRAN_OPTIONS,
               f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
               ".control",
               "set wr_singlescale",
