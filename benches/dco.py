@@ -9,9 +9,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from boxtick import dco, measure, spice  # noqa: E402
+from boxtick import dco, dco_noise, measure, spice  # noqa: E402
 
 TARGET       = 795.0e6   # loop preset at tt, used at every corner to pick the band
+NOISE_AT     = 800.0e6   # carrier of the phase-noise estimate
 HALF_SPAN    = 64        # fine codes either side of mid code for the step
 SLOT         = 20e-9     # the logic's 50 MHz clock
 SETTLE_CODES = (480, 544, 480, 544)   # 64 lsb steps across the carry from unit 7 to unit 8
@@ -63,7 +64,7 @@ def main():
 
     # every band at both ends of the fine range
     codes = sweep_codes()
-    bounds = dco.envelope(dco.probe(where, folder, "bands", PROBE_STEPS, dco.BAND_PROBE), dco.BAND_PROBE)
+    bounds = dco.envelope(dco.probe(where, folder, "bands", PROBE_STEPS))
     found, _, _ = dco.frequencies(where, codes, folder, "bands", bounds, steps=SWEEP_STEPS)
     low = np.array([found[codes.index((band, 0))] for band in range(dco.BANDS)])
     high = np.array([found[codes.index((band, dco.FINE_MAX))] for band in range(dco.BANDS)])
@@ -83,6 +84,11 @@ def main():
     edges = measure.crossings(waves["time"], waves["v(out)"], where["vdd"] / 2)
     settling = measure.step_settling(edges, dco.START + SLOT * np.arange(len(SETTLE_CODES)), SLOT)
 
+    # phase noise near 800 MHz, an estimate from simulated sensitivities and device noise
+    noise_band = dco.choose_band(NOISE_AT, low, high)
+    noise_fine = int(round(dco.fine_code(NOISE_AT, low[noise_band], high[noise_band])))
+    noise = dco_noise.estimate(where, noise_band, noise_fine, folder / "noise", bounds[noise_band])
+
     figures = {
         "fmin_mhz":           bands["fmin_mhz"],
         "fmax_mhz":           bands["fmax_mhz"],
@@ -95,9 +101,17 @@ def main():
         "fine_settle_ns":     max(settle for settle, _ in settling) * 1e9,
         "fine_overshoot_pct": max(overshoot for _, overshoot in settling) * 100,
         "dco_current_ua":     currents[0]["idd_dco"] * 1e6,
-        "dco_power_mw":       currents[0]["idd_dco"] * where["vdd"] * 1e3,
         "bias_current_ua":    currents[0]["idd_bias"] * 1e6,
     }
+    figures["noise_carrier_mhz"] = noise["carrier_hz"] / 1e6
+    offsets = np.array(noise["offsets_hz"])
+    for label, offset in (("100k", 1e5), ("1m", 1e6), ("10m", 1e7)):
+        index = int(np.argmin(abs(np.log(offsets / offset))))
+        if abs(offsets[index] / offset - 1) > 1e-3:
+            raise measure.MeasureError(f"the noise estimate has no point at {offset:.0e} Hz")
+        figures[f"l_{label}_dbc"] = noise["total"][index]
+        for source, levels in sorted(noise["sources"].items()):
+            figures[f"l_{label}_{source}_dbc"] = levels[index]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

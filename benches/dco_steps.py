@@ -12,15 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from boxtick import dco, measure, spice  # noqa: E402
 
 BAND = 0
-NODES = ("n1", "n2", "n3")
-TAILS = ("t1", "t2", "t3")
 
-# The fine DAC switches finger groups into the tail nodes and moves no bias level. Each tail node
-# is held at about its mean in operation and the ring is frozen with every nfet off, so the current
-# that the held tails sink is the fixed tail's and the DAC's alone.
-TAIL_LEVEL = 0.04
-
-# One lsb is about 1.3 uA of some 2 mA, so the Newton tolerances must sit well below that.
+# vn moves about 40 uV a code, so the Newton tolerances must sit well below that.
 OPTIONS = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15"
 
 
@@ -36,17 +29,12 @@ def deck(where):
         weight, twice = 2 ** bit, 2 ** (bit + 1)
         text += [f"Bf{bit}    sf{bit}  0  v = {{vdd}}*(floor(v(code)/{weight}+1e-6) - 2*floor(v(code)/{twice}+1e-6))",
                  f"Rf{bit}    sf{bit}  f{bit}  1k"]
-    text += ["", "*---- ring frozen, tails held"]
-    text += [f"Vhold{node}  xdco.{node}  0  0" for node in NODES]
-    text += [f"Vtail{node}  xdco.{node}  0  {TAIL_LEVEL}" for node in TAILS]
-    sink = " + ".join(f"vtail{node}#branch" for node in TAILS)
     text += ["", OPTIONS,
              f".dc Vindex 0 {len(codes) - 1} 1",
              ".control",
              "set wr_singlescale",
              "run",
-             f"let sink = -({sink})",
-             "wrdata steps.txt sink v(code)",
+             "wrdata steps.txt v(xdco.vn) v(code)",
              ".endc",
              ".end"]
     return "\n".join(text) + "\n"
@@ -56,11 +44,11 @@ def main():
     where = spice.corner()
     folder = where["folder"]
     spice.run(deck(where), folder / "steps", "steps")
-    sweep = spice.read_wrdata(folder / "steps" / "steps.txt", ["sink", "v(code)"])
+    sweep = spice.read_wrdata(folder / "steps" / "steps.txt", ["v(xdco.vn)", "v(code)"])
     codes = np.round(sweep["v(code)"]).astype(int)
     if not np.array_equal(codes, dco.carry_codes()):
         raise measure.MeasureError("the DC sweep did not step through the carry codes")
-    steps = dco.carry_steps(codes, sweep["sink"])
+    steps = dco.carry_steps(codes, sweep["v(xdco.vn)"])
     units = [steps[code] for code in steps if code % 64 == 0]
     inner = [steps[code] for code in steps if code % 64 != 0]
     figures = {
@@ -68,7 +56,6 @@ def main():
         "unit_carry_min_lsb":  min(units),
         "unit_carry_max_lsb":  max(units),
         "inner_carry_min_lsb": min(inner),
-        "tail_sink_span_ua":   (sweep["sink"][-1] - sweep["sink"][0]) * 1e6,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -141,12 +141,10 @@ def deck(where, name, stop, period, modulus=None, write_at=None, margin=False, s
     # The TSPC nodes hold a few fC, about the default charge tolerance, and with it the step
     # control gives up on them now and then. Device bypass is left off although it saves a fifth
     # of a counting run, because at ff it makes source stepping fail on the operating point.
-    # The simulator's own operating-point search (gmin stepping, then source stepping) is kept:
-    # at ff with the DCO at its fastest code, source stepping alone failed and the transient
-    # operating point that followed ran for over 20 minutes, where true gmin stepping converged.
     text += ["",
              "*------------------------------------------------------------------ run",
              ".option method=trap chgtol=1e-15",
+             spice.TRAN_OPTIONS,
              ".control",
              "set wr_singlescale"]
     if period is None:

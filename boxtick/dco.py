@@ -12,11 +12,8 @@ from boxtick.measure import MeasureError
 BANDS      = 64
 FINE_MAX   = 1023
 
-# Each sweep first runs the probe codes, fine 0 and fine max in the end bands, then sets every
-# band's frequency envelope from them, so that the deck's time step and each window follow the band.
-# 1/f is near linear in band, but the tail DAC's fine range peaks in the middle bands (19.3 % at
-# band 15 against 18.9 % in band 0 and 20.9 % in band 63 at tt), so the band sweep probes two more
-# bands (BAND_PROBE) and the envelope joins the probed bands piecewise.
+# Each sweep first runs the four corner codes, then sets every band's frequency envelope from them
+# (1/f is near linear in band), so that the deck's time step and each window follow the band.
 MARGIN     = 0.06        # envelope around the probed frequencies
 STEPS      = 50          # time steps a cycle at the top of the envelope
 PERIODS    = 2.0         # cycles in a window at the bottom of the envelope
@@ -24,8 +21,7 @@ SETTLE     = 2.5e-9      # after a code change, before the first counted edge
 START      = 10e-9       # ring start-up before the first window
 EDGES      = 2           # fewest rising edges that make a measure
 PROBE      = ((0, 0), (0, 1023), (63, 0), (63, 1023))
-BAND_PROBE = (0, 21, 42, 63)
-PROBE_LOW  = (300e6, 150e6)   # probe windows hold PERIODS cycles at these, band 0 and the others
+PROBE_LOW  = (300e6, 150e6)   # probe windows hold PERIODS cycles at these, band 0 and band 63
 PROBE_HIGH = 2.0e9       # and STEPS time steps a cycle at this one
 FINE_PERIODS = 16        # windows of the fine-code measures
 FINE_SETTLE  = 6e-9
@@ -48,31 +44,21 @@ OUT_LOAD   = 63e-15      # mmd 18, prescaler 25 and outbuf 6 fF of input, and 14
 BIAS_WIRE  = 5e-15
 
 
-def probe_codes(bands=(0, BANDS - 1)):
-    """Fine 0 and fine max in each probed band: PROBE for the end bands."""
-    return tuple((band, fine) for band in bands for fine in (0, FINE_MAX))
-
-
-def envelope(probe, bands=(0, BANDS - 1)):
-    """{band: (lowest, highest)} frequency in Hz from f at probe_codes(bands), MARGIN either side.
-
-    Between two probed bands the period of each fine end is linear in band.
-    """
-    probe, bands = np.asarray(probe, dtype=float), list(bands)
-    if bands[0] != 0 or bands[-1] != BANDS - 1 or np.any(np.diff(bands) <= 0):
-        raise MeasureError(f"the probed bands {bands} do not run from 0 to {BANDS - 1}")
-    if probe.shape != (2 * len(bands),) or not np.all(np.isfinite(probe)) or np.any(probe <= 0):
-        raise MeasureError(f"the probe gave {probe}, not {2 * len(bands)} positive frequencies")
-    slow, fast = probe[0::2], probe[1::2]
-    if np.any(fast <= slow):
-        raise MeasureError(f"the probe's fine code max is not faster than fine code 0 in band "
-                           f"{bands[int(np.argmax(fast <= slow))]}")
-    if np.any(np.diff(slow) >= 0) or np.any(np.diff(fast) >= 0):
-        raise MeasureError("the probed bands do not slow down with the band code")
-    every = np.arange(BANDS)
-    low = 1 / np.interp(every, bands, 1 / slow)
-    high = 1 / np.interp(every, bands, 1 / fast)
-    return {band: (low[band] * (1 - MARGIN), high[band] * (1 + MARGIN)) for band in range(BANDS)}
+def envelope(probe):
+    """{band: (lowest, highest)} frequency in Hz from f at the PROBE codes, MARGIN either side."""
+    probe = np.asarray(probe, dtype=float)
+    if probe.shape != (len(PROBE),) or not np.all(np.isfinite(probe)) or np.any(probe <= 0):
+        raise MeasureError(f"the probe gave {probe}, not {len(PROBE)} positive frequencies")
+    slow0, fast0, slow63, fast63 = probe
+    if fast0 <= slow0 or fast63 <= slow63:
+        raise MeasureError("the probe's fine code max is not faster than fine code 0")
+    table = {}
+    for band in range(BANDS):
+        share = band / (BANDS - 1)
+        low = 1 / ((1 - share) / slow0 + share / slow63)
+        high = 1 / ((1 - share) / fast0 + share / fast63)
+        table[band] = (low * (1 - MARGIN), high * (1 + MARGIN))
+    return table
 
 
 # ---------------------------------------------------------------- sweep deck
@@ -187,13 +173,12 @@ def supply_currents(log):
     return {key: -found[key] for key in ("idd_dco", "idd_bias")}
 
 
-def probe(where, folder, name="dco", steps=STEPS, bands=(0, BANDS - 1)):
-    """f at probe_codes(bands), for envelope()."""
-    codes = probe_codes(bands)
-    order = sorted(codes, key=lambda code: (code[1], code[0] if code[1] == 0 else -code[0]))
+def probe(where, folder, name="dco", steps=STEPS):
+    """f at the PROBE codes, for envelope()."""
+    order = sorted(PROBE, key=lambda code: (code[1], code[0] if code[1] == 0 else -code[0]))
     limits = [(PROBE_LOW[band > 0], PROBE_HIGH) for band, _ in order]
     found, _ = run_deck(where, order, limits, Path(folder) / f"{name}_probe", f"{name}_probe", steps=steps)
-    return np.array([found[order.index(code)] for code in codes])
+    return np.array([found[order.index(code)] for code in PROBE])
 
 
 def frequencies(where, codes, folder, name="dco", bounds=None, periods=PERIODS, settle=SETTLE, steps=STEPS):
@@ -313,7 +298,7 @@ def carry_codes():
 def carry_steps(codes, level):
     """{code: step} at every carry into bit 4 or above, in lsb of the slope over SPAN codes either side.
 
-    level is a quantity that rises with the DAC (such as the current the tails sink), taken at the fine codes
+    level is a quantity that rises with the ring current (such as vn), taken at the fine codes
     given, which must hold carry_codes().
     """
     codes, level = np.asarray(codes), np.asarray(level, dtype=float)

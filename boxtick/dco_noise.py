@@ -10,69 +10,56 @@ from boxtick.measure import MeasureError
 
 # ---------------------------------------------------------------- plan
 STEPS_PER_CYCLE = 50          # time steps a ring period in the kick run
-SETTLE_CYCLES   = 40          # before the first kick: about 5 keeper time constants of the band plates
-KICKS_PER_NODE  = 24          # 72 kicks over the three ring nodes
-# A node's kicks lie three spacings apart, so each lands 1/KICKS_PER_NODE of a cycle later than
-# the one before and the kicks on a node cover the cycle evenly.
-KICK_SPACING    = 5 + 1 / (3 * KICKS_PER_NODE)
+SETTLE_CYCLES   = 8           # before the first kick
+KICKS_PER_NODE  = 8           # 24 kicks over the three ring nodes
+KICK_SPACING    = 5.382       # cycles between kicks; the fraction spreads their phases
 KICK_CHARGE     = 1.0e-15     # about 2 % of a ring node's swing charge
 KICK_WIDTH      = 20e-12      # triangle base
 BEFORE_EDGES    = 4           # edges fitted before a kick
 AFTER_SKIP      = 2           # edges left out after a kick while the amplitude recovers
 AFTER_EDGES     = 3           # edges fitted after that
-INJECT          = 1.0e-6      # DC current into each ring node, both signs, for the guard
-GATE_CHARGE     = 50e-15      # charge put on a filtered gate for its sensitivity, about 1 mV
-PERIOD_CYCLES   = 24          # counted in the period run, after SETTLE_CYCLES
-# The kick run, its twin and the period run take every step at the deck's largest, so that a
-# step cut by the truncation error after a kick cannot part the runs' time points. With the
-# default the delays at ff scattered by 0.2 to 0.3 ps from one kick phase to the next.
-FIXED_STEP      = ".option trtol=1000"
-WINDOW_SETTLE   = 3e-9
+INJECT          = 1.0e-6      # current stepped into vf, vn and vp for the sensitivities
+WINDOW_SETTLE   = 12e-9       # vp carries about 3 pF of head gates
 WINDOW_CYCLES   = 12
-GUARD           = 0.2         # the ISF's mean must predict the DC injection within this share
 PHASES          = 12          # frozen bias points over one cycle for .noise
 POINTS_PER_DECADE = 4
 OFFSETS         = np.logspace(4, 8, 4 * POINTS_PER_DECADE + 1)
 WHITE_HZ        = 1.0e9       # level taken as white for the noise folded from the harmonics
 NODES           = ("n1", "n2", "n3")
 PROBE_RANGE     = (300e6, 2.0e9)
-ENTRIES         = ("vnq", "vpq")
-WANDER_BAND     = (1e4, 1e6)
+ENTRIES         = ("vf", "vn", "vp")
 
-# Devices by block. The chain, its filter and the bias core reach the ring only through the
-# filtered gates vnq and vpq, so they go through the measured sensitivity of f to those levels.
-# Devices local to a stage go through that node's impulse sensitivity. The output pair, the
-# filter's gate capacitors and the static logic of the decoder are left out.
-CHAIN_ENTRY  = {"xmm": ("vnq",), "xmnd": ("vnq",), "xmnm": ("vpq",), "xmpd": ("vpq",)}
-FILTER_ENTRY = {"xrfn": ("vnq",), "xmwn": ("vnq",), "xrfp": ("vpq",), "xmwp": ("vpq",)}
-SILENT       = ("xmb", "xmcn", "xmcp", "xdn", "xdp", "xti", "xtj", "xki", "xkj", "xfn", "xfp", "xbn", "xbp", "xbd")
+# Devices by block. Chain devices reach the ring through vn and vp and act on every stage at
+# once, so they go through the measured sensitivity of f to a current at their entry node.
+# Devices local to a stage go through that node's impulse sensitivity.
+CHAIN_ENTRY = {"xmf": "vf", "xmm": "vf", "xmnb": "vf", "xmmn": "vf",
+               "xmfm": "vn", "xmnd": "vn", "xmnm": "vp", "xmpd": "vp"}
+FILTER      = ("xrfn", "xrfm", "xmwn", "xmwm")
+BUFFER      = ("xmb",)
 
 
 def block(path):
-    """(source name, entries) of a noise generator's instance path; the entry is a ring node for
-    devices local to a stage, or the filtered gates for the chain, its filter and the bias core."""
+    """(source name, entry) of a noise generator's instance path; entry is a ring node for local devices."""
     parts = path.split(".")
     if parts[0] == "xbias":
-        return "bias_core", ENTRIES
+        return "bias_core", "vf"
     if parts[0] != "xdco" or len(parts) < 2:
         return None, None
     name = parts[1]
     if name in CHAIN_ENTRY:
         return "starve_mirror", CHAIN_ENTRY[name]
-    if name in FILTER_ENTRY:
-        return "filter", FILTER_ENTRY[name]
-    if name.startswith(SILENT):
+    if name in FILTER:
+        return "filter", "vf"
+    if name.startswith(BUFFER):
         return None, None
     for stage, node in enumerate(NODES, 1):
         if name in (f"xmh{stage}", f"xmt{stage}"):
-            return "starve_mirror", (node,)
+            return "starve_mirror", node
         if name in (f"xmp{stage}", f"xmn{stage}"):
-            return "ring", (node,)
-    if name.startswith(("xmk", "xrk", "xnk", "xpk")) and len(name) == 5 and name[4] in "123":
-        return "ring", (NODES[int(name[4]) - 1],)
-    if name[:2] in ("xu", "xs", "xl", "xq") and name[-2:] in ("_1", "_2", "_3"):
-        return "dac", (NODES[int(name[-1]) - 1],)
-    raise MeasureError(f"no noise entry is known for {path}")
+            return "ring", node
+    if name.startswith("xmk") and len(name) == 5 and name[4] in "123":
+        return "ring", NODES[int(name[4]) - 1]
+    return "dac", "vf"
 
 
 # ---------------------------------------------------------------- decks
@@ -86,152 +73,98 @@ def code_lines(band, fine10):
 
 
 def kick_plan(period):
-    """Kick times and nodes, then the windows (label, start, first counted time, end) of the
-    quiet reference, the DC injections and the gate steps, and the stop time."""
+    """Kick times, nodes, window edges and the stop time, for a ring of about this period."""
     start = dco.START + SETTLE_CYCLES * period
     kicks = [(start + index * KICK_SPACING * period, NODES[index % 3]) for index in range(3 * KICKS_PER_NODE)]
     windows = []
     begin = kicks[-1][0] + 2 * KICK_SPACING * period
-    labels = [None] + [(node, sign) for node in NODES for sign in (1, -1)] + [(entry, 1) for entry in ENTRIES]
-    for label in labels:
-        windows.append((label, begin, begin + WINDOW_SETTLE, begin + WINDOW_SETTLE + WINDOW_CYCLES * period))
+    for entry in (None,) + ENTRIES:
+        windows.append((entry, begin, begin + WINDOW_SETTLE, begin + WINDOW_SETTLE + WINDOW_CYCLES * period))
         begin = windows[-1][3]
     return kicks, windows, begin
 
 
-def kick_deck(where, band, fine10, period, kicked=True):
-    """The kick run, or with kicked unset its unkicked twin: the same deck without the kicks."""
+def kick_deck(where, band, fine10, period):
     kicks, windows, stop = kick_plan(period)
     step = period / STEPS_PER_CYCLE
     peak = 2 * KICK_CHARGE / KICK_WIDTH
-    text = (["* dco impulse sensitivity" if kicked else "* dco impulse sensitivity, unkicked twin"]
-            + dco.bench_lines(where, fast=False) + [""] + code_lines(band, fine10) + ["", "*---- kicks"])
-    # The twin keeps every breakpoint of the kicks at zero height, so that both runs take the
-    # same time points up to each kick and the edges' interpolation cancels in their difference.
+    text = ["* dco impulse sensitivity"] + dco.bench_lines(where, fast=False) + [""] + code_lines(band, fine10) + ["", "*---- kicks"]
     for node in NODES:
         points = ["0 0"]
         for time, target in kicks:
             if target == node:
-                height = peak if kicked else 0.0
-                points += [f"{time:.6e} 0", f"{time + KICK_WIDTH / 2:.6e} {height:.6e}", f"{time + KICK_WIDTH:.6e} 0"]
-        text.append(f"Ik{node}   0  xdco.{node}  pwl(" + " ".join(points + [f"{stop:.6e} 0"]) + ")")
-
-    # DC current into each ring node, then a charge onto each filtered gate, which stays for
-    # far longer than a window
-    text += ["", "*---- DC injections and gate steps"]
-    for index, (label, begin, _, end) in enumerate(windows[1:], 1):
-        node, sign = label
-        if node in NODES:
-            level = sign * INJECT
-            text.append(f"Is{index}  0  xdco.{node}  pwl(0 0 {begin:.6e} 0 {begin + 1e-10:.6e} {level:.4e} "
-                        f"{end:.6e} {level:.4e} {end + 1e-10:.6e} 0)")
-        else:
-            pulse = GATE_CHARGE / 1e-9
-            text.append(f"Is{index}  0  xdco.{node}  pwl(0 0 {begin:.6e} 0 {begin + 1e-10:.6e} {pulse:.4e} "
-                        f"{begin + 1.1e-9:.6e} {pulse:.4e} {begin + 1.2e-9:.6e} 0)")
+                points += [f"{time:.6e} 0", f"{time + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{time + KICK_WIDTH:.6e} 0"]
+        text.append(f"Ik{node}   0  xdco.{node}  pwl(" + " ".join(points) + ")")
+    text += ["", "*---- sensitivity steps"]
+    for entry, begin, _, end in windows:
+        if entry:
+            text.append(f"Is{entry}   0  xdco.{entry}  pwl(0 0 {begin:.6e} 0 {begin + 1e-10:.6e} {INJECT:.4e} "
+                        f"{end:.6e} {INJECT:.4e} {end + 1e-10:.6e} 0)")
     text += ["",
              ".ic v(xdco.n1)=0",
              ".option method=trap",
-             FIXED_STEP,
              spice.TRAN_OPTIONS,
              f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
              ".control",
              "set wr_singlescale",
              "run",
-             "wrdata kick.txt v(xdco.n1) v(xdco.n2) v(xdco.n3) " + " ".join(f"v(xdco.{entry})" for entry in ENTRIES),
+             "wrdata kick.txt v(xdco.n1) v(xdco.n2) v(xdco.n3)",
              ".endc",
              ".end"]
     return "\n".join(text) + "\n", kicks, windows
 
 
-def period_deck(where, band, fine10, period):
-    """The kick deck's start alone, without kicks or injections, for the period that places the kicks."""
-    stop = dco.START + (SETTLE_CYCLES + PERIOD_CYCLES) * period
-    step = period / STEPS_PER_CYCLE
-    text = (["* dco period before the kicks"] + dco.bench_lines(where, fast=False) + [""]
-            + code_lines(band, fine10)
-            + ["", ".ic v(xdco.n1)=0", ".option method=trap", FIXED_STEP, spice.TRAN_OPTIONS,
-               f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-               ".control", "set wr_singlescale", "run", "wrdata period.txt v(xdco.n1)", ".endc", ".end"])
-    return "\n".join(text) + "\n", stop
-
-
 def noise_deck(where, band, fine10, states):
     """The ring frozen at each state (n1, n2, n3), .noise of the current into each held node,
-    then .noise of the filtered gates vnq and vpq. Each spectrum goes to its own raw file."""
+    then .noise of vn and vp referred to the entry nodes. Each spectrum goes to its own raw file."""
     sweep = f"dec {POINTS_PER_DECADE} {OFFSETS[0]:.3e} {WHITE_HZ:.3e} 1"
     text = ["* dco noise at frozen bias points"] + dco.bench_lines(where, fast=False) + [""] + code_lines(band, fine10)
-    text += ["", "*---- held ring nodes, their currents as voltages, and a reference source"]
+    text += ["", "*---- held ring nodes, their currents as voltages, and the entry sources"]
     for index, node in enumerate(NODES):
         text += [f"Vh{node}  xdco.{node}  0  dc {states[0][index]:.6f}",
                  f"Hs{node}  s{node}  0  Vh{node}  1"]
-    text.append("Iiref  0  xdco.vnq  dc 0 ac 1")
+    for entry in ENTRIES:
+        text.append(f"Ii{entry}  0  xdco.{entry}  dc 0 ac 1")
     # Every analysis starts from an empty plot list, so that its spectra are always plot noise1.
     text += ["", ".control", "set filetype=binary"]
     for point, state in enumerate(states):
         text += [f"alter Vh{node} dc = {value:.6f}" for node, value in zip(NODES, state)]
         for node in NODES:
-            text += ["destroy all", f"noise v(s{node}) Iiref {sweep}", "setplot noise1", f"write p{point}_{node}.raw"]
+            text += ["destroy all", f"noise v(s{node}) Iivf {sweep}", "setplot noise1", f"write p{point}_{node}.raw"]
     text += [f"alter Vh{node} dc = {value:.6f}" for node, value in zip(NODES, states[0])]
-    for entry in ENTRIES:
-        text += ["destroy all", f"noise v(xdco.{entry}) Iiref {sweep}", "setplot noise1", f"write chain_{entry}.raw"]
+    for entry, output in (("vf", "vn"), ("vn", "vn"), ("vp", "vp")):
+        text += ["destroy all", f"noise v(xdco.{output}) Ii{entry} {sweep}", "setplot noise1", f"write chain_{entry}.raw"]
     text += [".endc", ".end"]
     return "\n".join(text) + "\n"
 
 
 # ---------------------------------------------------------------- measures
-def kick_shifts(edges, twin, kicks, period):
-    """(phase in cycles after a rising edge, delay of later edges in s) for each kick, from the
-    rising edges of the kicked run against those of its unkicked twin.
+def edge_residuals(edges, period):
+    """Each edge's time less a uniform train of the given period through the first edge."""
+    index = np.round((edges - edges[0]) / period)
+    if np.any(np.diff(index) != 1):
+        raise MeasureError("the ring skipped or doubled an edge in the kick run")
+    return edges - (edges[0] + index * period)
 
-    Both runs are the same deck but for the kicks, so any slow drift (bias, plates) is common
-    to both and drops out of the difference.
+
+def kick_shifts(time, wave, level, kicks, period, span=(0.0, np.inf)):
+    """(phase in cycles after a rising edge of wave, delay of later edges in s) for each kick.
+
+    Only the rising edges within span (start, stop) are used, so that start-up and the
+    sensitivity steps stay out of the uniform train.
     """
-    edges, twin = np.asarray(edges, float), np.asarray(twin, float)
-    count = min(edges.size, twin.size)
-    if count < BEFORE_EDGES + AFTER_SKIP + AFTER_EDGES + 1:
-        raise MeasureError("too few edges in the kick run")
-    edges, twin = edges[:count], twin[:count]
-    if np.any(np.abs(edges - twin) > 0.25 * period):
-        raise MeasureError("the kick run and its twin drifted apart by more than a quarter period")
-    difference = edges - twin
+    edges = measure.crossings(time, wave, level, "rise")
+    edges = edges[(edges > span[0]) & (edges < span[1])]
+    residual = edge_residuals(edges, period)
     found = []
     for kick_time, _ in kicks:
         last = np.searchsorted(edges, kick_time) - 1
-        if last < BEFORE_EDGES or last + AFTER_SKIP + AFTER_EDGES >= count:
+        if last < BEFORE_EDGES or last + AFTER_SKIP + AFTER_EDGES >= edges.size:
             raise MeasureError(f"too few edges around the kick at {kick_time * 1e9:.2f} ns")
-        before = difference[last - BEFORE_EDGES + 1:last + 1].mean()
-        after = difference[last + 1 + AFTER_SKIP:last + 1 + AFTER_SKIP + AFTER_EDGES].mean()
+        before = residual[last - BEFORE_EDGES + 1:last + 1].mean()
+        after = residual[last + 1 + AFTER_SKIP:last + 1 + AFTER_SKIP + AFTER_EDGES].mean()
         found.append(((kick_time - edges[last]) / period, after - before))
     return np.array(found)
-
-
-def dc_guard(mean_h, injected):
-    """Share by which -I mean(h) misses the measured fractional frequency change of a DC current,
-    for each node: mean_h {node: s/C}, injected {node: measured d(f)/f per A}."""
-    misses = {}
-    for node, measured in injected.items():
-        if measured == 0 or not np.isfinite(measured):
-            raise MeasureError(f"a DC current into {node} did not move the frequency")
-        misses[node] = abs(-mean_h[node] / measured - 1)
-    return misses
-
-
-def wander_ppm(offsets, level_dbc, carrier, band=WANDER_BAND):
-    """rms fractional frequency wander in ppm over band, from L(f) in dBc/Hz at offsets.
-
-    The fractional frequency's one-sided spectrum is 2 f^2 L(f) / carrier^2; it is integrated
-    in log steps over the band, which the offsets must span.
-    """
-    offsets, level = np.asarray(offsets, float), np.asarray(level_dbc, float)
-    if offsets.shape != level.shape or offsets.size < 2 or np.any(np.diff(offsets) <= 0):
-        raise MeasureError("the noise offsets must rise and match the levels")
-    if offsets[0] > band[0] * 1.001 or offsets[-1] < band[1] * 0.999 or not np.all(np.isfinite(level)):
-        raise MeasureError(f"the noise estimate does not span {band[0]:.0e} to {band[1]:.0e} Hz")
-    grid = np.logspace(np.log10(band[0]), np.log10(band[1]), 401)
-    spectrum = 2 * grid ** 2 * 10 ** (np.interp(np.log(grid), np.log(offsets), level) / 10) / carrier ** 2
-    area = np.sum((spectrum[1:] + spectrum[:-1]) / 2 * np.diff(grid))
-    return float(np.sqrt(area) * 1e6)
 
 
 def periodic_interpolation(phases, values, grid):
@@ -271,76 +204,47 @@ def combine(parts, carrier, offsets):
 
 
 # ---------------------------------------------------------------- estimate
-def estimate(where, band, fine10, folder):
+def estimate(where, band, fine10, folder, bounds=PROBE_RANGE):
     """Phase noise of the DCO at (band, fine10), an estimate from simulated sensitivities and the
     kit's device noise (ngspice has no periodic noise analysis). Returns offsets, L by source and
-    in total (dBc/Hz), the carrier, the wander and the guard's misses. The DCO's output pair is
-    left out: its noise moves single edges and does not accumulate in the phase."""
+    in total (dBc/Hz), and the carrier. The DCO's output pair is left out: its noise moves single
+    edges and does not accumulate in the phase. bounds (lowest, highest) in Hz set the period
+    probe's window and step, and a band's envelope from dco.envelope() keeps it short."""
     folder = Path(folder)
     if not (0 <= band < dco.BANDS and 0 <= fine10 <= dco.FINE_MAX):
         raise ValueError(f"code ({band}, {fine10}) out of range")
 
-    # period, from a short probe and then from the kick deck's own start, because the kicks on a
-    # node step through the cycle by a fraction of it and a period 0.07 % off left a quarter of
-    # the cycle without a kick at ss
-    found, _ = dco.run_deck(where, [(band, fine10)], [PROBE_RANGE], folder / "noise_period", "period", 4)
-    deck, stop = period_deck(where, band, fine10, 1 / found[0])
-    spice.run(deck, folder / "noise_start", "start")
-    start = spice.read_wrdata(folder / "noise_start" / "period.txt", ["v(xdco.n1)"])
-    edges = measure.crossings(start["time"], start["v(xdco.n1)"], where["vdd"] / 2, "rise")
-    period = 1 / measure.window_frequency(edges, stop - PERIOD_CYCLES / found[0], stop, PERIOD_CYCLES // 2)
+    # period, from a short probe
+    found, _ = dco.run_deck(where, [(band, fine10)], [bounds], folder / "noise_period", "period", 4)
+    period = 1 / found[0]
 
-    # kick run and its unkicked twin
-    names = [f"v(xdco.{node})" for node in NODES + ENTRIES]
-    runs = {}
-    for kicked, name in ((True, "kick"), (False, "twin")):
-        deck, kicks, windows = kick_deck(where, band, fine10, period, kicked)
-        spice.run(deck, folder / f"noise_{name}", name)
-        runs[name] = spice.read_wrdata(folder / f"noise_{name}" / "kick.txt", names)
-    level = where["vdd"] / 2
-    edges = {name: measure.crossings(waves["time"], waves["v(xdco.n1)"], level, "rise")
-             for name, waves in runs.items()}
-    twin, time = runs["twin"], runs["twin"]["time"]
-
-    # DC injections and gate sensitivities, on the twin
+    # kicks and sensitivity windows
+    deck, kicks, windows = kick_deck(where, band, fine10, period)
+    spice.run(deck, folder / "noise_kick", "kick")
+    waves = spice.read_wrdata(folder / "noise_kick" / "kick.txt", [f"v(xdco.{node})" for node in NODES])
+    time, level = waves["time"], where["vdd"] / 2
+    reference = measure.crossings(time, waves["v(xdco.n1)"], level, "rise")
     quiet = windows[0]
-    carrier = measure.window_frequency(edges["twin"], quiet[2], quiet[3], WINDOW_CYCLES // 2)
+    carrier = measure.window_frequency(reference, quiet[2], quiet[3], WINDOW_CYCLES // 2)
     period = 1 / carrier
-    injected, sensitivity = {}, {}
-    before = (carrier, quiet)
-    for (label, begin, first, end) in windows[1:]:
-        node, sign = label
-        moved = measure.window_frequency(edges["twin"], first, end, WINDOW_CYCLES // 2)
-        if node in NODES:
-            injected.setdefault(node, []).append(sign * (moved / carrier - 1) / INJECT)
-        else:
-            step = (np.interp(first, time, twin[f"v(xdco.{node})"])
-                    - np.interp(before[1][3], time, twin[f"v(xdco.{node})"]))
-            if abs(step) < 1e-5:
-                raise MeasureError(f"the charge put on {node} moved it by only {step * 1e3:.3f} mV")
-            sensitivity[node] = abs(moved - before[0]) / abs(step)
-            before = (moved, (label, begin, first, end))
-    injected = {node: float(np.mean(values)) for node, values in injected.items()}
+    sensitivity = {}
+    for entry, _, begin, end in windows[1:]:
+        moved = measure.window_frequency(reference, begin, end, WINDOW_CYCLES // 2)
+        sensitivity[entry] = abs(moved - carrier) / INJECT
+        if sensitivity[entry] <= 0:
+            raise MeasureError(f"a current into {entry} did not move the frequency")
 
-    # impulse sensitivity, kicks against the twin
     grid = np.arange(PHASES) / PHASES
-    fine_grid = np.arange(360) / 360
-    h, mean_h = {}, {}
+    h = {}
     for node in NODES:
         mine = [kick for kick in kicks if kick[1] == node]
-        inside = edges["kick"][edges["kick"] < windows[0][1]], edges["twin"][edges["twin"] < windows[0][1]]
-        shifts = kick_shifts(inside[0], inside[1], mine, period)
+        shifts = kick_shifts(time, waves["v(xdco.n1)"], level, mine, period,
+                             (kicks[0][0] - (BEFORE_EDGES + 1) * period, windows[0][1]))
         h[node] = periodic_interpolation(shifts[:, 0], shifts[:, 1] / KICK_CHARGE, grid)
-        mean_h[node] = float(np.mean(periodic_interpolation(shifts[:, 0], shifts[:, 1] / KICK_CHARGE, fine_grid)))
-    misses = dc_guard(mean_h, injected)
-    if max(misses.values()) > GUARD:
-        worst = max(misses, key=misses.get)
-        raise MeasureError(f"the ISF's mean at {worst} misses the DC injection by {misses[worst] * 100:.0f} %: "
-                           f"{-mean_h[worst]:.4g} against {injected[worst]:.4g} per A")
 
-    # frozen states one quiet cycle apart, from the twin
-    anchor = edges["twin"][np.searchsorted(edges["twin"], quiet[2])]
-    states = [[float(np.interp(anchor + phase * period, time, twin[f"v(xdco.{node})"])) for node in NODES]
+    # frozen states one quiet cycle apart from the kicks
+    anchor = reference[np.searchsorted(reference, quiet[2])]
+    states = [[float(np.interp(anchor + phase * period, time, waves[f"v(xdco.{node})"])) for node in NODES]
               for phase in grid]
     spice.run(noise_deck(where, band, fine10, states), folder / "noise_frozen", "frozen")
 
@@ -353,29 +257,23 @@ def estimate(where, band, fine10, folder):
     white = int(np.argmin(abs(frequency - WHITE_HZ)))
     for node in NODES:
         for path in spectra[0][node]:
-            if path == "frequency":
-                continue
-            source, entries = block(path)
-            if entries != (node,):
+            source, entry = block(path)
+            if path == "frequency" or entry != node:
                 continue
             amplitude = np.array([spectra[point][node][path][low] for point in range(PHASES)])
             at_white = np.array([spectra[point][node][path][white] for point in range(PHASES)])
             parts[source] = parts.get(source, 0) + isf_spectrum(h[node], amplitude, at_white)
 
-    # chain, filter and bias core through the gates, summed in amplitude where a device reaches both
-    chain = {entry: noise_vectors(folder / "noise_frozen" / f"chain_{entry}.raw") for entry in ENTRIES}
-    referred = {}
+    # chain generators through the sensitivity of f to a current at their entry node
     for entry in ENTRIES:
-        for path, amplitude in chain[entry].items():
-            if path == "frequency":
+        chain = noise_vectors(folder / "noise_frozen" / f"chain_{entry}.raw", keep_totals=True)
+        gain = (chain["onoise_spectrum"] / chain["inoise_spectrum"])[low]
+        for path, amplitude in chain.items():
+            source, where_in = block(path)
+            if source is None or where_in != entry:
                 continue
-            source, entries = block(path)
-            if source is None or entry not in entries:
-                continue
-            key = (source, path)
-            referred[key] = referred.get(key, 0) + sensitivity[entry] * amplitude[low] / carrier
-    for (source, _), amplitude in referred.items():
-        parts[source] = parts.get(source, 0) + amplitude ** 2
+            referred = amplitude[low] / gain
+            parts[source] = parts.get(source, 0) + (sensitivity[entry] * referred / carrier) ** 2
 
     if not parts:
         raise MeasureError("no noise generator was found in the noise runs")
@@ -384,19 +282,18 @@ def estimate(where, band, fine10, folder):
             "sources": {name: [float(value) for value in values] for name, values in sources.items()},
             "total": [float(value) for value in total],
             "carrier_hz": float(carrier),
-            "wander_ppm": wander_ppm(frequency[low], total, carrier),
-            "guard_miss_pct": float(max(misses.values()) * 100),
-            "isf_mean_per_a": {node: float(-value) for node, value in mean_h.items()},
-            "dc_injection_per_a": injected,
-            "sensitivity_hz_per_v": {entry: float(value) for entry, value in sensitivity.items()},
+            "sensitivity_hz_per_a": {entry: float(value) for entry, value in sensitivity.items()},
             "isf_peak_s_per_c": float(max(np.max(np.abs(values)) for values in h.values()))}
 
 
-def noise_vectors(path):
+def noise_vectors(path, keep_totals=False):
     """{instance path: amplitude} of the per-generator totals in a noise raw file, with frequency."""
     raw = spice.read_raw(path)
     found = {"frequency": raw["frequency"]}
     for name, values in raw.items():
+        if keep_totals and name in ("onoise_spectrum", "inoise_spectrum"):
+            found[name] = values
+            continue
         if name.startswith("onoise.m.") and name.endswith("_01v8"):
             device = name[len("onoise.m."):].split(".msky130")[0]
         elif name.startswith("onoise_r.") and not name.endswith(("_1overf", "_thermal")):

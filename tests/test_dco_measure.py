@@ -172,12 +172,7 @@ def test_choose_band_refuses_a_target_outside_every_band():
         dco.choose_band(760 * MHZ, [], [])
 
 
-# f at fine 0 and fine max in the probed bands 0, 21, 42 and 63
-PROBED = np.array([1000, 1300, 700, 950, 500, 640, 400, 500]) * MHZ
-
-
 def test_envelope_interpolates_period_across_the_bands():
-    assert dco.probe_codes() == dco.PROBE
     bounds = dco.envelope([1000 * MHZ, 1300 * MHZ, 400 * MHZ, 500 * MHZ])
     assert len(bounds) == dco.BANDS
     assert bounds[0] == pytest.approx((1000 * MHZ * (1 - dco.MARGIN), 1300 * MHZ * (1 + dco.MARGIN)))
@@ -188,23 +183,6 @@ def test_envelope_interpolates_period_across_the_bands():
     assert bounds[21] == pytest.approx((third_low * (1 - dco.MARGIN), third_high * (1 + dco.MARGIN)))
 
 
-def test_envelope_joins_the_probed_bands_in_period():
-    assert dco.BAND_PROBE == (0, 21, 42, 63)
-    assert dco.probe_codes(dco.BAND_PROBE)[2:4] == ((21, 0), (21, dco.FINE_MAX))
-    bounds = dco.envelope(PROBED, dco.BAND_PROBE)
-    assert len(bounds) == dco.BANDS
-    for index, band in enumerate(dco.BAND_PROBE):
-        assert bounds[band] == pytest.approx((PROBED[2 * index] * (1 - dco.MARGIN),
-                                              PROBED[2 * index + 1] * (1 + dco.MARGIN)))
-    third_low = 1 / (2 / 3 / (1000 * MHZ) + 1 / 3 / (700 * MHZ))
-    third_high = 1 / (2 / 3 / (1300 * MHZ) + 1 / 3 / (950 * MHZ))
-    assert bounds[7] == pytest.approx((third_low * (1 - dco.MARGIN), third_high * (1 + dco.MARGIN)))
-    # band 52 follows the probes at 42 and 63, not the line from band 0
-    middle_high = 1 / (11 / 21 / (640 * MHZ) + 10 / 21 / (500 * MHZ))
-    assert bounds[52][1] == pytest.approx(middle_high * (1 + dco.MARGIN))
-    assert bounds[52][1] > 1 / (52 / 63 / (500 * MHZ) + 11 / 63 / (1300 * MHZ)) * 1.03
-
-
 def test_envelope_refuses_a_garbled_probe():
     with pytest.raises(MeasureError):
         dco.envelope([1000 * MHZ, 1300 * MHZ, 400 * MHZ])
@@ -212,22 +190,6 @@ def test_envelope_refuses_a_garbled_probe():
         dco.envelope([1000 * MHZ, 1300 * MHZ, 0.0, 500 * MHZ])
     with pytest.raises(MeasureError):
         dco.envelope([1300 * MHZ, 1000 * MHZ, 400 * MHZ, 500 * MHZ])
-    with pytest.raises(MeasureError):
-        dco.envelope(PROBED)
-    with pytest.raises(MeasureError):
-        dco.envelope(PROBED[:-1], dco.BAND_PROBE)
-    with pytest.raises(MeasureError):
-        dco.envelope(PROBED, (0, 21, 42, 62))
-    with pytest.raises(MeasureError):
-        dco.envelope(np.where(PROBED == 700 * MHZ, np.nan, PROBED), dco.BAND_PROBE)
-    swapped = PROBED.copy()
-    swapped[[4, 5]] = swapped[[5, 4]]
-    with pytest.raises(MeasureError):
-        dco.envelope(swapped, dco.BAND_PROBE)
-    faster = PROBED.copy()
-    faster[[2, 3]] = (1100 * MHZ, 1400 * MHZ)
-    with pytest.raises(MeasureError):
-        dco.envelope(faster, dco.BAND_PROBE)
 
 
 # ---------------------------------------------------------------- DAC steps
