@@ -178,10 +178,10 @@ def window_frequencies(edges, begins, ends, settle, fewest):
 def probe_bands(where, folder):
     """The probe's envelope, and f(band, 0) and f(band, 1023) of every band read from it.
 
-    The envelope joins the probed bands (dco.BAND_PROBE) piecewise, 1/f linear in band between them,
-    widened by dco.MARGIN on each side; the band ends are those lines without the margin.
+    The envelope is 1/f linear in band between the four probed codes, widened by dco.MARGIN on
+    each side; the band ends are that line without the margin.
     """
-    bounds = dco.envelope(dco.probe(where, folder, "probe", bands=dco.BAND_PROBE), dco.BAND_PROBE)
+    bounds = dco.envelope(dco.probe(where, folder, "probe"))
     low = np.array([bounds[band][0] for band in range(dco.BANDS)]) / (1 - dco.MARGIN)
     high = np.array([bounds[band][1] for band in range(dco.BANDS)]) / (1 + dco.MARGIN)
     return bounds, low, high

@@ -196,7 +196,7 @@ def bank(band, fine):
     return low * (high / low) ** (fine / 1023)
 
 
-def probed(where, folder, name, bands):
+def probed(where, folder, name, bands=(0, 63)):
     """The bank at fine 0 and fine max in each probed band, as dco.probe returns it."""
     return np.array([bank(band, fine) for band in bands for fine in (0, 1023)])
 

@@ -5,9 +5,8 @@ synthesises 600 to 900 MHz from a 50 MHz reference at 1.8 V (5 % either way), fr
 fractional error of the first-order delta-sigma divider is cancelled in time, before the detector, by two
 delay lines with unequal unit delays (a vernier of 7 reference elements and 22 feedback elements), whose
 unit delays a sign-LMS calibrates in the background. The rest of the loop is plain: a sense-amplifier
-flip-flop as bang-bang detector, a three-stage current-starved ring DCO (a binary MIM bank whose off
-plates are kept at their ring node's mean, a thermometer-decoded 10-bit fine DAC switched into the ring's
-tail nodes, and a starve bias filtered at about 2 kHz), a TSPC multi-modulus divider (12 to 19),
+flip-flop as bang-bang detector, a three-stage current-starved ring DCO with a binary MIM bank and a
+thermometer-decoded 10-bit fine DAC behind a filtered starve bias, a TSPC multi-modulus divider (12 to 19),
 a TSPC Johnson prescaler for the frequency monitor, a constant-gm bias and a tapered output buffer into
 the 1 pF spine. The logic starts the loop by itself: bias, binary band search, a measure-and-correct FLL
 that also measures the DCO's gain, alignment, and a PI filter that shifts from 16x to 4x to 1x gain.
