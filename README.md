@@ -172,15 +172,15 @@ a sign-off run's folder and prints each bench run's minutes and core-minutes. `m
 logic bench's plant. `tools/model_sweep.py` runs the loop model over beta_P and TRACK's K_I share on
 fits kept in `tests/cases/sweep/` (`doc/runs/model_sweep.txt`), and with `--cold` the cold starts
 without the DCO noise (`doc/runs/model_cold_start.txt`). `make flow` takes the logic through the stock OpenROAD flow on sky130hd at its slow
-and fast corners (an estimated 45 minutes or more on 3 cores, so it runs outside CI) and keeps the figures that
-`benches/flow.py` reads from the flow's reports in `doc/runs/flow.txt`.
+and fast corners (about 34 minutes on 3 cores) and keeps the figures that `benches/flow.py` reads from the
+flow's reports in `doc/runs/flow.txt`; the flow bench runs the same in CI.
 
 `signoff` is a tool the project needs and does not contain: it judges the benches, the model and the logic
 against the specification's rows. Only a last line `SIGNOFF PASS` is signed off. A run that ends
 `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, which CI prints.
 
 The tools used are ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts
-under `$FLOW_HOME` (for `make flow`), the SKY130A PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib, pytest and cocotb. `make install` installs these from
+under `$FLOW_HOME` (for the flow bench and `make flow`), the SKY130A PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib, pytest and cocotb. `make install` installs these from
 `requirements.txt`, and both `make` and `.ci/run` take that step first.
 
 ## 4. Layout of the repository
