@@ -19,6 +19,13 @@ Johnson prescaler divides the DCO by 16 for the frequency monitor, a constant-gm
 DCO and the delay lines, and a tapered buffer drives the 1 pF clock spine. The logic starts the loop
 by itself after reset.
 
+The loop filter steps by shifts of K_P and forms one candidate word for each decision. A gear shift
+loads the integral at one ld, and the new gear steps from the next. Each sign-LMS keeps one
+correlation register, and the FLL sums the product of its correction one base-4 digit a cycle.
+clk_ld is timed at 18.44 ns. That is the shortest ld period while the loop runs (12/13 of a reference
+cycle) less the FLL's exit error of 0.1 %, and it holds because the filter, the LMS and the regulator
+reload on every ld before ALIGN, when ld runs faster.
+
 The block diagram below is the one given in the project README, section 1 (Block diagram).
 
 .. code-block:: text
@@ -33,10 +40,11 @@ The block diagram below is the one given in the project README, section 1 (Block
      bias --> DCO starve bias, delay-line trim reference   lock detector, watchdog, monitor, registers
 
 The output frequency is 50 MHz x (NINT + NFRAC / 65536), with NINT from 12 to 18 and the ratio at most
-18.0. Unless a figure names another run, it comes from the CI run at commit 94b7843, a rehearsal of
-``.ci/run`` on a clean clone whose ``make test`` runs ``signoff run signoff/boxtick.toml``. That run
-simulates transistor-level schematics with junction areas and estimated wire loads. No block is drawn
-yet, so no figure in this datasheet comes from an extracted layout.
+18.0. The performance tables of section 5 come from the sign-off run named at their head. Every
+other figure names its own run. Unless stated otherwise, every run simulates transistor-level
+schematics with junction areas and estimated wire loads. The cancellation path is drawn and
+extracted, but its extracted netlist has run only in the delay-line bench at tt, outside the sign-off
+configuration (section 8).
 
 2. Ports
 ========
@@ -297,7 +305,7 @@ The register map is given below.
      - CURVE
      - rw
      - 0x9090
-     - [7:0] trim_r, [15:8] trim_f preset before ALIGN on channels of that NINT; each rise of lock
+     - [7:0] trim_r, [15:8] trim_f preset before ALIGN on channels of that NINT. Each rise of lock
        without cal_fail writes the calibrated trims into the point in use
 
 The STATUS bits are listed below.
@@ -343,9 +351,12 @@ applies the shadow channel and starts again from BIAS. The prescaler and divider
 first BAND and then run on, so that clk_pre and clk_ld keep clocking their domains through a restart.
 
 The sequencer states and their lengths in reference cycles (20 ns each) are given below. The lengths
-of BAND, FLL and ALIGN are those that the logic bench counted in its twelve cold starts (``signoff sim
-signoff/boxtick.toml logic --corner tt --out build/sim/logc-logic``), and the time at which ACQ begins
-is that of the model on the tt fits with the DCO noise left out (run folder build/sim/loop-fits5-tt).
+of BAND and ALIGN are those that the logic bench counted in its twelve cold starts (``signoff sim
+signoff/boxtick.toml logic --corner tt --out build/sim/logc-logic``). The FLL's length is that of the
+RTL's schedule, which the model repeats. Summing each correction's product one digit a cycle added
+39 cycles to the 507 of the earlier logic. The time at which ACQ begins is that of the model on the tt
+fits with the DCO noise left out and the FLL of 507 cycles (16.47 us, run folder
+build/sim/loop-fits5-tt), plus those 39 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +381,7 @@ is that of the model on the tt fits with the DCO noise left out (run folder buil
      - 1
      - 75
      - 1.50
-     - bias starts, held while the reference is lost
+     - bias starts with the starve-bias filter shorted, held while the reference is lost
    * - BAND
      - 2
      - 230
@@ -378,9 +389,9 @@ is that of the model on the tt fits with the DCO noise left out (run folder buil
      - binary search over the 6 bank bits with the fine code at 512, one 32-cycle count a bit after a 6-cycle settle
    * - FLL
      - 3
-     - 507
-     - 10.14
-     - gain measured on a step of 128 codes either way with two 128-cycle counts, K_P set to beta_P over that gain, then the word corrected after counts of 64 and 128 cycles
+     - 546
+     - 10.92
+     - gain measured on a step of 128 codes either way with two 128-cycle counts, K_P set to beta_P over that gain, then the word corrected after counts of 64 and 128 cycles, each correction's product summed one base-4 digit a cycle
    * - ALIGN
      - 4
      - 8
@@ -388,27 +399,30 @@ is that of the model on the tt fits with the DCO noise left out (run folder buil
      - the divider restarts on a reference edge
    * - ACQ
      - 5
-     - from 823
-     - from 16.47
+     - from 862
+     - from 17.25
      - acquisition gears 16x and 4x, each shift when the integral has settled over a 32-cycle balanced window
    * - TRACK
      - 6
      - while running
      -
-     - tracking gear, LMS calibration of both lines
+     - tracking gear, regulated K_P, LMS calibration of both lines
 
-In the same logic bench run the twelve cold starts reached TRACK 19.9 to 21.9 us after reset. On the
-model's fits of each corner with the DCO noise left out (doc/runs/model_cold_start.txt), the channels
-12 + 0, 16 + 19661, 18 + 0 and 15 + 59000 came within 100 ppm 17.29 to 21.73 us after reset at DAC
-gains 0.8, 1.0 and 1.2. From reset trims the near-integer channel 15 + 64 took up to 47.61 us, and
-15 + 65472 did not lock in three of the nine starts.
-With the DCO noise that the dco bench estimates, the model's loop slips cycles in TRACK, so the
-cold-start row has no sign-off figure (section 8).
+In the same logic bench run, on the logic before its filter was made lean, the twelve cold starts
+reached TRACK 19.9 to 21.9 us after reset. On the model's fits of each corner with the DCO noise left
+out (doc/runs/model_cold_start.txt, fits of the CI run at 94b7843), the channels 12 + 0, 16 + 19661,
+18 + 0 and 15 + 59000 came within 100 ppm 17.29 to 21.73 us after reset at DAC gains 0.8, 1.0 and
+1.2. From reset trims the near-integer channel 15 + 64 took up to 47.61 us, and 15 + 65472 did not
+lock in three of the nine starts. The logic now presets both trims before ALIGN from a trim curve by
+NINT that each lock keeps calibrated, but on a first power-up that curve holds its reset values. With
+the DCO noise that the fits estimate, the model's loop slips cycles in TRACK, and a slip voids its
+run's rows. The cold-start row is therefore listed in section 8, and its sign-off figure is in
+section 5.
 
 The lock flag rises once the loop has spent 512 ld cycles in TRACK, the last 256-cycle window has held
 96 to 160 early decisions, and the last monitor window is valid and within MON_THR. The monitor's
 first window ends 1,024 reference cycles after ACQ begins, so by the RTL's rule the flag cannot rise
-earlier than about 36.9 us after reset. Lock drops, and lol is set, on a monitor window over MON_THR,
+earlier than about 37.7 us after reset. Lock drops, and lol is set, on a monitor window over MON_THR,
 a run of 1,024 equal decisions, or a lost reference.
 
 5. Performance
@@ -416,15 +430,71 @@ a run of 1,024 equal decisions, or a lost reference.
 
 The tables below hold every row of the sign-off configuration at tt (1.8 V, 27 C), ss (1.71 V,
 125 C, high passives) and ff (1.89 V, -40 C, low passives). They are generated by
-``tools/datasheet_tables.py`` from the values file of the named run and must not be edited by hand.
+``tools/datasheet_tables.py`` from the values file of the run named at their head and must not be
+edited by hand.
 
 .. include:: datasheet_performance.rst
 
 The loop rows come from the specification's two-run form. The settling run has the cancellation path
 and bias on transistors with the DCO and divider behavioural, fitted at the corner, and gives lock and
 lock_phase. The transistor run has every analog block on transistors for ten reference cycles and
-gives lock_count, lock_sign, glitch, power and agreement. The loop bench took 36.2, 33.2 and 41.0
-minutes at tt, ss and ff in that run.
+gives lock_count, lock_sign, glitch, power and agreement. The aim, settling, phase and transistor
+decks use the KLU solver.
+
+The flow bench takes the logic through the stock OpenROAD flow once, times it at the flow's own slow
+and fast Liberty corners with a 5 % derate, and estimates its power at tt from the routed netlist
+with the toggle rates of a locked logic run. It gives the setup, hold and routed rows and the
+project's logic_power row. Run alone on the machine (``signoff sim`` on a configuration holding only
+the flow bench, NUM_CORES=3, run folder build/sim/s7-lean-flow), it routed 13,792 cells in 33.25
+minutes with no routing, antenna or unrouted-net violation, a setup slack of +0.09 ns at the slow
+corner and a hold slack of +0.09 ns at the fast corner. Its power is given in section 7.
+
+Three benches were made faster since the CI run at 94b7843. The changes and the times measured
+before and after them are listed below. Every run went through ``signoff sim signoff/boxtick.toml``
+at the named corner, on a machine shared with other runs, except the model's, which ran alone in
+Python.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 38 14 14 20
+
+   * - bench
+     - change
+     - before
+     - after
+     - run
+   * - loop, tt
+     - KLU on the aim, settling, phase and transistor decks
+     - 38.0 min, 64 CPU-min
+     - 34.2 min, about 53 CPU-min
+     - ``loop --corner tt``, load 9 to 10
+   * - loop, ff
+     - the same, and the phase run that aims the transistor run cut from 76 to 62 ns
+     - 51.1 min at a load of 5, earlier settings
+     - 32.6 min, about 54 CPU-min
+     - ``loop --corner ff``, load 5 to 9
+   * - dline, tt, ss and ff
+     - resets through the multiplexers at the default truncation tolerance, probes stopped at the last tap
+     - 12.7, 11.2 and 14.0 min
+     - 8.8, 7.2 and 12.9 min
+     - build/sim/s7-dline-tt, s7-dline-ss-mm and s7-dline-ff, load 9 to 11
+   * - dline, ss mismatch samples
+     - the same
+     - 10.4 and 6.5 min
+     - 6.0 and 5.7 min
+     - build/sim/s7-dline-ss-mm
+   * - model part of the model bench
+     - TRACK runs in one loop with the selects worked ahead, a regulated run stopped at its first slip, output jitter continued from the record run
+     - 2.3 to 4.0 CPU-min
+     - 0.6 to 1.5 CPU-min
+     - the model alone on the tt fits of build/sim/s7-model-tt, fitted and aim noise
+
+Under KLU the loop's figures at tt moved only within the settling deck's numerical spread of 1 to
+3 ps. The dline bench kept every probe, code and rest point, and its tap delays through the
+multiplexers moved by 0.04 ps rms. The fast TRACK run repeats the model's reference loop bit for bit.
+On the lean logic the loop bench at tt took 28.8 minutes (run folder build/sim/s7-int-loop-tt), and
+its settling run entered TRACK on cycle 51 of 89. The loop bench is still over its budget of
+37 core-minutes a corner at tt and ff, and the dline bench over its 10 at ff.
 
 6. Phase noise
 ==============
@@ -434,8 +504,9 @@ has no periodic noise analysis. The dco bench takes each ring node's impulse sen
 charge kicks of 1 fC, reads the noise currents of the devices local to each stage by ``.noise`` with
 the ring frozen at 12 points of its cycle, and refers the starve chain's noise through the measured
 sensitivity of the frequency to a current at each node. The figures below are those of the dco bench
-on the schematic in the CI run at 94b7843. The design note "dco: phase noise above the -98 dBc/Hz
-design aim" gives the same figures from ``signoff sim signoff/boxtick.toml dco --corner C``.
+on the schematic in the CI run at 94b7843, and the DCO circuit has not changed since. The design note
+"dco: phase noise above the -98 dBc/Hz design aim" gives the same figures from ``signoff sim
+signoff/boxtick.toml dco --corner C``.
 
 The estimate by source (dBc/Hz) is given below.
 
@@ -534,22 +605,30 @@ The estimate by source (dBc/Hz) is given below.
      - -123.0
      - -150.5
 
-Referred to 800 MHz, L(1 MHz) at tt is -95.7 dBc/Hz, against the design aim of -98 dBc/Hz (Boxtick:
-architecture and budgets, section Blocks). The ring nfets lead at tt and ss, and the starve chain
-ahead of vn at ff. The closed loop's integrated jitter and spur are model rows, and the model gives
-no figure on this noise (section 8).
+Referred to 800 MHz, L(1 MHz) at tt is -95.7 dBc/Hz. The design aims are -99 dBc/Hz at 1 MHz,
+-72 dBc/Hz at 100 kHz and 30 ppm rms of frequency wander from 10 kHz to 1 MHz (Boxtick: architecture
+and budgets, section Blocks), and no corner meets them. At 1 MHz the ring nfets lead at tt and ss,
+and the starve chain ahead of vn at ff. At 100 kHz the bias core leads at tt and ff, because the
+starve-bias filter passes its flicker. The model bench's fits put the wander at 69 to 199 ppm rms
+over the corners (design note "model: no TRACK setting holds lock on the fitted DCO noise at ff").
+
+The ISF's constant part includes the drift of the floating band plates during each kick window, so
+the estimate overstates the ring's own flicker (Boxtick design review table, section 5, case R20).
+The closed loop's integrated jitter and spur are model rows. On this noise the model's loop slips
+cycles, which voids its runs' rows (section 8).
 
 7. Power
 ========
 
-The power of every analog block together, locked near 795 MHz with the 1 pF spine load at tt, is
-9.09 mW against the 24 mW limit. It is the supply power of the transistor run of the loop bench
-(schematic, CI run at 94b7843), and leaves out the logic and its output buffers, which the bench
-supplies apart.
+The power of the transistor blocks together, locked near 795 MHz with the 1 pF spine load at tt, is
+the supply power of the loop bench's transistor run. Section 5 gives it as the power row and as the
+project's block_power row (at most 21 mW). It read 9.09 mW in the CI run at 94b7843 and again on the
+lean logic (run folder build/sim/s7-int-loop-tt). The bench supplies the logic and its output buffers
+apart, so the logic's power is the flow bench's figure.
 
-The block figures below come from the block benches of the same run, at tt unless the table says
-otherwise. The budgets for 800 MHz at tt, which sum to 12.3 mW, are those of the architecture
-document (Boxtick: architecture and budgets, section Budgets).
+The block figures below are at tt unless the table says otherwise. The budgets for 800 MHz at tt are
+those of the architecture document (Boxtick: architecture and budgets, section Budgets), which holds
+the whole IP to 18 mW.
 
 .. list-table::
    :header-rows: 1
@@ -562,11 +641,11 @@ document (Boxtick: architecture and budgets, section Budgets).
    * - bias
      - 0.3
      - 62.2 uA (0.11 mW)
-     - dco bench, bias supply
+     - dco bench, bias supply (CI run at 94b7843)
    * - dco
-     - 4
+     - 4 to 8
      - 2087 uA (3.76 mW)
-     - dco bench, in the band of the loop's preset near 800 MHz
+     - dco bench, in the band of the loop's preset near 800 MHz (CI run at 94b7843)
    * - mmd
      - 1
      - not measured apart
@@ -576,29 +655,34 @@ document (Boxtick: architecture and budgets, section Budgets).
      - not measured apart
      -
    * - cancel
-     - 1
-     - 735 uA (1.32 mW) at tt and 739 uA (1.26 mW) at ss
-     - dline bench
+     - 1.3
+     - 736.5 uA (1.33 mW) at tt and 741.7 uA (1.27 mW) at ss on the schematic, 784 uA (1.41 mW) at tt on the extracted block
+     - dline bench (run folders build/sim/s7-dline-tt, s7-dline-ss-mm and s7-dline-x-tt)
    * - outbuf
      - 4
      - 4.49 mW at 900 MHz into 1 pF
-     - outbuf bench, driven from a copy of the DCO output stage on its own supply
+     - outbuf bench, driven from a copy of the DCO output stage on its own supply (CI run at 94b7843)
    * - logic
-     - 1.5
-     - not measured
-     - the flow's power report uses its default switching activity, so its figure is no estimate
-   * - analog blocks together
-     -
+     - 3
+     - 12.4 mW
+     - flow bench, routed netlist with the toggle rates of a locked logic run (run folder build/sim/s7-lean-flow)
+   * - transistor blocks together
+     - 21 (project row)
      - 9.09 mW near 795 MHz
-     - loop bench, transistor run
+     - loop bench, transistor run (CI run at 94b7843 and build/sim/s7-int-loop-tt)
 
-The cancellation path draws more than its budget because of the larger multiplexer cell (section 8).
+The logic draws four times its 3 mW. Two thirds of it is the clock of its 1,766 flip-flops at 50 MHz,
+because the FLL, band search and registers, which change little in lock, are not clock-gated yet.
+Added to the 9.09 mW of the transistor blocks, it puts the whole IP near 21.5 mW at tt, inside the
+specification's 24 mW but over the 18 mW of the budgets. The cancellation path draws more than the
+1 mW of its block entry (Boxtick: architecture and budgets, section Blocks) because of the larger
+multiplexer cell (section 8).
 
 8. Known misses
 ===============
 
 The rows and design aims below are not met. Each is listed in the project's pending list with its
-best figure. A figure without a named run comes from the CI run at 94b7843 on schematics.
+best figure and the run that made it. A row's figures in the sign-off run are those of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -608,52 +692,80 @@ best figure. A figure without a named run comes from the CI run at 94b7843 on sc
      - best figure and its run
      - reason
    * - bandwidth, peaking, jitter, spur (model)
-     - Not measured. The model bench stops in its TRACK run (CI run at 94b7843). On development fits with the DCO at -98 dBc/Hz the model gave 0.65 to 1.05 MHz, at most 0.81 dB, 10.5 to 11.1 ps at tt and ss, and -42.5 dBc.
-     - The DCO's flicker FM makes the loop slip cycles at beta_P 50 ppm (4 missed edges in 8,192 cycles on 16 + 0 at tt). A sweep of beta_P from 50 to 100 ppm and of K_I/K_P from 1/128 to 1/8 on the CI run's fits (doc/runs/model_sweep.txt) found no setting that holds both channels at ff for 2.6 ms. At tt, 100 ppm with 1/32 gave 1.79 and 0.81 MHz, 1.47 and 2.44 dB, and 11.7 ps on 15 + 59000 while 16 + 0 slipped. The DCO's frequency wander of 69 to 199 ppm rms from 10 kHz to 1 MHz exceeds what a decision corrects (doc/notes/model-loop-gain-sweep.rst).
+     - On the fitted DCO noise every regulated run slipped, which voids its rows, within 5,959 to 82,518 cycles at tt and 1,560 to 2,949 cycles at ff (``signoff sim signoff/boxtick.toml model --corner C --out build/sim/s7-model-C``). With every DCO noise source lowered to the design aim (doc/runs/model_aim.txt, on the model bench's fits of each corner) no run slipped, every bandwidth lay within 0.4 to 1.2 MHz, every peaking under 2 dB and the spur at -42.5 dBc, but the time-domain jitter read 26.3 to 70.5 ps.
+     - The DCO's flicker FM, 69 to 199 ppm rms of frequency wander from 10 kHz to 1 MHz, exceeds what a decision corrects (design note "model: no TRACK setting holds lock on the fitted DCO noise at ff"). At the noise aim the regulator drives K_P down on undithered channels until the loop slews, and the slewing sets the jitter.
+   * - bandwidth spread over channels (design aim)
+     - 58, 19 and 73 % between 16 + 0, 15 + 59000, 15 + 64 and 12 + 32768 at tt, ss and ff, against 15 % (same runs at the noise aim, doc/runs/model_aim.txt).
+     - The regulator holds the gain of the time error's narrow core, which narrows with K_P where the residue leaves no dither. A rule that raises K_P after a run of 128 equal decisions in a window gave 4.3 to 7.4 % on a scratch copy of the model and is not in the design (design note "model: the K_P regulator pulls undithered channels into slewing").
    * - cold_start (model)
-     - Not measured. Without the DCO noise (doc/runs/model_cold_start.txt), channels away from integers lock within 21.73 us at every corner, while from reset trims 15 + 64 took up to 47.61 us and 15 + 65472 did not lock in three of nine starts.
-     - The model bench stops on the DCO noise. Reset trims leave a phase step at each wrap of the residue near rational channels.
+     - Without the DCO noise (doc/runs/model_cold_start.txt, FLL of 507 cycles), channels away from integers lock within 21.73 us at every corner, while from reset trims 15 + 64 took up to 47.61 us and 15 + 65472 did not lock in three of nine starts. At the noise aim the slowest of 144 cold starts at ss took 31.4 us (doc/runs/model_aim.txt).
+     - The model's runs slip on the fitted DCO noise. Reset trims leave a phase step at each wrap of the residue near rational channels, and the logic's trim curve holds its reset values on a first power-up. The FLL's 39 added cycles (0.78 us) are in neither run.
    * - agreement
-     - 134.9 %, 130.8 % and 64.9 % at tt, ss and ff, against 20 %.
-     - The DAC overshoots a step by 4 to 15 % and settles over some 30 ns, which the fitted table does not hold.
-   * - DCO phase noise
-     - L(1 MHz) -95.3, -93.2 and -94.6 dBc/Hz at tt, ss and ff (estimate, dco bench), against the -98 dBc/Hz design aim. The best trial ring reached -98.3 dBc/Hz with only 4.7 % of fine range (dcoq trial bench at tt, build/sim/dcop-v6-tt).
-     - Ring nfets lead at tt and ss, the starve chain at ff.
-   * - DCO band drift
-     - -762 ppm at 20 ns and -31 ppm at 500 ns after start-up at tt (scratch deck of bias, DCO and mmd, run folder build/sim/dckp-drift-base-tt).
-     - The off units of the band bank float. A keeper would hold them within 20 ppm from 300 ns but lifts the plates above the supply.
-   * - DCO fine settling
-     - 10.30, 13.56 and 8.61 ns at tt, ss and ff (dco bench), against 8.74, 11.08 and 6.62 ns on the first ring.
-     - The wider ring's tails put about 4 pF on vn.
-   * - DCO fine step spread
-     - 66.1 to 346.7 ppm a code over the corners and crossings (dco bench, crossing runs outside CI), against 100 to 260 ppm planned.
-     - The FLL's clamp of 100 to 280 ppm then mis-scales K_P at the ends.
+     - 135.5 % at tt on the lean logic (loop bench, build/sim/s7-int-loop-tt), 127.5 % at ss in the CI rehearsal at bcbf369 and 64.2 % at ff (loop bench with KLU, design note "loop: run time of the two-run bench"), against 20 %.
+     - The DAC overshoots a step by 4 to 15 % and settles over some 30 ns, which the fitted table does not hold. agreement_pct compares two bang-bang sequences over six cycles of the 16x slew, so one flipped decision moves it by tens of points, and the model is not yet replayed on the transistor run's own decisions (Boxtick design review table, section 5, case R17).
+   * - lock_sign
+     - 3 at ss in the CI rehearsal at bcbf369, all of them DCO periods that moved against their fine-word change, with no decision error. tt read 0 in that run, and ff 0 in the loop bench with KLU.
+     - Likely the fine DAC's settling, 13.56 ns at ss, while the bench reads the period 3 ns after ld (case R15). Not traced further.
+   * - logic_bench
+     - 1 of 39 cases fails. In regulator_noise, with twice the DCO noise, the probe's loop gain reads 0.0622 against at least 0.0674 (logic bench on the lean logic, ``signoff sim signoff/boxtick.toml logic --out build/sim/s7-lean-logic``).
+     - The case reads the gain over the last five of its 18 regulator windows while K_P is still rising. The filter matches the model in every cycle of the case, and a copy of the case run for 40 windows still read 0.0638 on this seed.
+   * - logic_power
+     - 12.4 mW at tt against 3 mW (flow bench, run folder build/sim/s7-lean-flow).
+     - Two thirds is the clock of 1,766 flip-flops at 50 MHz. The blocks that are idle in lock are not clock-gated yet.
+   * - residual_bound
+     - 1.026 at ff against 1.0 (dline bench, run folder build/sim/s7-dline-ff). tt and ss are met.
+     - The ratio is taken over the fb line's mean fine step at its rest setting, 0.382 ps at ff.
    * - mux_match
-     - 1.48 to 2.34 ps over 10 samples at ss (dline bench), eight samples over 1.5 ps.
-     - Tap and multiplexer mismatch, with part of the figure a unit-delay trend of the bench.
+     - 1.48 to 2.34 ps over 10 samples at ss (dline bench, CI run at 94b7843), eight samples over 1.5 ps. Two samples of the present bench read 1.45 and 1.72 ps (build/sim/s7-dline-ss-mm).
+     - Tap and multiplexer mismatch, with part of the figure a unit-delay trend of the bench between two runs.
    * - element_match
-     - 1.06 to 1.77 % over 10 samples at ss (dline bench), one sample over 1.5 %.
+     - 1.06 to 1.77 % over 10 samples at ss (dline bench, CI run at 94b7843), one sample over 1.5 %.
      - The starve device cannot grow without losing the trim range.
    * - fine_trim_step
-     - 0.673 ps at tt and 0.758 ps at ff (dline bench), against 0.5 ps.
+     - 0.672 ps at tt and 0.758 ps at ff on the schematic (build/sim/s7-dline-tt and s7-dline-ff), and 0.759 ps at tt on the extracted block (build/sim/s7-dline-x-tt), against 0.5 ps.
      - The delay rises 3 to 4 times faster with diode width at low codes.
    * - cancellation path power
-     - 739 uA (1.26 mW) at ss, and 729 to 747 uA over the 10 mismatch samples (dline bench), against the 1 mW budget.
+     - 741.7 uA (1.27 mW) at ss and 736.5 uA (1.33 mW) at tt on the schematic, 784 uA at tt on the extracted block (dline bench, same run folders), against the 1 mW block entry.
      - Larger multiplexer cell for the mux spread.
-   * - band search time
-     - 230 cycles (4.6 us) against the 4.1 us budget, ACQ at 16.47 us against 16.1 us (model, tt fits).
-     - Each 32-cycle count waits 6 cycles for the count lag and the bank.
+   * - DCO phase noise
+     - L(1 MHz) -95.3, -93.2 and -94.6 dBc/Hz and L(100 kHz) -64.0, -65.8 and -58.6 dBc/Hz at tt, ss and ff (estimate, dco bench, CI run at 94b7843), against the design aims of -99 and -72 dBc/Hz. The best trial ring reached -98.3 dBc/Hz at 1 MHz with only 4.7 % of fine range (dcoq trial bench at tt, build/sim/dcop-v6-tt).
+     - At 1 MHz the ring nfets lead at tt and ss and the starve chain at ff. At 100 kHz the bias core's flicker passes the starve-bias filter.
+   * - DCO band drift
+     - -762 ppm at 20 ns and -31 ppm at 500 ns after start-up at tt (scratch deck of bias, DCO and mmd, run folder build/sim/dckp-drift-base-tt).
+     - The off units of the band bank float. A keeper to a level near the supply would hold them within 20 ppm from 300 ns but lifts the plates above the supply.
+   * - DCO fine settling
+     - 10.30, 13.56 and 8.61 ns at tt, ss and ff (dco bench, CI run at 94b7843), against 8.74, 11.08 and 6.62 ns on the first ring.
+     - The wider ring's tails put about 4 pF on vn.
+   * - DCO fine step spread
+     - 66.1 to 346.7 ppm a code over the corners and crossings (dco bench, CI run at 94b7843 and crossing runs outside CI), against 100 to 260 ppm planned.
+     - The FLL's clamp of 100 to 280 ppm then mis-scales K_P at the ends.
+   * - band search and FLL time
+     - BAND takes 230 cycles (4.6 us) against the 4.1 us budget, and the FLL 546 cycles against 507, so ACQ begins near 17.25 us against 16.1 us in the budget's sum (model on the tt fits, build/sim/loop-fits5-tt, and the RTL's schedule).
+     - Each 32-cycle count waits 6 cycles for the count lag and the bank, and each correction's product takes 13 cycles.
    * - phase in TRACK (behavioural loop)
-     - 1 to 3 of 50 seeds a gain exceed 30 ps rms over some 32-cycle window, largest 65.4 ps (strict xfail in pytest, CI run).
+     - 1 to 3 of 50 seeds a gain exceed 30 ps rms over some 32-cycle window, largest 65.4 ps (strict xfail in pytest).
      - TRACK can start up to 1.8 K_P off after a 32-cycle middle-gear window.
-   * - setup, hold and routing of the logic
-     - +0.16 ns at the slow corner, hold 0.09 ns, 0 violations on 19,999 cells (``make flow`` at bfeae6d, doc/runs/flow.txt), outside CI.
-     - One run takes an estimated 45 minutes or more on 3 cores, because the filter's candidate words raise the logic to 19,140 cells, so the rows have no CI figure.
+   * - logic size and flow time
+     - 12,769 cells after the flow's synthesis against 8,000, and 33.25 minutes on 3 cores against 20 (flow bench, build/sim/s7-lean-flow).
+     - The FLL (3,240 generic cells), the registers (1,132) and the regulator (601) are not reduced yet. Detailed route takes 20.9 minutes, about 9 of them routing again after the antenna repair.
    * - fine range against drift
-     - No row yet. The least fine range is 9.2 % at ss in the CI run and 6.94 % at ss with low passives (crossing run).
-     - No figure shows that the fine range covers supply and temperature drift with the band held, and there is no coarse control.
+     - No row yet. The least fine range is 9.2 % at ss (dco bench, CI run at 94b7843) and 6.94 % at ss with low passives (crossing run).
+     - The drift with the band held, from lock at one end of the temperature range to the other, is not measured, and there is no coarse control in TRACK.
 
-The parts below are not built yet, so their rows have no figure.
+A second cut of the DCO was built on its own branch and is not in the design. It switches the fine
+DAC's units straight into the ring's tail nodes, ties each off band plate to its ring node through a
+keeper, filters the starve bias at about 2 kHz and gives the tails and DAC fingers L = 1.25 um. On
+that branch the dco, divider and dco_steps benches met their rows at tt, ss and ff (run folders
+build/sim/s7-dco-tt, s7-dco-ss and s7-dco-ff), the noise estimate read L(1 MHz) of -104.3 and
+-103.2 dBc/Hz at tt and ss (build/sim/s7-noise-tt and s7-noise-ss), and the model bench met every
+model row at tt (build/sim/m-model-tt). The loop bench's transistor run at tt then stopped
+(build/sim/m-loop-tt). Its ring ran at 1.210 to 1.220 ns a period against 1.257 ns in the phase run
+with the same codes, because it is under-resolved at the truncation tolerance of 7 that the
+co-simulated decks use. The loop bench has not been rerun at every corner at a tighter tolerance, so
+the cut stays out of the design (design note "loop: second-cut ring runs 3 % fast in the transistor
+run").
+
+The parts below are built in part or not yet, so their rows have no figure.
 
 .. list-table::
    :header-rows: 1
@@ -662,11 +774,11 @@ The parts below are not built yet, so their rows have no figure.
    * - part
      - state
    * - cancellation path layout
-     - Not drawn, so residual and every other row stand on the schematic and nothing is extracted.
-   * - logic flow in CI (setup, hold, routed)
-     - The stock OpenROAD flow runs outside CI as ``make flow``, because one run of the logic after its timing repair (19,140 cells) takes an estimated 45 minutes or more on 3 cores. Its figures are in section 8.
+     - Drawn by ``layout/cancel.py`` (``make layout``), 28,104 um2 with 2,250 fF of extracted wiring. ``make layout-check`` on ``layout/cancel.toml`` gives zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (602 devices, 34 ports) and the extracted netlist. The dline bench on the extracted block at tt without mismatch (build/sim/s7-dline-x-tt, 17.0 minutes) read a residual of 3.07 ps, a residual ratio of 0.969, a span of 1.742 ns, a fine step of 0.759 ps and an element sigma of 1.22 %, with the unit delay about 14 % longer than on the schematic (design note "cancel: delay-line bench on the extracted block, tt"). The residual row at ss with 10 samples has not run on the extracted block. Its configuration is not in the sign-off run, because that row would cost some 120 core-minutes, and the block is not back in the loop.
+   * - settling run and agreement
+     - The settling run's DCO carries no fitted noise, agreement_pct does not replay the model on the transistor run's decisions, and code changes are not judged by size (Boxtick design review table, section 5, cases R16 to R18).
    * - planted faults
-     - No planted circuit fault moves a model row yet, and no layout fault exists.
+     - No planted circuit fault moves a model row yet. No layout fault exists, because the drawn block's configuration is not in the sign-off run.
    * - crossings
      - The delay lines have not run at the crossings on the current multiplexer, nor with passives against transistors.
 

@@ -7,7 +7,9 @@ Boxtick design review table
 
 The plan was reviewed before any circuit was drawn. Each finding below names a concrete failing case,
 its severity, the fix taken into the architecture and the test or run that covers it. The status column
-says what stands in the project now, and a check that is not built yet is listed in ``signoff/pending``.
+says what stands in the project now, and a check that is not built yet is listed in the project's
+pending list. Figures of the sign-off run are those of the datasheet's performance tables (Boxtick
+fractional-N bang-bang PLL, SKY130 datasheet, section 5), and every other figure names its run.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +28,7 @@ says what stands in the project now, and a check that is not built yet is listed
      - The mmd makes an ld strobe 4 DCO periods after div. The modulator runs one cycle ahead on clk_ld,
        the mmd latches its modulus at div, and the selects load at ld.
      - divider.mod_cycle, loop.phase_ps
-     - Built. divider.mod_cycle is 1 at tt, ss and ff. loop.phase_ps is 3.94 ps at tt and 7.44 ps at ff in the CI run's settling runs.
+     - Built. divider.mod_cycle is 1 at tt, ss and ff (CI run at 94b7843). loop.phase_ps is 5.53 ps at tt on the lean logic (loop bench, build/sim/s7-int-loop-tt) and 5.61 ps at ff (loop bench with KLU, on the logic before the lean filter, design note "loop: run time of the two-run bench").
    * - F2
      - The Johnson phase sampled at 50 MHz loses whole wraps for N of 16 and above, so the monitor alarms
        in lock and band search runs to band 0.
@@ -39,26 +41,26 @@ says what stands in the project now, and a check that is not built yet is listed
      - breaks cold start
      - Measure-and-correct FLL with counts of 64, 64 and 256 cycles, exit within about 1,000 ppm.
      - model.lock_us with the DAC gain 20 % off
-     - Built (rtl/fll.sv). The first correction comes from the two gain counts, then counts of 64 and 128 cycles: the FLL takes 507 cycles (10.14 us, the correction's product registered a cycle ahead of each word) against 10.4 us budgeted, and ACQ begins 16.47 us after reset. Without the DCO noise, on the fits of the CI run at 94b7843, channels away from an integer or a simple fraction lock within 21.73 us at every corner; near-integer channels from reset trims take up to 49.25 us or never lock (S4, listed; doc/runs/model_cold_start.txt). model.lock_us is not measured while the model slips cycles on the fitted DCO noise.
+     - Built (rtl/fll.sv). The first correction comes from the two gain counts, then counts of 64 and 128 cycles. Each correction's product is summed one base-4 digit a cycle, so the FLL takes 546 cycles (10.92 us) against 10.4 us budgeted, and ACQ begins near 17.25 us after reset (listed as logic_band_budget). Without the DCO noise, on the fits of the CI run at 94b7843 and the FLL of 507 cycles, channels away from an integer or a simple fraction lock within 21.73 us at every corner, while near-integer channels from reset trims take up to 49.25 us or never lock (S4, doc/runs/model_cold_start.txt). model.lock_us stays void while the model slips cycles on the fitted DCO noise.
    * - F4
      - A 10-bit fine DAC cannot give both a small step and a 7 % range.
      - breaks bandwidth or overlap
      - 15-bit fine word whose 5 LSBs a first-order modulator dithers into the 10-bit DAC.
      - dco.overlap_pct, model.bw_mhz
-     - Built (rtl/fine_dither.sv). Fine step 70.3 to 255.8 ppm at the three corners, least overlap 36.8 %. The model slips cycles on the fitted DCO noise, so model.bw_mhz is not measured yet.
+     - Built (rtl/fine_dither.sv). The fine step is 84.9 to 211.4 ppm a code at the three corners and the least overlap 71.6 % (dco bench, CI run at 94b7843). model.bw_mhz stays void while the model slips cycles on the fitted DCO noise.
    * - F5
      - With a fixed proportional step the detector gain moves with channel and corner, so bandwidth and
        peaking leave their limits.
      - breaks bandwidth, peaking
      - K_P regulated every 1,024 cycles to hold a 13 % sign-change rate, K_I = K_P/128.
      - model.bw_mhz and model.peaking_db
-     - Replaced (S1, P1). K_P is set from the FLL's measured gain and beta_P, 50 ppm at reset from the model on development fits.
+     - Replaced (S1, P1). K_P starts from the FLL's measured gain and beta_P, 50 ppm at reset from the model on development fits, and is regulated in TRACK on the decisions' correlation with the regulator's own probe (R24, Q1).
    * - F6
      - A gear shift on a sign-change count leaves the integral far off, so TRACK cannot hold phase.
      - breaks cold start, lock phase
      - Stepped shift 16x, 4x, 1x on a settled integral mean, loading the integral with that mean.
      - loop.phase_ps, loop.pulse_min_pct, model.lock_us
-     - Built (rtl/loop_filter.sv), without the time limit of the first cut. The behavioural loop reached TRACK by cycle 329 at each measured gain, and the settling run at tt ended in TRACK at 3.94 ps. glitch is 48.7 % at tt and 49.6 % at ff.
+     - Built (rtl/loop_filter.sv), without the time limit of the first cut. The behavioural loop reached TRACK by cycle 329 at each measured gain. On the lean filter the settling run at tt ended in TRACK at 5.53 ps and the transistor run's pulse_min_pct read 46.48 % (loop bench, build/sim/s7-int-loop-tt). pulse_min_pct read 47.20 % at ff in the run of F1 at ff.
    * - F7
      - A lock test on runs of 16 equal decisions never passes with a wandering DCO.
      - lock never rises
@@ -70,19 +72,19 @@ says what stands in the project now, and a check that is not built yet is listed
      - breaks range, overlap, divider
      - 6-bit bank, fine range of 10 % or more, dividers sized for 2.1 GHz.
      - dco rows at every corner, divider.miscounts
-     - dco rows met at tt, ss and ff. divider.miscounts is 0 at tt, ss and ff. The fastest DCO code is 1.38 GHz at ff.
+     - In the CI run at 94b7843 the dco rows are met at tt, ss and ff and divider.miscounts is 0 at each. The fastest DCO code is 1600.6 MHz at ff.
    * - F9
      - With plain sign-LMS the trim term alone fills the residual bound.
      - breaks residual bound
      - Sign-LMS that accumulates and steps past a threshold, tap differences of 1.5 ps or less.
      - dline.residual_ratio, dline.residual_ps
-     - Built (rtl/sign_lms.sv). residual_ratio 0.91 at tt and 0.85 at ss. At ff the fb trim ends short of T_v/16 for 600 MHz (listed). The residual with mismatch at ss is listed.
+     - Built (rtl/sign_lms.sv), with one correlation register a line. residual_ratio is 0.626 at tt, 0.546 at ss and 1.026 at ff (dline bench, build/sim/s7-dline-tt, s7-dline-ss-mm and s7-dline-ff), and ff is listed as residual_bound. The residual with mismatch at ss meets its row (1.71 to 2.63 ps over 10 samples, CI run at 94b7843).
    * - F10
      - A 4 us transistor loop takes 15 to 72 minutes a corner.
      - misses the CI time
      - 100 reference cycles from a preset 40 ps off lock, two-run form past 30 minutes.
-     - loop bench run time in doc/runs
-     - Built as the specification's two-run form (benches/loop.py). In the CI run the loop bench took 34.7, 29.9 and 37.7 minutes at tt, ss and ff, over the 30 minutes budgeted at tt and ff, and is listed.
+     - loop bench run time in the CI time record
+     - Built as the specification's two-run form (benches/loop.py), with KLU on the aim, settling, phase and transistor decks and a phase run of 62 ns. The loop bench took 34.2 minutes at tt (about 53 CPU-minutes) and 32.6 minutes at ff (about 54), against 37 core-minutes budgeted a corner (design note "loop: run time of the two-run bench"), and 28.8 minutes at tt on the lean logic (build/sim/s7-int-loop-tt). It is listed as loop_bench_time.
    * - F11
      - The LMS paired a decision with codes already reloaded for the next edge.
      - calibration drifts
@@ -116,24 +118,24 @@ it was raised. The table gives the project's answer to each.
      - Bandwidth and peaking are measured on the worst fractional channel as well as an integer one.
        Regulation on a quantity that white residue does not move (the ratio of arcsine-corrected decision
        correlations at two non-zero lags) is the candidate fix.
-     - The sign-change regulation is removed and K_P comes from the FLL's gain (P1). On development fits a fixed beta_P of 50 ppm held 0.65 to 1.05 MHz on the integer and the worst fractional channel at every corner. The lag-2/lag-1 regulation is modelled but not adopted. Open until the model runs on the fitted DCO noise.
+     - The sign-change regulation is removed. K_P starts from the FLL's gain (P1) and is regulated in TRACK on the probe's correlation (R24, Q1). The lag-2/lag-1 regulation is modelled but not adopted. The case stays open, because the model's runs slip on the fitted DCO noise and at the DCO's noise aim the channels' bandwidths spread (R24).
    * - S2
      - After lock at -40 C and heating to 125 C the fine range cannot follow the drift, because a band step
        can leave only 1.75 % of range on one side.
      - The fine range, or a slow glitch-free coarse control, must cover a band step plus full supply and
        temperature drift at fixed process, measured with the band held.
-     - Not built yet. The least fine range is 5.16 % at ss. The drift row with the band held is listed.
+     - Not built yet. The least fine range is 9.2 % at ss (dco bench, CI run at 94b7843) and 6.94 % at ss with low passives (crossing run). No drift figure with the band held exists, and the row is listed (Q4).
    * - S3
      - The wrap count and the Johnson phase are sampled incoherently, giving errors of 16 counts.
      - A second copy of the wrap count, updated half a prescaler cycle later, is selected by the sampled
        phase.
-     - Built (rtl/wrap_counter.sv). With the wrap clock 1 ns late the unit test reads no bad step, where a single copy reads 544 to 2,250. The logic bench's monitor cases now delay the wrap clock 7 DCO periods behind the sampled phase: no flag in 96 locked windows at N = 12, 16.3 and 18, where a copy of the RTL without the late count flagged every window at 16.3 (doc/notes/logic-monitor-count-skew.rst). The real skew waits for the routed logic.
+     - Built (rtl/wrap_counter.sv). With the wrap clock 1 ns late the unit test reads no bad step, where a single copy reads 544 to 2,250. The logic bench's monitor cases now delay the wrap clock 7 DCO periods behind the sampled phase: no flag in 96 locked windows at N = 12, 16.3 and 18, where a copy of the RTL without the late count flagged every window at 16.3 (design note "logic monitor: the testbench never met the S3 hazard"). The real skew waits for the routed logic.
    * - S4
      - With trims at mid-range the line error is a sawtooth that the acquisition gear follows, so the settle
        test never passes and the LMS, which ran in TRACK only, never removes it.
      - Each gear has a time limit and shifts with the integral's mean over that time, and the LMS runs in
        ACQ too.
-     - The LMS runs whenever the loop runs. In the model with reset trims a near-integer channel locks, and each later wrap of the residue moves the frequency by 96 to 195 ppm for a few hundred cycles with no loss of lock (longest run 594 decisions). With the shorter start-up, on the tt fits without the DCO noise, 15 + 64 locks at up to 35.8 us and 15 + 65472 and 14 + 53197 (near 13/16) do not lock from reset trims, while with calibrated trims all lock within 19.1 us (doc/notes/model-lock-near-rational.rst). Trim presets by channel or a faster calibration of the fb line are needed. Listed with the model rows.
+     - The LMS runs whenever the loop runs. In the model with reset trims a near-integer channel locks, and each later wrap of the residue moves the frequency by 96 to 195 ppm for a few hundred cycles with no loss of lock (longest run 594 decisions). With the shorter start-up, on the tt fits without the DCO noise, 15 + 64 locks at up to 35.8 us and 15 + 65472 and 14 + 53197 (near 13/16) do not lock from reset trims, while with calibrated trims all lock within 19.1 us (design note "model: a channel near 13/16 does not lock from reset trims either"). The logic and the model now preset the trims by NINT from a curve that each lock keeps calibrated (R28), which starts from its reset values on a first power-up. Listed with the model rows.
    * - S5
      - NINT and NFRAC checked one write at a time turn a legal channel change into a wrong frequency.
      - Writes go to shadow registers, and the pair is checked together when a restart applies it.
@@ -163,13 +165,13 @@ in Icarus. The fix went into the architecture before any repair.
      - RC filter on the starve bias at the DCO (corner of 100 kHz or less), L of 1 um or more on every
        mirror that carries starve current, and an estimate of L(f) by source.
      - dco bench noise figures, model.jitter_ps
-     - Built (circuits/dco.spice). With the ring 2.5 times wider and 0.45 um nfets the dco bench's estimate is L(1 MHz) = -95.3 dBc/Hz at tt (838 MHz), -93.2 at ss and -94.6 at ff (CI run at 161d4ec), short of the -98 dBc/Hz design aim, with the ring nfets leading at tt and ss and the vf chain at ff. The model still slips cycles on this noise. Listed.
+     - Built (circuits/dco.spice). With the ring 2.5 times wider and 0.45 um nfets the dco bench's estimate is L(1 MHz) = -95.3 dBc/Hz at tt (838 MHz), -93.2 at ss and -94.6 at ff (CI run at 161d4ec, the same in the CI run at 94b7843), short of the -99 dBc/Hz design aim, with the ring nfets leading at tt and ss and the vf chain at ff. The model still slips cycles on this noise. Listed as dco_phase_noise. The second cut, which filters the starve bias at about 2 kHz, is built on its own branch and is not in the design (section 5).
    * - R2
      - At ss and -40 C the fastest code reached 893 MHz, below the 900 MHz top of the range.
      - breaks range at a crossing
      - Top end raised to 930 MHz or more at every corner and crossing.
      - dco bench at the crossings
-     - Built. f(band 0, fine 1023) is 1028.5 MHz at ss and -40 C on the wider ring (project row range_high_cold).
+     - Built. f(band 0, fine 1023) is 1028.5 MHz at ss and -40 C on the wider ring (project row range_high_cold, CI run at 94b7843).
    * - R3
      - The trims reached 75.7 to 128 ps at ss and 46.6 to 97.5 ps at ff, so channels above about 722 MHz at
        ss and below about 641 MHz at ff could not calibrate.
@@ -192,7 +194,7 @@ in Icarus. The fix went into the architecture before any repair.
      - breaks residual
      - Per-path inverters and gates sized for matching, sharper edges into them.
      - residual row with 10 samples, mux spread figure
-     - Not met. With one repeated mux cell and a two-stage tap buffer the paths spread 1.63 to 2.70 ps rms at ss over 10 mismatch samples (project row mux_match, listed), and the residual row is met (1.70 to 2.62 ps). Part of the figure is the bench's own unit-delay trend between two runs.
+     - Not met. With one repeated mux cell and a two-stage tap buffer the paths spread 1.48 to 2.34 ps rms at ss over 10 mismatch samples (CI run at 94b7843, project row mux_match, listed), and the residual row is met (1.71 to 2.63 ps). Part of the figure is the bench's own unit-delay trend between two runs.
    * - R6
      - At ss the feedback line's reset edge took 10.5 ns to reach tap 22, so a select moving at ld put a
        220 ps runt on fb_d.
@@ -211,20 +213,20 @@ in Icarus. The fix went into the architecture before any repair.
      - the loop can hang at a carry
      - The 4 MSBs are thermometer-decoded into 15 equal units.
      - least step at every carry with 10 mismatch samples, a project row
-     - Built. The least carry step with 10 mismatch samples is 0.96 LSB at tt, 1.03 at ss and 0.78 at ff on the wider ring (project row dac_monotonic).
+     - Built. The least carry step with 10 mismatch samples is 0.96 LSB at tt, 1.03 at ss and 0.78 at ff on the wider ring (project row dac_monotonic, CI run at 94b7843).
    * - R9
      - At ss the fine range of the feedback trim was 4.5 to 6.5 ps against coarse steps of 5.5 to 7.8 ps,
        so some unit delays were out of reach.
      - breaks residual
      - Fine range at least 1 ps past the largest coarse step at every corner.
      - dline bench figure, a project row
-     - Built. With trim segments for a coarse step of 22 fine steps the fine range passes the largest coarse step by 2.55 ps at tt, 1.59 ps at ss and 2.87 ps at ff (project row fine_over_coarse). The largest fine step is 0.67 and 0.76 ps at tt and ff (row fine_trim_step, listed).
+     - Built. With trim segments for a coarse step of 22 fine steps the fine range passes the largest coarse step by 2.53 ps at tt, 1.59 ps at ss and 2.88 ps at ff (dline bench, build/sim/s7-dline-tt, s7-dline-ss-mm and s7-dline-ff, project row fine_over_coarse). The largest fine step is 0.67 and 0.76 ps at tt and ff (row fine_trim_step, listed).
    * - R10
      - The loop bench's open-loop correction had the wrong sign and started the loop 53 to 63 ps off, not 40.
      - the rows' start is wrong
      - Sign corrected, bias settled first, the first difference checked against the preset.
      - loop.first_difference_ps
-     - Built. An aim run of the held cycles now moves the reference by its measured first difference before the settling run (doc/notes/loop-settle-preset-ss.rst). The settling run then started at 40.01 ps at tt (CI run at 161d4ec) and 39.47 ps at ss (loop bench on the first ring), where it had started 52.16 ps off.
+     - Built. An aim run of the held cycles now moves the reference by its measured first difference before the settling run (design note "loop: the ss settling run started 12 ps off its preset"). The settling run then started at 40.01 ps at tt (CI run at 161d4ec) and 39.47 ps at ss (loop bench on the first ring), where it had started 52.16 ps off.
    * - R11
      - The line calibration stopped after two passes through the mux and searched on internal taps.
      - residual not taken at the rest point
@@ -285,7 +287,7 @@ The revised plan was read once more by arithmetic alone.
      - false failure of lock_sign
      - sign_errors judges the analog path only. The phase step comes in ACQ and the shift after it settles.
      - loop.sign_errors, loop.agreement_pct
-     - Built. sign_errors judges the decision against the measured time difference and the DCO period against its fine-word change; 0 at tt, ss and ff.
+     - Built. sign_errors judges the decision against the measured time difference and the DCO period against its fine-word change. It read 0 at tt, ss and ff in the CI run at 94b7843, and 3 at ss in the CI rehearsal at bcbf369, all of them periods that moved against their fine-word change (listed as lock_sign, R15).
    * - P4
      - A short settling run with the integral loaded from its own window mean leaves it 1 to 3 K_P off.
      - breaks lock phase
@@ -298,7 +300,12 @@ The revised plan was read once more by arithmetic alone.
 
 The third reading took the netlists, benches, model and logic as they had landed and showed each case
 below by a run. The table gives the state of the project against each case. A case marked open is
-listed in signoff/pending with its best figure.
+listed in the project's pending list with its best figure.
+
+The oscillator's second cut, which answers R15 and R19 to R23, is built on its own branch and is not
+in the design. The loop bench's transistor run at tt stopped on it, because its ring is
+under-resolved at the truncation tolerance of the co-simulated decks (design note "loop: second-cut
+ring runs 3 % fast in the transistor run"). Those cases therefore stay open on the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -311,55 +318,70 @@ listed in signoff/pending with its best figure.
    * - R15
      - One fine code across a bit-5 carry moves the DCO 11 times its settled step for several ns.
      - dco bench carry_phase_ps, fine_settle_ns
-     - Open. A second cut with the DAC's units switched into the tail nodes reads 0.72 to 1.37 ps of
-       extra phase and 0.8 to 1.1 ns of settling at tt and ss in development runs of a first trial that
-       is not in the design yet.
+     - Open (listed as dco_fine_settling and lock_sign). The fine code settles in 10.30, 13.56 and
+       8.61 ns at tt, ss and ff (dco bench, CI run at 94b7843). That settling is the likely cause of
+       the 3 sign errors at ss in the CI rehearsal at bcbf369. The second cut switches the DAC's units
+       into the tail nodes and is not in the design.
    * - R16
      - sign_errors passes a DCO that does not respond.
      - loop.sign_errors
-     - Open. Each code change is not yet judged by size.
+     - Open. Each code change is not yet judged by size (listed as loop_settle_noise).
    * - R17
      - agreement_pct compares two bang-bang sequences in the band plates' start-up drift.
      - loop.agreement_pct
-     - Open (listed as agreement).
+     - Open (listed as agreement). The model is not yet replayed on the transistor run's own
+       decisions, and the band plates still float (R23). agreement_pct reads 135.5 % at tt on the
+       lean logic (loop bench, build/sim/s7-int-loop-tt).
    * - R18
      - The settling run's DCO has no noise and its gear shift is forced.
      - loop.lock_ppm, loop.phase_ps
      - Open. The shift fires by the logic's own rule from a window preset one ld before its close
-       (doc/notes/loop-settle-shift.rst); a shift from a state preset at the start is not reached in
-       75 cycles, and the DCO still carries no noise.
+       (design note "loop: where the settling run's gear shift falls in 75 cycles"). On the lean
+       logic the settling run at tt entered TRACK on cycle 51 of its 89 logged cycles
+       (build/sim/s7-int-loop-tt). A shift from a state preset at the start is not reached in 75
+       cycles, and the DCO still carries no noise.
    * - R19
-     - Starve mirrors of unequal L; 446 ppm a code at ff.
+     - Starve mirrors of unequal L give 446 ppm a code at ff.
      - dco bench gain at the channel words
-     - Open. The second cut's mirrors are all at L = 1 um (89 to 180 ppm a code over ss and ff in
-       development runs, 89 below the FLL's clamp at ss); not in the design yet.
+     - Open (listed as dco_fine_step_spread). The fine step spans 66.1 to 346.7 ppm a code over the
+       corners and crossings (dco bench, CI run at 94b7843 and crossing runs). The second cut's
+       equal-L tails are not in the design.
    * - R20
      - The ISF's constant part comes from the floating plates' drift.
      - dco bench noise figures
-     - Open. In the second cut's first trial the twin-run ISF and its DC-injection guard were built; the
-       guard failed with 12 kicks.
+     - Open. The dco bench still takes the ISF from kicks in a single run, with no unkicked twin
+       and no DC-injection guard. Both exist only with the second cut.
    * - R21, R22
-     - The bias core's flicker reaches the ring below 100 kHz; the vp branch buys nothing.
+     - The bias core's flicker reaches the ring below 100 kHz, and the vp branch buys nothing.
      - dco bench noise figures, model rows
-     - Open (dco_phase_noise and the model rows).
+     - Open (dco_phase_noise and the model rows). The second cut's 2 kHz bias filter is not in the
+       design.
    * - R23
      - The band bank's off plates float.
      - dco bench band_settle_ppm
-     - Open. Keepers through kit resistors read 4.4 ppm 200 ns after a band change at tt in development
-       runs; not in the design yet.
+     - Open (listed as dco_band_drift). The second cut's band keepers are not in the design.
    * - R24, Q1
-     - A fixed beta_P cannot hold the bandwidth; lag statistics move with the channel.
+     - A fixed beta_P cannot hold the bandwidth, and lag statistics move with the channel.
      - model.bw_mhz on four channels, logic bench regulator cases
-     - Built in the model and the logic (rtl/kp_regulator.sv): K_P follows the decisions' correlation
-       with the regulator's own probe. The model rows stay open on the fitted DCO noise.
+     - Built in the model and the logic (rtl/kp_regulator.sv): K_P follows the decisions'
+       correlation with the regulator's own probe. Open on three counts. On the fitted DCO noise
+       every regulated run slipped and voided its rows (model bench at tt and ff,
+       build/sim/s7-model-tt and s7-model-ff). With the fits lowered to the DCO's noise aim the four
+       channels' bandwidths stood 58, 19 and 73 % apart at tt, ss and ff against 15 %, because on
+       undithered channels the regulator drives K_P down until the loop slews (design note "model:
+       the K_P regulator pulls undithered channels into slewing"). A rule that raises K_P after a
+       run of 128 equal decisions gave 4.3 to 7.4 % on a scratch copy of the model and is not in
+       the design. The logic bench's regulator_noise case fails on the lean logic, with a loop gain
+       of 0.0622 against 0.0674 (build/sim/s7-lean-logic).
    * - R25
      - The DAC's slope at the lock word may be twice that at mid-scale.
      - dco bench slope figure
-     - Open; the regulator sets K_P in TRACK.
+     - Open. The regulator sets K_P in TRACK.
    * - R26
      - The model's slip check missed edges consumed against divider cycles.
      - model bench slip_runs
-     - Built. Slips are counted both ways in every run and void that run's rows.
+     - Built. Slips are counted both ways in every run and void that run's rows. A regulated run
+       now stops at its first slip.
    * - R27
      - The jitter transfer used a typed-in modulation.
      - model.bw_mhz
@@ -368,17 +390,32 @@ listed in signoff/pending with its best figure.
      - ALIGN hands over with reset trims on near-integer channels.
      - model.lock_us
      - Built in the model (trims from the corner's trim curve) and the logic (a trim curve by NINT that
-       lock keeps calibrated); on a first power-up the logic's curve starts from its reset values.
+       lock keeps calibrated). On a first power-up the logic's curve starts from its reset values.
    * - R29
      - One CI run took about 830 core-minutes.
      - CI record in doc/runs/ci_time.txt
      - Built: measures inside the control block, one band-sweep deck, the divider probe from the DCO's
        period, a bracketed trim search, mismatch samples from the nominal trim curve, lean fits, one
-       time limit a bench. Benches still over their budget are listed as bench_run_time.
+       time limit a bench. The loop's aim, settling, phase and transistor decks use KLU. The dline
+       bench resets its lines at the default truncation tolerance and stops each probe at the last
+       tap, which took it from 12.7, 11.2 and 14.0 to 8.8, 7.2 and 12.9 minutes at tt, ss and ff
+       (build/sim/s7-dline-tt, s7-dline-ss-mm and s7-dline-ff). The model's TRACK runs go through
+       one loop and a regulated run stops at its first slip, which took the model's part from 2.3
+       to 4.0 down to 0.6 to 1.5 CPU-minutes a corner (the model alone in Python on the tt fits).
+       No whole CI run has been timed since these changes. Benches still over their budget are
+       listed as bench_run_time.
    * - R30, R31
-     - clk_ld constrained at 13.333 ns; the filter and the flow grew.
+     - clk_ld was constrained at 13.333 ns, and the filter and the flow grew.
      - flow bench
-     - Open (setup, hold, routed).
+     - Built in part. clk_ld is timed at 18.44 ns in flow/boxtick.sdc with its reason. The filter
+       steps by shifts of K_P with one candidate word for each decision, each LMS keeps one
+       correlation register, and the FLL sums its product one digit a cycle. Global route holds
+       back 85 % of met1, 50 % of met2 and 30 % of the layers above (flow/fastroute.tcl). The flow
+       bench runs in CI. Run alone (NUM_CORES=3, build/sim/s7-lean-flow) it routed 13,792 cells
+       with no violation in 33.25 minutes, with +0.09 ns of setup slack at the slow corner and
+       +0.09 ns of hold slack at the fast corner. Open: the logic is 12,769 cells after synthesis
+       against 8,000, the flow takes 33.25 minutes against 20, and the logic draws 12.4 mW at tt
+       against 3 mW (listed as logic_lean_filter, flow_time and logic_power).
    * - R32
      - make stopped after 9 minutes on a fresh machine.
      - make on a fresh clone
@@ -389,15 +426,20 @@ listed in signoff/pending with its best figure.
      - loop.lock_ppm, loop.phase_ps
      - Built. The settling run holds 85 cycles after the held ones.
    * - Q3
-     - A gain step about the corrected word costs the cold start; lock judged on the flag.
+     - A gain step about the corrected word costs the cold start, and lock was judged on the flag.
      - model.lock_us, lock_flag_us
      - Built. lock_us stays the end of the first 32-cycle window within 100 ppm that holds for 512
        cycles, and the flag's time is printed apart.
    * - Q4
      - A held bias freezes the ring's temperature response.
      - dco bench drift figure
-     - Open (review_S2).
+     - Open (listed as review_S2). No drift figure with the band held, locked at one end of the
+       temperature range and moved to the other, exists yet.
    * - Q5
      - The locked power row holds the transistor blocks only.
      - flow.power_mw, loop.power_mw
-     - Open. The two project rows come with the flow bench.
+     - Built as the project rows logic_power (at most 3 mW) and block_power (at most 21 mW).
+       logic_power is not met. The flow bench reads 12.4 mW at tt with the toggle rates of a
+       locked logic run (build/sim/s7-lean-flow), two thirds of it the clock of flip-flops that no
+       gate stops in lock. The transistor blocks read 9.09 mW at tt on the lean logic
+       (build/sim/s7-int-loop-tt).
