@@ -13,7 +13,8 @@ module band_search #(
   input  logic [CountWidth-1:0] count_i,
   input  logic [20:0]           n_total_i,
   output logic [5:0]            band_o,
-  output logic                  done_o
+  output logic                  done_o,
+  output logic                  busy_o
 );
 
   localparam int unsigned TimerBits = $clog2(CountCycles + 1);
@@ -25,7 +26,7 @@ module band_search #(
 
   logic [5:0]            band_q, band_d, bit_q, bit_d, kept;
   logic [CountWidth-1:0] counted;
-  logic                  done_q, done_d, fast, window_done, window_start;
+  logic                  done_q, done_d, fast, window_done, window_busy, window_start;
 
   // ---------------------------------------------------------------- count
   // Six settle cycles cover the count's 3-cycle lag and up to 1.9 cycles before the model's DCO
@@ -43,6 +44,7 @@ module band_search #(
     .window_i  (TimerBits'(CountCycles)),
     .count_i   (count_i),
     .done_o    (window_done),
+    .busy_o    (window_busy),
     .counted_o (counted)
   );
 
@@ -92,7 +94,9 @@ module band_search #(
     end
   end
 
+  // Every flip-flop holds while this is low and no start or clear comes.
   assign band_o = band_q;
   assign done_o = done_q;
+  assign busy_o = window_busy || done_q;
 
 endmodule

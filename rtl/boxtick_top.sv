@@ -64,6 +64,8 @@ module boxtick_top #(
   logic [15:0]           gain;
   logic [2:0]            state;
   logic                  band_start, band_done, fll_start, fll_done, run;
+  logic                  band_busy, fll_busy, clk_band, clk_fll;
+  logic [CountWidth-1:0] band_count, fll_count;
   logic [5:0]            band;
   logic [14:0]           fll_word;
   logic [CountWidth-1:0] dco_count;
@@ -166,29 +168,43 @@ module boxtick_top #(
     .count_o    (dco_count)
   );
 
+  // The band search and the FLL idle through lock, so their clocks stop unless a start, a clear
+  // or their own work is pending.
+  clock_gate u_gate_band (
+    .clk_i (clk_ref_i), .enable_i (band_busy || band_start || apply), .clk_o (clk_band));
+
+  clock_gate u_gate_fll (
+    .clk_i (clk_ref_i), .enable_i (fll_busy || fll_start || apply), .clk_o (clk_fll));
+
+  // Idle, both read a zero count, so that their subtractors stand still in lock.
+  assign band_count = band_busy ? dco_count : '0;
+  assign fll_count  = fll_busy  ? dco_count : '0;
+
   band_search u_band (
-    .clk_i     (clk_ref_i),
+    .clk_i     (clk_band),
     .rst_ni    (rst_ref_n),
     .clear_i   (apply),
     .start_i   (band_start),
-    .count_i   (dco_count),
+    .count_i   (band_count),
     .n_total_i (n_total),
     .band_o    (band),
-    .done_o    (band_done)
+    .done_o    (band_done),
+    .busy_o    (band_busy)
   );
 
   fll u_fll (
-    .clk_i     (clk_ref_i),
+    .clk_i     (clk_fll),
     .rst_ni    (rst_ref_n),
     .clear_i   (apply),
     .start_i   (fll_start),
-    .count_i   (dco_count),
+    .count_i   (fll_count),
     .n_total_i (n_total),
     .beta_i    (beta),
     .word_o    (fll_word),
     .kp_o      (kp),
     .gain_o    (gain),
-    .done_o    (fll_done)
+    .done_o    (fll_done),
+    .busy_o    (fll_busy)
   );
 
   monitor_counter u_monitor (

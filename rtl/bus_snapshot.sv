@@ -17,21 +17,28 @@ module bus_snapshot #(
 
   logic [PeriodBits-1:0] cycle_q;
   logic [Width-1:0]      held_q, data_q;
-  logic                  toggle_q, toggle_sync, toggle_last_q;
+  logic                  toggle_q, toggle_sync, toggle_last_q, clk_held, clk_data;
 
   // The held copy stays still for a whole period after its toggle, several destination cycles
   // longer than the toggle takes to cross.
   always_ff @(posedge clk_src_i or negedge rst_src_ni) begin
     if (!rst_src_ni) begin
       cycle_q  <= '0;
-      held_q   <= '0;
       toggle_q <= 1'b0;
     end else begin
       cycle_q <= cycle_q + 1'b1;
-      if (cycle_q == '0) begin
-        held_q   <= data_i;
-        toggle_q <= ~toggle_q;
-      end
+      if (cycle_q == '0) toggle_q <= ~toggle_q;
+    end
+  end
+
+  // Both copies are clocked only when they load, once a period.
+  clock_gate u_gate_held (.clk_i (clk_src_i), .enable_i (cycle_q == '0), .clk_o (clk_held));
+
+  always_ff @(posedge clk_held or negedge rst_src_ni) begin
+    if (!rst_src_ni) begin
+      held_q <= '0;
+    end else begin
+      held_q <= data_i;
     end
   end
 
@@ -45,12 +52,19 @@ module bus_snapshot #(
   always_ff @(posedge clk_dst_i or negedge rst_dst_ni) begin
     if (!rst_dst_ni) begin
       toggle_last_q <= 1'b0;
-      data_q        <= '0;
     end else begin
       toggle_last_q <= toggle_sync;
-      if (toggle_sync != toggle_last_q) begin
-        data_q <= held_q;
-      end
+    end
+  end
+
+  clock_gate u_gate_data (
+    .clk_i (clk_dst_i), .enable_i (toggle_sync != toggle_last_q), .clk_o (clk_data));
+
+  always_ff @(posedge clk_data or negedge rst_dst_ni) begin
+    if (!rst_dst_ni) begin
+      data_q <= '0;
+    end else begin
+      data_q <= held_q;
     end
   end
 

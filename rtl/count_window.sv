@@ -13,6 +13,7 @@ module count_window #(
   input  logic [TimerBits-1:0]  window_i,
   input  logic [CountWidth-1:0] count_i,
   output logic                  done_o,
+  output logic                  busy_o,
   output logic [CountWidth-1:0] counted_o
 );
 
@@ -33,6 +34,7 @@ module count_window #(
   // The owner acts on the count in the window's last cycle and may start the next one there.
   assign done_o    = (step_q == Count) && (timer_q == window_i - 1'b1);
   assign counted_o = count_i - start_count_q;
+  assign busy_o    = (step_q != Idle);
 
   // ---------------------------------------------------------------- steps
   always_comb begin

@@ -17,7 +17,8 @@ module fll #(
   output logic [14:0]           word_o,
   output logic [11:0]           kp_o,
   output logic [15:0]           gain_o,
-  output logic                  done_o
+  output logic                  done_o,
+  output logic                  busy_o
 );
 
   typedef enum logic [2:0] {
@@ -89,13 +90,14 @@ module fll #(
 
   logic [TimerBits-1:0]        window;
   logic [CountWidth-1:0]       counted;
-  logic                        window_start, window_done, divide_start, product_start;
+  logic                        window_start, window_done, window_busy, divide_start, product_start;
   logic signed [CountWidth:0]  difference;
   logic [16:0]                 raw_gain, clamped_gain;
   logic                        bound_start, bound_bit, shift_bit;
   logic [34:0]                 shift_addend, shift_next;
   logic                        kp_scaling, kp_multiplying, kp_dividing, kp_done;
   logic [32:0]                 kp_rest_next, kp_shifted;
+  logic [33:0]                 kp_addend;
   logic signed [33:0]          kp_trial;
   logic [14:0]                 kp_rounded;
   logic [11:0]                 kp_result;
@@ -107,7 +109,9 @@ module fll #(
   logic [InverseBits+1:0]      multiple;
   logic [InverseBits+2:0]      partial;
   logic signed [InverseBits+3:0] partial_signed;
-  logic signed [KeptBits-1:0]  correction, correction_limited;
+  logic [InverseBits+3:0]      partial_addend;
+  logic                        product_last, subtract;
+  logic signed [KeptBits-1:0]  correction, correction_limited, round, rounded;
   logic signed [17:0]          word_next;
   logic [14:0]                 corrected;
 
@@ -132,6 +136,7 @@ module fll #(
     .window_i  (window),
     .count_i   (count_i),
     .done_o    (window_done),
+    .busy_o    (window_busy),
     .counted_o (counted)
   );
 
@@ -191,9 +196,14 @@ module fll #(
   assign kp_dividing    = (kp_step_q >= 6'(DivideFirst)) && (kp_step_q < 6'(DivideFirst + DivideSteps));
   assign kp_done        = (kp_step_q == 6'(KpSteps));
 
-  assign kp_rest_next = {kp_rest_q[31:0], 1'b0} + (kp_bits_q[7] ? 33'(kp_operand_q) : '0);
+  // The product's shift-add and the division's trial subtraction never overlap, so they share
+  // one adder. Its carry enters through a low bit that is dropped.
   assign kp_shifted   = {kp_rest_q[31:0], kp_bits_q[7]};
-  assign kp_trial     = $signed({1'b0, kp_shifted}) - $signed({3'd0, shift_sum_q[30:0]});
+  assign kp_addend    = kp_dividing ? ~{3'd0, shift_sum_q[30:0]}
+                                    : {1'b0, (kp_bits_q[7] ? 33'(kp_operand_q) : 33'd0)};
+  assign kp_trial     = 34'(({1'b0, kp_rest_q[31:0], kp_dividing && kp_bits_q[7], 1'b1}
+                             + {kp_addend, kp_dividing}) >> 1);
+  assign kp_rest_next = kp_trial[32:0];
   assign kp_rounded   = {1'b0, kp_quotient_q[13:0]} + 1'b1;
   assign kp_result    = (kp_quotient_q[14] || kp_rounded[14:13] != '0) ? 12'hfff : kp_rounded[12:1];
 
@@ -319,15 +329,30 @@ module fll #(
     endcase
   end
 
-  assign partial        = high_q + (InverseBits+3)'(multiple);
-  assign partial_signed = $signed({1'b0, high_q}) - (negative_q ? $signed((InverseBits+4)'(inverse_q)) : '0);
+  // The digit steps and the sign's last step share one adder.
+  assign product_last   = (product_step_q == 4'd1);
+  assign subtract       = product_last && negative_q;
+  assign partial_addend = !product_last ? (InverseBits+4)'(multiple)
+                        : subtract      ? ~(InverseBits+4)'(inverse_q) : '0;
+  assign partial_signed = (InverseBits+4)'(({1'b0, high_q, 1'b1} + {partial_addend, subtract}) >> 1);
+  assign partial        = partial_signed[InverseBits+2:0];
 
   // rounding and word
   always_comb begin
     unique case (phase_q)
-      Divide:  correction = (product_q + KeptBits'(4)) >>> 3;
-      First:   correction = (product_q + KeptBits'(1)) >>> 1;
-      default: correction = (product_q + KeptBits'(2)) >>> 2;
+      Divide:  round = KeptBits'(4);
+      First:   round = KeptBits'(1);
+      default: round = KeptBits'(2);
+    endcase
+  end
+
+  assign rounded = product_q + round;
+
+  always_comb begin
+    unique case (phase_q)
+      Divide:  correction = rounded >>> 3;
+      First:   correction = rounded >>> 1;
+      default: correction = rounded >>> 2;
     endcase
   end
 
@@ -471,5 +496,12 @@ module fll #(
   assign kp_o   = kp_q;
   assign gain_o = gain_q[15:0];
   assign done_o = done_q;
+
+  // Every flip-flop holds while this is low and no start or clear comes, except error_q. That one
+  // follows the count every cycle, and only a product reads it, long after the clock resumes.
+  assign busy_o = (phase_q != Idle) || apply_q || done_q || window_busy
+                  || (bound_step_q != '0) || (kp_step_q != '0) || kp_start_q
+                  || (inverse_steps_q != '0) || reciprocal_ready_q
+                  || (product_step_q != '0) || product_valid_q;
 
 endmodule

@@ -31,7 +31,7 @@ module monitor_counter #(
   logic [EarlyWidth-1:0] early, early_start_q, early_counted;
   logic [15:0]           count_q;
   logic [10:0]           density_q;
-  logic                  valid_q, over_q, window_q, window_end;
+  logic                  valid_q, over_q, window_q, window_end, clk_window;
   logic signed [23:0]    error;
   logic [23:0]           error_size;
 
@@ -52,33 +52,36 @@ module monitor_counter #(
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      cycle_q       <= '0;
+      cycle_q  <= '0;
+      window_q <= 1'b0;
+    end else begin
+      cycle_q  <= clear_i ? '0 : cycle_q + 1'b1;
+      window_q <= !clear_i && window_end;
+    end
+  end
+
+  // The window's registers load only on a clear or a window's end, once in 1,024 cycles in lock.
+  clock_gate u_gate (.clk_i (clk_i), .enable_i (clear_i || window_end), .clk_o (clk_window));
+
+  always_ff @(posedge clk_window or negedge rst_ni) begin
+    if (!rst_ni) begin
       count_start_q <= '0;
       early_start_q <= '0;
       count_q       <= '0;
       density_q     <= '0;
       valid_q       <= 1'b0;
       over_q        <= 1'b0;
-      window_q      <= 1'b0;
     end else begin
-      window_q <= 1'b0;
+      count_start_q <= count_i;
+      early_start_q <= early;
       if (clear_i) begin
-        cycle_q       <= '0;
-        count_start_q <= count_i;
-        early_start_q <= early;
-        valid_q       <= 1'b0;
-        over_q        <= 1'b0;
+        valid_q <= 1'b0;
+        over_q  <= 1'b0;
       end else begin
-        cycle_q <= cycle_q + 1'b1;
-        if (window_end) begin
-          count_start_q <= count_i;
-          early_start_q <= early;
-          count_q       <= 16'(counted);
-          density_q     <= 11'(early_counted);
-          valid_q       <= 1'b1;
-          over_q        <= (error_size > {6'd0, threshold_i, 6'd0});
-          window_q      <= 1'b1;
-        end
+        count_q   <= 16'(counted);
+        density_q <= 11'(early_counted);
+        valid_q   <= 1'b1;
+        over_q    <= (error_size > {6'd0, threshold_i, 6'd0});
       end
     end
   end

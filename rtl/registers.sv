@@ -86,6 +86,7 @@ module registers (
   logic        set_all, set_one;
   logic [11:0] threshold_q;
   logic        write, read, legal, known, curve_access, learn;
+  logic        clk_control;
   logic [2:0]  curve_point, channel_point;
   logic [31:0] rdata;
 
@@ -125,18 +126,27 @@ module registers (
     end
   end
 
+  // Each point's clock runs only on its load, which then needs no hold path.
   for (genvar point = 0; point < CurvePoints; point++) begin : gen_curve
-    always_ff @(posedge clk_i or negedge rst_ni) begin
+    logic clk_point;
+
+    clock_gate u_gate (.clk_i (clk_i), .enable_i (curve_load[point]), .clk_o (clk_point));
+
+    always_ff @(posedge clk_point or negedge rst_ni) begin
       if (!rst_ni) begin
         curve_q[point] <= {TrimReset, TrimReset};
-      end else if (curve_load[point]) begin
+      end else begin
         curve_q[point] <= curve_data;
       end
     end
   end
 
   // ---------------------------------------------------------------- writes
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  // The control registers change only on a write, an apply or the end of a restart pulse.
+  clock_gate u_gate_control (
+    .clk_i (clk_i), .enable_i (write || apply_i || restart_q), .clk_o (clk_control));
+
+  always_ff @(posedge clk_control or negedge rst_ni) begin
     if (!rst_ni) begin
       enable_q       <= 1'b1;
       cal_enable_q   <= 1'b1;
