@@ -235,3 +235,59 @@ def test_idle_blocks_lose_their_clock(runs):
     # three cycles an APB write, one for an apply and one for a restart's end
     assert figures["writes"] <= figures["control_edges"] <= 5 * figures["writes"] + 4
     assert figures["control_running"] < figures["control_edges"]
+
+
+# ---------------------------------------------------------------- the gate's simulation model
+CELL_BENCH = r"""
+`timescale 1ps/1ps
+module tb_cell;
+  logic clk = 0, enable = 0, gated;
+  integer rises = 0, runts = 0;
+  realtime rose;
+
+  clock_gate dut (.clk_i (clk), .enable_i (enable), .clk_o (gated));
+
+  always #5000 clk = !clk;
+
+  always @(posedge gated) begin
+    rises = rises + 1;
+    rose  = $realtime;
+    if (!clk) runts = runts + 1;
+  end
+
+  always @(negedge gated) if ($realtime - rose != 5000) runts = runts + 1;
+
+  // Enable changes while clk is high and while it is low, on edges 2 to 9.
+  initial begin
+    #12000 enable = 1;
+    #6000  enable = 0;
+    #4000  enable = 1;
+    #30000 enable = 0;
+    #3500  enable = 1;
+    #1000  enable = 0;
+    #40000;
+    $display("rises = %0d", rises);
+    $display("runts = %0d", runts);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_gate_model_passes_whole_pulses(tmp_path):
+    bench = tmp_path / "tb_cell.sv"
+    bench.write_text(CELL_BENCH)
+    image = build_cell(tmp_path, bench)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    # Enable is latched while clk is low, so only the rises at 15, 25, 35 and 45 ns pass.
+    assert figures == {"rises": "4", "runts": "0"}, result.stdout
+
+
+def build_cell(folder, bench):
+    image = folder / "tb_cell.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "tb_cell", str(bench),
+                             str(ROOT / "rtl" / "clock_gate.sv")], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise AssertionError(f"iverilog stopped:\n{result.stderr}")
+    return image

@@ -41,3 +41,8 @@ for example the FLL's and band search's clocks gated after ALIGN. The first runs
 three bench errors, which were fixed in benches/flow.py: the cocotb runner replaces PYTHONPATH with
 its own sys.path, it asks vvp for no dump file, and Icarus lists parameter values before the first
 time of the dump. The delay cells (dlygate) are no longer taken for latches.
+
+Clock gates on the FLL, band search, registers, trim curve, monitor window and bus snapshot
+(logic-clock-gating.rst) stop 759 flip-flops in lock. The same bench's run on that logic estimated
+9.36 mW (sequential 2.39 mW, combinational 4.16 mW, clock tree 2.80 mW), with 962 flip-flops still
+clocked on every edge.
