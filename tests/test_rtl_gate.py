@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_rtl_gate.py  gated logic against the ungated logic, edge by edge
+# test_rtl_gate.py  gated logic against free clocks, edge by edge
 # ----------------------------------------------------------------------------
 import subprocess
 from pathlib import Path
@@ -8,13 +8,43 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# The last commit whose logic ran every clock free
-UNGATED = "1dff3e24cb4b81175d9ea6eb4d42cecba38d0a7a"
+# reference gate: the clock passes whatever the enable
+PASS_THROUGH = """// ----------------------------------------------------------------------------
+// clock_gate.sv  pass-through gate, every clock free
+// ----------------------------------------------------------------------------
+module clock_gate (
+  input  logic clk_i,
+  input  logic enable_i,
+  output logic clk_o
+);
+
+  assign clk_o = clk_i;
+
+endmodule
+"""
+
+# Where a gate is also a load enable, the free copy takes the enable back into the flop.
+LOAD_ENABLES = [
+    ("registers.sv", "        curve_q[point] <= curve_data;",
+     "        if (curve_load[point]) curve_q[point] <= curve_data;"),
+    ("monitor_counter.sv", "    end else begin\n      count_start_q <= count_i;",
+     "    end else if (clear_i || window_end) begin\n      count_start_q <= count_i;"),
+    ("bus_snapshot.sv", "      held_q <= data_i;", "      if (cycle_q == '0) held_q <= data_i;"),
+    ("bus_snapshot.sv", "      data_q <= held_q;", "      if (toggle_sync != toggle_last_q) data_q <= held_q;"),
+]
+
+# wrong enable: the FLL's clock no longer wakes on an apply
+WRONG_FILE    = "boxtick_top.sv"
+WRONG_FROM    = ".enable_i (fll_busy || fll_start || apply)"
+WRONG_TO      = ".enable_i (fll_busy || fll_start)"
+WRONG_HEADING = """// DELIBERATE TEST BUG, written by tests/test_rtl_gate.py: the FLL's clock gate
+// misses the apply term. A comparison against free clocks must catch it.
+"""
 
 REF_CYCLES = 24000
 SEED       = 7
 
-# Both logics see the same stimulus. The count follows band_o and fine_o, so a divergence also
+# All builds see the same stimulus. The count follows band_o and fine_o, so a divergence also
 # moves the stimulus, and the first differing line is the first differing edge.
 BENCH = r"""
 `timescale 1ps/1ps
@@ -72,7 +102,6 @@ module tb_gate;
     #1 $fdisplay(trace, "%0t l %h %h %h %h %h %h", $time, fine, mod, nr, nf, trim_r, trim_f);
   end
 
-`ifdef GATED
   // edges of the gated clocks, in all and while the loop runs
   integer fll_edges = 0, band_edges = 0, control_edges = 0;
   integer fll_running = 0, band_running = 0, control_running = 0;
@@ -91,7 +120,6 @@ module tb_gate;
     control_edges = control_edges + 1;
     if (dut.run) control_running = control_running + 1;
   end
-`endif
 
   task automatic apb(input logic write, input logic [7:0] address, input logic [31:0] data);
     @(posedge clk_ref) #1000;
@@ -149,14 +177,12 @@ module tb_gate;
     $display("running_cycles = %0d", running);
     $display("locked_cycles = %0d", locked);
     $display("writes = %0d", writes);
-`ifdef GATED
     $display("fll_edges = %0d", fll_edges);
     $display("band_edges = %0d", band_edges);
     $display("control_edges = %0d", control_edges);
     $display("fll_running = %0d", fll_running);
     $display("band_running = %0d", band_running);
     $display("control_running = %0d", control_running);
-`endif
     $fclose(trace);
     $finish;
   end
@@ -165,13 +191,27 @@ endmodule
 """
 
 
-def build(folder, sources, gated):
+def copy_rtl(folder):
+    sources = folder / "rtl"
+    sources.mkdir()
+    for source in sorted((ROOT / "rtl").glob("*.sv")):
+        (sources / source.name).write_text(source.read_text())
+    return sources
+
+
+def patch(sources, name, old, new, heading=""):
+    target = sources / name
+    text = target.read_text()
+    assert text.count(old) == 1, f"{name} no longer holds:\n{old}"
+    target.write_text(heading + text.replace(old, new))
+
+
+def build(folder, sources):
     bench = folder / "tb_gate.sv"
     bench.write_text(BENCH.replace("SEED", str(SEED)).replace("REF_CYCLES", str(REF_CYCLES)))
     image = folder / "tb_gate.vvp"
-    defines = ["-DGATED"] if gated else []
-    result = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(image), "-s", "tb_gate", str(bench),
-                             *map(str, sources)], capture_output=True, text=True)
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "tb_gate", str(bench),
+                             *map(str, sorted(sources.glob("*.sv")))], capture_output=True, text=True)
     if result.returncode != 0:
         raise AssertionError(f"iverilog stopped:\n{result.stderr}")
     return image
@@ -190,32 +230,49 @@ def simulate(image, trace):
     return figures, trace.read_text().splitlines()
 
 
+def run(folder, sources):
+    return simulate(build(folder, sources), folder / "trace.txt")
+
+
+def first_difference(trace_free, trace_gated):
+    for line, (free, gated) in enumerate(zip(trace_free, trace_gated)):
+        if free != gated:
+            return f"first difference at line {line}:\nfree  {free}\ngated {gated}"
+    if len(trace_free) != len(trace_gated):
+        return f"traces of {len(trace_free)} and {len(trace_gated)} lines"
+    return None
+
+
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    ungated = tmp_path_factory.mktemp("ungated")
-    listing = subprocess.run(["git", "-C", str(ROOT), "ls-tree", "--name-only", UNGATED, "rtl/"],
-                             capture_output=True, text=True, check=True).stdout.split()
-    sources = []
-    for name in listing:
-        if name.endswith(".sv"):
-            text = subprocess.run(["git", "-C", str(ROOT), "show", f"{UNGATED}:{name}"],
-                                  capture_output=True, text=True, check=True).stdout
-            (ungated / Path(name).name).write_text(text)
-            sources.append(ungated / Path(name).name)
-    assert len(sources) > 15, listing
+    free = tmp_path_factory.mktemp("free")
+    free_sources = copy_rtl(free)
+    (free_sources / "clock_gate.sv").write_text(PASS_THROUGH)
+    for name, old, new in LOAD_ENABLES:
+        patch(free_sources, name, old, new)
     gated = tmp_path_factory.mktemp("gated")
-    before = simulate(build(ungated, sources, False), ungated / "trace.txt")
-    after = simulate(build(gated, sorted((ROOT / "rtl").glob("*.sv")), True), gated / "trace.txt")
-    return before, after
+    return run(free, free_sources), run(gated, ROOT / "rtl")
 
 
 def test_outputs_match_edge_by_edge(runs):
-    (figures_before, trace_before), (figures_after, trace_after) = runs
-    assert figures_before["ref_cycles"] == figures_after["ref_cycles"] == REF_CYCLES
-    assert len(trace_before) > 2 * REF_CYCLES
-    for line, (before, after) in enumerate(zip(trace_before, trace_after)):
-        assert before == after, f"first difference at line {line}:\nungated {before}\ngated   {after}"
-    assert len(trace_before) == len(trace_after)
+    (figures_free, trace_free), (figures_gated, trace_gated) = runs
+    assert figures_free["ref_cycles"] == figures_gated["ref_cycles"] == REF_CYCLES
+    assert len(trace_free) > 2 * REF_CYCLES
+    difference = first_difference(trace_free, trace_gated)
+    assert difference is None, difference
+
+
+def test_wrong_enable_is_caught(runs, tmp_path):
+    (_, trace_free), _ = runs
+    sources = copy_rtl(tmp_path)
+    patch(sources, WRONG_FILE, WRONG_FROM, WRONG_TO, WRONG_HEADING)
+    _, trace_wrong = run(tmp_path, sources)
+    assert first_difference(trace_free, trace_wrong) is not None
+
+
+def test_free_build_runs_every_clock(runs):
+    (figures, _), _ = runs
+    assert figures["fll_edges"] == figures["band_edges"] == figures["control_edges"] == REF_CYCLES
 
 
 def test_bench_reaches_the_running_loop(runs):

@@ -70,10 +70,13 @@ multiplexer, and neither selection duplicates the other.
 4. Checks
 =========
 
-tests/test_rtl_gate.py runs the logic of commit 1dff3e2 and the gated logic in Icarus on one seeded
+tests/test_rtl_gate.py runs the gated logic and a copy with every clock free in Icarus on one seeded
 stimulus of 24,000 reference cycles (two resets, restarts on new channels, APB writes and reads,
 curve writes and a forced lock flag), and compares every output after every clk_ref and clk_ld
-edge. No line differed. The same run counts the gated clocks' edges. The FLL and band search got
+edge. In the copy, clock_gate.sv passes the clock whatever the enable, and the four gates that are
+also load enables (the curve points, the monitor window and both snapshot copies) have their
+enables put back into the flops. No line differed. A further copy whose FLL gate misses the apply
+term must differ, and does. The same run counts the gated clocks' edges. The FLL and band search got
 none while the loop ran, and the control registers only those of the APB writes.
 
 ``signoff sim signoff/boxtick.toml logic --out build/sim/s7-gate-logic`` (3 min 50 s) compared
