@@ -445,9 +445,10 @@ The flow bench takes the logic through the stock OpenROAD flow once, times it at
 and fast Liberty corners with a 5 % derate, and estimates its power at tt from the routed netlist
 with the toggle rates of a locked logic run. It gives the setup, hold and routed rows and the
 project's logic_power row. Run alone on the machine (``signoff sim`` on a configuration holding only
-the flow bench, NUM_CORES=3, run folder build/sim/s7-lean-flow), it routed 13,792 cells in 33.25
-minutes with no routing, antenna or unrouted-net violation, a setup slack of +0.09 ns at the slow
-corner and a hold slack of +0.09 ns at the fast corner. Its power is given in section 7.
+the flow bench, NUM_CORES=3, run folder build/sim/s7-gate-flow), the logic with its clock gates
+routed 13,532 cells in 24.3 minutes with no routing, antenna or unrouted-net violation, a setup slack
+of +0.15 ns at the slow corner and a hold slack of +0.10 ns at the fast corner (33.25 minutes,
++0.09 ns and +0.09 ns before the gates, build/sim/s7-lean-flow). Its power is given in section 7.
 
 Three benches were made faster since the CI run at 94b7843. The changes and the times measured
 before and after them are listed below. Every run went through ``signoff sim signoff/boxtick.toml``
@@ -664,8 +665,8 @@ the whole IP to 18 mW.
      - outbuf bench, driven from a copy of the DCO output stage on its own supply (CI run at 94b7843)
    * - logic
      - 3
-     - 12.4 mW
-     - flow bench, routed netlist with the toggle rates of a locked logic run (run folder build/sim/s7-lean-flow)
+     - 9.36 mW
+     - flow bench, routed netlist with the toggle rates of a locked logic run (run folder build/sim/s7-gate-flow)
    * - transistor blocks together
      - 21 (project row)
      - 9.09 mW near 795 MHz
@@ -710,8 +711,8 @@ best figure and the run that made it. A row's figures in the sign-off run are th
      - 1 of 39 cases fails. In regulator_noise, with twice the DCO noise, the probe's loop gain reads 0.0622 against at least 0.0674 (logic bench on the lean logic, ``signoff sim signoff/boxtick.toml logic --out build/sim/s7-lean-logic``).
      - The case reads the gain over the last five of its 18 regulator windows while K_P is still rising. The filter matches the model in every cycle of the case, and a copy of the case run for 40 windows still read 0.0638 on this seed.
    * - logic_power
-     - 12.4 mW at tt against 3 mW (flow bench, run folder build/sim/s7-lean-flow).
-     - Two thirds is the clock of 1,766 flip-flops at 50 MHz. The blocks that are idle in lock are not clock-gated yet.
+     - 9.36 mW at tt against 3 mW (flow bench, run folder build/sim/s7-gate-flow; 12.4 mW before the clock gates).
+     - The idle clk_ref blocks are clock-gated, but 962 flip-flops stay clocked in lock, 721 of them on clk_ld (filter, both LMS, regulator, statistics, modulator).
    * - residual_bound
      - 1.026 at ff against 1.0 (dline bench, run folder build/sim/s7-dline-ff). tt and ss are met.
      - The ratio is taken over the fb line's mean fine step at its rest setting, 0.382 ps at ff.
@@ -746,8 +747,8 @@ best figure and the run that made it. A row's figures in the sign-off run are th
      - 1 to 3 of 50 seeds a gain exceed 30 ps rms over some 32-cycle window, largest 65.4 ps (strict xfail in pytest).
      - TRACK can start up to 1.8 K_P off after a 32-cycle middle-gear window.
    * - logic size and flow time
-     - 12,769 cells after the flow's synthesis against 8,000, and 33.25 minutes on 3 cores against 20 (flow bench, build/sim/s7-lean-flow).
-     - The FLL (3,240 generic cells), the registers (1,132) and the regulator (601) are not reduced yet. Detailed route takes 20.9 minutes, about 9 of them routing again after the antenna repair.
+     - 12,254 cells after the flow's synthesis against 8,000, and 24.3 minutes on 3 cores against 20 (flow bench, build/sim/s7-gate-flow).
+     - The FLL (2,917 generic cells), the registers (1,141) and the regulator (601) remain. Detailed route takes 15.1 of the 24.3 minutes.
    * - fine range against drift
      - No row yet. The least fine range is 9.2 % at ss (dco bench, CI run at 94b7843) and 6.94 % at ss with low passives (crossing run).
      - The drift with the band held, from lock at one end of the temperature range to the other, is not measured, and there is no coarse control in TRACK.

@@ -411,11 +411,12 @@ ring runs 3 % fast in the transistor run"). Those cases therefore stay open on t
        steps by shifts of K_P with one candidate word for each decision, each LMS keeps one
        correlation register, and the FLL sums its product one digit a cycle. Global route holds
        back 85 % of met1, 50 % of met2 and 30 % of the layers above (flow/fastroute.tcl). The flow
-       bench runs in CI. Run alone (NUM_CORES=3, build/sim/s7-lean-flow) it routed 13,792 cells
-       with no violation in 33.25 minutes, with +0.09 ns of setup slack at the slow corner and
-       +0.09 ns of hold slack at the fast corner. Open: the logic is 12,769 cells after synthesis
-       against 8,000, the flow takes 33.25 minutes against 20, and the logic draws 12.4 mW at tt
-       against 3 mW (listed as logic_lean_filter, flow_time and logic_power).
+       bench runs in CI. Idle clk_ref blocks are clock-gated. Run alone (NUM_CORES=3,
+       build/sim/s7-gate-flow) it routed 13,532 cells with no violation in 24.3 minutes, with
+       +0.15 ns of setup slack at the slow corner and +0.10 ns of hold slack at the fast corner.
+       Open: the logic is 12,254 cells after synthesis against 8,000, the flow takes 24.3 minutes
+       against 20, and the logic draws 9.36 mW at tt against 3 mW (listed as logic_lean_filter,
+       flow_time and logic_power).
    * - R32
      - make stopped after 9 minutes on a fresh machine.
      - make on a fresh clone
@@ -439,7 +440,6 @@ ring runs 3 % fast in the transistor run"). Those cases therefore stay open on t
      - The locked power row holds the transistor blocks only.
      - flow.power_mw, loop.power_mw
      - Built as the project rows logic_power (at most 3 mW) and block_power (at most 21 mW).
-       logic_power is not met. The flow bench reads 12.4 mW at tt with the toggle rates of a
-       locked logic run (build/sim/s7-lean-flow), two thirds of it the clock of flip-flops that no
-       gate stops in lock. The transistor blocks read 9.09 mW at tt on the lean logic
+       logic_power is not met. The flow bench reads 9.36 mW at tt with the toggle rates of a
+       locked logic run (build/sim/s7-gate-flow), with 962 flip-flops still clocked in lock. The transistor blocks read 9.09 mW at tt on the lean logic
        (build/sim/s7-int-loop-tt).

@@ -57,7 +57,7 @@ The rows of the locked limits read as follows.
 | reset (logic.reset_unknowns) | 0 outputs | 0 | | | Icarus reset test |
 | monitor_flag (logic.monitor_windows) | at most 2 windows | 2 | | | logic bench: 1 % error, 0.5 % threshold, N = 12, 16.3 and 18 |
 | monitor_quiet (logic.monitor_false_flags) | 0 flags | 0 in 96 windows | | | logic bench: locked, worst wander, wrap clock 7 DCO periods late |
-| setup, hold, routed (flow) | at least 0 ns, 0 ns, 0 | +0.09 ns, +0.09 ns, 0 | | | flow bench on the lean logic, 33.25 minutes on 3 cores (doc/runs/flow.txt) |
+| setup, hold, routed (flow) | at least 0 ns, 0 ns, 0 | +0.15 ns, +0.10 ns, 0 | | | flow bench on the gated logic alone, 24.3 minutes on 3 cores (doc/runs/flow.txt) |
 
 The project's own rows (its configuration, not locked) read as follows.
 
@@ -115,12 +115,14 @@ The loop filter and the LMS are lean: every step is a shift of K_P with one cand
 decision, a gear shift takes effect one ld later, the LMS keeps one correlation register a line, and the
 FLL forms its correction product one digit a cycle. clk_ld is timed at its running bound, 18.44 ns (the
 shortest ld period of 18.46 ns less the FLL's exit error), because the paths at stake are reloaded on every
-ld before ALIGN. The flow bench takes the logic through the stock OpenROAD flow in CI. Its run beside
-nothing else (`signoff sim` on the flow bench alone, recorded in `doc/runs/flow.txt`) routed 13,792 cells in
-33.25 minutes on 3 cores with 0 routing, antenna or unrouted-net violations, a setup slack of +0.09 ns at
-the slow corner and a hold slack of +0.09 ns at the fast corner. The logic is 12,769 cells after the flow's
-synthesis, over its 8,000, and draws 12.4 mW at tt with the toggle rates of a locked logic run, over its
-3 mW, because no idle block is clock-gated yet (doc/notes/logic-lean-filter.rst,
+ld before ALIGN. The flow bench takes the logic through the stock OpenROAD flow in CI. Clock gates (the kit's
+sky130_fd_sc_hd__dlclkp) stop the FLL, band search, control registers, trim curve, monitor window and bus
+snapshots while they are idle. The flow bench's run beside nothing else (`signoff sim` on the flow bench alone, recorded
+in `doc/runs/flow.txt`) routed 13,532 cells in 24.3 minutes on 3 cores with 0 routing, antenna or
+unrouted-net violations, a setup slack of +0.15 ns at the slow corner and a hold slack of +0.10 ns at the
+fast corner. The logic is 12,254 cells after the flow's synthesis, over its 8,000, and draws 9.36 mW at tt
+with the toggle rates of a locked logic run, over its 3 mW, because 962 flip-flops stay clocked in lock
+(doc/notes/logic-lean-filter.rst, doc/notes/logic-clock-gating.rst,
 doc/notes/flow-lean-routing.rst, doc/notes/flow-logic-power.rst).
 
 The CI run (`.ci/run` on a clean clone at 94b7843, 8 cores, with other work on the machine during its
