@@ -26,34 +26,37 @@ that also measures the DCO's gain, alignment, and a PI filter that shifts from 1
 
 ## 2. Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone at commit 94b7843 (`make test`, which
+Every figure below comes from one run of `.ci/run` on a clean clone at commit e137e17 (`make test`, which
 runs `signoff run signoff/boxtick.toml`), on transistor-level schematics with estimated wire loads, unless
-its run says otherwise. No block is drawn yet, so nothing is extracted. The loop rows come from the
-specification's two-run form: the settling run (cancellation path and bias on transistors, DCO and mmd
-behavioural, fitted at the corner) and ten reference cycles with every block on transistors. Phase noise
-is an estimate from simulated sensitivities and device noise. The datasheet (`doc/datasheet.rst`) holds
-the same run's tables, generated from its values file.
+its run says otherwise. The cancellation path is drawn and extracted (below), but the benches of this
+configuration still run on its schematic. The flow bench stopped in that run on the job server of `make
+test` (doc/notes/flow-make-jobserver.rst, mended since), so the flow rows come from the flow bench's own
+run, named in their row. The loop rows come from the specification's two-run form: the settling run
+(cancellation path and bias on transistors, DCO and mmd behavioural, fitted at the corner) and ten
+reference cycles with every block on transistors. Phase noise is an estimate from simulated
+sensitivities and device noise. The datasheet (`doc/datasheet.rst`) holds the same run's tables,
+generated from its values file.
 
 The rows of the locked limits read as follows.
 
 | row (figure) | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low (dco.fmin_mhz) | at most 600 MHz | 386.2 | 309.1 | 483.8 | schematic, dco bench |
-| range_high (dco.fmax_mhz) | at least 900 MHz | 1288.5 | 1065.6 | 1600.6 | schematic, dco bench |
-| band_overlap (dco.overlap_pct) | at least 20 % | 84.0 | 71.6 | 91.1 | schematic, dco bench |
+| range_low (dco.fmin_mhz) | at most 600 MHz | 386.7 | 309.6 | 483.9 | schematic, dco bench |
+| range_high (dco.fmax_mhz) | at least 900 MHz | 1281.1 | 1058.0 | 1595.9 | schematic, dco bench |
+| band_overlap (dco.overlap_pct) | at least 20 % | 83.5 | 72.3 | 90.5 | schematic, dco bench |
 | divide_top (divider.miscounts) | 0 edges | 0 | 0 | 0 | schematic, divider bench |
-| span (dline.span_ns) | at least 1.67 ns | 1.751 | 1.747 | 1.752 | schematic, dline bench |
-| residual (dline.residual_ps, 10 mismatch samples) | at most 6 ps | | 1.71 to 2.63 | | schematic, dline bench |
-| residual_bound (dline.residual_ratio) | at most 1.0 | 0.662 | 0.567 | 0.896 | schematic, dline bench |
-| lock_tt, lock (loop.lock_ppm) | at most 100 ppm | 13.9 | 5.2 | 32.7 | schematic, settling run of the loop bench |
-| lock_tt_phase, lock_phase (loop.phase_ps) | at most 30 ps | 5.19 | 5.44 | 6.32 | schematic, settling run |
+| span (dline.span_ns) | at least 1.67 ns | 1.746 | 1.747 | 1.750 | schematic, dline bench |
+| residual (dline.residual_ps, 10 mismatch samples) | at most 6 ps | | 1.71 to 2.64 | | schematic, dline bench |
+| residual_bound (dline.residual_ratio) | at most 1.0 | 0.626 | 0.546 | 1.026 (listed) | schematic, dline bench |
+| lock_tt, lock (loop.lock_ppm) | at most 100 ppm | 10.7 | 0.04 | 0.47 | schematic, settling run of the loop bench |
+| lock_tt_phase, lock_phase (loop.phase_ps) | at most 30 ps | 5.53 | 7.86 | 4.71 | schematic, settling run |
 | lock_count (loop.count_errors) | 0 cycles | 0 | 0 | 0 | schematic, transistor run |
-| lock_sign (loop.sign_errors) | 0 decisions | 0 | 0 | 0 | schematic, transistor run |
-| agreement (loop.agreement_pct) | at most 20 % | 134.9 (listed) | 130.8 (listed) | 64.9 (listed) | schematic transistor run against the model |
-| glitch (loop.pulse_min_pct) | at least 40 % | 46.5 | 47.5 | 47.3 | schematic, transistor run |
+| lock_sign (loop.sign_errors) | 0 decisions | 0 | 4 (listed) | 0 | schematic, transistor run |
+| agreement (loop.agreement_pct) | at most 20 % | 135.5 (listed) | 130.9 (listed) | 67.5 (listed) | schematic transistor run against the model |
+| glitch (loop.pulse_min_pct) | at least 40 % | 46.5 | 47.4 | 47.2 | schematic, transistor run |
 | power (loop.power_mw) | at most 24 mW | 9.09 | | | schematic, transistor run near 795 MHz |
-| bandwidth, peaking, jitter, spur, cold_start (model) | | not measured (listed) | not measured | not measured | model on the corner's fits: the loop slips cycles on the fitted DCO noise |
-| logic_bench (logic.failures) | 0 cases | 0 of 36 | | | cocotb and Icarus, logic bench |
+| bandwidth, peaking, jitter, spur, cold_start (model) | | not measured (listed) | not measured | not measured | model on the corner's fits: every regulated run slips on the fitted DCO noise, which voids its rows |
+| logic_bench (logic.failures) | 0 cases | 1 of 39 (listed) | | | cocotb and Icarus, logic bench: regulator_noise |
 | reset (logic.reset_unknowns) | 0 outputs | 0 | | | Icarus reset test |
 | monitor_flag (logic.monitor_windows) | at most 2 windows | 2 | | | logic bench: 1 % error, 0.5 % threshold, N = 12, 16.3 and 18 |
 | monitor_quiet (logic.monitor_false_flags) | 0 flags | 0 in 96 windows | | | logic bench: locked, worst wander, wrap clock 7 DCO periods late |
@@ -63,16 +66,18 @@ The project's own rows (its configuration, not locked) read as follows.
 
 | row (figure) | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_high_cold (dco.fmax_mhz at ss, -40 C) | at least 930 MHz | | 1028.5 | | schematic, dco bench |
+| range_high_cold (dco.fmax_mhz at ss, -40 C) | at least 930 MHz | | 1026.4 | | schematic, dco bench |
 | dac_monotonic (dco_steps.carry_step_min_lsb, 10 samples) | above 0 LSB | 0.96 | 1.03 | 0.78 | schematic, dco_steps bench |
 | trim_cover_600, trim_cover_900 (dline.trim_miss_*_ps) | 0 ps | 0, 0 | 0, 0 | 0, 0 | schematic, dline bench |
-| fine_over_coarse (dline.fine_over_coarse_ps) | at least 1 ps | 2.54 | 1.59 | 2.86 | schematic, dline bench |
-| fine_trim_step (dline.fine_step_ps) | at most 0.5 ps | 0.673 | 0.483 | 0.758 | schematic, dline bench (listed) |
+| fine_over_coarse (dline.fine_over_coarse_ps) | at least 1 ps | 2.53 | 1.59 | 2.88 | schematic, dline bench |
+| fine_trim_step (dline.fine_step_ps) | at most 0.5 ps | 0.672 | 0.484 | 0.758 | schematic, dline bench (listed) |
 | no_runt (dline.extra_edges) | 0 edges | 0 | 0 | 0 | schematic, dline bench |
-| mux_match (dline.mux_spread_ps, 10 samples) | at most 1.5 ps | | 1.48 to 2.34 (listed) | | schematic, dline bench |
+| mux_match (dline.mux_spread_ps, 10 samples) | at most 1.5 ps | | 1.45 to 2.35 (listed) | | schematic, dline bench |
 | element_match (dline.element_sigma_pct, 10 samples) | at most 1.5 % | | 1.06 to 1.77 (listed) | | schematic, dline bench |
 | spine_rise, spine_fall (outbuf.rise_ps, fall_ps) | at most 150 ps | 91.9, 75.0 | 109.6, 97.8 | 75.5, 55.1 | schematic, outbuf bench |
 | spine_duty (outbuf.duty_pct) | 45 to 55 % | 53.1 | 53.1 | 53.5 | schematic, outbuf bench |
+| block_power (loop.power_mw) | at most 21 mW | 9.09 | | | schematic, transistor run |
+| logic_power (flow.power_mw) | at most 3 mW | 9.36 (listed) | | | flow bench on the gated logic alone, locked logic run's toggle rates (doc/runs/flow.txt) |
 
 The lock transient below is that of an earlier CI run at tt (`tools/plot_lock.py` on the run folder; `make`
 redraws it from its own run). The loop enters at 45.5 ps in the 4x gear and shifts to TRACK at cycle 25.
@@ -94,7 +99,7 @@ Further figures printed by the same run are given below, unjudged by any row.
 | SAFF offset (ps) and resolving time (ns) | -2.95, 0.51 | -3.03, 0.67 | -2.45, 0.40 | schematic, dline bench |
 | settling run: first difference against the 40 ps preset (ps) | 40.37 | 40.65 | 40.07 | schematic, settling run after its aim run |
 | settling run: agreement with the model over the step (%) | 28.3 | 17.7 | 34.9 | schematic, settling run against the model |
-| loop bench time, both runs side by side (min) | 36.2 | 33.2 | 41.0 | CI run, loop bench reniced to -5 (see below) |
+| loop bench time, both runs side by side (min) | 36.8 | 34.2 | 42.2 | CI run at e137e17 |
 
 The agreement row is far off on the wider ring (64.9 to 134.9 % against 20 %): its DAC overshoots a step
 by 4 to 15 % and settles over some 30 ns, so the transistor DCO's first cycle after a decision moves about
@@ -125,36 +130,34 @@ with the toggle rates of a locked logic run, over its 3 mW, because 962 flip-flo
 (doc/notes/logic-lean-filter.rst, doc/notes/logic-clock-gating.rst,
 doc/notes/flow-lean-routing.rst, doc/notes/flow-logic-power.rst).
 
-The CI run (`.ci/run` on a clean clone at 94b7843, 8 cores, with other work on the machine during its
-first 15 minutes) took 5,653 s (94 minutes) of wall time. pytest (372 passed, 3 strict xfails listed as
-logic_track_window_phase) ran beside `signoff run`, which took 91 minutes. It ended `SIGNOFF OPEN`: every
-failing item was on the pending list, and both planted faults were caught. The loop benches started 45 to
-47 minutes into the sign-off run, after the block benches and the ten mismatch samples of the dline bench.
-In that run their processes were reniced to -5 from outside as they started, which the loop bench has done
-itself since commit 0e4860e, and the logic bench still ran its cases in one group.
+The CI run at e137e17 (8 cores, sharing the machine with one flow run and a logic bench for part of
+its time) took 68 minutes of wall time; pytest (539 passed, 3 strict xfails listed as
+logic_track_window_phase) ran beside `signoff run`, which ended `SIGNOFF FAIL` on two items that are
+mended or listed since: the flow bench stopped on the job server of `make test`, and the planted logic
+fault cannot count as caught while the logic bench fails without it (`boxtick:faults:logic_pair_check`
+in `signoff/pending`). Every other failing item was on the pending list. Its bench times and
+core-minutes are recorded in `doc/runs/ci_time.txt` (`tools/run_times.py`). The loop bench took 36.8,
+34.2 and 42.2 minutes at tt, ss and ff on two lanes, now with KLU on its aim, settling, phase and
+transistor decks (doc/notes/loop-run-time.rst). The model's own part runs TRACK in one loop with the
+selects worked ahead, stops a regulated run at its first slip and continues the record run for the
+output jitter, so it takes 0.6 to 1.5 CPU minutes a corner (doc/notes/model-run-time.rst). The dline
+bench runs its resets through the multiplexers at the default truncation tolerance and stops each
+probe at the last tap: alone it took 8.8, 7.2 and 12.9 minutes at tt, ss and ff (12.7, 11.2 and
+14.0 before), with the same figures (doc/notes/dline-bench-reset-tolerance.rst). A whole run is
+still above its 400 core-minutes and 50 minutes, so `bench_run_time` stays listed.
 
-The same command on a clean clone at e849a83, after the logic's timing repair, took 5,914 s (99 minutes)
-with two runs of the stock flow beside it at the lowest priority. pytest gave 401 passed and the same 3
-strict xfails, and `signoff run` ended `SIGNOFF OPEN` with both planted faults caught. Every figure in its
-values file equals that of the run at 94b7843, the loop rows included, so the tables above stand for both.
-The loop bench took 38, 36 and 44 minutes at tt, ss and ff, and the model bench 23, 23 and 37 minutes
-against its 40-minute limit.
-
-Since those runs the benches were cut to a smaller budget (doc/runs/ci_time.txt). The dco bench
-measures inside its control block and sweeps every band in one deck, the divider steps from the DCO's
-own period, the dline bench finds its trims by a bracketed search and starts each mismatch sample
-from the nominal trim curve, and the loop bench's fits leave out the noise estimate and the tuning map.
-Each bench keeps one time limit, its minutes in `signoff/boxtick.toml`. The loop's tracking gain K_P is
-now regulated in TRACK, in the model and the logic alike, and the model counts slips both ways. On a
-machine loaded with other work, the dco bench took 5.6 minutes a run, the dline bench 11 to 14 a
-corner and the loop bench at tt 46.5 minutes on two lanes (lock 11.1 ppm, phase 4.12 ps, count 0,
-sign 0, glitch 46.6 %, power 9.01 mW, agreement 21.2 %, schematic, `signoff sim signoff/boxtick.toml
-loop --corner tt`, on the logic before the regulated K_P). A CI rehearsal at bcbf369 spent about 490 core-minutes in its first 48 minutes,
-still above the 400 that a run may take, so `bench_run_time` stays listed.
+The oscillator's second cut (band keepers, a fine DAC switched into the ring's tail nodes, a bias filter
+of about 2 kHz) was built on its own branch and is not in the design. On it the dco, divider and
+dco_steps benches met their rows at every corner, the noise estimate read L(1 MHz) -104.3 and -103.2
+dBc/Hz at tt and ss, and the model bench met every model row at tt (0.634 MHz, 1.49 dB, 8.33 ps,
+-42.56 dBc, 21.15 us, `signoff sim signoff/boxtick.toml model --corner tt` on that branch). Its loop
+bench at tt stopped in the transistor run, because the second cut's ring is under-resolved at the
+truncation tolerance that the co-simulated decks use (doc/notes/loop-transistor-run-tolerance.rst).
 
 The cancellation path is drawn as one klayout.db script (`layout/cancel.py`, `make layout`). It
 covers 28,104 um2 and extracts 2,250 fF of wiring, it is DRC clean in the kit's KLayout deck and in
-Magic's full rules, and LVS matches its 602 devices and 34 ports (`make layout-check`). Every figure
+Magic's full rules, and LVS matches its 602 devices and 34 ports (`make layout-check`). The dline bench on the extracted block ran at tt in 17.0 minutes (residual 3.07 ps, ratio 0.969,
+`signoff sim layout/cancel.toml dline --corner tt`, doc/notes/cancel-extracted-dline.rst). Every figure
 above still comes from the schematic, because the drawn block is not yet back in the loop.
 
 ![Cancellation path layout](doc/figures/cancel_layout.png)
