@@ -8,6 +8,8 @@ RTL      := $(sort $(wildcard rtl/*.sv))
 BUILD    := build
 CONFIG   := signoff/boxtick.toml
 CORNERS  := tt ss ff
+PDK_ROOT ?= /opt/pdk
+CELL_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 export TMPDIR := /tmp
 SHELL        := /bin/bash
@@ -38,7 +40,8 @@ rtl: $(BUILD)/rtl/boxtick_top.json $(BUILD)/rtl/loop_cosim.vvp $(BUILD)/rtl/loop
 
 $(BUILD)/rtl/boxtick_top.json: $(RTL)
 	mkdir -p $(@D)
-	yosys -q -l $(BUILD)/rtl/yosys.log -p "read_slang $(RTL) --top boxtick_top; synth -top boxtick_top; write_json $@"
+	# The kit's Liberty, as cells only, gives the clock gates' cell its ports.
+	yosys -q -l $(BUILD)/rtl/yosys.log -p "read_liberty -lib $(CELL_LIB); read_slang $(RTL) --top boxtick_top; synth -top boxtick_top; write_json $@"
 
 $(BUILD)/rtl/loop_cosim.vvp: $(RTL) benches/loop_cosim.sv benches/loop_preset.sv
 	mkdir -p $(@D)
