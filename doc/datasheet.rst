@@ -306,7 +306,8 @@ The register map is given below.
      - rw
      - 0x9090
      - [7:0] trim_r, [15:8] trim_f preset before ALIGN on channels of that NINT. Each rise of lock
-       without cal_fail writes the calibrated trims into the point in use
+       without cal_fail writes the trims in use into the point. From reset trims the LMS has not yet
+       calibrated them when lock first rises.
 
 The STATUS bits are listed below.
 
@@ -414,7 +415,8 @@ out (doc/runs/model_cold_start.txt, fits of the CI run at 94b7843), the channels
 18 + 0 and 15 + 59000 came within 100 ppm 17.29 to 21.73 us after reset at DAC gains 0.8, 1.0 and
 1.2. From reset trims the near-integer channel 15 + 64 took up to 47.61 us, and 15 + 65472 did not
 lock in three of the nine starts. The logic now presets both trims before ALIGN from a trim curve by
-NINT that each lock keeps calibrated, but on a first power-up that curve holds its reset values. With
+NINT into which each rise of lock writes the trims in use, but on a first power-up that curve holds
+its reset values. With
 the DCO noise that the fits estimate, the model's loop slips cycles in TRACK, and a slip voids its
 run's rows. The cold-start row is therefore listed in section 8, and its sign-off figure is in
 section 5.
@@ -422,8 +424,10 @@ section 5.
 The lock flag rises once the loop has spent 512 ld cycles in TRACK, the last 256-cycle window has held
 96 to 160 early decisions, and the last monitor window is valid and within MON_THR. The monitor's
 first window ends 1,024 reference cycles after ACQ begins, so by the RTL's rule the flag cannot rise
-earlier than about 37.7 us after reset. Lock drops, and lol is set, on a monitor window over MON_THR,
-a run of 1,024 equal decisions, or a lost reference.
+earlier than about 37.7 us after reset. Lock does not wait for the LMS. From reset trims the
+fractional error is not yet cancelled when lock_o rises, and the calibration takes far longer than
+the start-up. Lock drops, and lol is set, on a monitor window over MON_THR, a run of 1,024 equal
+decisions, or a lost reference.
 
 5. Performance
 ==============
@@ -775,7 +779,7 @@ The parts below are built in part or not yet, so their rows have no figure.
    * - part
      - state
    * - cancellation path layout
-     - Drawn by ``layout/cancel.py`` (``make layout``), 28,104 um2 with 2,250 fF of extracted wiring. ``make layout-check`` on ``layout/cancel.toml`` gives zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (602 devices, 34 ports) and the extracted netlist. The dline bench on the extracted block at tt without mismatch (build/sim/s7-dline-x-tt, 17.0 minutes) read a residual of 3.07 ps, a residual ratio of 0.969, a span of 1.742 ns, a fine step of 0.759 ps and an element sigma of 1.22 %, with the unit delay about 14 % longer than on the schematic (design note "cancel: delay-line bench on the extracted block, tt"). The residual row at ss with 10 samples has not run on the extracted block. Its configuration is not in the sign-off run, because that row would cost some 120 core-minutes, and the block is not back in the loop.
+     - Drawn by ``layout/cancel.py`` (``make layout``), 28,104 um2 with 2,250 fF of extracted wiring. ``make layout-check`` on ``layout/cancel.toml`` gives zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (602 devices, 34 ports) and the extracted netlist. The dline bench on the extracted block at tt without mismatch (build/sim/s7-dline-x-tt, 17.0 minutes) read a residual of 3.07 ps, a residual ratio of 0.969, a span of 1.742 ns, a fine step of 0.759 ps and an element sigma of 1.22 %, with the unit delay about 14 % longer than on the schematic (design note "cancel: delay-line bench on the extracted block, tt"). At ss the extracted ref line's fastest unit delay lies above the 7T/128 that a channel near 900 MHz needs, so such channels cannot be calibrated there and the residual row fails at ss on the extracted block. Its configuration is not in the sign-off run, because that row would cost some 120 core-minutes, and the block is not back in the loop.
    * - settling run and agreement
      - The settling run's DCO carries no fitted noise, agreement_pct does not replay the model on the transistor run's decisions, and code changes are not judged by size (Boxtick design review table, section 5, cases R16 to R18).
    * - planted faults
@@ -809,4 +813,6 @@ settings, the following order applies.
 #. Watch lol_o or STATUS.lol after lock, and read STATUS to clear it.
 
 The fabric clock runs during the whole start-up and moves in frequency through BAND and FLL. A
-fabric that needs the final frequency must wait for lock_o.
+fabric that needs the final frequency must wait for lock_o. A fabric that needs the specified jitter
+on a fractional channel must also allow, after a first power-up, for the LMS's calibration of both
+lines, which goes on long after lock_o rises (section 4).

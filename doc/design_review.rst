@@ -135,7 +135,7 @@ it was raised. The table gives the project's answer to each.
        test never passes and the LMS, which ran in TRACK only, never removes it.
      - Each gear has a time limit and shifts with the integral's mean over that time, and the LMS runs in
        ACQ too.
-     - The LMS runs whenever the loop runs. In the model with reset trims a near-integer channel locks, and each later wrap of the residue moves the frequency by 96 to 195 ppm for a few hundred cycles with no loss of lock (longest run 594 decisions). With the shorter start-up, on the tt fits without the DCO noise, 15 + 64 locks at up to 35.8 us and 15 + 65472 and 14 + 53197 (near 13/16) do not lock from reset trims, while with calibrated trims all lock within 19.1 us (design note "model: a channel near 13/16 does not lock from reset trims either"). The logic and the model now preset the trims by NINT from a curve that each lock keeps calibrated (R28), which starts from its reset values on a first power-up. Listed with the model rows.
+     - The LMS runs whenever the loop runs. In the model with reset trims a near-integer channel locks, and each later wrap of the residue moves the frequency by 96 to 195 ppm for a few hundred cycles with no loss of lock (longest run 594 decisions). With the shorter start-up, on the tt fits without the DCO noise, 15 + 64 locks at up to 35.8 us and 15 + 65472 and 14 + 53197 (near 13/16) do not lock from reset trims, while with calibrated trims all lock within 19.1 us (design note "model: a channel near 13/16 does not lock from reset trims either"). The model presets the trims from the corner's trim curve, and the logic by NINT from a curve into which each rise of lock writes the trims in use (R28), which starts from its reset values on a first power-up. Listed with the model rows.
    * - S5
      - NINT and NFRAC checked one write at a time turn a legal channel change into a wrong frequency.
      - Writes go to shadow registers, and the pair is checked together when a restart applies it.
@@ -389,8 +389,9 @@ ring runs 3 % fast in the transistor run"). Those cases therefore stay open on t
    * - R28
      - ALIGN hands over with reset trims on near-integer channels.
      - model.lock_us
-     - Built in the model (trims from the corner's trim curve) and the logic (a trim curve by NINT that
-       lock keeps calibrated). On a first power-up the logic's curve starts from its reset values.
+     - Built in the model (trims from the corner's trim curve) and the logic (a trim curve by NINT into
+       which each rise of lock writes the trims in use). On a first power-up the logic's curve starts
+       from its reset values.
    * - R29
      - One CI run took about 830 core-minutes.
      - CI record in doc/runs/ci_time.txt
@@ -443,3 +444,8 @@ ring runs 3 % fast in the transistor run"). Those cases therefore stay open on t
        logic_power is not met. The flow bench reads 9.36 mW at tt with the toggle rates of a
        locked logic run (build/sim/s7-gate-flow), with 962 flip-flops still clocked in lock. The transistor blocks read 9.09 mW at tt on the lean logic
        (build/sim/s7-int-loop-tt).
+   * - Q6
+     - At ss the extracted ref line cannot reach channels near 900 MHz, and lock rises before the LMS
+       calibrates.
+     - datasheet sections 3, 4, 8, 9
+     - Stated in the datasheet. The extracted residual row at ss is listed as cancel_layout.

@@ -100,8 +100,8 @@ module registers (
   // ---------------------------------------------------------------- trim curve
   // The trims preset before ALIGN come from a curve of one point for each NINT. TRIM_SET writes
   // every point, a CURVE register one, and each rise of lock without cal_fail takes the loop's
-  // calibrated trims into the point of the channel in use, so the curve follows the corner. The
-  // three share one data path, an APB write taking precedence.
+  // trims into the point of the channel in use, so the curve follows the corner. The three share
+  // one data path, an APB write taking precedence.
   assign curve_point   = 3'(paddr_i[4:2]);
   assign curve_access  = (paddr_i[7:5] == AddrCurve[7:5]) && (paddr_i[1:0] == 2'b00)
                          && (curve_point < 3'(CurvePoints));

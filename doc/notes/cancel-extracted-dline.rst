@@ -78,8 +78,9 @@ because of the coarse move described above.
   0.9 % unit-delay difference into mux_spread_ps, six times the schematic's. The tap nodes should
   be read in the periodic run itself.
 - The residual row at ss with 10 samples was not run on the extracted block. At ss the fastest
-  code will be about 14 % above the schematic's 58 ps, which threatens the 900 MHz channel's
-  calibration there.
+  code lies about 14 % above the schematic's 58 ps, above the 60.8 ps (7T/128) that a 900 MHz
+  channel needs, which fails the calibration of channels near 900 MHz there, and with it the
+  residual row at ss on the extracted block.
 
 Where the configuration stands
 ==============================

@@ -77,8 +77,8 @@ offset   name         type   reset      fields
 =======  ===========  =====  =========  ===================================================
 
 The trims preset before ALIGN are the CURVE point of the applied NINT. Each rise of lock without
-cal_fail copies the loop's calibrated trims into that point, so a later restart on a channel of the
-same NINT starts from them, and software may write the points of a corner's trim curve.
+cal_fail copies the loop's trims in use into that point, so a later restart on a channel of the same
+NINT starts from them, and software may write the points of a corner's trim curve.
 
 The STATUS bits are listed below.
 

@@ -648,7 +648,7 @@ def loop_trims(dut):
 @cocotb.test()
 async def trim_curve(dut):
     """The trims preset before ALIGN come from the applied NINT's curve point, and lock copies the
-    calibrated trims into that point alone."""
+    loop's trims into that point alone."""
     nint, nfrac = CHANNELS["n16_3"]
     bench, source = await bring_up(dut, "tt", nint, nfrac)
     for point, (trim_f, trim_r) in CURVE_POINTS.items():

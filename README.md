@@ -157,8 +157,10 @@ truncation tolerance that the co-simulated decks use (doc/notes/loop-transistor-
 The cancellation path is drawn as one klayout.db script (`layout/cancel.py`, `make layout`). It
 covers 28,104 um2 and extracts 2,250 fF of wiring, it is DRC clean in the kit's KLayout deck and in
 Magic's full rules, and LVS matches its 602 devices and 34 ports (`make layout-check`). The dline bench on the extracted block ran at tt in 17.0 minutes (residual 3.07 ps, ratio 0.969,
-`signoff sim layout/cancel.toml dline --corner tt`, doc/notes/cancel-extracted-dline.rst). Every figure
-above still comes from the schematic, because the drawn block is not yet back in the loop.
+`signoff sim layout/cancel.toml dline --corner tt`, doc/notes/cancel-extracted-dline.rst). At ss the
+extracted block cannot calibrate channels near 900 MHz, because its fastest unit delay lies above the
+7T/128 they need. Every figure above still comes from the schematic, because the drawn block is not
+yet back in the loop.
 
 ![Cancellation path layout](doc/figures/cancel_layout.png)
 
