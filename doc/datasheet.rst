@@ -416,10 +416,9 @@ out (doc/runs/model_cold_start.txt, fits of the CI run at 94b7843), the channels
 1.2. From reset trims the near-integer channel 15 + 64 took up to 47.61 us, and 15 + 65472 did not
 lock in three of the nine starts. The logic now presets both trims before ALIGN from a trim curve by
 NINT into which each rise of lock writes the trims in use, but on a first power-up that curve holds
-its reset values. With
-the DCO noise that the fits estimate, the model's loop slips cycles in TRACK, and a slip voids its
-run's rows. The cold-start row is therefore listed in section 8, and its sign-off figure is in
-section 5.
+its reset values. With the DCO noise that the fits estimate, the model's loop slips cycles in TRACK,
+and a slip voids its run's rows. The cold-start row is therefore listed in section 8, and its
+sign-off figure is in section 5.
 
 The lock flag rises once the loop has spent 512 ld cycles in TRACK, the last 256-cycle window has held
 96 to 160 early decisions, and the last monitor window is valid and within MON_THR. The monitor's
