@@ -497,8 +497,10 @@ Under KLU the loop's figures at tt moved only within the settling deck's numeric
 3 ps. The dline bench kept every probe, code and rest point, and its tap delays through the
 multiplexers moved by 0.04 ps rms. The fast TRACK run repeats the model's reference loop bit for bit.
 On the lean logic the loop bench at tt took 28.8 minutes (run folder build/sim/s7-int-loop-tt), and
-its settling run entered TRACK on cycle 51 of 89. The loop bench is still over its budget of
-37 core-minutes a corner at tt and ff, and the dline bench over its 10 at ff.
+its settling run entered TRACK on cycle 51 of 89. In the CI run at 9107f2e (.ci/run on a clean
+clone, 23.5 minutes of wall time, doc/runs/ci_time.txt) the loop bench took 21.7 to 26.6
+core-minutes a corner against its 37 and the dline bench 2.6 to 9.5 against its 10, while the model
+bench took 19.8 to 21.2 against its 10.
 
 6. Phase noise
 ==============

@@ -84,7 +84,7 @@ fractional-N bang-bang PLL, SKY130 datasheet, section 5), and every other figure
      - misses the CI time
      - 100 reference cycles from a preset 40 ps off lock, two-run form past 30 minutes.
      - loop bench run time in the CI time record
-     - Built as the specification's two-run form (benches/loop.py), with KLU on the aim, settling, phase and transistor decks and a phase run of 62 ns. The loop bench took 34.2 minutes at tt (about 53 CPU-minutes) and 32.6 minutes at ff (about 54), against 37 core-minutes budgeted a corner (design note "loop: run time of the two-run bench"), and 28.8 minutes at tt on the lean logic (build/sim/s7-int-loop-tt). It is listed as loop_bench_time.
+     - Built as the specification's two-run form (benches/loop.py), with KLU on the aim, settling, phase and transistor decks and a phase run of 62 ns. The loop bench took 34.2 minutes at tt (about 53 CPU-minutes) and 32.6 minutes at ff (about 54), against 37 core-minutes budgeted a corner (design note "loop: run time of the two-run bench"), and 28.8 minutes at tt on the lean logic (build/sim/s7-int-loop-tt). In the CI run at 9107f2e it took 21.7 to 26.6 core-minutes a corner (doc/runs/ci_time.txt), within its 37.
    * - F11
      - The LMS paired a decision with codes already reloaded for the next edge.
      - calibration drifts
@@ -403,8 +403,9 @@ ring runs 3 % fast in the transistor run"). Those cases therefore stay open on t
        (build/sim/s7-dline-tt, s7-dline-ss-mm and s7-dline-ff). The model's TRACK runs go through
        one loop and a regulated run stops at its first slip, which took the model's part from 2.3
        to 4.0 down to 0.6 to 1.5 CPU-minutes a corner (the model alone in Python on the tt fits).
-       No whole CI run has been timed since these changes. Benches still over their budget are
-       listed as bench_run_time.
+       The CI run at 9107f2e took 23.5 minutes of wall time and 276.5 core-minutes (doc/runs/ci_time.txt).
+       The model, flow and dco_steps benches, still over their budget a run, are listed as
+       bench_run_time.
    * - R30, R31
      - clk_ld was constrained at 13.333 ns, and the filter and the flow grew.
      - flow bench

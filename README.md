@@ -135,16 +135,23 @@ its time) took 68 minutes of wall time; pytest (539 passed, 3 strict xfails list
 logic_track_window_phase) ran beside `signoff run`, which ended `SIGNOFF FAIL` on two items that are
 mended or listed since: the flow bench stopped on the job server of `make test`, and the planted logic
 fault cannot count as caught while the logic bench fails without it (`boxtick:faults:logic_pair_check`
-in `signoff/pending`). Every other failing item was on the pending list. Its bench times and
-core-minutes are recorded in `doc/runs/ci_time.txt` (`tools/run_times.py`). The loop bench took 36.8,
+in `signoff/pending`). Every other failing item was on the pending list. The loop bench took 36.8,
 34.2 and 42.2 minutes at tt, ss and ff on two lanes, now with KLU on its aim, settling, phase and
 transistor decks (doc/notes/loop-run-time.rst). The model's own part runs TRACK in one loop with the
 selects worked ahead, stops a regulated run at its first slip and continues the record run for the
 output jitter, so it takes 0.6 to 1.5 CPU minutes a corner (doc/notes/model-run-time.rst). The dline
 bench runs its resets through the multiplexers at the default truncation tolerance and stops each
 probe at the last tap: alone it took 8.8, 7.2 and 12.9 minutes at tt, ss and ff (12.7, 11.2 and
-14.0 before), with the same figures (doc/notes/dline-bench-reset-tolerance.rst). A whole run is
-still above its 400 core-minutes and 50 minutes, so `bench_run_time` stays listed.
+14.0 before), with the same figures (doc/notes/dline-bench-reset-tolerance.rst).
+
+The last CI run, at 9107f2e (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing beside
+it), took 1408 s (23.5 minutes) of wall time and 276.5 core-minutes by `tools/run_times.py`; its bench
+times are recorded in `doc/runs/ci_time.txt`. pytest gave 545 passed and 3 xfailed, the flow bench ran
+inside it, and `signoff run` ended `SIGNOFF OPEN` with every failing item on the pending list and the
+same figures as the rehearsal at e137e17 wherever both printed one. The machine ran about twice as
+fast a core as in that rehearsal. The loop bench took 21.7 to 26.6 core-minutes a corner, within its
+37, but the model bench (19.8 to 21.2 against 10), the flow bench (22.0 minutes on 3 cores against 20)
+and dco_steps at ff stay over their budgets, so `bench_run_time` stays listed.
 
 The oscillator's second cut (band keepers, a fine DAC switched into the ring's tail nodes, a bias filter
 of about 2 kHz) was built on its own branch and is not in the design. On it the dco, divider and
